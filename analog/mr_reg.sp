@@ -1,0 +1,115 @@
+* mr_reg: fully differential regulator for the ring rails vp and vn
+
+.subckt mr_reg_inv a y vdd vss
+Np y a vdd vdd pmos_slvt l=21n nfin=2 ; static enable
+Nn y a vss vss nmos_slvt l=21n nfin=2 ; static enable
+.ends mr_reg_inv
+
+.subckt mr_reg vdd vss vcp vcn vref0 vcm nbias en vp vn
+Xen en enb vdd vss mr_reg_inv
+
+* sense divider
+* The divider is capacitively compensated, so the loops see a flat ratio and its resistor noise is filtered.
+Rd1 vp k {10k*rscale} ; k = 0.8214 vp, so vp = vref0/0.8214
+Rd2 k m {36k*rscale} ; m = 0.1786 vp, the vn target, so vp - vn = vref0
+Rd3 m vss {10k*rscale} ; 10 uA from vp
+Cd1 vp k {10p*cscale} ; equal time constants on every section
+Cd2 k m {2.78p*cscale} ; equal time constants on every section
+Cd3 m vss {10p*cscale} ; equal time constants on every section
+
+* pair currents from V0
+* The input pairs run in weak inversion on a current set by V0 over a resistor, so their gm falls
+* as 1/T and the control gain rises with temperature. This offsets the ring's own gain, which falls
+* when hot, and keeps Kvco within a factor of 1.4 over the corners.
+Nvi1 vid1 vis vit vss nmos_slvt l=42n nfin=4 ; V-to-I amplifier, vis rising lifts vig
+Nvi2 vig vref0 vit vss nmos_slvt l=42n nfin=4 ; matched to Nvi1
+Nvit vit nbias vss vss nmos_lvt l=42n nfin=4 ; 5 uA
+Nvil1 vid1 vid1 vdd vdd pmos_slvt l=42n nfin=2 ; amplifier load
+Nvil2 vig vid1 vdd vdd pmos_slvt l=42n nfin=2 ; amplifier load
+Cvi vig vdd {0.1p*cscale} ; dominant pole, tied to vdd so the reference follows vdd ripple
+Nvis vis vig vdd vdd pmos_slvt l=84n nfin=8 ; sets vis = vref0
+Rvi vis vss {45.6k*rscale} ; 10 uA at V0
+Nvic nv vig vdd vdd pmos_slvt l=84n nfin=8 ; 10 uA copy into the NMOS reference
+Nvnd nv nv vss vss nmos_slvt l=84n nfin=8 ; NMOS reference for the tails
+
+* positive rail amplifier
+Npa1 pd1 k pta vss nmos_slvt l=42n nfin=16 nf=4 ; weak inversion, gm sets the control gain against the vd pair
+Npa2 po vref0 pta vss nmos_slvt l=42n nfin=16 nf=4 ; matched to Npa1
+Npta pta nv vss vss nmos_slvt l=84n nfin=16 ; 20 uA, twice the V0 reference
+Npb1 pd1 vcn pbs1 vss nmos_slvt l=42n nfin=8 ; vd pair, drains summed into the same load
+Npb2 po vcp pbs2 vss nmos_slvt l=42n nfin=8 ; vd pair
+Rpb pbs1 pbs2 {95k*rscale} ; degeneration sets the control gain
+Npt1 pbs1 nbias vss vss nmos_lvt l=42n nfin=4 ; 5 uA
+Npt2 pbs2 nbias vss vss nmos_lvt l=42n nfin=4 ; 5 uA
+Npl1 pd1 pd1 vdd vdd pmos_slvt l=84n nfin=16 ; load, referred to vdd, long for gain
+Npl2 po pd1 vdd vdd pmos_slvt l=84n nfin=16 ; load, referred to vdd, long for gain
+Cpc po vdd {0.4p*cscale} ; dominant pole, tied to vdd so po follows vdd ripple
+
+* positive pass device drive
+Npcs pm po vdd vdd pmos_slvt l=84n nfin=16 nf=5 ; five times the 15 uA load, so po stays clear of the pair at ss_cold
+Npmd pm pm vss vss nmos_slvt l=42n nfin=8 ; turns the drive back toward vdd
+Npmc gp pm vss vss nmos_slvt l=42n nfin=8 ; copy of Npmd
+Npgd gp gp vdd vdd pmos_slvt l=21n nfin=30 ; gp is a diode to vdd, so the pass gate follows vdd
+Npass vp gp vdd vdd pmos_slvt l=21n nfin=10 nf=40 ; 13 times the diode, weak inversion at 90 mV headroom
+
+* negative rail amplifier
+Nna1 nd1 vn nta vdd pmos_slvt l=42n nfin=16 nf=2 ; inputs near 0.1 V need a PMOS pair, near weak inversion
+Nna2 no m nta vdd pmos_slvt l=42n nfin=16 nf=2 ; matched to Nna1
+Nnta nta vig vdd vdd pmos_slvt l=84n nfin=16 ; 20 uA, twice the V0 reference
+Nnl1 nd1 nd1 vss vss nmos_slvt l=42n nfin=16 nf=2 ; load, referred to vss, wide to leave the PMOS pair its headroom
+Nnl2 no nd1 vss vss nmos_slvt l=42n nfin=16 nf=2 ; load, referred to vss
+Cnc no vss {0.4p*cscale} ; dominant pole, tied to vss so no follows ground ripple
+
+* The vd pair cannot share the NMOS load, its sources sit too high, so it is folded in through PMOS mirrors.
+Nnb1 nf1 vcn nbs1 vss nmos_slvt l=42n nfin=8 ; vd pair
+Nnb2 nf2 vcp nbs2 vss nmos_slvt l=42n nfin=8 ; vd pair
+Rnb nbs1 nbs2 {95k*rscale} ; degeneration sets the control gain
+Nnt1 nbs1 nbias vss vss nmos_lvt l=42n nfin=4 ; 5 uA
+Nnt2 nbs2 nbias vss vss nmos_lvt l=42n nfin=4 ; 5 uA
+Nnf1 nf1 nf1 vdd vdd pmos_slvt l=84n nfin=4 ; fold
+Nnf2 nf2 nf2 vdd vdd pmos_slvt l=84n nfin=4 ; fold
+Nnc1 nd1 nf1 vdd vdd pmos_slvt l=84n nfin=4 ; folded vd current into the diode side
+Nnc2 no nf2 vdd vdd pmos_slvt l=84n nfin=4 ; folded vd current into the output side
+
+* negative pass device drive
+Nncs nm no vss vss nmos_slvt l=42n nfin=16 nf=8 ; four times the 15 uA load, balanced between ss_cold and ff_hot
+Nnmd nm nm vdd vdd pmos_slvt l=42n nfin=8 ; turns the drive back toward vss
+Nnmc gn nm vdd vdd pmos_slvt l=42n nfin=8 ; copy of Nnmd
+Nngd gn gn vss vss nmos_slvt l=21n nfin=30 ; gn is a diode to vss, so the pass gate follows ground
+Nnpass vn gn vss vss nmos_slvt l=21n nfin=10 nf=40 ; 13 times the diode
+
+* rail decoupling
+Cdec vp vn {2p*cscale} ; holds the ring's switching current
+
+* disable
+Noff1 po en vdd vdd pmos_slvt l=21n nfin=2 ; drive off while disabled
+Noff2 no enb vss vss nmos_slvt l=21n nfin=2 ; drive off while disabled
+Noff3 gp en vdd vdd pmos_slvt l=21n nfin=4 ; pass gate off while disabled
+Noff4 gn enb vss vss nmos_slvt l=21n nfin=4 ; pass gate off while disabled
+
+* wire load
+Cw1 k vss {0.15f*wire}
+Cw2 m vss {0.15f*wire}
+Cw3 pd1 vss {0.15f*wire}
+Cw4 po vss {0.15f*wire}
+Cw5 pta vss {0.15f*wire}
+Cw6 pbs1 vss {0.15f*wire}
+Cw7 pbs2 vss {0.15f*wire}
+Cw8 pm vss {0.15f*wire}
+Cw9 gp vss {0.15f*wire}
+Cw10 nd1 vss {0.15f*wire}
+Cw11 no vss {0.15f*wire}
+Cw12 nta vss {0.15f*wire}
+Cw13 nbs1 vss {0.15f*wire}
+Cw14 nbs2 vss {0.15f*wire}
+Cw24 nf1 vss {0.15f*wire}
+Cw25 nf2 vss {0.15f*wire}
+Cw15 gn vss {0.15f*wire}
+Cw16 enb vss {0.15f*wire}
+Cw17 nm vss {0.15f*wire}
+Cw18 vid1 vss {0.15f*wire}
+Cw19 vig vss {0.15f*wire}
+Cw20 vis vss {0.15f*wire}
+Cw21 vit vss {0.15f*wire}
+Cw23 nv vss {0.15f*wire}
+.ends mr_reg

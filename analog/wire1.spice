@@ -1,0 +1,2 @@
+* Wire load scale for the schematic configuration
+.param wire=1

@@ -1,0 +1,131 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn, by reading and arithmetic only. A second
+reading of the plan against the specification added R1 to R3. Each finding below has its failing
+case, its severity, the fix taken and the test or run that covers it. Status is "built" where that
+test or run exists in the project today, and "to come" where the part it needs is not built yet, in
+which case the item stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 20 6
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - DR1
+     - A binary band search from the middle preset keeps a band whose floor lies above the target
+       (at N = 15 with band centres of 5.03 and 4.657 GHz it keeps the 5.03 GHz band, whose floor is
+       4.73 GHz), so the control rails and lock never comes. Code 000 is never measured.
+     - high
+     - Search from the lowest preset tap and confirm the target between that band's low and high
+       taps. Raise cal_fail when no band holds it, the end bands included.
+     - Logic bench cases with the target just inside each band edge, both cal_fail cases, and the
+       lock row at every corner.
+     - to come
+   * - DR2
+     - V0 taken from a vdd ladder makes VP-VN follow the supply, so 1% on VDD or ground moves the ring
+       by about 1.35%, against 0.2%, and the loop cannot remove an error in its own setpoint.
+     - high
+     - V0 comes from a supply-independent, RC-filtered reference in mr_bias, and each pass device's
+       gate driver is referenced to its own rail.
+     - ripple_vdd and ripple_gnd at 0, 1 and 10 MHz on the vco-and-regulator bench, and the bias
+       bench's rail coupling of V0.
+     - built
+   * - DR3
+     - Kvco from two 128-cycle fb counts has a quantisation error near 20%, so the bandwidth spreads
+       from 5.6 to 13.1 MHz. A linear pump trim also steps 13% at its low end.
+     - high
+     - Count clk/2 in the calibration counter mr_cnt, 7 to 8 times finer, and trim the pump in
+       geometric steps of at most 6%.
+     - Bandwidth row at each ratio and corner, and logic bench trim cases over a 40% Kvco spread.
+     - to come
+   * - DR4
+     - With the zero at fc/4 and the third pole at 4fc, the detector's sampling delay and a 200 MHz
+       regulator pole leave 48° of phase margin at ss_cold.
+     - high
+     - Zero at fc/5 and pole at 5fc, with the sampling delay and the regulator pole in the model.
+     - phase_margin and model_agreement rows.
+     - to come
+   * - DR5
+     - 8.5 MHz at the open-loop crossover gives a closed-loop bandwidth of 14.4 MHz.
+     - high
+     - The bandwidth row means the closed-loop -3 dB bandwidth, and the crossover sits near 5.3 MHz.
+     - A model unit test against an analytic second-order loop, and the bandwidth row.
+     - to come
+   * - DR6
+     - With V0 fixed and VP-VN moving only a few tens of mV, the bands alone must absorb process,
+       supply and temperature, and at ff_hot the plan could not reach 4.3 GHz.
+     - high
+     - Bands cover about 3.3 to 6.8 GHz at tt with V0's own spread counted, and a 2-bit V0 step is
+       the fallback.
+     - range_low and range_high at both extremes, and the crossings on the vco bench.
+     - built
+   * - DR7
+     - A band spans Kvco times 0.4 V, which at 1 GHz/V is about the band step, so adjacent bands
+       barely overlap.
+     - high
+     - Regulator gain chosen from the ring's measured sensitivity so that Kvco lies in 1.4 to
+       2.8 GHz/V, and a band spans at least 14% at its lowest Kvco.
+     - band_overlap at every corner.
+     - built
+   * - DR8
+     - A preset moved through the filter resistor takes about 100 ns, and a weak ladder tap about
+       30 ns a move.
+     - medium
+     - Preset switches drive the control nodes and the C1 nodes directly, taps are stiff only during
+       calibration, and the release tap is the one nearest the lock point.
+     - cold_start row with the preset time taken from the filter bench.
+     - to come
+   * - DR9
+     - A whole transistor loop at 5 GHz needs about 250,000 steps a microsecond, over 30 minutes a
+       corner.
+     - medium
+     - The two runs of the specification from the start, the settling run preset to the corner's
+       lock voltage, and a whole-transistor run at tt kept as a make target with its time recorded.
+     - lock, static_phase_error and reference_spur rows, and ``make loop-full``.
+     - built
+   * - DR10
+     - Loop and ripple runs alone came to 288 CPU-minutes at the plan's own rates, past 30 minutes
+       of CI on 8 cores.
+     - medium
+     - A CPU budget for each bench and the split loop.
+     - The CI wall time, recorded with each landing's results.
+     - built
+   * - DR11
+     - With a lock detector of one count and windows free against fb, a loop railed 0.86% off counts
+       64.55 and is called locked.
+     - high
+     - Windows open and close on the reference's falling edge, lock is an exact count over four
+       windows, and loss of lock is one count off.
+     - Logic bench cases with a railed loop 0.5% off and with a reference step.
+     - to come
+   * - R1
+     - A band chosen at one temperature can lose lock as the die warms or cools, because the band is
+       frozen in lock and the lock point sits only 0 to 8% above the band's low edge.
+     - high
+     - The band search picks the band whose middle tap lies nearest the target, and V0 gets a
+       temperature slope that cancels the ring's. A band chosen at either temperature extreme must
+       still hold the target at the other.
+     - A band-hold case across -40 to 125 °C on the vco bench, and the logic bench.
+     - to come
+   * - R2
+     - A ripple bench that stops at the supply's peak sees only the in-phase part of the response, so
+       a regulator whose rejection falls with frequency passes while missing the row.
+     - high
+     - After the sine's start-up has died away, simulate at least one whole ripple period and report
+       the amplitude of the frequency deviation, whatever its phase.
+     - ripple_vdd and ripple_gnd.
+     - built
+   * - R3
+     - No transistor bench starts the bias, V0 and the regulator from off, so a reference stuck in
+       its zero-current state, or V0 still settling when the band search starts, goes unseen.
+     - high
+     - V0 has a start-up circuit. A bench enables bias, regulator and ring from discharged nodes at
+       every corner, and a failure to start fails its row.
+     - The startup bench and its rows.
+     - built

@@ -1,0 +1,271 @@
+"""Closed-loop bench of mallard-ring at one corner.
+
+The settling run holds the detector, pump, filter, references and regulator as transistors and the
+oscillator and divider as models fitted at this corner; it starts at the lock voltage with a phase
+step and runs until the step has settled. The transistor run then holds every block as transistors
+for ten reference cycles, started in lock, and checks the divide count and the sign of the correction.
+"""
+
+import argparse
+import math
+import os
+import resource
+import sys
+import time
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from mallard import decks, measure, spice, vco
+from mallard.decks import REFERENCE_HZ, Stimulus
+
+PERIOD = 1 / REFERENCE_HZ
+PHASE_STEP = 50e-12
+SETTLED_WINDOW = 32
+SETTLED_SPREAD = 2e-12
+
+
+@dataclass
+class Run:
+    """What a closed-loop run wrote, as arrays."""
+
+    name: str
+    time: np.ndarray
+    ref: np.ndarray
+    fb: np.ndarray
+    vcp: np.ndarray
+    vcn: np.ndarray
+    vp: np.ndarray
+    vn: np.ndarray
+    supply: np.ndarray
+    clkp: np.ndarray = None
+    seconds: float = 0.0
+
+    def edges(self, signal, vdd):
+        return measure.crossings(self.time, getattr(self, signal), 0.5 * vdd, "rise")
+
+
+@dataclass
+class Setup:
+    header: Path
+    netlist: Path
+    folder: Path
+    vdd: float
+    corner: str
+    notes: list = field(default_factory=list)
+
+    def note(self, text):
+        self.notes.append(text)
+        print(f"note: {text}", flush=True)
+
+
+@dataclass
+class Blocks:
+    """Which blocks a run holds as models: behavioural maps a block to its model's instance
+    parameters, and oscillator, if given, stands for ring, buffer, divider and counter at once."""
+
+    behavioural: dict = field(default_factory=dict)
+    oscillator: str = None
+    step: str = "10p"
+    clock: bool = False
+
+    def describe(self):
+        models = sorted(self.behavioural) + (["ring, buf, div and cnt as one oscillator model"] if self.oscillator else [])
+        return "every block as transistors" if not models else "transistors but for " + ", ".join(models)
+
+
+def simulate(setup, name, blocks, stimulus, initial, stop):
+    """One closed-loop transient."""
+    top_name = f"pll_{name}"
+    columns = ["v(ref)", "v(fb)", "v(xpll.vcp)", "v(xpll.vcn)", "v(xpll.vp)", "v(xpll.vn)", "i(vsupply)"]
+    if blocks.clock:
+        columns.append("v(clkp)")
+    conditions = " ".join(f"v({node})={value:.6f}" for node, value in initial.items())
+    guesses = {"xpll.vp": 0.55, "xpll.vn": 0.1}
+    if blocks.oscillator is None and "ring" not in blocks.behavioural:
+        guesses.update({f"xpll.ph{stage}": 0.33 for stage in (1, 2, 3)})
+    body = "\n".join([
+        decks.top(top_name, blocks.behavioural, blocks.oscillator),
+        stimulus.lines(top_name),
+        f".ic {conditions}" if conditions else "",
+        "* The regulator's operating point needs a start near the rails it holds.",
+        ".nodeset " + " ".join(f"v({node})={value}" for node, value in guesses.items()),
+        f".tran {blocks.step} {stop:.6e} 0 {blocks.step}",
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "option numdgt=12",
+        "run",
+        f"wrdata {name}.dat {' '.join(columns)}",
+        ".endc",
+    ])
+    started = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    spice.run(body, setup.folder, name, setup.header, setup.netlist, decks.behavioural_files(blocks.behavioural, blocks.oscillator))
+    data = spice.table(setup.folder / f"{name}.dat", ["time"] + columns)
+    seconds = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - started
+    setup.note(f"run {name}: {stop * 1e9:.1f} ns simulated in {seconds:.0f} s of ngspice CPU")
+    return Run(name, data["time"], data["v(ref)"], data["v(fb)"], data["v(xpll.vcp)"], data["v(xpll.vcn)"],
+               data["v(xpll.vp)"], data["v(xpll.vn)"], -data["i(vsupply)"], data.get("v(clkp)"), seconds)
+
+
+def align(setup, name, blocks, stimulus, initial, stop, after=0.0):
+    """Reference delay that puts the first reference edge PHASE_STEP ahead of the first fb edge at the detector.
+
+    A first run holds the reference low to find the fb edge. A short second run finds how late the
+    reference drivers deliver that edge, since the detector's input load sets their delay."""
+    held = Stimulus(**{**stimulus.__dict__, "reference_delay": 1.0})
+    run = simulate(setup, f"{name}_feedback", blocks, held, initial, stop)
+    edges = run.edges("fb", setup.vdd)
+    edges = edges[edges > after]
+    if edges.size == 0:
+        raise spice.SimulationError(f"{name}: no fb edge by {stop * 1e9:.1f} ns")
+    wanted = float(edges[0]) - PHASE_STEP
+    trial = Stimulus(**{**stimulus.__dict__, "reference_delay": wanted})
+    run = simulate(setup, f"{name}_reference", blocks, trial, initial, wanted + 0.1e-9)
+    arrived = run.edges("ref", setup.vdd)
+    if arrived.size == 0:
+        raise spice.SimulationError(f"{name}: the reference edge did not reach the detector")
+    return wanted - (float(arrived[0]) - wanted)
+
+
+def judge_settling(setup, run, lock):
+    """Lock, static phase error and spur from the last reference cycles of a settling run."""
+    ref = run.edges("ref", setup.vdd)
+    fb = run.edges("fb", setup.vdd)
+    errors = measure.phase_errors(ref, fb)
+    if errors.size < SETTLED_WINDOW + 8:
+        raise measure.MeasureError(f"{run.name}: only {errors.size} reference cycles were compared")
+    tail = errors[-SETTLED_WINDOW:]
+    spread = float(tail.max() - tail.min())
+    settled = spread < SETTLED_SPREAD
+    setup.note(f"{run.name}: phase error {errors[0] * 1e12:+.1f} ps at the first edge, mean {tail.mean() * 1e12:+.2f} ps "
+               f"and spread {spread * 1e12:.2f} ps over the last {SETTLED_WINDOW} cycles")
+
+    begin = ref[-SETTLED_WINDOW - 1]
+    window = run.time >= begin
+    swing = run.vp[window] - run.vn[window]
+    ripple = measure.tone_amplitude(run.time[window], swing, REFERENCE_HZ, periods=SETTLED_WINDOW)
+    spur = measure.spur_dbc(ripple, lock.ring_gain, REFERENCE_HZ)
+    setup.note(f"{run.name}: VP-VN ripple {ripple * 1e6:.2f} uV at the reference frequency, ring gain "
+               f"{lock.ring_gain / 1e9:.2f} GHz/V, spur {spur:.1f} dBc")
+    return settled, float(tail.mean()), spur, errors
+
+
+def judge_transistors(setup, run, ratio, step_sign):
+    """Divide count and the sign of the correction in the ten-cycle transistor run."""
+    ref = run.edges("ref", setup.vdd)
+    fb = run.edges("fb", setup.vdd)
+    clock = run.edges("clkp", setup.vdd)
+    fb = fb[fb > ref[0] - 0.5 * PERIOD]
+    counts = [int(np.count_nonzero((clock > start) & (clock <= stop))) for start, stop in zip(fb[:-1], fb[1:])]
+    count_ok = len(counts) >= 9 and all(count == ratio for count in counts)
+    errors = measure.phase_errors(ref, fb)
+    moved = errors[-1] - errors[0]
+    before = [float(np.interp(edge - 20e-12, run.time, run.vcp - run.vcn)) for edge in ref]
+    rise = before[-1] - before[0]
+    sign_ok = step_sign * moved < 0 and step_sign * rise > 0
+    setup.note(f"{run.name}: {len(counts)} fb periods of {sorted(set(counts))} clkp cycles (ratio {ratio}); "
+               f"phase error {errors[0] * 1e12:+.1f} ps to {errors[-1] * 1e12:+.1f} ps; "
+               f"vd {before[0] * 1e3:.2f} mV to {before[-1] * 1e3:.2f} mV")
+    return count_ok, sign_ok, errors
+
+
+def power_mw(setup, run, cycles=8):
+    stop = run.time[-1]
+    window = run.time >= stop - cycles * PERIOD
+    current = np.trapezoid(run.supply[window], run.time[window]) / (run.time[window][-1] - run.time[window][0])
+    return current * setup.vdd * 1e3
+
+
+def settling_run(setup, args, lock):
+    """The settling run: the lock voltage with a phase step, until the step has settled."""
+    oscillator = lock.oscillator_parameters(args.ratio)
+    behavioural = {block: "" for block in filter(None, args.behavioural.split(","))}
+    if args.full_rate_models:
+        behavioural.update(ring=lock.ring_parameters(), buf="", div=f"ratio={args.ratio} delay={lock.divider_delay:.4e}", cnt="")
+        oscillator = None
+    blocks = Blocks(behavioural, oscillator, step="5p")
+    # The models drive no transistor clock chain, so the kit loads would only slow the run.
+    stimulus = Stimulus(band=lock.band, ratio=args.ratio, loads=False)
+    initial = lock.filter_conditions()
+    stimulus.reference_delay = align(setup, "settle_align", blocks, stimulus, initial, 8e-9)
+    run = simulate(setup, "settle", blocks, stimulus, initial, stimulus.reference_delay + args.settle)
+    print(f"note: run settle holds {blocks.describe()}; it gives spe_ps, spur_dbc and the settling part of locked")
+    return judge_settling(setup, run, lock)
+
+
+def transistor_run(setup, args, lock, stop_cycles):
+    """Every block as transistors, started at the lock voltage with the phase step."""
+    blocks = Blocks(step="1p", clock=True)
+    stimulus = Stimulus(band=lock.band, ratio=args.ratio, reset_release=2e-9)
+    initial = lock.filter_conditions()
+    # The operating point leaves the ring at its metastable point, so a small charge starts it.
+    stimulus.extra = ["ikick 0 xpll.ph1 pulse(0 20u 0 5p 5p 10p 1)"]
+    stimulus.reference_delay = align(setup, "cycles_align", blocks, stimulus, initial, 8e-9, after=2e-9)
+    return simulate(setup, "cycles", blocks, stimulus, initial, stimulus.reference_delay + stop_cycles * PERIOD + 0.2e-9)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    parser.add_argument("--ratio", type=int, default=15, choices=sorted(decks.RATIOS))
+    parser.add_argument("--behavioural", default="", help="blocks also held behavioural in the settling run, comma-separated")
+    parser.add_argument("--full-rate-models", action="store_true",
+                        help="ring, buffer, divider and counter as separate models at the ring's rate")
+    parser.add_argument("--skip-transistors", action="store_true", help="settling run only, while blocks are built")
+    parser.add_argument("--nominal-oscillator", action="store_true", help="oscillator model from nominal figures, not fitted")
+    parser.add_argument("--full", action="store_true", help="the whole loop on transistors until settled, in place of both runs")
+    parser.add_argument("--settle", type=float, default=0.7e-6, help="length of the settling run, s")
+    args = parser.parse_args(argv)
+
+    header, netlist, folder = spice.environment()
+    setup = Setup(header, netlist, folder, float(os.environ["SIGNOFF_VDD"]), os.environ.get("SIGNOFF_CORNER", "?"))
+    target = args.ratio * REFERENCE_HZ
+
+    # oscillator at this corner
+    if args.nominal_oscillator:
+        lock = vco.nominal(target, setup.vdd)
+        setup.note("oscillator model: nominal figures, not fitted to transistors")
+    else:
+        lock = vco.fit(setup, target)
+    setup.note(f"lock point: band {lock.band}, vd {lock.vd * 1e3:+.1f} mV, VP-VN {lock.swing * 1e3:.1f} mV, "
+               f"Kvco {lock.kvco / 1e9:.2f} GHz/V, ring gain {lock.ring_gain / 1e9:.2f} GHz/V")
+
+    if args.full:
+        started = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+        run = transistor_run(setup, args, lock, round(args.settle / PERIOD))
+        settled, spe, spur, _ = judge_settling(setup, run, lock)
+        count_ok, _, _ = judge_transistors(setup, run, args.ratio, +1)
+        minutes = (resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - started) / 60
+        print("note: run cycles holds every block as transistors for the whole settling")
+        print(f"locked = {int(settled and count_ok)}")
+        print(f"spe_ps = {spe * 1e12:.3f}")
+        print(f"spur_dbc = {spur:.2f}")
+        print(f"power_mw = {power_mw(setup, run):.4f}")
+        print(f"cpu_minutes = {minutes:.1f}")
+        return 0
+
+    settled, spe, spur, _ = settling_run(setup, args, lock)
+    locked = settled
+    if args.skip_transistors:
+        setup.note("the ten-cycle transistor run was not made, so locked is 0")
+        locked = False
+    else:
+        run = transistor_run(setup, args, lock, 10)
+        count_ok, sign_ok, _ = judge_transistors(setup, run, args.ratio, +1)
+        locked = settled and count_ok and sign_ok
+        print("note: run cycles holds every block as transistors; it gives power_mw and the count and sign part of locked")
+        print(f"power_mw = {power_mw(setup, run):.4f}")
+
+    print(f"locked = {int(locked)}")
+    print(f"spe_ps = {spe * 1e12:.3f}")
+    print(f"spur_dbc = {spur:.2f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (spice.SimulationError, measure.MeasureError) as error:
+        print(f"loop bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,96 @@
+"""Running ngspice decks from the project's command benches and reading back what they wrote."""
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+
+# ASAP7 runs can abort and still exit 0, so the log is read for these as well.
+FAILURES = re.compile(
+    r"^\s*(Error\b(?!\s*=)|ERROR\b|Fatal\b|error:)|Timestep too small|simulation\(s\) aborted|"
+    r"interrupted due to error|no such vector|Unable to find definition|Undefined parameter|"
+    r"Unable to open input file|doAnalyses: |is not a valid .* line|Too (few|many) parameters",
+    re.MULTILINE)
+VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$", re.MULTILINE)
+
+
+class SimulationError(RuntimeError):
+    """An ngspice run that failed, or whose log shows that its results are worthless."""
+
+
+def environment():
+    """Header and cell netlist given by signoff to a command bench."""
+    try:
+        return Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"]), Path(os.environ["SIGNOFF_DIR"])
+    except KeyError as missing:
+        raise SimulationError(f"{missing} is not set: run this through signoff") from None
+
+
+def run(body, folder, name, header, netlist, includes=()):
+    """Run one deck and return its log. The deck is header, cells, includes, then body."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    lines = [f"* {name}", f".include {header}", f".include {netlist}"]
+    lines += [f".include {ROOT / include}" for include in includes]
+    deck = folder / f"{name}.sp"
+    deck.write_text("\n".join(lines) + "\n" + body.strip() + "\n.end\n")
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
+    log = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(log)
+    found = [match.group(0).strip() for match in FAILURES.finditer(log)]
+    if done.returncode != 0 or found:
+        reason = found[0] if found else f"exit code {done.returncode}"
+        raise SimulationError(f"{name}: ngspice failed ({reason}); see {folder / (name + '.log')}")
+    return log
+
+
+def values(log, names):
+    """The last value printed under each name; a name that is missing or not finite is an error."""
+    found = {}
+    for name, number in VALUE.findall(log):
+        found[name.lower()] = float(number)
+    result = {}
+    for name in names:
+        value = found.get(name.lower())
+        if value is None or not np.isfinite(value):
+            raise SimulationError(f"the run printed no finite value for {name}")
+        result[name] = value
+    return result
+
+
+def table(path, columns):
+    """Columns written by wrdata with wr_singlescale and wr_vecnames, as arrays by name."""
+    path = Path(path)
+    if not path.exists():
+        raise SimulationError(f"the run wrote no {path.name}")
+    with path.open() as handle:
+        header = handle.readline().split()
+    data = np.loadtxt(path, skiprows=1, ndmin=2)
+    if data.shape[0] < 2 or data.shape[1] != len(header):
+        raise SimulationError(f"{path.name} holds {data.shape[0]} rows of {data.shape[1]} columns under {len(header)} names")
+    named = {name.lower(): data[:, index] for index, name in enumerate(header)}
+    missing = [column for column in columns if column.lower() not in named]
+    if missing:
+        raise SimulationError(f"{path.name} lacks {', '.join(missing)}")
+    return {column: named[column.lower()] for column in columns}
+
+
+def first_point(path):
+    """Node voltages at the first time point of an ASCII raw file, without device-internal nodes."""
+    path = Path(path)
+    if not path.exists():
+        raise SimulationError(f"the run wrote no {path.name}")
+    lines = path.read_text().split("\n")
+    try:
+        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+        names = [lines[lines.index("Variables:") + 1 + index].split()[1] for index in range(count)]
+        start = lines.index("Values:") + 1
+        numbers = [float(lines[start].split()[1])] + [float(lines[start + index].strip()) for index in range(1, count)]
+    except (StopIteration, ValueError, IndexError) as error:
+        raise SimulationError(f"{path.name} is not an ASCII raw file with one point or more: {error}") from None
+    return {name: value for name, value in zip(names, numbers)
+            if name.startswith("v(") and "#" not in name and np.isfinite(value)}

@@ -1,0 +1,171 @@
+"""The oscillator at one corner: regulator, bias and ring on transistors, and the model fitted to them."""
+
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+
+import numpy as np
+
+from mallard import spice
+
+CONTROLS = (-0.2, -0.1, 0.0, 0.1, 0.2)
+FILTER_NODES = ("xpll.vcp", "xpll.vcn", "xpll.xlf.zp", "xpll.xlf.zn")
+
+
+@dataclass
+class Lock:
+    """A band and control at which the ring runs at the target, and the fitted model around it."""
+
+    band: int
+    vd: float
+    vcm: float
+    swings: np.ndarray
+    frequencies: np.ndarray
+    controls: np.ndarray
+    current: float
+    current_slope: float
+    divider_delay: float = 40e-12
+
+    @property
+    def swing(self):
+        return float(np.interp(self.vd, self.controls, self.swings))
+
+    @property
+    def kvco(self):
+        slope = np.gradient(self.frequencies, self.controls)
+        return float(np.interp(self.vd, self.controls, slope))
+
+    @property
+    def ring_gain(self):
+        slope = np.gradient(self.frequencies, self.swings)
+        return float(np.interp(self.swing, self.swings, slope))
+
+    def ring_parameters(self):
+        order = np.argsort(self.swings)
+        words = [f"s{index + 1}={self.swings[point]:.6f} f{index + 1}={self.frequencies[point]:.6e}"
+                 for index, point in enumerate(order)]
+        return " ".join(words) + f" i0={self.current:.6e} gi={self.current_slope:.6e}"
+
+    def oscillator_parameters(self, ratio):
+        return self.ring_parameters() + f" ratio={ratio} delay={self.divider_delay:.4e}"
+
+    def filter_conditions(self):
+        high, low = self.vcm + 0.5 * self.vd, self.vcm - 0.5 * self.vd
+        return dict(zip(FILTER_NODES, (high, low, high, low)))
+
+
+def nominal(target, vdd=0.7):
+    """A model with the plan's figures, for closing the loop before the transistors are fitted."""
+    controls = np.array(CONTROLS)
+    swings = 0.45 + 0.13 * controls
+    frequencies = target * (1 + 4.0 * (swings - 0.45) + 0.02)
+    vd = float(np.interp(target, frequencies, controls))
+    return Lock(4, vd, 0.5 * vdd, swings, frequencies, controls, 0.6e-3, 3e-3)
+
+
+SWEEP = """
+vsupply vdd 0 {{vdd}}
+vsupplyx vddx 0 {{vdd}}
+ven en 0 {{vdd}}
+vpreset preset 0 0
+vband0 band0 0 {{{band0}*vdd}}
+vband1 band1 0 {{{band1}*vdd}}
+vband2 band2 0 {{{band2}*vdd}}
+
+* references and control about the bias block's common mode
+xbias vdd 0 en preset vcm vref0 nbias vtap0 vtap1 vtap2 vtap3 vtap4 vtap5 vtap6 vtap7 mr_bias
+vcontrol vd 0 {control}
+ecp vcp half vcm 0 1
+ehalf half 0 vd 0 0.5
+ecn vcn 0 vcm half 1
+
+* regulator, ring and buffer with its output loads
+xreg vdd 0 vcp vcn vref0 vcm nbias en vp vn mr_reg
+vsense vp vpload 0
+xring vdd 0 vpload vn band0 band1 band2 ph1 ph2 ph3 mr_ring
+{buffer}
+xloadp1 0 vddx clkp loadp1 INVx4_ASAP7_75t_R
+xloadp2 0 vddx clkp loadp2 INVx4_ASAP7_75t_R
+xloadn1 0 vddx clkn loadn1 INVx4_ASAP7_75t_R
+xloadn2 0 vddx clkn loadn2 INVx4_ASAP7_75t_R
+cwirep clkp 0 {{0.15f*wire}}
+cwiren clkn 0 {{0.15f*wire}}
+{conditions}
+{analysis}
+"""
+BUFFER = "xbuf vdd 0 ph1 vpload vn clkp clkn mr_buf"
+# The buffer's clocked stages have no operating point of their own, so the state is found without
+# them, with kit inverters as the ring's load, and the runs start from it.
+STAND_IN = """xopstand1 0 vddx ph1 opstand1 INVx1_ASAP7_75t_R
+xopstand2 0 vddx ph1 opstand2 INVx1_ASAP7_75t_R
+ropstandp clkp 0 1meg
+ropstandn clkn 0 1meg"""
+# Pinning one ring node near mid-swing breaks the ring's loop for the operating point, and the
+# node sets steer the references past their start-up states.
+PIN = """.nodeset v(vref0)=0.456 v(nbias)=0.29 v(vcm)=0.35 v(vp)=0.555 v(vn)=0.1
+.ic v(ph1)=0.3"""
+SEGMENT = 6e-9
+SETTLE = 2e-9
+WORKERS = 2
+
+
+def deck(band, control, buffer, conditions, analysis):
+    bits = {f"band{bit}": (band >> bit) & 1 for bit in range(3)}
+    return SWEEP.format(control=control, buffer=buffer, conditions=conditions, analysis=analysis, **bits)
+
+
+def operating_state(setup, band):
+    """Node voltages of bias, regulator and ring at the start of a run, found without the buffer."""
+    analysis = ".tran 1p 1p 0 1p\n.control\nset filetype=ascii\nrun\nwrite state.raw\n.endc"
+    spice.run(deck(band, 0.0, STAND_IN, PIN, analysis), setup.folder, "vco_state", setup.header, setup.netlist)
+    state = spice.first_point(setup.folder / "state.raw")
+    return {node: value for node, value in state.items() if "opstand" not in node}
+
+
+def measure_segments(setup, name, band, controls, state):
+    """Frequency, VP-VN, ring current and common mode at each control, one segment a control."""
+    points = []
+    for index, control in enumerate(controls):
+        start = index * SEGMENT
+        points += [f"{start + (100e-12 if index else 0):.4e} {control:.4f}", f"{start + SEGMENT:.4e} {control:.4f}"]
+    conditions = ".ic " + " ".join(f"{node}={value:.6g}" for node, value in state.items())
+    lines = [f".tran 2p {len(controls) * SEGMENT:.4e} 0 2p uic", ".control", "run",
+             "let railswing = v(vpload) - v(vn)"]
+    for index in range(len(controls)):
+        begin, end = index * SEGMENT + SETTLE, (index + 1) * SEGMENT
+        lines += [f"meas tran first{index} when v(clkp)={{0.5*vdd}} rise=1 from={begin:.4e} to={end:.4e}",
+                  f"meas tran edges{index} when v(clkp)={{0.5*vdd}} rise=11 from={begin:.4e} to={end:.4e}",
+                  f"let frequency{index} = 10/(edges{index}-first{index})",
+                  f"meas tran swing{index} avg railswing from=$&first{index} to=$&edges{index}",
+                  f"meas tran ring{index} avg i(vsense) from=$&first{index} to=$&edges{index}",
+                  f"meas tran common{index} avg v(vcm) from=$&first{index} to=$&edges{index}",
+                  f"print frequency{index} swing{index} ring{index} common{index}"]
+    lines.append(".endc")
+    body = deck(band, f"pwl({' '.join(points)})", BUFFER, conditions, "\n".join(lines))
+    log = spice.run(body, setup.folder, name, setup.header, setup.netlist)
+    names = [f"{kind}{index}" for index in range(len(controls)) for kind in ("frequency", "swing", "ring", "common")]
+    found = spice.values(log, names)
+    return [tuple(found[f"{kind}{index}"] for kind in ("frequency", "swing", "ring", "common")) for index in range(len(controls))]
+
+
+def fit(setup, target, bands=range(8)):
+    """Pick the band whose middle lies nearest the target, then fit frequency and current over its control range."""
+    state = operating_state(setup, 0)
+    with ThreadPoolExecutor(WORKERS) as pool:
+        middle = dict(zip(bands, pool.map(lambda band: measure_segments(setup, f"vco_b{band}", band, [0.0], state)[0], bands)))
+    for band, (frequency, swing, ring, _) in middle.items():
+        setup.note(f"vco band {band} at vd 0: {frequency / 1e9:.4f} GHz, VP-VN {swing * 1e3:.1f} mV, ring {ring * 1e3:.3f} mA")
+    band = min(middle, key=lambda code: abs(middle[code][0] - target))
+    results = measure_segments(setup, f"vco_b{band}_sweep", band, CONTROLS, state)
+    controls = np.array(CONTROLS)
+    frequencies, swings, ring, common = (np.array(column) for column in zip(*results))
+    for vd, frequency, swing in zip(controls, frequencies, swings):
+        setup.note(f"vco band {band} at vd {vd * 1e3:+.0f} mV: {frequency / 1e9:.4f} GHz, VP-VN {swing * 1e3:.1f} mV")
+    if np.any(np.diff(frequencies) <= 0) or np.any(np.diff(swings) <= 0):
+        raise spice.SimulationError(f"band {band}: frequency or VP-VN does not rise with the control")
+    if not frequencies[0] <= target <= frequencies[-1]:
+        raise spice.SimulationError(f"band {band} spans {frequencies[0] / 1e9:.3f} to {frequencies[-1] / 1e9:.3f} GHz, "
+                                    f"which misses the target {target / 1e9:.4f} GHz")
+    vd = float(np.interp(target, frequencies, controls))
+    slope, _ = np.polyfit(swings, ring, 1)
+    middle_index = len(CONTROLS) // 2
+    return Lock(band, vd, float(common[middle_index]), swings, frequencies, controls, float(ring[middle_index]), float(slope))

@@ -1,0 +1,83 @@
+import numpy as np
+import pytest
+
+from mallard import spice, vco
+from mallard.spice import SimulationError
+
+
+def test_values_takes_the_last_print_of_each_name():
+    log = "frequency = 4.6e9\nswing = 4.4e-01\nfrequency = 4.7e9\n"
+    assert spice.values(log, ["frequency", "swing"]) == {"frequency": 4.7e9, "swing": 0.44}
+
+
+@pytest.mark.parametrize("log", ["", "frequency = nan\n", "frequency = \n", "frequency = 4e9 Hz extra\n"])
+def test_values_missing_or_garbled_fails(log):
+    with pytest.raises(SimulationError):
+        spice.values(log, ["frequency"])
+
+
+def test_table_reads_named_columns(tmp_path):
+    path = tmp_path / "run.dat"
+    path.write_text(" time v(fb)\n 0 0\n 1e-12 0.7\n 2e-12 0.0\n")
+    data = spice.table(path, ["time", "v(fb)"])
+    assert np.allclose(data["v(fb)"], [0, 0.7, 0])
+
+
+@pytest.mark.parametrize("text", [" time v(fb)\n 0 0\n", " time v(fb)\n 0 0 1\n 1 1 1\n", " time v(ref)\n 0 0\n 1 1\n"])
+def test_table_short_ragged_or_unnamed_fails(tmp_path, text):
+    path = tmp_path / "run.dat"
+    path.write_text(text)
+    with pytest.raises((SimulationError, ValueError)):
+        spice.table(path, ["time", "v(fb)"])
+
+
+def test_table_missing_file_fails(tmp_path):
+    with pytest.raises(SimulationError):
+        spice.table(tmp_path / "absent.dat", ["time"])
+
+
+def test_lock_gains_from_a_known_line():
+    controls = np.array([-0.2, -0.1, 0.0, 0.1, 0.2])
+    swings = 0.45 + 0.1 * controls
+    frequencies = 4.6875e9 + 2e9 * controls
+    lock = vco.Lock(3, 0.05, 0.35, swings, frequencies, controls, 6e-4, 3e-3)
+    assert lock.kvco == pytest.approx(2e9)
+    assert lock.ring_gain == pytest.approx(2e10)
+    assert lock.swing == pytest.approx(0.455)
+    conditions = lock.filter_conditions()
+    assert conditions["xpll.vcp"] - conditions["xpll.vcn"] == pytest.approx(0.05)
+
+
+RAW = """Title: * state
+Plotname: Transient Analysis
+Flags: real
+No. Variables: 4
+No. Points: 2
+Variables:
+\t0\ttime\ttime
+\t1\tv(vp)\tvoltage
+\t2\ti(vsupply)\tcurrent
+\t3\tv(n.xring.xn1.nlp#di)\tvoltage
+Values:
+ 0\t0.000000e+00
+\t5.550000e-01
+\t-1.2e-03
+\t1.0e-01
+ 1\t1.000000e-12
+\t5.560000e-01
+\t-1.2e-03
+\t1.0e-01
+"""
+
+
+def test_first_point_keeps_node_voltages_only(tmp_path):
+    path = tmp_path / "state.raw"
+    path.write_text(RAW)
+    assert spice.first_point(path) == {"v(vp)": 0.555}
+
+
+def test_first_point_truncated_fails(tmp_path):
+    path = tmp_path / "state.raw"
+    path.write_text(RAW.split("Values:")[0])
+    with pytest.raises(SimulationError):
+        spice.first_point(path)
