@@ -24,7 +24,7 @@ Cw1 mid1 vss {0.15f*wire}
 Cw2 mid2 vss {0.15f*wire}
 .ends mr_bias_nor3
 
-* nbias is the gate of a diode-connected nmos_lvt l=42n nfin=4 carrying 5 uA at tt. The current is
+* nbias is the gate of a diode-connected nmos_lvt l=42n nfin=4 (four units) carrying 5 uA at tt. The current is
 * PTAT and scales with 1/rscale, about 3.3 uA at ss_cold and 8.3 uA at ff_hot.
 .subckt mr_bias vdd vss en preset vcm vref0 nbias vtap0 vtap1 vtap2 vtap3 vtap4 vtap5 vtap6 vtap7
 
@@ -32,24 +32,65 @@ Cw2 mid2 vss {0.15f*wire}
 Xenb vdd vss en enb mr_bias_inv np=2 nn=2
 
 * reference core
-Npass vout pg vdd vdd pmos_slvt l=42n nfin=8 ; 5 uA, twice the amplifier load so it balances at zero offset, wide to stay saturated at ss hot
-Ra vout a {20k*rscale} ; PTAT share of V0 against R1, sets its temperature slope
-Rb vout b {20k*rscale} ; equal to Ra for equal branch currents
-R1 b c {27k*rscale} ; delta-Vgs of the 1:8 pair at 2.5 uA
-Nd1 a a vss vss nmos_sram l=42n nfin=4 ; weak inversion at 0.6 uA a fin, Vgs near 0.4 V is the CTAT part
-Nd2 c c vss vss nmos_sram l=42n nfin=32 ; eight times Nd1
+* Matched devices are split into unit instances so that each unit carries its own threshold
+* offset, as a wider device would average it.
+Npassa vout pg vdd vdd pmos_slvt l=42n nfin=1 ; 5 uA in eight units, twice the amplifier load so it balances at zero offset
+Npassb vout pg vdd vdd pmos_slvt l=42n nfin=1 ; unit of Npass
+Npassc vout pg vdd vdd pmos_slvt l=42n nfin=1 ; unit of Npass
+Npassd vout pg vdd vdd pmos_slvt l=42n nfin=1 ; unit of Npass
+Npasse vout pg vdd vdd pmos_slvt l=42n nfin=1 ; unit of Npass
+Npassf vout pg vdd vdd pmos_slvt l=42n nfin=1 ; unit of Npass
+Npassg vout pg vdd vdd pmos_slvt l=42n nfin=1 ; unit of Npass
+Npassh vout pg vdd vdd pmos_slvt l=42n nfin=1 ; unit of Npass
+Ra vout a {21k*rscale} ; PTAT share of V0 against R1, sets its temperature slope
+Rb vout b {21k*rscale} ; equal to Ra for equal branch currents
+R1 b c {43k*rscale} ; delta-Vgs of the 1:32 pair at 2.5 uA
+Nd1a a a vss vss nmos_sram l=42n nfin=1 ; weak inversion at 0.6 uA a fin, Vgs near 0.4 V is the CTAT part
+Nd1b a a vss vss nmos_sram l=42n nfin=1 ; unit of Nd1
+Nd1c a a vss vss nmos_sram l=42n nfin=1 ; unit of Nd1
+Nd1d a a vss vss nmos_sram l=42n nfin=1 ; unit of Nd1
+Nd2a c c vss vss nmos_sram l=42n nfin=16 ; 32 times Nd1 for a 110 mV delta-Vgs, large against offsets
+Nd2b c c vss vss nmos_sram l=42n nfin=16 ; unit of Nd2
+Nd2c c c vss vss nmos_sram l=42n nfin=16 ; unit of Nd2
+Nd2d c c vss vss nmos_sram l=42n nfin=16 ; unit of Nd2
+Nd2e c c vss vss nmos_sram l=42n nfin=16 ; unit of Nd2
+Nd2f c c vss vss nmos_sram l=42n nfin=16 ; unit of Nd2
+Nd2g c c vss vss nmos_sram l=42n nfin=16 ; unit of Nd2
+Nd2h c c vss vss nmos_sram l=42n nfin=16 ; unit of Nd2
 Ccomp vout vss {1p*cscale} ; dominant pole once the bypass opens
 
 * error amplifier
-Nin1 o1 b tail vss nmos_slvt l=42n nfin=2 ; inputs near 0.4 V leave 0.18 V for the tail
-Nin2 pg a tail vss nmos_slvt l=42n nfin=2 ; output side, V(a) rising pulls pg down
-Nld1 o1 o1 vdd vdd pmos_slvt l=42n nfin=4 ; 2.5 uA, same density as Npass
-Nld2 pg o1 vdd vdd pmos_slvt l=42n nfin=4 ; mirror of Nld1
+Nin1a o1 b tail vss nmos_slvt l=42n nfin=1 ; inputs near 0.4 V leave 0.18 V for the tail
+Nin1b o1 b tail vss nmos_slvt l=42n nfin=1 ; unit of Nin1
+Nin1c o1 b tail vss nmos_slvt l=42n nfin=1 ; unit of Nin1
+Nin1d o1 b tail vss nmos_slvt l=42n nfin=1 ; unit of Nin1
+Nin2a pg a tail vss nmos_slvt l=42n nfin=1 ; output side, V(a) rising pulls pg down
+Nin2b pg a tail vss nmos_slvt l=42n nfin=1 ; unit of Nin2
+Nin2c pg a tail vss nmos_slvt l=42n nfin=1 ; unit of Nin2
+Nin2d pg a tail vss nmos_slvt l=42n nfin=1 ; unit of Nin2
+Nld1a o1 o1 vdd vdd pmos_slvt l=42n nfin=1 ; 2.5 uA, same density as Npass
+Nld1b o1 o1 vdd vdd pmos_slvt l=42n nfin=1 ; unit of Nld1
+Nld1c o1 o1 vdd vdd pmos_slvt l=42n nfin=1 ; unit of Nld1
+Nld1d o1 o1 vdd vdd pmos_slvt l=42n nfin=1 ; unit of Nld1
+Nld2a pg o1 vdd vdd pmos_slvt l=42n nfin=1 ; mirror of Nld1
+Nld2b pg o1 vdd vdd pmos_slvt l=42n nfin=1 ; unit of Nld2
+Nld2c pg o1 vdd vdd pmos_slvt l=42n nfin=1 ; unit of Nld2
+Nld2d pg o1 vdd vdd pmos_slvt l=42n nfin=1 ; unit of Nld2
 Ntail tail nbias vss vss nmos_lvt l=42n nfin=4 ; copy of the nbias diode, 5 uA
 
 * nbias
-Npnb nbias pg vdd vdd pmos_slvt l=42n nfin=8 ; copy of Npass, 5 uA
-Nnb nbias nbias vss vss nmos_lvt l=42n nfin=4 ; the stated nbias reference device
+Npnba nbias pg vdd vdd pmos_slvt l=42n nfin=1 ; copy of Npass, 5 uA
+Npnbb nbias pg vdd vdd pmos_slvt l=42n nfin=1 ; unit of Npnb
+Npnbc nbias pg vdd vdd pmos_slvt l=42n nfin=1 ; unit of Npnb
+Npnbd nbias pg vdd vdd pmos_slvt l=42n nfin=1 ; unit of Npnb
+Npnbe nbias pg vdd vdd pmos_slvt l=42n nfin=1 ; unit of Npnb
+Npnbf nbias pg vdd vdd pmos_slvt l=42n nfin=1 ; unit of Npnb
+Npnbg nbias pg vdd vdd pmos_slvt l=42n nfin=1 ; unit of Npnb
+Npnbh nbias pg vdd vdd pmos_slvt l=42n nfin=1 ; unit of Npnb
+Nnba nbias nbias vss vss nmos_lvt l=42n nfin=1 ; the nbias reference device, nfin=4 in four units
+Nnbb nbias nbias vss vss nmos_lvt l=42n nfin=1 ; unit of Nnb
+Nnbc nbias nbias vss vss nmos_lvt l=42n nfin=1 ; unit of Nnb
+Nnbd nbias nbias vss vss nmos_lvt l=42n nfin=1 ; unit of Nnb
 Cnb nbias vss {0.2p*cscale} ; holds nbias against rail steps and tail kickback
 
 * start-up
@@ -94,10 +135,11 @@ Xedb vdd vss ed edb mr_bias_inv np=1 nn=1
 Xbyp vdd vss en edb gbyp mr_bias_nand
 
 * supply check
-* The timer waits for vdd above V0/0.76, about 0.6 V. With en tied to a slow vdd ramp the bypass
-* would otherwise open before the core regulates and leave V0 low for tens of microseconds.
-Rvd1 cmt vdiv {240k*rscale} ; vdiv = 0.76 vdd
-Rvd2 vdiv vss {760k*rscale} ; vdiv = 0.76 vdd
+* The timer waits for vdd above V0/0.85, about 0.54 V. With en tied to a slow vdd ramp the bypass
+* would otherwise open before the core regulates and leave V0 low for tens of microseconds. The
+* threshold stays 80 mV under the lowest supply, so comparator offset cannot hold the bypass on.
+Rvd1 cmt vdiv {150k*rscale} ; vdiv = 0.85 vdd
+Rvd2 vdiv vss {850k*rscale} ; vdiv = 0.85 vdd
 Nvc1 vd1 vdiv vtl vss nmos_slvt l=42n nfin=2 ; compares vdiv with the core output
 Nvc2 vok vout vtl vss nmos_slvt l=42n nfin=2 ; compares vdiv with the core output
 Nvl1 vd1 vd1 vdd vdd pmos_slvt l=42n nfin=1 ; mirror load

@@ -18,23 +18,23 @@ Xic3 vdd vss icp3 icp3b mr_cp_inv
 * Taps are fractions of vdd measured down from vdd, in steps of 6.0% at the pump output.
 * The steps widen slightly with the code to undo the n mirror's compression at high current.
 * The enable switch sits at the bottom, where its drop only scales the taps.
-Rl0 vdd tap0 {98815.13*rscale} ; code 0 puts 99 mV on the trim resistor
-Rl1 tap0 tap1 {6059.90*rscale} ; code 1
-Rl2 tap1 tap2 {6445.20*rscale} ; code 2
-Rl3 tap2 tap3 {6856.74*rscale} ; code 3
-Rl4 tap3 tap4 {7295.82*rscale} ; code 4
-Rl5 tap4 tap5 {7763.86*rscale} ; code 5
-Rl6 tap5 tap6 {8262.17*rscale} ; code 6
-Rl7 tap6 tap7 {8793.86*rscale} ; code 7
-Rl8 tap7 tap8 {9361.44*rscale} ; code 8
-Rl9 tap8 tap9 {9967.93*rscale} ; code 9
-Rl10 tap9 tap10 {10617.21*rscale} ; code 10
-Rl11 tap10 tap11 {11313.07*rscale} ; code 11
-Rl12 tap11 tap12 {12060.38*rscale} ; code 12
-Rl13 tap12 tap13 {12863.65*rscale} ; code 13
-Rl14 tap13 tap14 {13729.92*rscale} ; code 14
-Rl15 tap14 tap15 {14666.46*rscale} ; code 15
-Rl16 tap15 lbot {455127.3*rscale} ; ladder carries 1 uA at 0.7 V
+Rl0 vdd tap0 {97189.94*rscale} ; code 0 puts 99 mV on the trim resistor
+Rl1 tap0 tap1 {5949.81*rscale} ; code 1
+Rl2 tap1 tap2 {6314.37*rscale} ; code 2
+Rl3 tap2 tap3 {6704.19*rscale} ; code 3
+Rl4 tap3 tap4 {7120.38*rscale} ; code 4
+Rl5 tap4 tap5 {7563.03*rscale} ; code 5
+Rl6 tap5 tap6 {8034.16*rscale} ; code 6
+Rl7 tap6 tap7 {8534.94*rscale} ; code 7
+Rl8 tap7 tap8 {9067.35*rscale} ; code 8
+Rl9 tap8 tap9 {9633.58*rscale} ; code 9
+Rl10 tap9 tap10 {10236.31*rscale} ; code 10
+Rl11 tap10 tap11 {10877.34*rscale} ; code 11
+Rl12 tap11 tap12 {11560.59*rscale} ; code 12
+Rl13 tap12 tap13 {12287.63*rscale} ; code 13
+Rl14 tap13 tap14 {13062.73*rscale} ; code 14
+Rl15 tap14 tap15 {13888.71*rscale} ; code 15
+Rl16 tap15 lbot {461974.9*rscale} ; ladder carries 1 uA at 0.7 V
 Nlen lbot en vss vss nmos_lvt l=20n nfin=2 ; drop of a few millivolts at 1 uA is a pure scale
 
 * Tap selection tree
@@ -91,28 +91,28 @@ Ngro gref en vdd vdd pmos_lvt l=20n nfin=1 ; reference off while disabled
 
 * Trim resistor and reference device
 Rvi vdd vres {31k*rscale} ; same kind as the filter resistor, so Icp*R holds
-Npvi nbias gref vres vdd pmos_slvt l=42n nfin=4 ; may run in triode at code 15, the loop absorbs it
+Npvi nbias gref vres vdd pmos_slvt l=42n nfin=8 ; runs in triode at code 15 and ss, the loop absorbs it
 
 * Bias for the sources
-Nnref nbias nbias vss vss nmos_slvt l=84n nfin=2 ; a quarter of each n source
+Nnref nbias nbias vss vss nmos_slvt l=84n nfin=4 ; a quarter of each n source
 Nnbo nbias enb vss vss nmos_lvt l=20n nfin=1 ; every n source off while disabled
 
 * Sources
 * The p sources take their gate from the common-mode loop, which matches them to the n sources.
 Npm1 srcp1 pbias vdd vdd pmos_slvt l=84n nfin=16 ; four times the mirror load of the common-mode amplifier
 Npm2 srcp2 pbias vdd vdd pmos_slvt l=84n nfin=16 ; four times the mirror load of the common-mode amplifier
-Nnm1 srcn1 nbias vss vss nmos_slvt l=84n nfin=8 ; four times the reference
-Nnm2 srcn2 nbias vss vss nmos_slvt l=84n nfin=8 ; four times the reference
+Nnm1 srcn1 nbias vss vss nmos_slvt l=84n nfin=16 ; four times the reference, low density for headroom at ss
+Nnm2 srcn2 nbias vss vss nmos_slvt l=84n nfin=16 ; four times the reference, low density for headroom at ss
 
 * Steering switches
-Nsp1o vcp upb srcp1 vdd pmos_slvt l=20n nfin=4 ; up pushes into vcp
-Nsp1d dump up srcp1 vdd pmos_slvt l=20n nfin=4 ; dump side, same size
-Nsn2o vcn up srcn2 vss nmos_slvt l=20n nfin=4 ; up pulls from vcn
-Nsn2d dump upb srcn2 vss nmos_slvt l=20n nfin=4 ; dump side, same size
-Nsp2o vcn dnb srcp2 vdd pmos_slvt l=20n nfin=4 ; dn pushes into vcn
-Nsp2d dump dn srcp2 vdd pmos_slvt l=20n nfin=4 ; dump side, same size
-Nsn1o vcp dn srcn1 vss nmos_slvt l=20n nfin=4 ; dn pulls from vcp
-Nsn1d dump dnb srcn1 vss nmos_slvt l=20n nfin=4 ; dump side, same size
+Nsp1o vcp upb srcp1 vdd pmos_slvt l=20n nfin=8 ; up pushes into vcp
+Nsp1d dump up srcp1 vdd pmos_slvt l=20n nfin=8 ; dump side, same size
+Nsn2o vcn up srcn2 vss nmos_slvt l=20n nfin=8 ; up pulls from vcn
+Nsn2d dump upb srcn2 vss nmos_slvt l=20n nfin=8 ; dump side, same size
+Nsp2o vcn dnb srcp2 vdd pmos_slvt l=20n nfin=8 ; dn pushes into vcn
+Nsp2d dump dn srcp2 vdd pmos_slvt l=20n nfin=8 ; dump side, same size
+Nsn1o vcp dn srcn1 vss nmos_slvt l=20n nfin=8 ; dn pulls from vcp
+Nsn1d dump dnb srcn1 vss nmos_slvt l=20n nfin=8 ; dump side, same size
 
 * Dump node
 * The dump only carries the difference of the p and n currents, so a self-biased
@@ -127,13 +127,13 @@ Cdump dump vss {50f*cscale} ; absorbs the steering transients
 Nca1 cmx vcp cma1 vss nmos_slvt l=84n nfin=4 ; senses vcp
 Nca2 pbias vcm cma2 vss nmos_slvt l=84n nfin=4 ; reference side
 Rca cma1 cma2 {50k*rscale} ; degeneration keeps the pair linear over vd of 0.2 V
-Ncta1 cma1 nbias vss vss nmos_slvt l=84n nfin=1 ; half the reference current
-Ncta2 cma2 nbias vss vss nmos_slvt l=84n nfin=1 ; half the reference current
+Ncta1 cma1 nbias vss vss nmos_slvt l=84n nfin=2 ; half the reference current
+Ncta2 cma2 nbias vss vss nmos_slvt l=84n nfin=2 ; half the reference current
 Ncb1 cmx vcn cmb1 vss nmos_slvt l=84n nfin=4 ; senses vcn
 Ncb2 pbias vcm cmb2 vss nmos_slvt l=84n nfin=4 ; reference side
 Rcb cmb1 cmb2 {50k*rscale} ; degeneration keeps the pair linear over vd of 0.2 V
-Nctb1 cmb1 nbias vss vss nmos_slvt l=84n nfin=1 ; half the reference current
-Nctb2 cmb2 nbias vss vss nmos_slvt l=84n nfin=1 ; half the reference current
+Nctb1 cmb1 nbias vss vss nmos_slvt l=84n nfin=2 ; half the reference current
+Nctb2 cmb2 nbias vss vss nmos_slvt l=84n nfin=2 ; half the reference current
 Ncx cmx cmx vdd vdd pmos_slvt l=84n nfin=4 ; mirror load, same density as the p sources
 Ncy pbias cmx vdd vdd pmos_slvt l=84n nfin=4 ; mirror load, output at pbias
 Cpbias pbias vdd {1p*cscale} ; dominant pole, the loop sees the filter resistor above 1 MHz

@@ -21,7 +21,7 @@ Nn2 out selb vss vss nmos_lvt l=20n nfin=1 ; pull-down when not selected
 * One side of the preset. The selected tap reaches the control and C1 nodes through an n
 * path and a p path in parallel. While preset is low the n path is parked at vdd and the p
 * path at vss, so every output device has its gate off against a mid-rail node and a rail,
-* and leaks only tens of pA even when the taps float to a rail.
+* and leaks at most about 1.5 nA (ff_hot) even when the taps float to a rail.
 .subckt mr_lf_side vdd vss tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7
 + selb0 selb1 selb2 selb3 selb4 selb5 selb6 selb7 on onb ctl c1
 Nmn0 tap0 sel0 busn vss nmos_slvt l=20n nfin=40 ; about 350 ohm at mid-rail, ss_cold
@@ -55,7 +55,7 @@ Cw2 busp vss {0.15f*wire}
 * Filter
 Rp vcp zp {6.5k*rscale} ; zero at a fifth of the 5.3 MHz crossover with C1
 C1p zp vss {23.1p*cscale} ; 24 pF in all, from Icp, Kvco, N and the crossover
-C2p vcp vss {0.96p*cscale} ; C1/24, third pole at five times the crossover
+C2p vcp vss {0.96p*cscale} ; a 25th of the total, third pole at five times the crossover
 Rn vcn zn {6.5k*rscale} ; same as the vcp side
 C1n zn vss {23.1p*cscale} ; same as the vcp side
 C2n vcn vss {0.96p*cscale} ; same as the vcp side

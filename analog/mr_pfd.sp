@@ -32,10 +32,15 @@ Nn3 s2 c s3 vss nmos_lvt l=20n nfin=4 ; stack of four
 Nn4 s3 d vss vss nmos_lvt l=20n nfin=4 ; stack of four
 .ends
 
+.subckt mr_pfd_drv vdd vss a y
+Np1 y a vdd vdd pmos_lvt l=20n nfin=4 ; drives two 8-fin steering switches of the pump
+Nn1 y a vss vss nmos_lvt l=20n nfin=4 ; drives two 8-fin steering switches of the pump
+.ends
+
 * Slow inverter for the reset delay
 .subckt mr_pfd_slow vdd vss a y
-Np1 y a vdd vdd pmos_lvt l=100n nfin=1 ; long channel sets the reset delay
-Nn1 y a vss vss nmos_lvt l=100n nfin=1 ; long channel sets the reset delay
+Np1 y a vdd vdd pmos_lvt l=130n nfin=1 ; long channel sets the reset delay, 25 ps or more at ff and -40 C
+Nn1 y a vss vss nmos_lvt l=130n nfin=1 ; long channel sets the reset delay, 25 ps or more at ff and -40 C
 .ends
 
 .subckt mr_pfd vdd vss ref fb up upb dn dnb
@@ -65,15 +70,15 @@ Xd2 vdd vss rd1 rstd mr_pfd_inv
 * The true output goes through an always-on transmission gate so that up and upb
 * cross within a few picoseconds, as the pump's steering pairs need.
 Xuo1 vdd vss ub ui mr_pfd_inv
-Xuo2 vdd vss ui upb mr_pfd_inv
+Xuo2 vdd vss ui upb mr_pfd_drv
 Nut1 ub vdd ut vss nmos_lvt l=20n nfin=2 ; delay match for one inverter
 Nut2 ub vss ut vdd pmos_lvt l=20n nfin=2 ; delay match for one inverter
-Xuo3 vdd vss ut up mr_pfd_inv
+Xuo3 vdd vss ut up mr_pfd_drv
 Xdo1 vdd vss db di mr_pfd_inv
-Xdo2 vdd vss di dnb mr_pfd_inv
+Xdo2 vdd vss di dnb mr_pfd_drv
 Ndt1 db vdd dt vss nmos_lvt l=20n nfin=2 ; delay match for one inverter
 Ndt2 db vss dt vdd pmos_lvt l=20n nfin=2 ; delay match for one inverter
-Xdo3 vdd vss dt dn mr_pfd_inv
+Xdo3 vdd vss dt dn mr_pfd_drv
 
 * Wire load
 Cw1 refb vss {0.15f*wire}

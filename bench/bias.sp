@@ -26,7 +26,7 @@ Vcopy cd cdm 0
 Ncopy cdm nbias vss vss nmos_lvt l=42n nfin=4 ; same device as the nbias diode
 
 * preset loads, 25 pF each, started at the opposite end of the ladder
-* The ladder joins the taps while preset is low, so preset rises 20 ps into the run, before they can share charge.
+* The ladder ties the taps to vss while preset is low, so preset rises 20 ps into the run, before the loads discharge.
 Ctop vtap7 vss 25p
 Cbot vtap0 vss 25p
 .ic v(vtap7)={vdd*0.25/0.7} v(vtap0)={vdd*0.45/0.7}
@@ -45,39 +45,26 @@ set inb_s = $&inb
 set pblock_s = $&pblock
 set vnom_s = $&vnom
 
-* DC coupling from a 1% step on each rail
-let lo = 0.99*vnom
-let hi = 1.01*vnom
-let step = 0.02*vnom
-let vlo = -0.01*vnom
-set lo_s = $&lo
-set hi_s = $&hi
-set step_s = $&step
-set vlo_s = $&vlo
-dc vdd $lo_s $hi_s $step_s
-let v0 = v(vref0) - v(vss)
-let dc_vdd = abs(v0[1] - v0[0])/(v(vdd)[1] - v(vdd)[0])
-set dc_vdd_s = $&dc_vdd
-alter @vdd[dc] = $vnom_s
-dc vss $vlo_s $step_s $step_s
-let v0 = v(vref0) - v(vss)
-let dc_vss = abs(v0[1] - v0[0])/(v(vss)[1] - v(vss)[0])
-set dc_vss_s = $&dc_vss
-
-* small-signal coupling at 1 and 10 MHz
+* rail coupling at 1 Hz, which stands for DC, and at 1 and 10 MHz
+* A 1 Hz point is used for DC because a second operating point at a stepped supply does not
+* always converge with the kit's models at ss_cold.
 alter @vdd[acmag] = 1
-ac dec 1 1e6 1e7
+ac dec 1 1 1e7
 let g = mag(v(vref0) - v(vss))
-let a1 = g[0]
-let a2 = g[1]
+let a0 = g[0]
+let a1 = g[6]
+let a2 = g[7]
+set a0_s = $&a0
 set a1_s = $&a1
 set a2_s = $&a2
 alter @vdd[acmag] = 0
 alter @vss[acmag] = 1
-ac dec 1 1e6 1e7
+ac dec 1 1 1e7
 let g = mag(v(vref0) - v(vss))
-let b1 = g[0]
-let b2 = g[1]
+let b0 = g[0]
+let b1 = g[6]
+let b2 = g[7]
+set b0_s = $&b0
 set b1_s = $&b1
 set b2_s = $&b2
 alter @vss[acmag] = 0
@@ -94,14 +81,14 @@ meas tran t0 when e0=1m cross=last
 let tset = (max(t7, t0) - 30p)*1e9
 let ladder = ion*1e6 - $pblock_s/$vnom_s
 
-let worst_vdd = max(max($dc_vdd_s, $a1_s), $a2_s)
-let worst_vss = max(max($dc_vss_s, $b1_s), $b2_s)
+let worst_vdd = max(max($a0_s, $a1_s), $a2_s)
+let worst_vss = max(max($b0_s, $b1_s), $b2_s)
 echo v0_v = $v0_s
 echo vcm_v = $vcm_s
 echo nbias_ua = $inb_s
 echo power_uw = $pblock_s
-echo v0_vdd_dc_vv = $dc_vdd_s
-echo v0_vss_dc_vv = $dc_vss_s
+echo v0_vdd_dc_vv = $a0_s
+echo v0_vss_dc_vv = $b0_s
 echo v0_vdd_1mhz_vv = $a1_s
 echo v0_vdd_10mhz_vv = $a2_s
 echo v0_vss_1mhz_vv = $b1_s

@@ -1,7 +1,7 @@
 * mr_lf testbench: preset settling, release step and off-state leakage
 
 .param tmove=10n
-.param trel=210n
+.param trel=120n
 
 Vdd vdd 0 {vdd}
 Ven en 0 {vdd}
@@ -25,13 +25,13 @@ Xu 0 vdd su up INVx1_ASAP7_75t_R
 Xub 0 vdd sb upb INVx1_ASAP7_75t_R
 Xcp vdd 0 up upb up upb lo vdd vdd lo vcm en vcp vcn mr_cp
 
-* Leakage copy: preset low, control nodes held at the range ends. After trel the bias
-* block turns its ladder off and the taps float, as they do in lock.
+* Leakage copy: preset low, control nodes held at the range ends. It is read from an
+* operating point with preset low, where the ladder is off and the taps float as in lock.
 Xleak vdd 0 hp hn lo vdd lo vdd vtap0 vtap1 vtap2 vtap3 vtap4 vtap5 vtap6 vtap7 mr_lf
 Vhp hp 0 {vdd*0.45/0.7}
 Vhn hn 0 {vdd*0.25/0.7}
 
-.tran 5p 320n
+.tran 5p 145n
 
 .control
 run
@@ -43,40 +43,45 @@ let e3 = abs(v(vcn)-v(vtap0))
 let e4 = abs(v(xdut.zn)-v(vtap0))
 let e12 = (e1+e2+abs(e1-e2))/2
 let e34 = (e3+e4+abs(e3-e4))/2
-let err = (e12+e34+abs(e12-e34))/2*(time lt 209n)
+let err = (e12+e34+abs(e12-e34))/2*(time lt 119n)
 meas tran tset when err=1m cross=last
 let preset_ns = (tset - 10n)*1e9
-meas tran err_end find err at=209n
+meas tran err_end find err at=119n
 let preset_err_mv = err_end*1e3
 
 * Step on release, measured 20 ns after preset falls
-meas tran vcp_on find v(vcp) at=209n
-meas tran zp_on find v(xdut.zp) at=209n
-meas tran vcp_off find v(vcp) at=230n
-meas tran zp_off find v(xdut.zp) at=230n
-meas tran vcn_on find v(vcn) at=209n
-meas tran vcn_off find v(vcn) at=230n
+meas tran vcp_on find v(vcp) at=119n
+meas tran zp_on find v(xdut.zp) at=119n
+meas tran vcp_off find v(vcp) at=140n
+meas tran zp_off find v(xdut.zp) at=140n
+meas tran vcn_on find v(vcn) at=119n
+meas tran vcn_off find v(vcn) at=140n
 let release_mv = abs(vcp_off - vcp_on)*1e3
 if abs(vcn_off - vcn_on)*1e3 > release_mv
   let release_mv = abs(vcn_off - vcn_on)*1e3
 end
 let release_c1_mv = abs(zp_off - zp_on)*1e3
 
-* Leakage into the held nodes; the phase error is for the lowest pump current, 10 uA
-meas tran ilp avg i(vhp) from=300n to=320n
-meas tran iln avg i(vhn) from=300n to=320n
+set preset_s = $&preset_ns
+set perr_s = $&preset_err_mv
+set rel_s = $&release_mv
+set relc1_s = $&release_c1_mv
+
+* Leakage into the held nodes with preset low; the phase error is for the lowest pump current, 10 uA
+alter @vpr[pwl] = [ 0 0 1n 0 ]
+op
+let ilp = i(vhp)
+let iln = i(vhn)
 let leak_pa = abs(ilp)*1e12
 if abs(iln)*1e12 > leak_pa
   let leak_pa = abs(iln)*1e12
 end
 let leak_ps = abs(ilp - iln)*3.2e-9/(2*10e-6)*1e12
 
-meas tran tap7 find v(vtap7) at=209n
-meas tran tap0 find v(vtap0) at=209n
-echo "preset_ns = $&preset_ns"
-echo "preset_err_mv = $&preset_err_mv"
-echo "release_mv = $&release_mv"
-echo "release_c1_mv = $&release_c1_mv"
+echo "preset_ns = $preset_s"
+echo "preset_err_mv = $perr_s"
+echo "release_mv = $rel_s"
+echo "release_c1_mv = $relc1_s"
 echo "leak_pa = $&leak_pa"
 echo "leak_ps = $&leak_ps"
 .endc

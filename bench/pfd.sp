@@ -1,12 +1,14 @@
-* mr_pfd testbench: reset pulse width, up/dn mismatch and power in lock
+* mr_pfd testbench: reset pulse, up/dn mismatch, power, and the pump's charge per cycle in lock
 
 .param tref=3.2n
 .param tedge=20p
 
 Vdd vdd 0 {vdd}
 Vpfd vpfd 0 {vdd}
+Vcm vcm 0 {vdd/2}
+Vlo lo 0 0
 
-* Reference and feedback drivers, each a kit inverter pair from a 20 ps edge
+* Reference and feedback, each through a kit inverter pair from a 20 ps edge
 Vref refs 0 pulse(0 {vdd} 0.5n {tedge} {tedge} {tref/2-tedge} {tref})
 Vfb fbs 0 pulse(0 {vdd} 0.5n {tedge} {tedge} {tref/2-tedge} {tref})
 Xr1 0 vdd refs refm INVx1_ASAP7_75t_R
@@ -16,27 +18,107 @@ Xf2 0 vdd fbm fb INVx1_ASAP7_75t_R
 
 Xdut vpfd 0 ref fb up upb dn dnb mr_pfd
 
-* Pump switch gates as load
-Xlu1 0 vdd up lu1 INVx1_ASAP7_75t_R
-Xlu2 0 vdd upb lu2 INVx1_ASAP7_75t_R
-Xld1 0 vdd dn ld1 INVx1_ASAP7_75t_R
-Xld2 0 vdd dnb ld2 INVx1_ASAP7_75t_R
+* Pump at code 7 and the filter, preset off
+Xcp vdd 0 up upb dn dnb vdd vdd vdd lo vcm vdd vcp vcn mr_cp
+Xlf vdd 0 vcp vcn lo lo lo lo t0 t1 t2 t3 t4 t5 t6 t7 mr_lf
+Rt8 vdd t7 {1750*rscale}
+Rt7 t7 t6 {200*rscale}
+Rt6 t6 t5 {200*rscale}
+Rt5 t5 t4 {200*rscale}
+Rt4 t4 t3 {200*rscale}
+Rt3 t3 t2 {200*rscale}
+Rt2 t2 t1 {200*rscale}
+Rt1 t1 t0 {200*rscale}
+Rt0 t0 0 {1750*rscale}
 
-.tran 1p 11.5n
+* The floating source holds vd and carries the pump's differential current; the
+* common mode is left to the pump, with equal 1 uS sources to define it at the start.
+Vd vcp vcn 0
+Gcp vcp 0 value={1u*((v(vcp)+v(vcn))/2-v(vcm))}
+Gcn vcn 0 value={1u*((v(vcp)+v(vcn))/2-v(vcm))}
+.nodeset v(vcp)={vdd/2} v(vcn)={vdd/2}
 
-* Measured on the fourth reference edge, at 10.1 ns
-.meas tran up_rise when v(up)='vdd/2' rise=1 td=9.8n
-.meas tran up_fall when v(up)='vdd/2' fall=1 td=9.8n
-.meas tran dn_rise when v(dn)='vdd/2' rise=1 td=9.8n
-.meas tran dn_fall when v(dn)='vdd/2' fall=1 td=9.8n
-.meas tran upb_fall when v(upb)='vdd/2' fall=1 td=9.8n
-.meas tran rst_fall when v(xdut.rst)='vdd/2' fall=1 td=9.8n
-.meas tran rstd_fall when v(xdut.rstd)='vdd/2' fall=1 td=9.8n
-.meas tran delay_ps param='(rstd_fall-rst_fall)*1e12'
-.meas tran ipfd avg i(vpfd) from=6.8n to=10.0n
-.meas tran reset_ps param='(up_fall-up_rise)*1e12'
-.meas tran mismatch_ps param='(up_fall-up_rise-dn_fall+dn_rise)*1e12'
-.meas tran skew_ps param='(upb_fall-up_rise)*1e12'
-.meas tran power_uw param='-ipfd*vdd*1e6'
+.tran 1p 10.4n
+
+.control
+run
+let vsx = v(vdd)[0]
+set vs_s = $&vsx
+let vh = vsx/2
+
+* Detector figures at zero phase error, on the reference edge at 10.1 ns
+meas tran up_rise when v(up)=vh rise=1 td=9.8n
+meas tran up_fall when v(up)=vh fall=1 td=9.8n
+meas tran dn_rise when v(dn)=vh rise=1 td=9.8n
+meas tran dn_fall when v(dn)=vh fall=1 td=9.8n
+meas tran upb_fall when v(upb)=vh fall=1 td=9.8n
+meas tran rst_fall when v(xdut.rst)=vh fall=1 td=9.8n
+meas tran rstd_fall when v(xdut.rstd)=vh fall=1 td=9.8n
+meas tran ipfd avg i(vpfd) from=6.8n to=10n
+meas tran q0 integ i(vd) from=6.8n to=10n
+let reset_ps = (up_fall - up_rise)*1e12
+let mismatch_ps = (up_fall - up_rise - dn_fall + dn_rise)*1e12
+let skew_ps = (upb_fall - up_rise)*1e12
+let delay_ps = (rstd_fall - rst_fall)*1e12
+let power_uw = -ipfd*vsx*1e6
+set reset_s = $&reset_ps
+set mismatch_s = $&mismatch_ps
+set skew_s = $&skew_ps
+set delay_s = $&delay_ps
+set power_s = $&power_uw
+set q0_s = $&q0
+
+* Charge per cycle at the ends of the control range
+alter vd = 0.2
+run
+meas tran qp integ i(vd) from=6.8n to=10n
+set qp_s = $&qp
+alter vd = -0.2
+run
+meas tran qn integ i(vd) from=6.8n to=10n
+set qn_s = $&qn
+
+* Detector and pump gain from a 20 ps lag and lead of the feedback
+alter vd = 0
+alter @vfb[pulse] = [ 0 $vs_s 0.52n 20p 20p 1.58n 3.2n ]
+run
+meas tran qlag integ i(vd) from=6.8n to=10n
+set qlag_s = $&qlag
+alter @vfb[pulse] = [ 0 $vs_s 0.48n 20p 20p 1.58n 3.2n ]
+run
+meas tran qlead integ i(vd) from=6.8n to=10n
+set qlead_s = $&qlead
+
+* Figures
+setplot const
+let gain_ua = ($qlag_s - $qlead_s)/40e-12*1e6
+let kick_fc = abs($q0_s)
+if abs($qp_s) > kick_fc
+  let kick_fc = abs($qp_s)
+end
+if abs($qn_s) > kick_fc
+  let kick_fc = abs($qn_s)
+end
+let kick_fc = kick_fc*1e15
+let spe_ps = kick_fc*1e-15/(gain_ua*1e-6)*1e12
+let q0_fc = $q0_s*1e15
+let qp_fc = $qp_s*1e15
+let qn_fc = $qn_s*1e15
+let lag_fc = $qlag_s*1e15
+let lead_fc = $qlead_s*1e15
+echo "reset_ps = $reset_s"
+echo "mismatch_ps = $mismatch_s"
+echo "skew_ps = $skew_s"
+echo "delay_ps = $delay_s"
+echo "power_uw = $power_s"
+echo "gain_ua = $&gain_ua"
+echo "lag_fc = $&lag_fc"
+echo "lead_fc = $&lead_fc"
+echo "q_vd0_fc = $&q0_fc"
+echo "q_vdpos_fc = $&qp_fc"
+echo "q_vdneg_fc = $&qn_fc"
+echo "kick_fc = $&kick_fc"
+echo "spe_ps = $&spe_ps"
+.endc
 
 .end

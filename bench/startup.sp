@@ -35,6 +35,8 @@ if vcore > 0.40
     end
   end
 end
+* settling, against the core output, which is the value V0 joins once the bypass opens
+* A V0 held more than 1 mV off by an early bypass release counts as not settled.
 let settle = 1e3
 let capture = (vfin - vcore)*1e3
 if started > 0.5

@@ -1,30 +1,32 @@
 mr_reg with mr_ring and mr_bias, frequency of every band at the ends and middle of the control
 
-* One transient walks the eight bands, each through vd = -0.2, 0 and +0.2 V. Each step
-* settles for 2.5 ns and then holds for at least 20 cycles at 2.6 GHz times 1.07 per band.
+* The chip powers up from zero in the first 1 ns and settles for 60 ns, because the operating
+* point of the whole loop fails to converge at some corners. One transient then walks the eight
+* bands, each through vd = -0.2, 0 and +0.2 V. Each step settles for 2.5 ns and then holds for
+* at least 20 cycles at 2.6 GHz times 1.07 per band.
 
 * supplies, the core on its own source for its current
-Vcore vddc 0 {vdd}
-Vaux vdda 0 {vdd}
-Ven en 0 {vdd}
+Vcore vddc 0 pwl(0 0 1n {vdd})
+Vaux vdda 0 pwl(0 0 1n {vdd})
+Ven en 0 pwl(0 0 1n {vdd})
 Vpre preset 0 0
 
 * control, held about vcm as the pump's common-mode loop holds it
-Vvd vd 0 pwl(0 -0.2 14.2n -0.2 14.3n 0 24.4n 0 24.5n 0.2 34.6n 0.2 34.7n -0.2 44.3n -0.2 44.4n 0
-+ 54n 0 54.1n 0.2 63.7n 0.2 63.8n -0.2 72.9n -0.2 73n 0 82.1n 0 82.2n 0.2 91.3n 0.2 91.4n -0.2
-+ 100.1n -0.2 100.2n 0 108.9n 0 109n 0.2 117.7n 0.2 117.8n -0.2 126.1n -0.2 126.2n 0 134.5n 0
-+ 134.6n 0.2 142.9n 0.2 143n -0.2 150.9n -0.2 151n 0 158.9n 0 159n 0.2 166.9n 0.2 167n -0.2
-+ 174.6n -0.2 174.7n 0 182.3n 0 182.4n 0.2 190n 0.2 190.1n -0.2 197.3n -0.2 197.4n 0 204.6n 0
-+ 204.7n 0.2 211.9n 0.2)
+Vvd vd 0 pwl(0 -0.2 74.2n -0.2 74.3n 0 84.4n 0 84.5n 0.2 94.6n 0.2 94.7n -0.2 104.3n -0.2 104.4n 0
++ 114n 0 114.1n 0.2 123.7n 0.2 123.8n -0.2 132.9n -0.2 133n 0 142.1n 0 142.2n 0.2 151.3n 0.2 151.4n -0.2
++ 160.1n -0.2 160.2n 0 168.9n 0 169n 0.2 177.7n 0.2 177.8n -0.2 186.1n -0.2 186.2n 0 194.5n 0
++ 194.6n 0.2 202.9n 0.2 203n -0.2 210.9n -0.2 211n 0 218.9n 0 219n 0.2 226.9n 0.2 227n -0.2
++ 234.6n -0.2 234.7n 0 242.3n 0 242.4n 0.2 250n 0.2 250.1n -0.2 257.3n -0.2 257.4n 0 264.6n 0
++ 264.7n 0.2 271.9n 0.2)
 Ehalf half 0 vd 0 0.5
 Ecp vcp half vcm 0 1
 Ecn vcn 0 vcm half 1
 
 * band code, stepped at the start of each band
-Vb0 band0 0 pwl(0 0 34.6n 0 34.7n {vdd} 63.7n {vdd} 63.8n 0 91.3n 0 91.4n {vdd} 117.7n {vdd}
-+ 117.8n 0 142.9n 0 143n {vdd} 166.9n {vdd} 167n 0 190n 0 190.1n {vdd})
-Vb1 band1 0 pwl(0 0 63.7n 0 63.8n {vdd} 117.7n {vdd} 117.8n 0 166.9n 0 167n {vdd})
-Vb2 band2 0 pwl(0 0 117.7n 0 117.8n {vdd})
+Vb0 band0 0 pwl(0 0 94.6n 0 94.7n {vdd} 123.7n {vdd} 123.8n 0 151.3n 0 151.4n {vdd} 177.7n {vdd}
++ 177.8n 0 202.9n 0 203n {vdd} 226.9n {vdd} 227n 0 250n 0 250.1n {vdd})
+Vb1 band1 0 pwl(0 0 123.7n 0 123.8n {vdd} 177.7n {vdd} 177.8n 0 226.9n 0 227n {vdd})
+Vb2 band2 0 pwl(0 0 177.7n 0 177.8n {vdd})
 
 Xbias vdda 0 en preset vcm vref0 nbias t0 t1 t2 t3 t4 t5 t6 t7 mr_bias
 Xreg vddc 0 vcp vcn vref0 vcm nbias en vp vn mr_reg
@@ -37,13 +39,8 @@ Xload2 0 vdda ph1 out2 INVx1_ASAP7_75t_R
 * crossing level for the measurements only
 Bmid mid 0 v='(v(vp)+v(vn))/2'
 
-* Pinning one ring node near mid-swing for the operating point breaks the ring's loop, where
-* Newton often fails, and the small offset starts the oscillation. The node sets steer it past
-* the reference's start-up states.
-.ic v(ph1)=0.3
-.nodeset v(vref0)=0.456 v(nbias)=0.29 v(vcm)=0.35 v(vp)=0.555 v(vn)=0.1
 .options method=trap
-.tran 2.5p 211.9n 0 2.5p
+.tran 2.5p 271.9n 0 2.5p uic
 
 .control
 run
@@ -51,10 +48,10 @@ run
 * measurement windows, settling excluded
 let from = vector(24)
 let upto = vector(24)
-compose from values 6.5n 16.7n 26.9n 37.1n 46.8n 56.5n 66.2n 75.4n 84.6n 93.8n 102.6n 111.4n
-+ 120.2n 128.6n 137n 145.4n 153.4n 161.4n 169.4n 177.1n 184.8n 192.5n 199.8n 207.1n
-compose upto values 14.2n 24.4n 34.6n 44.3n 54n 63.7n 72.9n 82.1n 91.3n 100.1n 108.9n 117.7n
-+ 126.1n 134.5n 142.9n 150.9n 158.9n 166.9n 174.6n 182.3n 190n 197.3n 204.6n 211.9n
+compose from values 66.5n 76.7n 86.9n 97.1n 106.8n 116.5n 126.2n 135.4n 144.6n 153.8n 162.6n 171.4n
++ 180.2n 188.6n 197n 205.4n 213.4n 221.4n 229.4n 237.1n 244.8n 252.5n 259.8n 267.1n
+compose upto values 74.2n 84.4n 94.6n 104.3n 114n 123.7n 132.9n 142.1n 151.3n 160.1n 168.9n 177.7n
++ 186.1n 194.5n 202.9n 210.9n 218.9n 226.9n 234.6n 242.3n 250n 257.3n 264.6n 271.9n
 let freq = vector(24)*0
 foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23
   let ta = from[$k]
@@ -82,7 +79,7 @@ foreach b 0 1 2 3 4 5 6 7
 end
 
 * core current in band 4 at vd = 0
-meas tran icore avg i(vcore) from=128.6n to=134.5n
+meas tran icore avg i(vcore) from=188.6n to=194.5n
 let icore_ma = -icore*1e3
 echo "icore_ma = $&icore_ma"
 

@@ -18,7 +18,7 @@ def behavioural_files(blocks, oscillator=None):
     return files + ["bench/behav/mr_osc_beh.sp"] * (oscillator is not None)
 
 
-def top(name, behavioural, oscillator=None):
+def top(name, behavioural, oscillator=None, drop=()):
     """mr_pll renamed to name, with each block in behavioural (block -> instance parameters) swapped for its model.
 
     With oscillator (its instance parameters), ring, buffer, divider and counter give way to one
@@ -50,6 +50,15 @@ def top(name, behavioural, oscillator=None):
         idle = " ".join(["clkp", "clkn"] + [f"cnt{bit}" for bit in range(10)])
         lines = [f"xosc vdd vss vp vn fb mr_osc_beh {oscillator}"]
         lines += [f"ridle{node} {node} vss 1meg" for node in idle.split()]
+        text = re.sub(r"(?m)^\.ends", "\n".join(lines) + "\n.ends", text)
+    if drop:
+        if set(drop) - set(OSCILLATOR[1:]):
+            raise ValueError("only buf, div and cnt can be left out")
+        text, count = re.subn(rf"(?m)^x\w+ .* mr_({'|'.join(drop)})\s*\n", "", text)
+        if count != len(set(drop)):
+            raise ValueError(f"mr_pll does not instantiate each of {', '.join(drop)} once")
+        driven = {"buf": ["clkp", "clkn"], "div": ["fb"], "cnt": [f"cnt{bit}" for bit in range(10)]}
+        lines = [f"rheld{node} {node} vss 1meg" for block in drop for node in driven[block]]
         text = re.sub(r"(?m)^\.ends", "\n".join(lines) + "\n.ends", text)
     if swapped != set(behavioural):
         raise ValueError(f"mr_pll instantiates none of {', '.join(sorted(set(behavioural) - swapped))}")

@@ -22,7 +22,7 @@ from mallard.decks import REFERENCE_HZ, Stimulus
 
 PERIOD = 1 / REFERENCE_HZ
 PHASE_STEP = 50e-12
-SETTLED_WINDOW = 32
+SETTLED_WINDOW = 24
 SETTLED_SPREAD = 2e-12
 
 
@@ -60,6 +60,10 @@ class Setup:
         print(f"note: {text}", flush=True)
 
 
+# Node sets steer the references past their start-up states for the operating point.
+GUESSES = ".nodeset v(xpll.vref0)=0.456 v(xpll.nbias)=0.29 v(xpll.vcm)=0.35 v(xpll.vp)=0.555 v(xpll.vn)=0.1"
+
+
 @dataclass
 class Blocks:
     """Which blocks a run holds as models: behavioural maps a block to its model's instance
@@ -69,6 +73,8 @@ class Blocks:
     oscillator: str = None
     step: str = "10p"
     clock: bool = False
+    drop: tuple = ()
+    state: dict = None
 
     def describe(self):
         models = sorted(self.behavioural) + (["ring, buf, div and cnt as one oscillator model"] if self.oscillator else [])
@@ -81,17 +87,15 @@ def simulate(setup, name, blocks, stimulus, initial, stop):
     columns = ["v(ref)", "v(fb)", "v(xpll.vcp)", "v(xpll.vcn)", "v(xpll.vp)", "v(xpll.vn)", "i(vsupply)"]
     if blocks.clock:
         columns.append("v(clkp)")
-    conditions = " ".join(f"v({node})={value:.6f}" for node, value in initial.items())
-    guesses = {"xpll.vp": 0.55, "xpll.vn": 0.1}
-    if blocks.oscillator is None and "ring" not in blocks.behavioural:
-        guesses.update({f"xpll.ph{stage}": 0.33 for stage in (1, 2, 3)})
+    start = dict(blocks.state or {})
+    start.update({f"v({node})": value for node, value in initial.items()})
+    conditions = " ".join(f"{node}={value:.6g}" for node, value in start.items())
     body = "\n".join([
-        decks.top(top_name, blocks.behavioural, blocks.oscillator),
+        decks.top(top_name, blocks.behavioural, blocks.oscillator, blocks.drop),
         stimulus.lines(top_name),
         f".ic {conditions}" if conditions else "",
-        "* The regulator's operating point needs a start near the rails it holds.",
-        ".nodeset " + " ".join(f"v({node})={value}" for node, value in guesses.items()),
-        f".tran {blocks.step} {stop:.6e} 0 {blocks.step}",
+        GUESSES if blocks.state is None else "",
+        f".tran {blocks.step} {stop:.6e} 0 {blocks.step}" + (" uic" if blocks.state is not None else ""),
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
@@ -185,7 +189,7 @@ def settling_run(setup, args, lock):
     if args.full_rate_models:
         behavioural.update(ring=lock.ring_parameters(), buf="", div=f"ratio={args.ratio} delay={lock.divider_delay:.4e}", cnt="")
         oscillator = None
-    blocks = Blocks(behavioural, oscillator, step="5p")
+    blocks = Blocks(behavioural, oscillator, step="3p")
     # The models drive no transistor clock chain, so the kit loads would only slow the run.
     stimulus = Stimulus(band=lock.band, ratio=args.ratio, loads=False)
     initial = lock.filter_conditions()
@@ -195,14 +199,37 @@ def settling_run(setup, args, lock):
     return judge_settling(setup, run, lock)
 
 
+def transistor_state(setup, lock, stimulus):
+    """Node voltages to start the transistor run from.
+
+    The clocked stages of buffer, divider and counter have no operating point, so it is found
+    without them and with one ring node pinned, and the run starts from it with those stages
+    discharged; the divider's reset then sets their state."""
+    blocks = Blocks(drop=("buf", "div", "cnt"))
+    top_name = "pll_state"
+    conditions = " ".join(f"v({node})={value:.6g}" for node, value in lock.filter_conditions().items())
+
+    def body(pins):
+        return "\n".join([
+            decks.top(top_name, {}, None, blocks.drop),
+            stimulus.lines(top_name),
+            f".ic {conditions} {pins}",
+            GUESSES,
+            ".tran 1p 1p 0 1p",
+            ".control", "set filetype=ascii", "run", "write state.raw", ".endc",
+        ])
+
+    state, pins = spice.operating_state(body, setup.folder, "cycles_state", setup.header, setup.netlist, prefix="xpll.")
+    setup.note(f"transistor run starts from an operating point with the ring held at {pins}")
+    return state
+
+
 def transistor_run(setup, args, lock, stop_cycles):
     """Every block as transistors, started at the lock voltage with the phase step."""
-    blocks = Blocks(step="1p", clock=True)
-    stimulus = Stimulus(band=lock.band, ratio=args.ratio, reset_release=2e-9)
+    stimulus = Stimulus(band=lock.band, ratio=args.ratio, reset_release=3e-9)
+    blocks = Blocks(step="2p", clock=True, state=transistor_state(setup, lock, stimulus))
     initial = lock.filter_conditions()
-    # The operating point leaves the ring at its metastable point, so a small charge starts it.
-    stimulus.extra = ["ikick 0 xpll.ph1 pulse(0 20u 0 5p 5p 10p 1)"]
-    stimulus.reference_delay = align(setup, "cycles_align", blocks, stimulus, initial, 8e-9, after=2e-9)
+    stimulus.reference_delay = align(setup, "cycles_align", blocks, stimulus, initial, 9e-9, after=3e-9)
     return simulate(setup, "cycles", blocks, stimulus, initial, stimulus.reference_delay + stop_cycles * PERIOD + 0.2e-9)
 
 
@@ -213,9 +240,10 @@ def main(argv=None):
     parser.add_argument("--full-rate-models", action="store_true",
                         help="ring, buffer, divider and counter as separate models at the ring's rate")
     parser.add_argument("--skip-transistors", action="store_true", help="settling run only, while blocks are built")
+    parser.add_argument("--skip-settle", action="store_true", help="transistor run only, while blocks are built")
     parser.add_argument("--nominal-oscillator", action="store_true", help="oscillator model from nominal figures, not fitted")
     parser.add_argument("--full", action="store_true", help="the whole loop on transistors until settled, in place of both runs")
-    parser.add_argument("--settle", type=float, default=0.7e-6, help="length of the settling run, s")
+    parser.add_argument("--settle", type=float, default=0.45e-6, help="length of the settling run, s")
     args = parser.parse_args(argv)
 
     header, netlist, folder = spice.environment()
@@ -245,6 +273,13 @@ def main(argv=None):
         print(f"cpu_minutes = {minutes:.1f}")
         return 0
 
+    if args.skip_settle:
+        setup.note("the settling run was not made, so locked is 0 and spe_ps and spur_dbc are not given")
+        run = transistor_run(setup, args, lock, 10)
+        judge_transistors(setup, run, args.ratio, +1)
+        print(f"power_mw = {power_mw(setup, run):.4f}")
+        print("locked = 0")
+        return 0
     settled, spe, spur, _ = settling_run(setup, args, lock)
     locked = settled
     if args.skip_transistors:

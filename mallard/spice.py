@@ -94,3 +94,29 @@ def first_point(path):
         raise SimulationError(f"{path.name} is not an ASCII raw file with one point or more: {error}") from None
     return {name: value for name, value in zip(names, numbers)
             if name.startswith("v(") and "#" not in name and np.isfinite(value)}
+
+
+# The operating point of bias, regulator and a ring held at one node converges or not on small
+# details, so a few fixed ways of holding the ring are tried in turn.
+RING_PINS = (
+    {"ph1": 0.3},
+    {"ph1": 0.3, "ph2": 0.35, "ph3": 0.3},
+    {"ph1": 0.25, "ph2": 0.4, "ph3": 0.3},
+    {"ph1": 0.35, "ph2": 0.3, "ph3": 0.4},
+)
+
+
+def operating_state(make_body, folder, name, header, netlist, prefix=""):
+    """The first point of a short run whose operating point holds the ring at one of RING_PINS.
+
+    make_body takes the .ic text for the ring and returns a deck body that writes state.raw."""
+    reasons = []
+    for index, pins in enumerate(RING_PINS):
+        conditions = " ".join(f"v({prefix}{node})={value}" for node, value in pins.items())
+        try:
+            run(make_body(conditions), folder, f"{name}{index}", header, netlist)
+        except SimulationError as error:
+            reasons.append(str(error))
+            continue
+        return first_point(Path(folder) / "state.raw"), pins
+    raise SimulationError("no operating point with any ring hold: " + "; ".join(reasons))

@@ -99,10 +99,11 @@ STAND_IN = """xopstand1 0 vddx ph1 opstand1 INVx1_ASAP7_75t_R
 xopstand2 0 vddx ph1 opstand2 INVx1_ASAP7_75t_R
 ropstandp clkp 0 1meg
 ropstandn clkn 0 1meg"""
-# Pinning one ring node near mid-swing breaks the ring's loop for the operating point, and the
-# node sets steer the references past their start-up states.
-PIN = """.nodeset v(vref0)=0.456 v(nbias)=0.29 v(vcm)=0.35 v(vp)=0.555 v(vn)=0.1
-.ic v(ph1)=0.3"""
+# Node sets steer the references past their start-up states for the operating point.
+GUESSES = ".nodeset v(vref0)=0.456 v(nbias)=0.29 v(vcm)=0.35 v(vp)=0.555 v(vn)=0.1"
+# A run starts from the operating point with the buffer discharged, which upsets the rails for a few
+# nanoseconds, so the first control is held through a lead-in that is not measured.
+LEAD = 6e-9
 SEGMENT = 6e-9
 SETTLE = 2e-9
 WORKERS = 2
@@ -116,22 +117,26 @@ def deck(band, control, buffer, conditions, analysis):
 def operating_state(setup, band):
     """Node voltages of bias, regulator and ring at the start of a run, found without the buffer."""
     analysis = ".tran 1p 1p 0 1p\n.control\nset filetype=ascii\nrun\nwrite state.raw\n.endc"
-    spice.run(deck(band, 0.0, STAND_IN, PIN, analysis), setup.folder, "vco_state", setup.header, setup.netlist)
-    state = spice.first_point(setup.folder / "state.raw")
+
+    def body(pins):
+        return deck(band, 0.0, STAND_IN, f"{GUESSES}\n.ic {pins}", analysis)
+
+    state, pins = spice.operating_state(body, setup.folder, "vco_state", setup.header, setup.netlist)
+    setup.note(f"vco operating point found with the ring held at {pins}")
     return {node: value for node, value in state.items() if "opstand" not in node}
 
 
 def measure_segments(setup, name, band, controls, state):
     """Frequency, VP-VN, ring current and common mode at each control, one segment a control."""
-    points = []
+    points = ["0 {:.4f}".format(controls[0])]
     for index, control in enumerate(controls):
-        start = index * SEGMENT
+        start = LEAD + index * SEGMENT
         points += [f"{start + (100e-12 if index else 0):.4e} {control:.4f}", f"{start + SEGMENT:.4e} {control:.4f}"]
     conditions = ".ic " + " ".join(f"{node}={value:.6g}" for node, value in state.items())
-    lines = [f".tran 2p {len(controls) * SEGMENT:.4e} 0 2p uic", ".control", "run",
+    lines = [f".tran 2p {LEAD + len(controls) * SEGMENT:.4e} 0 2p uic", ".control", "run",
              "let railswing = v(vpload) - v(vn)"]
     for index in range(len(controls)):
-        begin, end = index * SEGMENT + SETTLE, (index + 1) * SEGMENT
+        begin, end = LEAD + index * SEGMENT + SETTLE, LEAD + (index + 1) * SEGMENT
         lines += [f"meas tran first{index} when v(clkp)={{0.5*vdd}} rise=1 from={begin:.4e} to={end:.4e}",
                   f"meas tran edges{index} when v(clkp)={{0.5*vdd}} rise=11 from={begin:.4e} to={end:.4e}",
                   f"let frequency{index} = 10/(edges{index}-first{index})",

@@ -49,3 +49,12 @@ def test_stimulus_sets_band_ratio_and_trim_bits():
 
 def test_stimulus_without_loads():
     assert "INVx4_ASAP7_75t_R" not in decks.Stimulus(band=0, loads=False).lines("pll_run")
+
+
+def test_top_drop_leaves_out_clocked_blocks_and_holds_their_nets():
+    text = decks.top("pll_state", {}, drop=("buf", "div", "cnt"))
+    names = instances(text)
+    assert "xbuf" not in names and "xdiv" not in names and "xcnt" not in names and "xring" in names
+    assert re.search(r"(?m)^rheldfb fb vss 1meg$", text)
+    with pytest.raises(ValueError):
+        decks.top("pll_state", {}, drop=("ring",))
