@@ -25,7 +25,7 @@ Cw2 mid2 vss {0.15f*wire}
 .ends mr_bias_nor3
 
 * nbias is the gate of a diode-connected nmos_lvt l=42n nfin=4 (four units) carrying 5 uA at tt. The current is
-* PTAT and scales with 1/rscale, about 3.3 uA at ss_cold and 8.3 uA at ff_hot.
+* PTAT and scales with 1/rscale, about 3.2 uA at ss_cold and 8.1 uA at ff_hot.
 .subckt mr_bias vdd vss en preset vcm vref0 nbias vtap0 vtap1 vtap2 vtap3 vtap4 vtap5 vtap6 vtap7
 
 * enable
@@ -119,7 +119,7 @@ Nvokoff vok en vdd vdd pmos_rvt l=42n nfin=1 ; tie
 Nprmoff prm enb vss vss nmos_rvt l=21n nfin=1 ; tie
 
 * output filter and start-up bypass
-Rf vout vref0 {2.5Meg*rscale} ; 16 kHz with Cf
+Rf vout vref0 {5Meg*rscale} ; 8 kHz with Cf, its noise is 2.3 nV/rtHz at 1 MHz
 Cf vref0 vss {4p*cscale} ; filter, referred to vss like the regulator input
 Nbypp vout gbyp vref0 vdd pmos_slvt l=21n nfin=10 ; about 1 kohm near V0
 Nbypn vout gbypn vref0 vss nmos_slvt l=21n nfin=10 ; carries the first part of the ramp, where the PMOS is off

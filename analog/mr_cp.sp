@@ -99,10 +99,24 @@ Nnbo nbias enb vss vss nmos_lvt l=20n nfin=1 ; every n source off while disabled
 
 * Sources
 * The p sources take their gate from the common-mode loop, which matches them to the n sources.
-Npm1 srcp1 pbias vdd vdd pmos_slvt l=84n nfin=16 ; four times the mirror load of the common-mode amplifier
-Npm2 srcp2 pbias vdd vdd pmos_slvt l=84n nfin=16 ; four times the mirror load of the common-mode amplifier
-Nnm1 srcn1 nbias vss vss nmos_slvt l=84n nfin=16 ; four times the reference, low density for headroom at ss
-Nnm2 srcn2 nbias vss vss nmos_slvt l=84n nfin=16 ; four times the reference, low density for headroom at ss
+* Each source is four 4-fin units, as it would be placed in a common-centroid array, so the
+* threshold offset of one unit moves the up and down currents by a quarter as much.
+Npm1a srcp1 pbias vdd vdd pmos_slvt l=84n nfin=4 ; 16 fins a source, the density of the mirror load
+Npm1b srcp1 pbias vdd vdd pmos_slvt l=84n nfin=4 ; 16 fins a source, the density of the mirror load
+Npm1c srcp1 pbias vdd vdd pmos_slvt l=84n nfin=4 ; 16 fins a source, the density of the mirror load
+Npm1d srcp1 pbias vdd vdd pmos_slvt l=84n nfin=4 ; 16 fins a source, the density of the mirror load
+Npm2a srcp2 pbias vdd vdd pmos_slvt l=84n nfin=4 ; 16 fins a source, the density of the mirror load
+Npm2b srcp2 pbias vdd vdd pmos_slvt l=84n nfin=4 ; 16 fins a source, the density of the mirror load
+Npm2c srcp2 pbias vdd vdd pmos_slvt l=84n nfin=4 ; 16 fins a source, the density of the mirror load
+Npm2d srcp2 pbias vdd vdd pmos_slvt l=84n nfin=4 ; 16 fins a source, the density of the mirror load
+Nnm1a srcn1 nbias vss vss nmos_slvt l=84n nfin=4 ; 16 fins a source, four times the reference
+Nnm1b srcn1 nbias vss vss nmos_slvt l=84n nfin=4 ; 16 fins a source, four times the reference
+Nnm1c srcn1 nbias vss vss nmos_slvt l=84n nfin=4 ; 16 fins a source, four times the reference
+Nnm1d srcn1 nbias vss vss nmos_slvt l=84n nfin=4 ; 16 fins a source, four times the reference
+Nnm2a srcn2 nbias vss vss nmos_slvt l=84n nfin=4 ; 16 fins a source, four times the reference
+Nnm2b srcn2 nbias vss vss nmos_slvt l=84n nfin=4 ; 16 fins a source, four times the reference
+Nnm2c srcn2 nbias vss vss nmos_slvt l=84n nfin=4 ; 16 fins a source, four times the reference
+Nnm2d srcn2 nbias vss vss nmos_slvt l=84n nfin=4 ; 16 fins a source, four times the reference
 
 * Steering switches
 Nsp1o vcp upb srcp1 vdd pmos_slvt l=20n nfin=8 ; up pushes into vcp

@@ -6,6 +6,8 @@ Nn y a vss vss nmos_slvt l=21n nfin=2 ; static enable
 .ends mr_reg_inv
 
 .subckt mr_reg vdd vss vcp vcn vref0 vcm nbias en vp vn
+* vcm is not used. Both rails are set from V0 by the divider below, with their common mode at
+* 0.72 V0 (about 0.33 V), so the vdd/2 ripple that vcm carries stays off the rails.
 Xen en enb vdd vss mr_reg_inv
 
 * sense divider
@@ -20,59 +22,59 @@ Cd3 m vss {10p*cscale} ; equal time constants on every section
 * pair currents from V0
 * The input pairs run in weak inversion on a current set by V0 over a resistor, so their gm falls
 * as 1/T and the control gain rises with temperature. This offsets the ring's own gain, which falls
-* when hot, and keeps Kvco within a factor of 1.4 over the corners.
+* when hot, and keeps Kvco inside 1.4 to 2.8 GHz/V at every corner.
 Nvi1 vid1 vis vit vss nmos_slvt l=42n nfin=4 ; V-to-I amplifier, vis rising lifts vig
 Nvi2 vig vref0 vit vss nmos_slvt l=42n nfin=4 ; matched to Nvi1
 Nvit vit nbias vss vss nmos_lvt l=42n nfin=4 ; 5 uA
 Nvil1 vid1 vid1 vdd vdd pmos_slvt l=42n nfin=2 ; amplifier load
 Nvil2 vig vid1 vdd vdd pmos_slvt l=42n nfin=2 ; amplifier load
-Cvi vig vdd {0.1p*cscale} ; dominant pole, tied to vdd so the reference follows vdd ripple
+Cvi vig vdd {0.1p*cscale} ; dominant pole, tied to vdd so the PMOS sources ignore vdd ripple
 Nvis vis vig vdd vdd pmos_slvt l=84n nfin=8 ; sets vis = vref0
 Rvi vis vss {45.6k*rscale} ; 10 uA at V0
 Nvic nv vig vdd vdd pmos_slvt l=84n nfin=8 ; 10 uA copy into the NMOS reference
 Nvnd nv nv vss vss nmos_slvt l=84n nfin=8 ; NMOS reference for the tails
 
 * positive rail amplifier
-Npa1 pd1 k pta vss nmos_slvt l=42n nfin=16 nf=4 ; weak inversion, gm sets the control gain against the vd pair
-Npa2 po vref0 pta vss nmos_slvt l=42n nfin=16 nf=4 ; matched to Npa1
-Npta pta nv vss vss nmos_slvt l=84n nfin=16 ; 20 uA, twice the V0 reference
+Npa1 pd1 k pta vss nmos_slvt l=42n nfin=16 nf=12 ; weak inversion, gm sets the control gain and the noise
+Npa2 po vref0 pta vss nmos_slvt l=42n nfin=16 nf=12 ; matched to Npa1
+Npta pta nv vss vss nmos_slvt l=84n nfin=16 nf=3 ; 60 uA, six times the V0 reference, for noise
 Npb1 pd1 vcn pbs1 vss nmos_slvt l=42n nfin=8 ; vd pair, drains summed into the same load
 Npb2 po vcp pbs2 vss nmos_slvt l=42n nfin=8 ; vd pair
-Rpb pbs1 pbs2 {95k*rscale} ; degeneration sets the control gain
-Npt1 pbs1 nbias vss vss nmos_lvt l=42n nfin=4 ; 5 uA
-Npt2 pbs2 nbias vss vss nmos_lvt l=42n nfin=4 ; 5 uA
-Npl1 pd1 pd1 vdd vdd pmos_slvt l=84n nfin=16 ; load, referred to vdd, long for gain
-Npl2 po pd1 vdd vdd pmos_slvt l=84n nfin=16 ; load, referred to vdd, long for gain
-Cpc po vdd {0.4p*cscale} ; dominant pole, tied to vdd so po follows vdd ripple
+Rpb pbs1 pbs2 {24k*rscale} ; degeneration sets the control gain
+Npt1 pbs1 nbias vss vss nmos_lvt l=42n nfin=8 ; 10 uA, above the 6 uA swing at vd = 0.2 V
+Npt2 pbs2 nbias vss vss nmos_lvt l=42n nfin=8 ; 10 uA
+Npl1 pd1 pd1 vdd vdd pmos_slvt l=84n nfin=16 nf=3 ; load, referred to vdd, long for gain
+Npl2 po pd1 vdd vdd pmos_slvt l=84n nfin=16 nf=3 ; load, referred to vdd, long for gain
+Cpc po vdd {1.2p*cscale} ; dominant pole, tied to vdd so po follows vdd ripple
 
 * positive pass device drive
-Npcs pm po vdd vdd pmos_slvt l=84n nfin=16 nf=5 ; five times the 15 uA load, so po stays clear of the pair at ss_cold
+Npcs pm po vdd vdd pmos_slvt l=84n nfin=16 nf=7 ; 2.3 times the 40 uA load, so po stays clear of the pair at ss_cold
 Npmd pm pm vss vss nmos_slvt l=42n nfin=8 ; turns the drive back toward vdd
 Npmc gp pm vss vss nmos_slvt l=42n nfin=8 ; copy of Npmd
 Npgd gp gp vdd vdd pmos_slvt l=21n nfin=30 ; gp is a diode to vdd, so the pass gate follows vdd
 Npass vp gp vdd vdd pmos_slvt l=21n nfin=10 nf=40 ; 13 times the diode, weak inversion at 90 mV headroom
 
 * negative rail amplifier
-Nna1 nd1 vn nta vdd pmos_slvt l=42n nfin=16 nf=2 ; inputs near 0.1 V need a PMOS pair, near weak inversion
-Nna2 no m nta vdd pmos_slvt l=42n nfin=16 nf=2 ; matched to Nna1
-Nnta nta vig vdd vdd pmos_slvt l=84n nfin=16 ; 20 uA, twice the V0 reference
-Nnl1 nd1 nd1 vss vss nmos_slvt l=42n nfin=16 nf=2 ; load, referred to vss, wide to leave the PMOS pair its headroom
-Nnl2 no nd1 vss vss nmos_slvt l=42n nfin=16 nf=2 ; load, referred to vss
-Cnc no vss {0.4p*cscale} ; dominant pole, tied to vss so no follows ground ripple
+Nna1 nd1 vn nta vdd pmos_slvt l=42n nfin=16 nf=6 ; inputs near 0.1 V need a PMOS pair, near weak inversion
+Nna2 no m nta vdd pmos_slvt l=42n nfin=16 nf=6 ; matched to Nna1
+Nnta nta vig vdd vdd pmos_slvt l=84n nfin=16 nf=3 ; 60 uA, six times the V0 reference, for noise
+Nnl1 nd1 nd1 vss vss nmos_slvt l=42n nfin=16 nf=6 ; load, referred to vss, wide to leave the PMOS pair its headroom
+Nnl2 no nd1 vss vss nmos_slvt l=42n nfin=16 nf=6 ; load, referred to vss
+Cnc no vss {1.2p*cscale} ; dominant pole, tied to vss so no follows ground ripple
 
 * The vd pair cannot share the NMOS load, its sources sit too high, so it is folded in through PMOS mirrors.
 Nnb1 nf1 vcn nbs1 vss nmos_slvt l=42n nfin=8 ; vd pair
 Nnb2 nf2 vcp nbs2 vss nmos_slvt l=42n nfin=8 ; vd pair
-Rnb nbs1 nbs2 {95k*rscale} ; degeneration sets the control gain
-Nnt1 nbs1 nbias vss vss nmos_lvt l=42n nfin=4 ; 5 uA
-Nnt2 nbs2 nbias vss vss nmos_lvt l=42n nfin=4 ; 5 uA
-Nnf1 nf1 nf1 vdd vdd pmos_slvt l=84n nfin=4 ; fold
-Nnf2 nf2 nf2 vdd vdd pmos_slvt l=84n nfin=4 ; fold
-Nnc1 nd1 nf1 vdd vdd pmos_slvt l=84n nfin=4 ; folded vd current into the diode side
-Nnc2 no nf2 vdd vdd pmos_slvt l=84n nfin=4 ; folded vd current into the output side
+Rnb nbs1 nbs2 {24k*rscale} ; degeneration sets the control gain
+Nnt1 nbs1 nbias vss vss nmos_lvt l=42n nfin=8 ; 10 uA
+Nnt2 nbs2 nbias vss vss nmos_lvt l=42n nfin=8 ; 10 uA
+Nnf1 nf1 nf1 vdd vdd pmos_slvt l=84n nfin=8 ; fold
+Nnf2 nf2 nf2 vdd vdd pmos_slvt l=84n nfin=8 ; fold
+Nnc1 nd1 nf1 vdd vdd pmos_slvt l=84n nfin=8 ; folded vd current into the diode side
+Nnc2 no nf2 vdd vdd pmos_slvt l=84n nfin=8 ; folded vd current into the output side
 
 * negative pass device drive
-Nncs nm no vss vss nmos_slvt l=42n nfin=16 nf=8 ; four times the 15 uA load, balanced between ss_cold and ff_hot
+Nncs nm no vss vss nmos_slvt l=42n nfin=16 nf=10 ; 1.7 times the 40 uA load, balanced between ss_cold and ff_hot
 Nnmd nm nm vdd vdd pmos_slvt l=42n nfin=8 ; turns the drive back toward vss
 Nnmc gn nm vdd vdd pmos_slvt l=42n nfin=8 ; copy of Nnmd
 Nngd gn gn vss vss nmos_slvt l=21n nfin=30 ; gn is a diode to vss, so the pass gate follows ground

@@ -7,13 +7,13 @@ Nn out in vn vss nmos_slvt l=42n nfin=8 nf=11 ; matched to the PMOS so the trip 
 
 .subckt mr_ring_node x vdd vss vp vn s0 s1 s2
 * fixed load
-Nln vn x vn vss nmos_slvt l=42n nfin=43 nf=10 ; MOS load sets the fast band, so it does not follow the passive spread
-Nlp vp x vp vdd pmos_slvt l=42n nfin=43 nf=10 ; pairs with the NMOS load to keep the node capacitance flat over the swing
+Nln vn x vn vss nmos_slvt l=42n nfin=49 nf=10 ; 490 fins of MOS load set the fast band, which then barely follows the passive spread
+Nlp vp x vp vdd pmos_slvt l=42n nfin=49 nf=10 ; pairs with the NMOS load to keep the node capacitance flat over the swing
 
 * band capacitors
-C0 x b0 {7.5f*cscale} ; one band step, about 8% of node capacitance at the fast end
-C1 x b1 {15f*cscale} ; twice the unit
-C2 x b2 {30f*cscale} ; four times the unit
+C0 x b0 {6.5f*cscale} ; one band step, 6 to 9% at tt, largest at the fast end
+C1 x b1 {13f*cscale} ; twice the unit
+C2 x b2 {26f*cscale} ; four times the unit
 Ns0 b0 s0 vn vss nmos_slvt l=21n nfin=8 ; on resistance well under the edge time, off capacitance small against the unit
 Ns1 b1 s1 vn vss nmos_slvt l=21n nfin=8 nf=2 ; scaled with its capacitor
 Ns2 b2 s2 vn vss nmos_slvt l=21n nfin=8 nf=4 ; scaled with its capacitor

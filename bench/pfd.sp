@@ -38,7 +38,7 @@ Gcp vcp 0 value={1u*((v(vcp)+v(vcn))/2-v(vcm))}
 Gcn vcn 0 value={1u*((v(vcp)+v(vcn))/2-v(vcm))}
 .nodeset v(vcp)={vdd/2} v(vcn)={vdd/2}
 
-.tran 1p 10.4n
+.tran 1p 7.2n
 
 .control
 run
@@ -46,16 +46,16 @@ let vsx = v(vdd)[0]
 set vs_s = $&vsx
 let vh = vsx/2
 
-* Detector figures at zero phase error, on the reference edge at 10.1 ns
-meas tran up_rise when v(up)=vh rise=1 td=9.8n
-meas tran up_fall when v(up)=vh fall=1 td=9.8n
-meas tran dn_rise when v(dn)=vh rise=1 td=9.8n
-meas tran dn_fall when v(dn)=vh fall=1 td=9.8n
-meas tran upb_fall when v(upb)=vh fall=1 td=9.8n
-meas tran rst_fall when v(xdut.rst)=vh fall=1 td=9.8n
-meas tran rstd_fall when v(xdut.rstd)=vh fall=1 td=9.8n
-meas tran ipfd avg i(vpfd) from=6.8n to=10n
-meas tran q0 integ i(vd) from=6.8n to=10n
+* Detector figures at zero phase error, on the third reference edge at 6.9 ns
+meas tran up_rise when v(up)=vh rise=1 td=6.6n
+meas tran up_fall when v(up)=vh fall=1 td=6.6n
+meas tran dn_rise when v(dn)=vh rise=1 td=6.6n
+meas tran dn_fall when v(dn)=vh fall=1 td=6.6n
+meas tran upb_fall when v(upb)=vh fall=1 td=6.6n
+meas tran rst_fall when v(xdut.rst)=vh fall=1 td=6.6n
+meas tran rstd_fall when v(xdut.rstd)=vh fall=1 td=6.6n
+meas tran ipfd avg i(vpfd) from=3.6n to=6.8n
+meas tran q0 integ i(vd) from=3.6n to=6.8n
 let reset_ps = (up_fall - up_rise)*1e12
 let mismatch_ps = (up_fall - up_rise - dn_fall + dn_rise)*1e12
 let skew_ps = (upb_fall - up_rise)*1e12
@@ -71,27 +71,23 @@ set q0_s = $&q0
 * Charge per cycle at the ends of the control range
 alter vd = 0.2
 run
-meas tran qp integ i(vd) from=6.8n to=10n
+meas tran qp integ i(vd) from=3.6n to=6.8n
 set qp_s = $&qp
 alter vd = -0.2
 run
-meas tran qn integ i(vd) from=6.8n to=10n
+meas tran qn integ i(vd) from=3.6n to=6.8n
 set qn_s = $&qn
 
-* Detector and pump gain from a 20 ps lag and lead of the feedback
+* Detector and pump gain from a 20 ps lag of the feedback
 alter vd = 0
 alter @vfb[pulse] = [ 0 $vs_s 0.52n 20p 20p 1.58n 3.2n ]
 run
-meas tran qlag integ i(vd) from=6.8n to=10n
+meas tran qlag integ i(vd) from=3.6n to=6.8n
 set qlag_s = $&qlag
-alter @vfb[pulse] = [ 0 $vs_s 0.48n 20p 20p 1.58n 3.2n ]
-run
-meas tran qlead integ i(vd) from=6.8n to=10n
-set qlead_s = $&qlead
 
 * Figures
 setplot const
-let gain_ua = ($qlag_s - $qlead_s)/40e-12*1e6
+let gain_ua = ($qlag_s - $q0_s)/20e-12*1e6
 let kick_fc = abs($q0_s)
 if abs($qp_s) > kick_fc
   let kick_fc = abs($qp_s)
@@ -105,7 +101,6 @@ let q0_fc = $q0_s*1e15
 let qp_fc = $qp_s*1e15
 let qn_fc = $qn_s*1e15
 let lag_fc = $qlag_s*1e15
-let lead_fc = $qlead_s*1e15
 echo "reset_ps = $reset_s"
 echo "mismatch_ps = $mismatch_s"
 echo "skew_ps = $skew_s"
@@ -113,7 +108,6 @@ echo "delay_ps = $delay_s"
 echo "power_uw = $power_s"
 echo "gain_ua = $&gain_ua"
 echo "lag_fc = $&lag_fc"
-echo "lead_fc = $&lead_fc"
 echo "q_vd0_fc = $&q0_fc"
 echo "q_vdpos_fc = $&qp_fc"
 echo "q_vdneg_fc = $&qn_fc"

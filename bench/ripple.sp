@@ -3,7 +3,7 @@ mr_reg with mr_ring and mr_bias under 1% ripple on VDD, then on ground
 * Against a 2.5 ps step, a 5 ps step moved the 10 MHz result by 1% and a 10 ps step by 7%,
 * far inside the margin, so the 1 MHz run, two microseconds long, takes 10 ps.
 .param tmax={ripple_hz > 0 && ripple_hz < 5e6 ? 10p : 5p}
-.param band=4 vdctl=-0.06
+.param band=4 vdctl=0.03
 .param tup=60n tsettle=20n tgap=20n
 .param period={ripple_hz > 0 ? 1/ripple_hz : 0}
 .param t1={tup} t2={tup+tsettle+period+tgap}
@@ -17,7 +17,7 @@ mr_reg with mr_ring and mr_bias under 1% ripple on VDD, then on ground
 Bdd vddc 0 v = 'min(time/1n,1)*vdd + amp*(ripple_hz > 0 ? (time > t1 && time < t2-tgap ? sin(omega*(time-t1)) : 0) : min(max((time-t1)/0.2n,0),1))'
 Bss vssc 0 v = 'amp*(ripple_hz > 0 ? (time > t2 ? sin(omega*(time-t2)) : 0) : min(max((time-t2)/0.2n,0),1))'
 
-* band 4 at vd = -0.06 V runs near 4.69 GHz at tt
+* band 4 at vd = +0.03 V runs near 4.69 GHz at tt
 Vb0 band0 vssc 0
 Vb1 band1 vssc 0
 Vb2 band2 vddc 0
@@ -85,6 +85,10 @@ foreach r 0 1
     let ys = mean(fk*sn)*n
     let yc = mean(fk*cs)*n
     let det = n*(ss*cc-sc*sc)-s1*(s1*cc-sc*c1)+c1*(s1*sc-ss*c1)
+    if vecmin(fk) <= 0
+      echo "ripple bench: a measurement window found no 20 cycles"
+      quit 1
+    end
     let fc = (y0*(ss*cc-sc*sc)-s1*(ys*cc-sc*yc)+c1*(ys*sc-ss*yc))/det
     let fa = (n*(ys*cc-sc*yc)-y0*(s1*cc-sc*c1)+c1*(s1*yc-ys*c1))/det
     let fb = (n*(ss*yc-ys*sc)-s1*(s1*yc-ys*c1)+y0*(s1*sc-ss*c1))/det
@@ -104,6 +108,12 @@ foreach r 0 1
     let pct[$r] = 100*abs(f1-f0)/f0
     let fghz[$r] = f0/1e9
   end
+end
+
+* A failed measurement leaves a zero frequency, and then no figure is printed.
+if vecmin(fghz) <= 0
+  echo "ripple bench: a measurement failed"
+  quit 1
 end
 
 let vdd_pct = pct[0]

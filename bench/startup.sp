@@ -1,4 +1,4 @@
-mr_bias start-up from a discharged state
+mr_bias, mr_reg and mr_ring start-up from a discharged state
 
 * supplies
 Vdd vdd 0 {vdd}
@@ -11,15 +11,22 @@ Xdrv2 vss vdd enn en INVx1_ASAP7_75t_R
 
 Xbias vdd vss en vss vcm vref0 nbias vtap0 vtap1 vtap2 vtap3 vtap4 vtap5 vtap6 vtap7 mr_bias
 
-* regulator-like loads
-Vload load 0 0.3
-Nlref load vref0 vss vss nmos_lvt l=42n nfin=8 ; regulator input gate on V0
-Nlcm load vcm vss vss nmos_lvt l=42n nfin=8 ; CMFB and regulator gates on vcm
-Vtail tail 0 0.2
-Nltail tail nbias vss vss nmos_lvt l=42n nfin=4 ; one regulator tail
+* regulator and ring, control at its centre, band 3
+Ecp vcp 0 vcm 0 1
+Ecn vcn 0 vcm 0 1
+Vb0 band0 0 {vdd}
+Vb1 band1 0 {vdd}
+Vb2 band2 0 0
+Xreg vdd vss vcp vcn vref0 vcm nbias en vp vn mr_reg
+Xring vdd vss vp vn band0 band1 band2 ph1 ph2 ph3 mr_ring
 
-* every node discharged
-.ic v(vref0)=0 v(xbias.vout)=0 v(nbias)=0 v(vcm)=0 v(xbias.ed)=0
+* buffer input stand-in
+Xload1 vss vdd ph1 out1 INVx1_ASAP7_75t_R
+Xload2 vss vdd ph1 out2 INVx1_ASAP7_75t_R
+Bmid mid 0 v='(v(vp)+v(vn))/2'
+
+* every node discharged, one ring node apart so the noiseless ring leaves its metastable point
+.ic v(vref0)=0 v(xbias.vout)=0 v(nbias)=0 v(vcm)=0 v(xbias.ed)=0 v(vp)=0 v(vn)=0 v(ph1)=0 v(ph2)=0.1 v(ph3)=0
 
 .control
 tran 1p 270n 0 5p
@@ -46,6 +53,18 @@ if started > 0.5
     let settle = (tlast - ten)*1e9
   end
 end
+* ring: running, and its rails near their targets, 200 ns after enable
+meas tran ringa when v(ph1)=v(mid) rise=1 from=220n to=270n
+meas tran ringb when v(ph1)=v(mid) rise=101 from=220n to=270n
+let ring_ghz = 100/(ringb - ringa)/1e9
+meas tran top avg v(vp) from=220n to=270n
+meas tran bottom avg v(vn) from=220n to=270n
+let rails = top - bottom
+if rails < 0.35
+  let started = 0
+end
+echo ring_ghz = $&ring_ghz
+echo rails_v = $&rails
 echo v0_final_v = $&vfin
 echo started = $&started
 echo v0_settle_ns = $&settle

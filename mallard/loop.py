@@ -12,6 +12,7 @@ import os
 import resource
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -113,24 +114,35 @@ def simulate(setup, name, blocks, stimulus, initial, stop):
                data["v(xpll.vp)"], data["v(xpll.vn)"], -data["i(vsupply)"], data.get("v(clkp)"), seconds)
 
 
-def align(setup, name, blocks, stimulus, initial, stop, after=0.0):
-    """Reference delay that puts the first reference edge PHASE_STEP ahead of the first fb edge at the detector.
-
-    A first run holds the reference low to find the fb edge. A short second run finds how late the
-    reference drivers deliver that edge, since the detector's input load sets their delay."""
+def first_feedback_edge(setup, name, blocks, stimulus, initial, stop, after=0.0):
+    """Time of the first fb edge after a given time, in a run with the reference held low."""
     held = Stimulus(**{**stimulus.__dict__, "reference_delay": 1.0})
-    run = simulate(setup, f"{name}_feedback", blocks, held, initial, stop)
+    run = simulate(setup, name, blocks, held, initial, stop)
     edges = run.edges("fb", setup.vdd)
     edges = edges[edges > after]
     if edges.size == 0:
         raise spice.SimulationError(f"{name}: no fb edge by {stop * 1e9:.1f} ns")
-    wanted = float(edges[0]) - PHASE_STEP
+    return float(edges[0])
+
+
+def reference_delay(setup, name, blocks, stimulus, initial, feedback_edge, step):
+    """Source delay that brings the first reference edge to the detector step ahead of the fb edge.
+
+    A short run finds how late the reference drivers deliver the edge, since the detector's
+    input load sets their delay."""
+    wanted = feedback_edge - step
     trial = Stimulus(**{**stimulus.__dict__, "reference_delay": wanted})
-    run = simulate(setup, f"{name}_reference", blocks, trial, initial, wanted + 0.1e-9)
+    run = simulate(setup, name, blocks, trial, initial, wanted + 0.1e-9)
     arrived = run.edges("ref", setup.vdd)
     if arrived.size == 0:
         raise spice.SimulationError(f"{name}: the reference edge did not reach the detector")
     return wanted - (float(arrived[0]) - wanted)
+
+
+def align(setup, name, blocks, stimulus, initial, stop, after=0.0, step=PHASE_STEP):
+    """Reference delay that puts the first reference edge step ahead of the first fb edge at the detector."""
+    edge = first_feedback_edge(setup, f"{name}_feedback", blocks, stimulus, initial, stop, after)
+    return reference_delay(setup, f"{name}_reference", blocks, stimulus, initial, edge, step)
 
 
 def judge_settling(setup, run, lock):
@@ -156,8 +168,8 @@ def judge_settling(setup, run, lock):
     return settled, float(tail.mean()), spur, errors
 
 
-def judge_transistors(setup, run, ratio, step_sign):
-    """Divide count and the sign of the correction in the ten-cycle transistor run."""
+def transistor_summary(setup, run, ratio):
+    """Divide counts, and the change of phase error and control over the ten-cycle transistor run."""
     ref = run.edges("ref", setup.vdd)
     fb = run.edges("fb", setup.vdd)
     clock = run.edges("clkp", setup.vdd)
@@ -165,14 +177,25 @@ def judge_transistors(setup, run, ratio, step_sign):
     counts = [int(np.count_nonzero((clock > start) & (clock <= stop))) for start, stop in zip(fb[:-1], fb[1:])]
     count_ok = len(counts) >= 9 and all(count == ratio for count in counts)
     errors = measure.phase_errors(ref, fb)
-    moved = errors[-1] - errors[0]
     before = [float(np.interp(edge - 20e-12, run.time, run.vcp - run.vcn)) for edge in ref]
-    rise = before[-1] - before[0]
-    sign_ok = step_sign * moved < 0 and step_sign * rise > 0
     setup.note(f"{run.name}: {len(counts)} fb periods of {sorted(set(counts))} clkp cycles (ratio {ratio}); "
                f"phase error {errors[0] * 1e12:+.1f} ps to {errors[-1] * 1e12:+.1f} ps; "
                f"vd {before[0] * 1e3:.2f} mV to {before[-1] * 1e3:.2f} mV")
-    return count_ok, sign_ok, errors
+    return count_ok, errors[-1] - errors[0], before[-1] - before[0]
+
+
+def judge_transistors(setup, lagging, leading, ratio):
+    """Right count in both runs, and a correction of the right sign.
+
+    The two runs start with fb lagging and leading the reference by the same step. Any frequency
+    error of the start is common to both, so the sign is read from their difference: the lagging
+    run must raise vd more, and pull its fb edge earlier, than the leading one."""
+    count_lag, moved_lag, rise_lag = transistor_summary(setup, lagging, ratio)
+    count_lead, moved_lead, rise_lead = transistor_summary(setup, leading, ratio)
+    sign_ok = rise_lag - rise_lead > 0 and moved_lag - moved_lead < 0
+    setup.note(f"correction: vd rose {(rise_lag - rise_lead) * 1e3:+.2f} mV more, and the phase error moved "
+               f"{(moved_lag - moved_lead) * 1e12:+.2f} ps more, with fb lagging than with fb leading")
+    return count_lag and count_lead, sign_ok
 
 
 def power_mw(setup, run, cycles=8):
@@ -193,6 +216,13 @@ def settling_run(setup, args, lock):
     # The models drive no transistor clock chain, so the kit loads would only slow the run.
     stimulus = Stimulus(band=lock.band, ratio=args.ratio, loads=False)
     initial = lock.filter_conditions()
+    if oscillator is not None:
+        held = Stimulus(**{**stimulus.__dict__, "reference_delay": 1.0})
+        start = simulate(setup, "settle_rails", blocks, held, initial, 10e-12)
+        lock.swing_offset = lock.swing - float(start.vp[0] - start.vn[0])
+        blocks.oscillator = lock.oscillator_parameters(args.ratio)
+        setup.note(f"the regulator holds VP-VN {lock.swing_offset * 1e3:+.2f} mV off the vco sweep's value with the "
+                   f"model's DC load, so the model's table is moved by that much")
     stimulus.reference_delay = align(setup, "settle_align", blocks, stimulus, initial, 8e-9)
     run = simulate(setup, "settle", blocks, stimulus, initial, stimulus.reference_delay + args.settle)
     print(f"note: run settle holds {blocks.describe()}; it gives spe_ps, spur_dbc and the settling part of locked")
@@ -224,13 +254,21 @@ def transistor_state(setup, lock, stimulus):
     return state
 
 
-def transistor_run(setup, args, lock, stop_cycles):
-    """Every block as transistors, started at the lock voltage with the phase step."""
+def transistor_runs(setup, args, lock, stop_cycles, steps=(PHASE_STEP,)):
+    """Every block as transistors, started at the lock voltage with each phase step, side by side."""
     stimulus = Stimulus(band=lock.band, ratio=args.ratio, reset_release=3e-9)
     blocks = Blocks(step="2p", clock=True, state=transistor_state(setup, lock, stimulus))
     initial = lock.filter_conditions()
-    stimulus.reference_delay = align(setup, "cycles_align", blocks, stimulus, initial, 9e-9, after=3e-9)
-    return simulate(setup, "cycles", blocks, stimulus, initial, stimulus.reference_delay + stop_cycles * PERIOD + 0.2e-9)
+    edge = first_feedback_edge(setup, "cycles_feedback", blocks, stimulus, initial, 9e-9, after=3e-9)
+
+    def one(step):
+        tag = "lag" if step > 0 else "lead"
+        delay = reference_delay(setup, f"cycles_{tag}_reference", blocks, stimulus, initial, edge, step)
+        timed = Stimulus(**{**stimulus.__dict__, "reference_delay": delay})
+        return simulate(setup, f"cycles_{tag}", blocks, timed, initial, delay + stop_cycles * PERIOD + 0.2e-9)
+
+    with ThreadPoolExecutor(len(steps)) as pool:
+        return list(pool.map(one, steps))
 
 
 def main(argv=None):
@@ -261,9 +299,9 @@ def main(argv=None):
 
     if args.full:
         started = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-        run = transistor_run(setup, args, lock, round(args.settle / PERIOD))
+        run, = transistor_runs(setup, args, lock, round(args.settle / PERIOD))
         settled, spe, spur, _ = judge_settling(setup, run, lock)
-        count_ok, _, _ = judge_transistors(setup, run, args.ratio, +1)
+        count_ok, _, _ = transistor_summary(setup, run, args.ratio)
         minutes = (resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - started) / 60
         print("note: run cycles holds every block as transistors for the whole settling")
         print(f"locked = {int(settled and count_ok)}")
@@ -275,9 +313,9 @@ def main(argv=None):
 
     if args.skip_settle:
         setup.note("the settling run was not made, so locked is 0 and spe_ps and spur_dbc are not given")
-        run = transistor_run(setup, args, lock, 10)
-        judge_transistors(setup, run, args.ratio, +1)
-        print(f"power_mw = {power_mw(setup, run):.4f}")
+        lagging, leading = transistor_runs(setup, args, lock, 10, (PHASE_STEP, -PHASE_STEP))
+        judge_transistors(setup, lagging, leading, args.ratio)
+        print(f"power_mw = {power_mw(setup, lagging):.4f}")
         print("locked = 0")
         return 0
     settled, spe, spur, _ = settling_run(setup, args, lock)
@@ -286,11 +324,12 @@ def main(argv=None):
         setup.note("the ten-cycle transistor run was not made, so locked is 0")
         locked = False
     else:
-        run = transistor_run(setup, args, lock, 10)
-        count_ok, sign_ok, _ = judge_transistors(setup, run, args.ratio, +1)
+        lagging, leading = transistor_runs(setup, args, lock, 10, (PHASE_STEP, -PHASE_STEP))
+        count_ok, sign_ok = judge_transistors(setup, lagging, leading, args.ratio)
         locked = settled and count_ok and sign_ok
-        print("note: run cycles holds every block as transistors; it gives power_mw and the count and sign part of locked")
-        print(f"power_mw = {power_mw(setup, run):.4f}")
+        print("note: runs cycles_lag and cycles_lead hold every block as transistors; they give the count and sign "
+              "part of locked, and cycles_lag gives power_mw")
+        print(f"power_mw = {power_mw(setup, lagging):.4f}")
 
     print(f"locked = {int(locked)}")
     print(f"spe_ps = {spe * 1e12:.3f}")

@@ -24,6 +24,7 @@ class Lock:
     current: float
     current_slope: float
     divider_delay: float = 40e-12
+    swing_offset: float = 0.0
 
     @property
     def swing(self):
@@ -40,8 +41,11 @@ class Lock:
         return float(np.interp(self.swing, self.swings, slope))
 
     def ring_parameters(self):
+        """The model's table, with its swings moved by swing_offset: the difference between the rails
+        that the regulator holds for the ring and for the model's DC load at the same control."""
         order = np.argsort(self.swings)
-        words = [f"s{index + 1}={self.swings[point]:.6f} f{index + 1}={self.frequencies[point]:.6e}"
+        shifted = self.swings - self.swing_offset
+        words = [f"s{index + 1}={shifted[point]:.6f} f{index + 1}={self.frequencies[point]:.6e}"
                  for index, point in enumerate(order)]
         return " ".join(words) + f" i0={self.current:.6e} gi={self.current_slope:.6e}"
 

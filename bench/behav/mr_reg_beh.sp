@@ -1,6 +1,6 @@
 * Behavioural fully differential regulator, one pole
 
-.subckt mr_reg_beh vdd vss vcp vcn vref0 vcm nbias en vp vn params: gain=0.13 pole=300meg rout=5
+.subckt mr_reg_beh vdd vss vcp vcn vref0 vcm nbias en vp vn params: gain=0.13 pole=300meg rout=0.5
 etop top vss vol={v(vcm,vss) + 0.5*(v(vref0,vss) + gain*v(vcp,vcn))}
 ebottom bottom vss vol={v(vcm,vss) - 0.5*(v(vref0,vss) + gain*v(vcp,vcn))}
 rtop top topf 1k

@@ -1,0 +1,96 @@
+import math
+
+import numpy as np
+import pytest
+
+from mallard import loop, measure
+from mallard.loop import PERIOD, Run, Setup
+from mallard.vco import Lock
+
+VDD = 0.7
+STEP = 1e-12
+
+
+def edges_wave(time, edges, width):
+    """A 0/vdd square wave high for width after each edge, with 10 ps ramps."""
+    value = np.zeros_like(time)
+    for edge in edges:
+        value = np.maximum(value, np.clip((time - edge) / 10e-12, 0, 1) * np.clip((edge + width - time) / 10e-12, 0, 1))
+    return VDD * value
+
+
+def make_run(name, cycles, phase, ratio=15, vd_slope=0.0, ripple=0.0, clock=True):
+    """A run whose fb lags the reference by phase(k) at reference edge k."""
+    time = np.arange(0, (cycles + 0.5) * PERIOD, STEP)
+    ref = np.arange(cycles) * PERIOD + 0.2e-9
+    fb = ref + np.array([phase(k) for k in range(cycles)])
+    vd = 0.06 + vd_slope * time
+    swing = 0.47 + ripple * np.sin(2 * math.pi * time / PERIOD)
+    clk = None
+    if clock:
+        # clkp edges come a divider delay ahead of the fb edge they make
+        bounds = np.append(fb, fb[-1] + PERIOD) - 12e-12
+        clock_edges = np.concatenate([start + np.arange(ratio) * (stop - start) / ratio for start, stop in zip(bounds[:-1], bounds[1:])])
+        clk = edges_wave(time, clock_edges, 0.4 * PERIOD / ratio)
+    return Run(name, time, edges_wave(time, ref, PERIOD / 2), edges_wave(time, fb, PERIOD / 2),
+               0.35 + vd / 2, 0.35 - vd / 2, 0.35 + swing / 2, 0.35 - swing / 2, np.full_like(time, 1e-3), clk)
+
+
+@pytest.fixture
+def setup(tmp_path):
+    return Setup(None, None, tmp_path, VDD, "tt")
+
+
+def lock():
+    controls = np.array([-0.2, -0.1, 0.0, 0.1, 0.2])
+    return Lock(3, 0.06, 0.35, 0.46 + 0.13 * controls, 4.6875e9 + 2e9 * controls, controls, 6e-4, 3e-3)
+
+
+def test_settling_run_settled_with_its_static_error(setup):
+    run = make_run("settle", 40, lambda k: 3e-12 + 50e-12 * math.exp(-k / 2), clock=False)
+    settled, spe, spur, errors = loop.judge_settling(setup, run, lock())
+    assert settled
+    assert spe == pytest.approx(3e-12, abs=0.2e-12)
+    assert errors[0] == pytest.approx(53e-12, abs=0.5e-12)
+
+
+def test_settling_run_still_moving_is_not_settled(setup):
+    run = make_run("settle", 40, lambda k: 50e-12 * math.exp(-k / 40), clock=False)
+    settled, _, _, _ = loop.judge_settling(setup, run, lock())
+    assert not settled
+
+
+def test_spur_follows_ripple(setup):
+    quiet = make_run("settle", 40, lambda k: 1e-12, ripple=1e-5, clock=False)
+    loud = make_run("settle", 40, lambda k: 1e-12, ripple=2e-5, clock=False)
+    _, _, spur_quiet, _ = loop.judge_settling(setup, quiet, lock())
+    _, _, spur_loud, _ = loop.judge_settling(setup, loud, lock())
+    gain = lock().ring_gain
+    assert spur_quiet == pytest.approx(measure.spur_dbc(1e-5, gain, 1 / PERIOD), abs=0.1)
+    assert spur_loud - spur_quiet == pytest.approx(6.02, abs=0.1)
+
+
+def test_too_short_a_settling_run_fails(setup):
+    run = make_run("settle", 12, lambda k: 1e-12, clock=False)
+    with pytest.raises(measure.MeasureError):
+        loop.judge_settling(setup, run, lock())
+
+
+def test_count_and_sign_of_correction(setup):
+    drift = 1.5e-12
+    lagging = make_run("lag", 11, lambda k: 50e-12 + (drift - 2e-12) * k, vd_slope=+2e3)
+    leading = make_run("lead", 11, lambda k: -50e-12 + (drift + 2e-12) * k, vd_slope=-1e3)
+    assert loop.judge_transistors(setup, lagging, leading, 15) == (True, True)
+
+
+def test_swapped_runs_give_the_wrong_sign(setup):
+    lagging = make_run("lag", 11, lambda k: 50e-12 - 2e-12 * k, vd_slope=+2e3)
+    leading = make_run("lead", 11, lambda k: -50e-12 + 2e-12 * k, vd_slope=-1e3)
+    assert loop.judge_transistors(setup, leading, lagging, 15) == (True, False)
+
+
+def test_wrong_divide_count_fails(setup):
+    lagging = make_run("lag", 11, lambda k: 50e-12, ratio=14)
+    leading = make_run("lead", 11, lambda k: -50e-12, ratio=14)
+    count_ok, _ = loop.judge_transistors(setup, lagging, leading, 15)
+    assert not count_ok

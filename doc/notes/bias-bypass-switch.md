@@ -2,7 +2,7 @@
 
 ## Failure
 
-The bypass that shorts the 2.5 Mohm filter resistor during start-up was first a single PMOS
+The bypass that shorts the filter resistor during start-up was first a single PMOS
 with its gate pulled to ground. Its gate drive is only V(vout), so while the core output was
 below about 0.25 V the switch was nearly off and vref0 reached just 0.05 V by the end of the
 bypass window at tt.

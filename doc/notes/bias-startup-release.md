@@ -18,5 +18,5 @@ drained, and the bypass timer opened in the meantime and held V0 at 0.40 V.
 ## Fix
 
 su is now pulled down by two devices in series, a copy of Nd1 and a copy of the nbias diode,
-so the kick ends only when both the core branch and the pass device conduct. After a 5 ns or
-30 ns en pulse V0 settles to 1 mV within 15 ns of en rising again (tt and ss_cold runs).
+so the kick ends only when both the core branch and the pass device conduct. After en is pulsed
+low for 5 ns (tt) or 30 ns (ss_cold), V0 is back within 1 mV 8 ns and 20 ns after en rises again.

@@ -19,5 +19,6 @@ The amplifier output now drives the whole p source, which is sized at the same c
 as the mirror load. The loop only needs the output where the mirror diode already is, so the
 systematic error is gone. The input devices were widened to lower their Vgs and give the tails
 more room. A 1 pF capacitor on the p gate sets the dominant pole, because above 1 MHz the loop
-sees the filter resistor rather than C1. The error is now below 2.5 mV at tt, 1.6 mV at ff_hot
-and 6 mV at ss_cold over codes 0, 7 and 15 and vd of -0.2, 0 and 0.2 V.
+sees the filter resistor rather than C1. The error is now at most 3.6 mV at tt, 4.2 mV at ss_cold
+and 1.6 mV at ff_hot over every code, and over codes 0, 7 and 15 with up, down or both on at vd
+of -0.2, 0 and 0.2 V.
