@@ -3,7 +3,7 @@ CONFIG := signoff/mallard.toml
 CORNER ?= tt
 DEPS := build/.deps
 
-.PHONY: deps test loop loop-full signoff bench behavioural plots clean
+.PHONY: deps test loop loop-full signoff bench clean
 
 $(DEPS): requirements.txt
 	@mkdir -p build

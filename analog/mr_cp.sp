@@ -18,7 +18,7 @@ Xic3 vdd vss icp3 icp3b mr_cp_inv
 * Taps are fractions of vdd measured down from vdd, in steps of 6.0% at the pump output.
 * The steps widen slightly with the code to undo the n mirror's compression at high current.
 * The enable switch sits at the bottom, where its drop only scales the taps.
-Rl0 vdd tap0 {97189.94*rscale} ; code 0 puts 99 mV on the trim resistor
+Rl0 vdd tap0 {97189.94*rscale} ; code 0 puts 97 mV on the trim resistor
 Rl1 tap0 tap1 {5949.81*rscale} ; code 1
 Rl2 tap1 tap2 {6314.37*rscale} ; code 2
 Rl3 tap2 tap3 {6704.19*rscale} ; code 3

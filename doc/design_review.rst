@@ -4,8 +4,9 @@ Design review
 The plan was reviewed before any circuit was drawn, by reading and arithmetic only. A second
 reading of the plan against the specification added R1 to R3. Each finding below has its failing
 case, its severity, the fix taken and the test or run that covers it. Status is "built" where that
-test or run exists in the project today, and "to come" where the part it needs is not built yet, in
-which case the item stands in ``signoff/pending``.
+test or run exists in the project today and passes, "built, not met" where it exists and still
+fails, and "to come" where the part it needs is not built yet. Every item that is not "built" stands
+in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -106,13 +107,15 @@ which case the item stands in ``signoff/pending``.
      - to come
    * - R1
      - A band chosen at one temperature can lose lock as the die warms or cools, because the band is
-       frozen in lock and the lock point sits only 0 to 8% above the band's low edge.
+       frozen in lock. On the schematic at tt the ring slows by 13.7% from -40 to 125 °C at a fixed
+       swing, and a band spans about 15% over the control, so a band chosen at either end misses the
+       target at the other by up to 0.42 of its span.
      - high
-     - The band search picks the band whose middle tap lies nearest the target, and V0 gets a
-       temperature slope that cancels the ring's. A band chosen at either temperature extreme must
-       still hold the target at the other.
-     - A band-hold case across -40 to 125 °C on the vco bench, and the logic bench.
-     - to come
+     - The band search picks the band whose middle lies nearest the target (the loop bench's own fit
+       already does), and V0 gets a temperature slope near +0.29 mV/K that cancels the ring's.
+     - The band_hold row of the project's configuration, which sweeps every band at -40 and 125 °C
+       at tt, and the logic bench.
+     - built, not met
    * - R2
      - A ripple bench that stops at the supply's peak sees only the in-phase part of the response, so
        a regulator whose rejection falls with frequency passes while missing the row.

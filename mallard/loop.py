@@ -1,12 +1,7 @@
-"""Closed-loop bench of mallard-ring at one corner.
-
-The settling run holds the detector, pump, filter, references and regulator as transistors and the
-oscillator and divider as models fitted at this corner; it starts at the lock voltage with a phase
-step and runs until the step has settled. The transistor run then holds every block as transistors
-for ten reference cycles, started in lock, and checks the divide count and the sign of the correction.
-"""
+"""Closed-loop bench of mallard-ring at one corner: the settling run and the ten-cycle transistor runs."""
 
 import argparse
+import dataclasses
 import math
 import os
 import resource
@@ -61,8 +56,17 @@ class Setup:
         print(f"note: {text}", flush=True)
 
 
-# Node sets steer the references past their start-up states for the operating point.
+# Node sets steer the references past their start-up states for the operating point. The values
+# that the vco fit found at this corner go first; at ss_cold the typical ones below fail to converge.
 GUESSES = ".nodeset v(xpll.vref0)=0.456 v(xpll.nbias)=0.29 v(xpll.vcm)=0.35 v(xpll.vp)=0.555 v(xpll.vn)=0.1"
+
+
+def guesses(lock):
+    """Node sets to try in turn: this corner's references and rails, then the typical corner's."""
+    ways = [GUESSES]
+    if lock.references:
+        ways.insert(0, ".nodeset " + " ".join(f"v(xpll.{node})={value:.4f}" for node, value in lock.references.items()))
+    return ways
 
 
 @dataclass
@@ -76,6 +80,7 @@ class Blocks:
     clock: bool = False
     drop: tuple = ()
     state: dict = None
+    guesses: tuple = (GUESSES,)
 
     def describe(self):
         models = sorted(self.behavioural) + (["ring, buf, div and cnt as one oscillator model"] if self.oscillator else [])
@@ -91,22 +96,32 @@ def simulate(setup, name, blocks, stimulus, initial, stop):
     start = dict(blocks.state or {})
     start.update({f"v({node})": value for node, value in initial.items()})
     conditions = " ".join(f"{node}={value:.6g}" for node, value in start.items())
-    body = "\n".join([
-        decks.top(top_name, blocks.behavioural, blocks.oscillator, blocks.drop),
-        stimulus.lines(top_name),
-        f".ic {conditions}" if conditions else "",
-        GUESSES if blocks.state is None else "",
-        f".tran {blocks.step} {stop:.6e} 0 {blocks.step}" + (" uic" if blocks.state is not None else ""),
-        ".control",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "option numdgt=12",
-        "run",
-        f"wrdata {name}.dat {' '.join(columns)}",
-        ".endc",
-    ])
     started = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    spice.run(body, setup.folder, name, setup.header, setup.netlist, decks.behavioural_files(blocks.behavioural, blocks.oscillator))
+    reasons = []
+    for nodeset in (blocks.guesses if blocks.state is None else ("",)):
+        body = "\n".join([
+            decks.top(top_name, blocks.behavioural, blocks.oscillator, blocks.drop),
+            stimulus.lines(top_name),
+            f".ic {conditions}" if conditions else "",
+            nodeset,
+            f".tran {blocks.step} {stop:.6e} 0 {blocks.step}" + (" uic" if blocks.state is not None else ""),
+            ".control",
+            "set wr_singlescale",
+            "set wr_vecnames",
+            "option numdgt=12",
+            "run",
+            f"wrdata {name}.dat {' '.join(columns)}",
+            ".endc",
+        ])
+        try:
+            spice.run(body, setup.folder, name, setup.header, setup.netlist,
+                      decks.behavioural_files(blocks.behavioural, blocks.oscillator))
+            break
+        except spice.StartError as error:
+            reasons.append(str(error))
+            setup.note(f"run {name} found no initial solution with {nodeset or 'no node set'}: {error}")
+    else:
+        raise spice.SimulationError(f"{name}: no initial solution with any node set: " + "; ".join(reasons))
     data = spice.table(setup.folder / f"{name}.dat", ["time"] + columns)
     seconds = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - started
     setup.note(f"run {name}: {stop * 1e9:.1f} ns simulated in {seconds:.0f} s of ngspice CPU")
@@ -207,12 +222,13 @@ def power_mw(setup, run, cycles=8):
 
 def settling_run(setup, args, lock):
     """The settling run: the lock voltage with a phase step, until the step has settled."""
+    lock = dataclasses.replace(lock)  # its swing offset is this run's own
     oscillator = lock.oscillator_parameters(args.ratio)
     behavioural = {block: "" for block in filter(None, args.behavioural.split(","))}
     if args.full_rate_models:
         behavioural.update(ring=lock.ring_parameters(), buf="", div=f"ratio={args.ratio} delay={lock.divider_delay:.4e}", cnt="")
         oscillator = None
-    blocks = Blocks(behavioural, oscillator, step="3p")
+    blocks = Blocks(behavioural, oscillator, step="3p", guesses=tuple(guesses(lock)))
     # The models drive no transistor clock chain, so the kit loads would only slow the run.
     stimulus = Stimulus(band=lock.band, ratio=args.ratio, loads=False)
     initial = lock.filter_conditions()
@@ -239,17 +255,28 @@ def transistor_state(setup, lock, stimulus):
     top_name = "pll_state"
     conditions = " ".join(f"v({node})={value:.6g}" for node, value in lock.filter_conditions().items())
 
-    def body(pins):
-        return "\n".join([
-            decks.top(top_name, {}, None, blocks.drop),
-            stimulus.lines(top_name),
-            f".ic {conditions} {pins}",
-            GUESSES,
-            ".tran 1p 1p 0 1p",
-            ".control", "set filetype=ascii", "run", "write state.raw", ".endc",
-        ])
+    def deck(nodeset):
+        def body(pins):
+            return "\n".join([
+                decks.top(top_name, {}, None, blocks.drop),
+                stimulus.lines(top_name),
+                f".ic {conditions} {pins}",
+                nodeset,
+                ".tran 1p 1p 0 1p",
+                ".control", "set filetype=ascii", "run", "write state.raw", ".endc",
+            ])
+        return body
 
-    state, pins = spice.operating_state(body, setup.folder, "cycles_state", setup.header, setup.netlist, prefix="xpll.")
+    reasons = []
+    for nodeset in guesses(lock):
+        try:
+            state, pins = spice.operating_state(deck(nodeset), setup.folder, "cycles_state", setup.header,
+                                                setup.netlist, prefix="xpll.")
+            break
+        except spice.SimulationError as error:
+            reasons.append(str(error))
+    else:
+        raise spice.SimulationError("no operating point for the transistor run: " + "; ".join(reasons))
     setup.note(f"transistor run starts from an operating point with the ring held at {pins}")
     return state
 
@@ -318,13 +345,18 @@ def main(argv=None):
         print(f"power_mw = {power_mw(setup, lagging):.4f}")
         print("locked = 0")
         return 0
-    settled, spe, spur, _ = settling_run(setup, args, lock)
+    # The settling run and the transistor runs start from the same fit, so they run side by side.
+    with ThreadPoolExecutor(2) as pool:
+        settling = pool.submit(settling_run, setup, args, lock)
+        if not args.skip_transistors:
+            cycles = pool.submit(transistor_runs, setup, args, lock, 10, (PHASE_STEP, -PHASE_STEP))
+        settled, spe, spur, _ = settling.result()
     locked = settled
     if args.skip_transistors:
         setup.note("the ten-cycle transistor run was not made, so locked is 0")
         locked = False
     else:
-        lagging, leading = transistor_runs(setup, args, lock, 10, (PHASE_STEP, -PHASE_STEP))
+        lagging, leading = cycles.result()
         count_ok, sign_ok = judge_transistors(setup, lagging, leading, args.ratio)
         locked = settled and count_ok and sign_ok
         print("note: runs cycles_lag and cycles_lead hold every block as transistors; they give the count and sign "

@@ -22,6 +22,10 @@ class SimulationError(RuntimeError):
     """An ngspice run that failed, or whose log shows that its results are worthless."""
 
 
+class StartError(SimulationError):
+    """A transient that failed before its initial solution was found."""
+
+
 def environment():
     """Header and cell netlist given by signoff to a command bench."""
     try:
@@ -44,7 +48,8 @@ def run(body, folder, name, header, netlist, includes=()):
     found = [match.group(0).strip() for match in FAILURES.finditer(log)]
     if done.returncode != 0 or found:
         reason = found[0] if found else f"exit code {done.returncode}"
-        raise SimulationError(f"{name}: ngspice failed ({reason}); see {folder / (name + '.log')}")
+        failure = StartError if ".tran" in body and "Initial Transient Solution" not in log else SimulationError
+        raise failure(f"{name}: ngspice failed ({reason}); see {folder / (name + '.log')}")
     return log
 
 

@@ -1,7 +1,7 @@
 """The oscillator at one corner: regulator, bias and ring on transistors, and the model fitted to them."""
 
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 
 import numpy as np
 
@@ -9,6 +9,8 @@ from mallard import spice
 
 CONTROLS = (-0.2, -0.1, 0.0, 0.1, 0.2)
 FILTER_NODES = ("xpll.vcp", "xpll.vcn", "xpll.xlf.zp", "xpll.xlf.zn")
+# References and rails whose values at this corner steer the closed loop's operating point.
+REFERENCE_NODES = ("vref0", "nbias", "vcm", "vp", "vn")
 
 
 @dataclass
@@ -25,6 +27,7 @@ class Lock:
     current_slope: float
     divider_delay: float = 40e-12
     swing_offset: float = 0.0
+    references: dict = field(default_factory=dict)
 
     @property
     def swing(self):
@@ -177,4 +180,6 @@ def fit(setup, target, bands=range(8)):
     vd = float(np.interp(target, frequencies, controls))
     slope, _ = np.polyfit(swings, ring, 1)
     middle_index = len(CONTROLS) // 2
-    return Lock(band, vd, float(common[middle_index]), swings, frequencies, controls, float(ring[middle_index]), float(slope))
+    references = {node: state[f"v({node})"] for node in REFERENCE_NODES if f"v({node})" in state}
+    return Lock(band, vd, float(common[middle_index]), swings, frequencies, controls, float(ring[middle_index]),
+                float(slope), references=references)

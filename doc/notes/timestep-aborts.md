@@ -18,8 +18,9 @@ cells carry extracted capacitance on every node and run at any step.
 
 ## Fix
 
-Every closed-loop run caps the step at 5 ps, and runs with the transistor ring at 1 ps. The
-runner treats a "Timestep too small" line in the log as a failed run, whatever the exit code.
-The loop bench was shortened to fit the smaller step: the settling run lasts 0.7 us after the
-phase step, which is about four closed-loop time constants past settling to 1 ps, and judges the
-last 32 reference cycles.
+The runner treats a "Timestep too small" line in the log as a failed run, whatever the exit code.
+The settling run, whose ring, buffer, divider and counter are one fitted model, caps its step at
+3 ps; the transistor runs, which hold the real ring, cap it at 2 ps. At 5 ps both still aborted
+now and then at some corner, at 3 ps and 2 ps none of the runs made since has. The loop bench was
+shortened to fit the smaller step: the settling run lasts 0.45 us after the phase step and judges
+the last 24 reference cycles, and the transistor runs last ten reference cycles.

@@ -1,0 +1,21 @@
+# Operating point of the closed loop at ss_cold
+
+## Failure
+
+The first whole sign-off run stopped the loop bench at ss_cold before its settling run began:
+the short run that reads the rails (settle_rails) ended with "Transient solution failed" and
+every node at nan, while tt and ff_hot started.
+
+## Cause
+
+The operating point of references, pump, filter and regulator was steered by node sets fixed at
+tt values (V0 0.456 V, nbias 0.29 V, common mode 0.35 V, VP 0.555 V). At ss_cold nbias sits at
+0.306 V, the common mode at 0.331 V and VP at 0.571 V. From the tt guesses Newton ran away; the
+same deck converged with no node set at all, and with the corner's own values.
+
+## Fix
+
+The oscillator fit already finds the operating point of bias, regulator and ring at the corner,
+so it keeps V0, nbias, the common mode, VP and VN from it. Every closed-loop run that solves an
+operating point is steered by those values first, and by the tt values only if the first try
+finds no initial solution. A run whose transient fails after it has started is not retried.
