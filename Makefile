@@ -3,7 +3,7 @@ CONFIG := signoff/mallard.toml
 CORNER ?= tt
 DEPS := build/.deps
 
-.PHONY: deps test loop loop-full signoff bench clean
+.PHONY: deps test loop loop-full signoff bench plots clean
 
 $(DEPS): requirements.txt
 	@mkdir -p build
@@ -31,6 +31,10 @@ loop-full: $(DEPS)
 # every check of the configuration
 signoff: $(DEPS)
 	signoff run $(CONFIG)
+
+# README plots from the last whole run: make plots RUN="signoff run of <date>"
+plots: $(DEPS)
+	$(PYTHON) -m mallard.plots build/signoff/mallard --name "$(RUN)"
 
 clean:
 	rm -rf build

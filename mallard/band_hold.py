@@ -12,7 +12,7 @@ from mallard.decks import RATIOS, REFERENCE_HZ
 
 TEMPERATURES = (-40, 125)
 CONTROLS = (-0.2, 0.0, 0.2)
-WORKERS = 2
+WORKERS = 4
 
 
 class Setup:

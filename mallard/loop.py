@@ -96,7 +96,6 @@ def simulate(setup, name, blocks, stimulus, initial, stop):
     start = dict(blocks.state or {})
     start.update({f"v({node})": value for node, value in initial.items()})
     conditions = " ".join(f"{node}={value:.6g}" for node, value in start.items())
-    started = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     reasons = []
     for nodeset in (blocks.guesses if blocks.state is None else ("",)):
         body = "\n".join([
@@ -114,8 +113,8 @@ def simulate(setup, name, blocks, stimulus, initial, stop):
             ".endc",
         ])
         try:
-            spice.run(body, setup.folder, name, setup.header, setup.netlist,
-                      decks.behavioural_files(blocks.behavioural, blocks.oscillator))
+            log = spice.run(body, setup.folder, name, setup.header, setup.netlist,
+                            decks.behavioural_files(blocks.behavioural, blocks.oscillator))
             break
         except spice.StartError as error:
             reasons.append(str(error))
@@ -123,7 +122,7 @@ def simulate(setup, name, blocks, stimulus, initial, stop):
     else:
         raise spice.SimulationError(f"{name}: no initial solution with any node set: " + "; ".join(reasons))
     data = spice.table(setup.folder / f"{name}.dat", ["time"] + columns)
-    seconds = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - started
+    seconds = log.cpu
     setup.note(f"run {name}: {stop * 1e9:.1f} ns simulated in {seconds:.0f} s of ngspice CPU")
     return Run(name, data["time"], data["v(ref)"], data["v(fb)"], data["v(xpll.vcp)"], data["v(xpll.vcn)"],
                data["v(xpll.vp)"], data["v(xpll.vn)"], -data["i(vsupply)"], data.get("v(clkp)"), seconds)

@@ -22,6 +22,12 @@ class SimulationError(RuntimeError):
     """An ngspice run that failed, or whose log shows that its results are worthless."""
 
 
+class Log(str):
+    """An ngspice log, with the CPU seconds of the run that wrote it."""
+
+    cpu = 0.0
+
+
 class StartError(SimulationError):
     """A transient that failed before its initial solution was found."""
 
@@ -42,12 +48,17 @@ def run(body, folder, name, header, netlist, includes=()):
     lines += [f".include {ROOT / include}" for include in includes]
     deck = folder / f"{name}.sp"
     deck.write_text("\n".join(lines) + "\n" + body.strip() + "\n.end\n")
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
-    log = done.stdout + done.stderr
-    (folder / f"{name}.log").write_text(log)
+    # The run's own CPU time is read from its exit status, since runs go on side by side.
+    with (folder / f"{name}.log").open("w+") as output:
+        child = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=output, stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(child.pid, 0)
+        child.returncode = os.waitstatus_to_exitcode(status)
+        output.seek(0)
+        log = Log(output.read())
+    log.cpu = usage.ru_utime + usage.ru_stime
     found = [match.group(0).strip() for match in FAILURES.finditer(log)]
-    if done.returncode != 0 or found:
-        reason = found[0] if found else f"exit code {done.returncode}"
+    if child.returncode != 0 or found:
+        reason = found[0] if found else f"exit code {child.returncode}"
         failure = StartError if ".tran" in body and "Initial Transient Solution" not in log else SimulationError
         raise failure(f"{name}: ngspice failed ({reason}); see {folder / (name + '.log')}")
     return log

@@ -81,3 +81,24 @@ def test_first_point_truncated_fails(tmp_path):
     path.write_text(RAW.split("Values:")[0])
     with pytest.raises(SimulationError):
         spice.first_point(path)
+
+
+def test_run_returns_the_log_and_its_cpu(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(".param vdd=0.7\n")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* no cells\n")
+    body = "v1 a 0 {vdd}\nr1 a b 1k\nr2 b 0 3k\n.control\nop\nlet middle = v(b)\nprint middle\n.endc"
+    log = spice.run(body, tmp_path, "divider", header, netlist)
+    assert spice.values(log, ["middle"]) == {"middle": pytest.approx(0.525)}
+    assert log.cpu >= 0.0
+    assert (tmp_path / "divider.log").read_text() == log
+
+
+def test_run_with_an_undefined_parameter_fails(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* no parameters\n")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* no cells\n")
+    with pytest.raises(spice.SimulationError):
+        spice.run("v1 a 0 {vdd}\nr1 a 0 1k\n.control\nop\nprint v(a)\n.endc", tmp_path, "broken", header, netlist)

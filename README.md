@@ -5,7 +5,7 @@ clock of a forwarded-clock die-to-die PHY at 8.75 to 10 Gb/s a lane. It is tuned
 supply. The loop filter's differential output sets both virtual rails of a three-stage inverter
 ring, VP through a PMOS pass device and VN through an NMOS pass device, so ground bounce is
 rejected as well as supply noise. It is pre-layout IP: hand-written SPICE simulated in ngspice,
-with a Python loop bench (the SystemVerilog control logic and the loop model come later).
+with a Python loop bench. The SystemVerilog control logic and the loop model are not built yet.
 
 ```
  ref ─► PFD ─► CP (4b trim, CMFB) ─► split diff RC filter ─► vcp/vcn ─► regulator ─► VP/VN
@@ -45,7 +45,7 @@ Other targets: `make bench BENCH=vco CORNER=ss_cold` runs one bench at one corne
 |---|---|
 | `analog/` | one subcircuit a block (`mr_pfd` ... `mr_cnt`), `mr_pll` that connects them, wire scale |
 | `bench/` | block and closed-loop benches; `bench/behav/` holds the behavioural models |
-| `mallard/` | the loop bench, the oscillator fit and the waveform measurements |
+| `mallard/` | the loop and band-hold benches, the oscillator fit, the waveform measurements and the plots |
 | `signoff/` | the sign-off configuration, the locked limits and the open list |
-| `doc/` | design review table and design notes |
+| `doc/` | design review table, design notes and plots |
 | `tests/` | pytest tests of the measurement code |

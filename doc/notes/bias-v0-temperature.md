@@ -20,3 +20,7 @@ A bare three-stage slvt ring with 10 fF a node at a fixed 0.45 V swing ran at 6.
 6.11 GHz at -40, 25 and 125 C on the tt models, faster when cold. Cancelling that would take
 V0 rising by about +0.08 mV/K, the opposite of the present slope. The real ring, with its band
 capacitors and its devices, should be measured before the slope is set.
+
+The band_hold bench has since measured the real ring at tt: band 4 at vd = 0 runs 5.052 GHz at
+-40 C and 4.360 GHz at 125 C, so V0 needs about +0.29 mV/K. The two attempts at that slope are in
+the note on the V0 slope attempts.

@@ -1,0 +1,66 @@
+# V0 temperature slope, two attempts not yet taken
+
+The mr_bias in the design still has its sram core. The two attempts below were made on a copy of
+the block at tt and the three sign-off corners, and are kept here with their results because the
+band_hold row still fails without them.
+
+## Failure
+
+With the sram core, V0 fell by 7.5 mV from -40 to 125 C (0.4591, 0.4571 and 0.4517 V at tt),
+while the ring at a fixed VP-VN runs 13.7% slower at 125 C than at -40 C. In the band-hold
+run (the band_hold bench at tt) band 4 at vd = 0 gave 5.052 GHz at -40 C and 4.360 GHz at 125 C, and the
+worst band_hold_margin was -0.42, so a band chosen at one end of the range lost the target at
+the other end.
+
+## Cause
+
+Only about 50 mV of V0 was dropped across Ra, so the PTAT part could not outweigh the CTAT
+Vgs of Nd1. Raising Ra alone gives the slope but not the level. With sram or rvt diodes, V0
+would be about 0.48 V at +0.29 mV/K, and with lvt diodes about 0.43 V, whatever the diode
+density.
+
+## First attempt
+
+The diodes became lvt (Nd1 four units of one fin, Nd2 eight of 16), Ra and Rb went from 21 to
+87 kohm, R1 from 43 to 48 kohm, and R2a and R2b (915 kohm) were added from a and b to vss so
+that Vgs/R2 lifts V0 to 0.457 V. Nsm follows Nd1 to lvt. The amplifier inputs fell to about
+0.26 V and left the tail only 0.066 V, so the input pair was widened from four units of one fin
+to eight units of two fins a side, which brought the tail back to 0.1 V.
+
+Sensing the amplifier at taps on Ra and Rb was tried first in hand runs, to keep the inputs
+near 0.4 V. A 5 mV offset source at one input then moved V0 by 59 mV, against 16 mV with the
+sram core, so the taps were dropped.
+
+The bias bench and band-hold passed (band_hold_margin 0.41), and startup passed at tt and
+ff_hot. At ss_cold the startup bench failed on its operating point, with singular-matrix
+warnings on the disabled-state ties and every gmin and source stepping failed.
+
+## Second attempt
+
+The operating-point failure is numerical. The earlier core also failed one of the same 54
+hand runs of the startup deck (ss, -40 C, 0.735 V, rscale 0.8), and any one of several
+unrelated small edits moved or removed the failure. R2 was trimmed from 915 to 910 kohm, which
+moves V0 by 0.2 mV. After that the startup deck converged in 54 of 54 hand runs and the bias
+deck's operating point in 54 of 54 (processes tt, ss, ff, temperatures -40, 25 and 125 C,
+supplies 0.665, 0.70 and 0.735 V, rscale 0.8 and 1.2).
+
+## Still open
+
+- The loop gain from amplifier offset to V0 is about 4.2 (a 5 mV offset moves V0 by 21 mV),
+  against 3.2 before. The wider input pair halves its own offset variance, but the load and
+  diode offsets now reach V0 a little more strongly. The fixed-seed mismatch run of the bias
+  bench has not been repeated, so the 46 mV sigma of the note on bias mismatch is not updated.
+- V0 is 22.5 mV lower at ss_cold and 32.5 mV higher at ff_hot than before. The vco bench at
+  those corners, which checks range_low and range_high, has not been run with this core.
+- On the ss hot crossing (ss, 125 C, 0.665 V, rscale 0.8) V0 is 0.532 V in a hand run, which
+  puts VP 17 mV under the supply. The regulator has not been run there.
+- The operating point is still sensitive to small edits, so every later change to mr_bias
+  should repeat the startup bench at ss_cold.
+
+## Why it is not in the design yet
+
+A V0 that rises with temperature moves VP towards the supply when the die is hot and the supply
+low, and the ss hot crossing leaves the regulator's pass device 17 mV, where it cannot regulate.
+The offset gain also grew. The core needs a third attempt that keeps VP clear of the supply at
+ss hot (for example a lower common mode of the rails, with VN nearer ground, so that VP sits lower at the same swing), and then the whole
+sign-off run, before it replaces the sram core.
