@@ -32,9 +32,11 @@ loop-full: $(DEPS)
 signoff: $(DEPS)
 	signoff run $(CONFIG)
 
-# README plots from the last whole run: make plots RUN="signoff run of <date>"
+# README plots from the last whole run and the last make loop-full:
+# make plots RUN="name of the whole run" FULL="name of the loop-full run"
 plots: $(DEPS)
-	$(PYTHON) -m mallard.plots build/signoff/mallard --name "$(RUN)"
+	$(PYTHON) -m mallard.plots build/signoff/mallard --name "$(RUN)" \
+		--full build/signoff/loop-full.sim.full --full-name "$(FULL)"
 
 clean:
 	rm -rf build

@@ -95,8 +95,9 @@ in ``signoff/pending``.
        of CI on 8 cores.
      - medium
      - A CPU budget for each bench and the split loop.
-     - The CI wall time, recorded with each landing's results.
-     - built
+     - The CI wall time, recorded with each landing's results. It is about an hour on 8 cores,
+       because the settling run alone takes near 30 minutes of CPU a corner.
+     - built, not met
    * - DR11
      - With a lock detector of one count and windows free against fb, a loop railed 0.86% off counts
        64.55 and is called locked.

@@ -37,9 +37,9 @@ def tuning(folder, output, run):
     figure.savefig(output)
 
 
-def lock_transient(folder, output, run, vdd):
-    """Phase error and control of the settling run, edge by edge."""
-    table = spice.table(folder / "settle.dat", ["time", "v(ref)", "v(fb)", "v(xpll.vcp)", "v(xpll.vcn)"])
+def lock_transient(path, output, run, vdd, title):
+    """Phase error and control of a closed-loop run, edge by edge."""
+    table = spice.table(path, ["time", "v(ref)", "v(fb)", "v(xpll.vcp)", "v(xpll.vcn)"])
     time = table["time"]
     reference = measure.crossings(time, table["v(ref)"], 0.5 * vdd, "rise")
     feedback = measure.crossings(time, table["v(fb)"], 0.5 * vdd, "rise")
@@ -47,7 +47,7 @@ def lock_transient(folder, output, run, vdd):
     figure, (upper, lower) = plt.subplots(2, 1, sharex=True, figsize=(6, 4), dpi=100)
     upper.plot(reference[:errors.size] * 1e9, errors * 1e12, ".-", markersize=2)
     upper.set_ylabel("phase error (ps)")
-    upper.set_title("Settling run at tt from a 50 ps step", fontsize=10)
+    upper.set_title(title, fontsize=10)
     lower.plot(time * 1e9, (table["v(xpll.vcp)"] - table["v(xpll.vcn)"]) * 1e3, linewidth=0.6)
     lower.set_ylabel("vd (mV)")
     lower.set_xlabel("time (ns)")
@@ -62,10 +62,16 @@ def main(argv=None):
     parser.add_argument("--name", required=True, help="how the docs name that run")
     parser.add_argument("--out", type=Path, default=Path("doc/plots"))
     parser.add_argument("--vdd", type=float, default=0.7)
+    parser.add_argument("--full", type=Path, help="the build folder of make loop-full, for its lock transient")
+    parser.add_argument("--full-name", help="how the docs name that run")
     args = parser.parse_args(argv)
     args.out.mkdir(parents=True, exist_ok=True)
     tuning(args.run / "spec/band_hold/tt", args.out / "tuning.png", args.name)
-    lock_transient(args.run / "spec/loop/tt", args.out / "lock.png", args.name, args.vdd)
+    lock_transient(args.run / "spec/loop/tt/settle.dat", args.out / "lock.png", args.name, args.vdd,
+                   "Settling run at tt from a 50 ps step, oscillator model")
+    if args.full:
+        lock_transient(args.full / "spec/full/tt/cycles_lag.dat", args.out / "lock-full.png", args.full_name, args.vdd,
+                       "Whole loop on transistors at tt from a 50 ps step")
     return 0
 
 

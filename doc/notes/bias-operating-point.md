@@ -20,7 +20,7 @@ The ladder is now switched only at the top and rests at 0 V through its bottom r
 vcm divider and the supply-check divider go straight to vss. Small rvt devices tie the
 amplifier and comparator internal nodes to a rail while en is low. The supply check moved to
 0.85 vdd, which keeps it 80 mV clear of the lowest supply. After these changes the operating
-point converged in 269 of 270 hand runs (five decks with en high, 54 combinations of process,
+point converged in 269 of 270 separate runs (five decks with en high, 54 combinations of process,
 temperature -40/25/125 C, vdd 0.665/0.70/0.735 V and rscale 0.8/1.2). The one failure was
 a deck whose V0 load had its drain at vdd, at ss, 25 C, 0.665 V and rscale 0.8. With en low at
 time zero, as in the startup bench, all 54 converged. Decks that hold mr_bias converge most

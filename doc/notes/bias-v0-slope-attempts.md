@@ -27,7 +27,7 @@ that Vgs/R2 lifts V0 to 0.457 V. Nsm follows Nd1 to lvt. The amplifier inputs fe
 0.26 V and left the tail only 0.066 V, so the input pair was widened from four units of one fin
 to eight units of two fins a side, which brought the tail back to 0.1 V.
 
-Sensing the amplifier at taps on Ra and Rb was tried first in hand runs, to keep the inputs
+Sensing the amplifier at taps on Ra and Rb was tried first in separate runs, to keep the inputs
 near 0.4 V. A 5 mV offset source at one input then moved V0 by 59 mV, against 16 mV with the
 sram core, so the taps were dropped.
 
@@ -38,9 +38,9 @@ warnings on the disabled-state ties and every gmin and source stepping failed.
 ## Second attempt
 
 The operating-point failure is numerical. The earlier core also failed one of the same 54
-hand runs of the startup deck (ss, -40 C, 0.735 V, rscale 0.8), and any one of several
+separate runs of the startup deck (ss, -40 C, 0.735 V, rscale 0.8), and any one of several
 unrelated small edits moved or removed the failure. R2 was trimmed from 915 to 910 kohm, which
-moves V0 by 0.2 mV. After that the startup deck converged in 54 of 54 hand runs and the bias
+moves V0 by 0.2 mV. After that the startup deck converged in 54 of 54 separate runs and the bias
 deck's operating point in 54 of 54 (processes tt, ss, ff, temperatures -40, 25 and 125 C,
 supplies 0.665, 0.70 and 0.735 V, rscale 0.8 and 1.2).
 
@@ -52,7 +52,7 @@ supplies 0.665, 0.70 and 0.735 V, rscale 0.8 and 1.2).
   bench has not been repeated, so the 46 mV sigma of the note on bias mismatch is not updated.
 - V0 is 22.5 mV lower at ss_cold and 32.5 mV higher at ff_hot than before. The vco bench at
   those corners, which checks range_low and range_high, has not been run with this core.
-- On the ss hot crossing (ss, 125 C, 0.665 V, rscale 0.8) V0 is 0.532 V in a hand run, which
+- On the ss hot crossing (ss, 125 C, 0.665 V, rscale 0.8) V0 is 0.532 V in a separate run, which
   puts VP 17 mV under the supply. The regulator has not been run there.
 - The operating point is still sensitive to small edits, so every later change to mr_bias
   should repeat the startup bench at ss_cold.

@@ -1,7 +1,7 @@
 # mr_bias V0 against temperature
 
 V0 is Vgs of the sram diode Nd1 (CTAT, about -0.3 mV/K at 0.6 uA a fin) plus the PTAT drop
-I Ra. With Ra = 21 kohm and R1 = 43 kohm the two nearly cancel. Hand runs of the bias bench
+I Ra. With Ra = 21 kohm and R1 = 43 kohm the two nearly cancel. Separate runs of the bias bench
 on the tt models at 0.70 V with nominal passives give the following.
 
 | Temperature | V0 | nbias current |

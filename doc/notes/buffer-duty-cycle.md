@@ -60,7 +60,7 @@ Fixed seeds at tt, 4.6875 GHz (attempt 1 at 5 GHz), 15 mV sigma on every device,
 | 4 | 24 and 12 single fins | six mirrored devices | 49.4 to 50.5% over eight seeds |
 
 Over sixteen seeds (1 to 16) the final design gives 48.1 to 51.2% on clkp and 48.1 to 51.3%
-on clkn, about 0.7% rms. These runs were made by hand, with a seeded script that adds
+on clkn, about 0.7% rms. These runs were made outside signoff, with a seeded script that adds
 `delvtrand` to every device of mr_buf and with 4 fF standing in for the divider and counter
 clocks, not with the project's mismatch bench.
 

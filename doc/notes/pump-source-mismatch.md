@@ -2,7 +2,7 @@
 
 ## Failure
 
-A hand run outside signoff gave every device of mr_pfd and mr_cp its own delvtrand (15 mV
+A run outside signoff gave every device of mr_pfd and mr_cp its own delvtrand (15 mV
 sigma, seeds 1 to 8) and measured the pump's net charge per reference cycle at zero phase
 error, code 7, vd of 0 and tt. Converted to phase with the 20 uA gain, the spread was 11 ps
 rms, with one seed at -23 ps against the +-40 ps static phase error row.
