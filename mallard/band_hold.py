@@ -1,5 +1,6 @@
 """Band hold from one end of the temperature range to the other, at one corner's process and supply."""
 
+import os
 import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -9,20 +10,11 @@ import numpy as np
 
 from mallard import spice, vco
 from mallard.decks import RATIOS, REFERENCE_HZ
+from mallard.loop import Setup
 
 TEMPERATURES = (-40, 125)
 CONTROLS = (-0.2, 0.0, 0.2)
 WORKERS = 4
-
-
-class Setup:
-    """The parts of the loop bench's set-up that the vco sweep uses, at one temperature."""
-
-    def __init__(self, header, netlist, folder):
-        self.header, self.netlist, self.folder = header, netlist, folder
-
-    def note(self, text):
-        print(f"note: {text}", flush=True)
 
 
 def at_temperature(header, folder, temperature):
@@ -40,7 +32,7 @@ def at_temperature(header, folder, temperature):
 def sweep_all(header, netlist, folder, temperature):
     """Frequency of every band at each control, at one temperature."""
     header, folder = at_temperature(header, folder, temperature)
-    setup = Setup(header, netlist, folder)
+    setup = Setup(header, netlist, folder, float(os.environ["SIGNOFF_VDD"]), f"{temperature:+d} C")
     state = vco.operating_state(setup, 0)
     with ThreadPoolExecutor(WORKERS) as pool:
         rows = list(pool.map(lambda band: vco.measure_segments(setup, f"band{band}", band, CONTROLS, state), range(8)))

@@ -254,28 +254,18 @@ def transistor_state(setup, lock, stimulus):
     top_name = "pll_state"
     conditions = " ".join(f"v({node})={value:.6g}" for node, value in lock.filter_conditions().items())
 
-    def deck(nodeset):
-        def body(pins):
-            return "\n".join([
-                decks.top(top_name, {}, None, blocks.drop),
-                stimulus.lines(top_name),
-                f".ic {conditions} {pins}",
-                nodeset,
-                ".tran 1p 1p 0 1p",
-                ".control", "set filetype=ascii", "run", "write state.raw", ".endc",
-            ])
-        return body
+    def body(pins, nodeset):
+        return "\n".join([
+            decks.top(top_name, {}, None, blocks.drop),
+            stimulus.lines(top_name),
+            f".ic {conditions} {pins}",
+            nodeset,
+            ".tran 1p 1p 0 1p",
+            ".control", "set filetype=ascii", "run", "write state.raw", ".endc",
+        ])
 
-    reasons = []
-    for nodeset in guesses(lock):
-        try:
-            state, pins = spice.operating_state(deck(nodeset), setup.folder, "cycles_state", setup.header,
-                                                setup.netlist, prefix="xpll.")
-            break
-        except spice.SimulationError as error:
-            reasons.append(str(error))
-    else:
-        raise spice.SimulationError("no operating point for the transistor run: " + "; ".join(reasons))
+    state, pins = spice.operating_state(body, setup.folder, "cycles_state", setup.header, setup.netlist,
+                                        prefix="xpll.", nodesets=guesses(lock))
     setup.note(f"transistor run starts from an operating point with the ring held at {pins}")
     return state
 

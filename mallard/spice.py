@@ -122,17 +122,19 @@ RING_PINS = (
 )
 
 
-def operating_state(make_body, folder, name, header, netlist, prefix=""):
+def operating_state(make_body, folder, name, header, netlist, prefix="", nodesets=("",)):
     """The first point of a short run whose operating point holds the ring at one of RING_PINS.
 
-    make_body takes the .ic text for the ring and returns a deck body that writes state.raw."""
+    make_body takes the .ic text for the ring and a node set, and returns a deck body that writes
+    state.raw. Each node set is tried with every ring hold before the next."""
     reasons = []
-    for index, pins in enumerate(RING_PINS):
+    ways = [(nodeset, pins) for nodeset in nodesets for pins in RING_PINS]
+    for index, (nodeset, pins) in enumerate(ways):
         conditions = " ".join(f"v({prefix}{node})={value}" for node, value in pins.items())
         try:
-            run(make_body(conditions), folder, f"{name}{index}", header, netlist)
+            run(make_body(conditions, nodeset), folder, f"{name}{index}", header, netlist)
         except SimulationError as error:
             reasons.append(str(error))
             continue
         return first_point(Path(folder) / "state.raw"), pins
-    raise SimulationError("no operating point with any ring hold: " + "; ".join(reasons))
+    raise SimulationError("no operating point with any node set and ring hold: " + "; ".join(reasons))

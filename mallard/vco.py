@@ -125,10 +125,10 @@ def operating_state(setup, band):
     """Node voltages of bias, regulator and ring at the start of a run, found without the buffer."""
     analysis = ".tran 1p 1p 0 1p\n.control\nset filetype=ascii\nrun\nwrite state.raw\n.endc"
 
-    def body(pins):
-        return deck(band, 0.0, STAND_IN, f"{GUESSES}\n.ic {pins}", analysis)
+    def body(pins, nodeset):
+        return deck(band, 0.0, STAND_IN, f"{nodeset}\n.ic {pins}", analysis)
 
-    state, pins = spice.operating_state(body, setup.folder, "vco_state", setup.header, setup.netlist)
+    state, pins = spice.operating_state(body, setup.folder, "vco_state", setup.header, setup.netlist, nodesets=(GUESSES,))
     setup.note(f"vco operating point found with the ring held at {pins}")
     return {node: value for node, value in state.items() if "opstand" not in node}
 
