@@ -23,3 +23,10 @@ The ripple bench runs its 10 MHz and DC cases at a 5 ps maximum step and its 1 M
 microseconds long, at 10 ps. At 10 MHz and tt a 5 ps step changed the result by 1% and a
 10 ps step by 7% against 2.5 ps, while the result sits ten times below its limit. The vco bench
 keeps 2.5 ps, 50 steps a cycle at 8 GHz.
+
+## Time-out on a busy machine
+
+In one whole sign-off run the three 1 MHz cases stopped at the default 30-minute limit, while
+another long run shared the machine and more ngspice runs than cores were going. Alone, a 1 MHz
+case takes about 20 minutes of CPU. The vco and ripple benches now have 60-minute limits; the
+step and the length of the run are unchanged.
