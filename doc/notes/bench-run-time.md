@@ -27,6 +27,6 @@ keeps 2.5 ps, 50 steps a cycle at 8 GHz.
 ## Time-out on a busy machine
 
 In one whole sign-off run the three 1 MHz cases stopped at the default 30-minute limit, while
-another long run shared the machine and more ngspice runs than cores were going. Alone, a 1 MHz
-case took more than 20 minutes of CPU in a later run. The vco and ripple benches now have 60-minute limits; the
+another long run shared the machine and more ngspice runs than cores were going. A 1 MHz case
+took more than 20 minutes of CPU in a later run. The vco and ripple benches now have 60-minute limits; the
 step and the length of the run are unchanged.
