@@ -72,7 +72,8 @@ late and 50 ps early. The run that made each printed figure is named in the benc
 ### CI time
 
 CI-2 took 62 minutes (3719 s) of wall time on 8 cores, against the 30 minutes aimed at, while
-the loop-full run still held one core. The loop bench is the
+the loop-full run still held one core. A later whole run on the final commit (CI-3, 58 minutes,
+3488 s, with the machine to itself) gave every figure in the table above unchanged. The loop bench is the
 longest part: at each corner the settling run takes about 27 minutes of CPU and the two
 transistor runs about 12.5 minutes each, side by side, after a vco fit of about 8 minutes.
 
