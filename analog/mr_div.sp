@@ -1,4 +1,4 @@
-* mr_div: TSPC Johnson divider, ratio 14, 15 or 16
+* mr_div: self-correcting TSPC Johnson divider, ratio 14, 15 or 16
 
 * TSPC flip-flop, rising edge, q follows d
 .subckt mr_div_dff vdd vss d clk q
@@ -55,15 +55,38 @@ Nn4 s14 rstb n3 vss nmos_lvt l=20n nfin=1 ; static, minimum
 Nn5 n3 nsel0 vss vss nmos_lvt l=20n nfin=1 ; static, minimum
 Nn6 n3 nsel1 vss vss nmos_lvt l=20n nfin=1 ; static, minimum
 
-* feedback, d1 = not((q7 or s16) and (q8 or s14))
-Np7 n4 q7 vdd vdd pmos_slvt l=20n nfin=2 ; two in series, doubled
+* feedback, d1 = not((q7 or s16) and (q8 or s14)) and (q1 or not (q4 or q5 or q6 or (q7 and s16)))
+* The second factor holds a new run of ones out of q1 until the last run has left q4 to q7,
+* so a state with two runs dies out. q7 is gated by s16 because at 14 and 15 it falls in the
+* same cycle as d1 rises, and gated this way clear and block settle a clock before d1 needs them.
+Np7 n4 q7 n7 vdd pmos_slvt l=20n nfin=2 ; three in series with Np11, doubled
 Np8 d1 s16 n4 vdd pmos_slvt l=20n nfin=2 ; series with Np7
-Np9 n5 q8 vdd vdd pmos_slvt l=20n nfin=2 ; two in series, doubled
+Np9 n5 q8 n7 vdd pmos_slvt l=20n nfin=2 ; three in series with Np11, doubled
 Np10 d1 s14 n5 vdd pmos_slvt l=20n nfin=2 ; series with Np9
+Np11 n7 block vdd vdd pmos_slvt l=20n nfin=3 ; already on when d1 rises, tripled so the third in series costs little
 Nn7 d1 q7 n6 vss nmos_slvt l=20n nfin=1 ; minimum
 Nn8 d1 s16 n6 vss nmos_slvt l=20n nfin=1 ; minimum
 Nn9 n6 q8 vss vss nmos_slvt l=20n nfin=1 ; minimum
 Nn10 n6 s14 vss vss nmos_slvt l=20n nfin=1 ; minimum
+Nn11 d1 block vss vss nmos_slvt l=20n nfin=1 ; minimum
+
+* clear = not (q4 or q5 or q6 or (q7 and s16))
+Np12 n8 q4 vdd vdd pmos_slvt l=20n nfin=1 ; minimum, a clock of slack
+Np13 n9 q5 n8 vdd pmos_slvt l=20n nfin=1 ; minimum, a clock of slack
+Np14 n10 q6 n9 vdd pmos_slvt l=20n nfin=1 ; minimum, a clock of slack
+Np15 clear q7 n10 vdd pmos_slvt l=20n nfin=1 ; minimum, a clock of slack
+Np16 clear s16 n10 vdd pmos_slvt l=20n nfin=1 ; minimum, a clock of slack
+Nn12 clear q4 vss vss nmos_slvt l=20n nfin=1 ; minimum
+Nn13 clear q5 vss vss nmos_slvt l=20n nfin=1 ; minimum
+Nn14 clear q6 vss vss nmos_slvt l=20n nfin=1 ; minimum
+Nn15 clear q7 n11 vss nmos_slvt l=20n nfin=1 ; minimum
+Nn16 n11 s16 vss vss nmos_slvt l=20n nfin=1 ; minimum
+
+* block = not (q1 or clear)
+Np17 n12 q1 vdd vdd pmos_slvt l=20n nfin=1 ; minimum, a clock of slack
+Np18 block clear n12 vdd pmos_slvt l=20n nfin=1 ; minimum, a clock of slack
+Nn17 block q1 vss vss nmos_slvt l=20n nfin=1 ; minimum
+Nn18 block clear vss vss nmos_slvt l=20n nfin=1 ; minimum
 
 * Johnson chain
 X1 vdd vss d1 clk q1 mr_div_dff
@@ -85,4 +108,6 @@ Cw3 s14 vss {0.15f*wire} ; local net
 Cw4 d1 vss {0.15f*wire} ; local net
 Cw5 clk vss {0.15f*wire} ; local net
 Cw6 fb vss {0.15f*wire} ; local net
+Cw7 clear vss {0.15f*wire} ; local net
+Cw8 block vss {0.15f*wire} ; local net
 .ends mr_div
