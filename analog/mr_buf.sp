@@ -123,24 +123,24 @@ Npka2 a1 a2 vdd vdd pmos_slvt l=20n nfin=1 ; half the driver
 Nnka2 a1 a2 vss vss nmos_slvt l=20n nfin=1 ; half the driver
 
 * second inverters, cross-coupled
-Npb1 b1 a1 vdd vdd pmos_slvt l=20n nfin=4 ; fan-out of about three to the output stage
-Nnb1 b1 a1 vss vss nmos_slvt l=20n nfin=4 ; matches the PMOS
-Npb2 b2 a2 vdd vdd pmos_slvt l=20n nfin=4 ; matches Npb1
-Nnb2 b2 a2 vss vss nmos_slvt l=20n nfin=4 ; matches Nnb1
-Npkb1 b2 b1 vdd vdd pmos_slvt l=20n nfin=1 ; a quarter of the driver
-Nnkb1 b2 b1 vss vss nmos_slvt l=20n nfin=1 ; a quarter of the driver
-Npkb2 b1 b2 vdd vdd pmos_slvt l=20n nfin=1 ; a quarter of the driver
-Nnkb2 b1 b2 vss vss nmos_slvt l=20n nfin=1 ; a quarter of the driver
+Npb1 b1 a1 vdd vdd pmos_slvt l=20n nfin=5 ; fan-out of about three to the output stage
+Nnb1 b1 a1 vss vss nmos_slvt l=20n nfin=5 ; matches the PMOS
+Npb2 b2 a2 vdd vdd pmos_slvt l=20n nfin=5 ; matches Npb1
+Nnb2 b2 a2 vss vss nmos_slvt l=20n nfin=5 ; matches Nnb1
+Npkb1 b2 b1 vdd vdd pmos_slvt l=20n nfin=1 ; a fifth of the driver
+Nnkb1 b2 b1 vss vss nmos_slvt l=20n nfin=1 ; a fifth of the driver
+Npkb2 b1 b2 vdd vdd pmos_slvt l=20n nfin=1 ; a fifth of the driver
+Nnkb2 b1 b2 vss vss nmos_slvt l=20n nfin=1 ; a fifth of the driver
 
 * output drivers, cross-coupled
-Npc1 clkp b1 vdd vdd pmos_slvt l=20n nfin=12 ; 15 ps edges into two INVx4 plus the divider and counter clocks
-Nnc1 clkp b1 vss vss nmos_slvt l=20n nfin=10 ; PMOS is 20% wider so the output crosses vdd/2 at mid-edge
-Npc2 clkn b2 vdd vdd pmos_slvt l=20n nfin=12 ; matches Npc1
-Nnc2 clkn b2 vss vss nmos_slvt l=20n nfin=10 ; matches Nnc1
-Npkc1 clkn clkp vdd vdd pmos_slvt l=20n nfin=2 ; a sixth of the driver, aligns clkp and clkn crossings
-Nnkc1 clkn clkp vss vss nmos_slvt l=20n nfin=2 ; a sixth of the driver
-Npkc2 clkp clkn vdd vdd pmos_slvt l=20n nfin=2 ; a sixth of the driver
-Nnkc2 clkp clkn vss vss nmos_slvt l=20n nfin=2 ; a sixth of the driver
+Npc1 clkp b1 vdd vdd pmos_slvt l=20n nfin=15 ; edges of 13 ps (20 to 80%) at ss and 125 C into two INVx4 plus the divider and counter clocks
+Nnc1 clkp b1 vss vss nmos_slvt l=20n nfin=12 ; PMOS is 25% wider so the output crosses vdd/2 at mid-edge
+Npc2 clkn b2 vdd vdd pmos_slvt l=20n nfin=15 ; matches Npc1
+Nnc2 clkn b2 vss vss nmos_slvt l=20n nfin=12 ; matches Nnc1
+Npkc1 clkn clkp vdd vdd pmos_slvt l=20n nfin=2 ; about a seventh of the driver, aligns clkp and clkn crossings
+Nnkc1 clkn clkp vss vss nmos_slvt l=20n nfin=2 ; about a seventh of the driver
+Npkc2 clkp clkn vdd vdd pmos_slvt l=20n nfin=2 ; about a seventh of the driver
+Nnkc2 clkp clkn vss vss nmos_slvt l=20n nfin=2 ; about a seventh of the driver
 
 * wire
 Cw1 vmid vss {0.15f*wire} ; local net

@@ -21,29 +21,29 @@ Nn2 out selb vss vss nmos_lvt l=20n nfin=1 ; pull-down when not selected
 * One side of the preset. The selected tap reaches the control and C1 nodes through an n
 * path and a p path in parallel. While preset is low the n path is parked at vdd and the p
 * path at vss, so every output device has its gate off against a mid-rail node and a rail,
-* and leaks at most about 1.5 nA (ff_hot) even when the taps float to a rail.
+* and leaks at most about 2.3 nA (ff_hot) even when the taps float to a rail.
 .subckt mr_lf_side vdd vss tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7
 + selb0 selb1 selb2 selb3 selb4 selb5 selb6 selb7 on onb ctl c1
-Nmn0 tap0 sel0 busn vss nmos_slvt l=20n nfin=40 ; about 350 ohm at mid-rail, ss_cold
-Nmp0 tap0 selb0 busp vdd pmos_slvt l=20n nfin=40 ; about 350 ohm at mid-rail, ss_cold
-Nmn1 tap1 sel1 busn vss nmos_slvt l=20n nfin=40 ; about 350 ohm at mid-rail, ss_cold
-Nmp1 tap1 selb1 busp vdd pmos_slvt l=20n nfin=40 ; about 350 ohm at mid-rail, ss_cold
-Nmn2 tap2 sel2 busn vss nmos_slvt l=20n nfin=40 ; about 350 ohm at mid-rail, ss_cold
-Nmp2 tap2 selb2 busp vdd pmos_slvt l=20n nfin=40 ; about 350 ohm at mid-rail, ss_cold
-Nmn3 tap3 sel3 busn vss nmos_slvt l=20n nfin=40 ; about 350 ohm at mid-rail, ss_cold
-Nmp3 tap3 selb3 busp vdd pmos_slvt l=20n nfin=40 ; about 350 ohm at mid-rail, ss_cold
-Nmn4 tap4 sel4 busn vss nmos_slvt l=20n nfin=40 ; about 350 ohm at mid-rail, ss_cold
-Nmp4 tap4 selb4 busp vdd pmos_slvt l=20n nfin=40 ; about 350 ohm at mid-rail, ss_cold
-Nmn5 tap5 sel5 busn vss nmos_slvt l=20n nfin=40 ; about 350 ohm at mid-rail, ss_cold
-Nmp5 tap5 selb5 busp vdd pmos_slvt l=20n nfin=40 ; about 350 ohm at mid-rail, ss_cold
-Nmn6 tap6 sel6 busn vss nmos_slvt l=20n nfin=40 ; about 350 ohm at mid-rail, ss_cold
-Nmp6 tap6 selb6 busp vdd pmos_slvt l=20n nfin=40 ; about 350 ohm at mid-rail, ss_cold
-Nmn7 tap7 sel7 busn vss nmos_slvt l=20n nfin=40 ; about 350 ohm at mid-rail, ss_cold
-Nmp7 tap7 selb7 busp vdd pmos_slvt l=20n nfin=40 ; about 350 ohm at mid-rail, ss_cold
+Nmn0 tap0 sel0 busn vss nmos_slvt l=20n nfin=96 ; a full move settles to 5 tau in about 41 ns at ss_cold, against 50 ns a move
+Nmp0 tap0 selb0 busp vdd pmos_slvt l=20n nfin=96 ; a full move settles to 5 tau in about 41 ns at ss_cold, against 50 ns a move
+Nmn1 tap1 sel1 busn vss nmos_slvt l=20n nfin=96 ; same as Nmn0
+Nmp1 tap1 selb1 busp vdd pmos_slvt l=20n nfin=96 ; same as Nmp0
+Nmn2 tap2 sel2 busn vss nmos_slvt l=20n nfin=96 ; same as Nmn0
+Nmp2 tap2 selb2 busp vdd pmos_slvt l=20n nfin=96 ; same as Nmp0
+Nmn3 tap3 sel3 busn vss nmos_slvt l=20n nfin=96 ; same as Nmn0
+Nmp3 tap3 selb3 busp vdd pmos_slvt l=20n nfin=96 ; same as Nmp0
+Nmn4 tap4 sel4 busn vss nmos_slvt l=20n nfin=96 ; same as Nmn0
+Nmp4 tap4 selb4 busp vdd pmos_slvt l=20n nfin=96 ; same as Nmp0
+Nmn5 tap5 sel5 busn vss nmos_slvt l=20n nfin=96 ; same as Nmn0
+Nmp5 tap5 selb5 busp vdd pmos_slvt l=20n nfin=96 ; same as Nmp0
+Nmn6 tap6 sel6 busn vss nmos_slvt l=20n nfin=96 ; same as Nmn0
+Nmp6 tap6 selb6 busp vdd pmos_slvt l=20n nfin=96 ; same as Nmp0
+Nmn7 tap7 sel7 busn vss nmos_slvt l=20n nfin=96 ; same as Nmn0
+Nmp7 tap7 selb7 busp vdd pmos_slvt l=20n nfin=96 ; same as Nmp0
 Ncn busn on vdd vdd pmos_lvt l=20n nfin=2 ; parks the n path at vdd, holds only leakage
 Ncp busp onb vss vss nmos_lvt l=20n nfin=2 ; parks the p path at vss, holds only leakage
-Non1 busn on c1 vss nmos_slvt l=20n nfin=40 ; C1 takes nearly all the charge
-Nop1 busp onb c1 vdd pmos_slvt l=20n nfin=40 ; C1 takes nearly all the charge
+Non1 busn on c1 vss nmos_slvt l=20n nfin=64 ; C1 takes nearly all the charge, and wider leaks more into it
+Nop1 busp onb c1 vdd pmos_slvt l=20n nfin=64 ; C1 takes nearly all the charge, and wider leaks more into it
 Non2 busn on ctl vss nmos_slvt l=20n nfin=8 ; C2 is 1 pF and the filter resistor helps
 Nop2 busp onb ctl vdd pmos_slvt l=20n nfin=8 ; C2 is 1 pF and the filter resistor helps
 Cw1 busn vss {0.15f*wire}

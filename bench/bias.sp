@@ -87,14 +87,21 @@ echo v0_v = $v0_s
 echo vcm_v = $vcm_s
 echo nbias_ua = $inb_s
 echo power_uw = $pblock_s
-echo v0_vdd_dc_vv = $a0_s
-echo v0_vss_dc_vv = $b0_s
-echo v0_vdd_1mhz_vv = $a1_s
-echo v0_vdd_10mhz_vv = $a2_s
-echo v0_vss_1mhz_vv = $b1_s
-echo v0_vss_10mhz_vv = $b2_s
-echo v0_vdd_vv = $&worst_vdd
-echo v0_vss_vv = $&worst_vss
+
+* A core stuck in its zero-current state would show almost no coupling, so the coupling
+* figures are left out, and their rows fail, unless the core conducts.
+if ($inb_s gt 1) & ($v0_s gt 0.1)
+  echo v0_vdd_dc_vv = $a0_s
+  echo v0_vss_dc_vv = $b0_s
+  echo v0_vdd_1mhz_vv = $a1_s
+  echo v0_vdd_10mhz_vv = $a2_s
+  echo v0_vss_1mhz_vv = $b1_s
+  echo v0_vss_10mhz_vv = $b2_s
+  echo v0_vdd_vv = $&worst_vdd
+  echo v0_vss_vv = $&worst_vss
+else
+  echo "The reference core does not conduct, so no rail coupling is given."
+end
 echo vtap0_v = $&tap0
 echo vtap7_v = $&tap7
 echo ladder_ua = $&ladder

@@ -1,4 +1,4 @@
-* mr_pfd testbench: reset pulse, up/dn mismatch, power, and the pump's charge per cycle in lock
+mr_pfd reset pulse at equal edges, up and dn mismatch, power, and the pump's charge per cycle in lock
 
 .param tref=3.2n
 .param tedge=20p
@@ -51,17 +51,25 @@ meas tran up_rise when v(up)=vh rise=1 td=6.6n
 meas tran up_fall when v(up)=vh fall=1 td=6.6n
 meas tran dn_rise when v(dn)=vh rise=1 td=6.6n
 meas tran dn_fall when v(dn)=vh fall=1 td=6.6n
+meas tran up_peak max v(up) from=6.6n to=7.2n
+meas tran dn_peak max v(dn) from=6.6n to=7.2n
 meas tran upb_fall when v(upb)=vh fall=1 td=6.6n
 meas tran rst_fall when v(xdut.rst)=vh fall=1 td=6.6n
 meas tran rstd_fall when v(xdut.rstd)=vh fall=1 td=6.6n
 meas tran ipfd avg i(vpfd) from=3.6n to=6.8n
 meas tran q0 integ i(vd) from=3.6n to=6.8n
-let reset_ps = (up_fall - up_rise)*1e12
+let up_width = (up_fall - up_rise)*1e12
+let dn_width = (dn_fall - dn_rise)*1e12
+let narrow = min(up_width, dn_width)
+let peak = 100*min(up_peak, dn_peak)/vsx
 let mismatch_ps = (up_fall - up_rise - dn_fall + dn_rise)*1e12
 let skew_ps = (upb_fall - up_rise)*1e12
 let delay_ps = (rstd_fall - rst_fall)*1e12
 let power_uw = -ipfd*vsx*1e6
-set reset_s = $&reset_ps
+set upw_s = $&up_width
+set dnw_s = $&dn_width
+set narrow_s = $&narrow
+set peak_s = $&peak
 set mismatch_s = $&mismatch_ps
 set skew_s = $&skew_ps
 set delay_s = $&delay_ps
@@ -101,7 +109,10 @@ let q0_fc = $q0_s*1e15
 let qp_fc = $qp_s*1e15
 let qn_fc = $qn_s*1e15
 let lag_fc = $qlag_s*1e15
-echo "reset_ps = $reset_s"
+echo "up_pulse_ps = $upw_s"
+echo "dn_pulse_ps = $dnw_s"
+echo "pulse_ps = $narrow_s"
+echo "pulse_peak_pct = $peak_s"
 echo "mismatch_ps = $mismatch_s"
 echo "skew_ps = $skew_s"
 echo "delay_ps = $delay_s"
