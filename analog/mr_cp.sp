@@ -15,26 +15,26 @@ Xic2 vdd vss icp2 icp2b mr_cp_inv
 Xic3 vdd vss icp3 icp3b mr_cp_inv
 
 * Trim ladder
-* Taps are fractions of vdd measured down from vdd, in steps of 6.0% at the pump output.
+* Taps are fractions of vdd measured down from vdd, in equal steps of 5.965% at the pump output.
 * The steps widen slightly with the code to undo the n mirror's compression at high current.
 * The enable switch sits at the bottom, where its drop only scales the taps.
 Rl0 vdd tap0 {97189.94*rscale} ; code 0 puts 97 mV on the trim resistor
-Rl1 tap0 tap1 {5949.81*rscale} ; code 1
-Rl2 tap1 tap2 {6314.37*rscale} ; code 2
-Rl3 tap2 tap3 {6704.19*rscale} ; code 3
-Rl4 tap3 tap4 {7120.38*rscale} ; code 4
-Rl5 tap4 tap5 {7563.03*rscale} ; code 5
-Rl6 tap5 tap6 {8034.16*rscale} ; code 6
-Rl7 tap6 tap7 {8534.94*rscale} ; code 7
-Rl8 tap7 tap8 {9067.35*rscale} ; code 8
-Rl9 tap8 tap9 {9633.58*rscale} ; code 9
-Rl10 tap9 tap10 {10236.31*rscale} ; code 10
-Rl11 tap10 tap11 {10877.34*rscale} ; code 11
-Rl12 tap11 tap12 {11560.59*rscale} ; code 12
-Rl13 tap12 tap13 {12287.63*rscale} ; code 13
-Rl14 tap13 tap14 {13062.73*rscale} ; code 14
-Rl15 tap14 tap15 {13888.71*rscale} ; code 15
-Rl16 tap15 lbot {461974.9*rscale} ; ladder carries 1 uA at 0.7 V
+Rl1 tap0 tap1 {5903.81*rscale} ; code 1
+Rl2 tap1 tap2 {6263.55*rscale} ; code 2
+Rl3 tap2 tap3 {6646.26*rscale} ; code 3
+Rl4 tap3 tap4 {7055.75*rscale} ; code 4
+Rl5 tap4 tap5 {7492.07*rscale} ; code 5
+Rl6 tap5 tap6 {7954.48*rscale} ; code 6
+Rl7 tap6 tap7 {8446.30*rscale} ; code 7
+Rl8 tap7 tap8 {8970.46*rscale} ; code 8
+Rl9 tap8 tap9 {9525.19*rscale} ; code 9
+Rl10 tap9 tap10 {10117.20*rscale} ; code 10
+Rl11 tap10 tap11 {10745.89*rscale} ; code 11
+Rl12 tap11 tap12 {11416.26*rscale} ; code 12
+Rl13 tap12 tap13 {12128.39*rscale} ; code 13
+Rl14 tap13 tap14 {12887.12*rscale} ; code 14
+Rl15 tap14 tap15 {13696.33*rscale} ; code 15
+Rl16 tap15 lbot {463560.96*rscale} ; ladder carries 1 uA at 0.7 V
 Nlen lbot en vss vss nmos_lvt l=20n nfin=2 ; drop of a few millivolts at 1 uA is a pure scale
 
 * Tap selection tree
@@ -120,22 +120,29 @@ Nnm2d srcn2 nbias vss vss nmos_slvt l=84n nfin=4 ; 16 fins a source, four times 
 
 * Steering switches
 Nsp1o vcp upb srcp1 vdd pmos_slvt l=20n nfin=8 ; up pushes into vcp
-Nsp1d dump up srcp1 vdd pmos_slvt l=20n nfin=8 ; dump side, same size
-Nsn2o vcn up srcn2 vss nmos_slvt l=20n nfin=8 ; up pulls from vcn
-Nsn2d dump upb srcn2 vss nmos_slvt l=20n nfin=8 ; dump side, same size
-Nsp2o vcn dnb srcp2 vdd pmos_slvt l=20n nfin=8 ; dn pushes into vcn
-Nsp2d dump dn srcp2 vdd pmos_slvt l=20n nfin=8 ; dump side, same size
+Nsp1d dumpp up srcp1 vdd pmos_slvt l=20n nfin=8 ; dump side, same size
 Nsn1o vcp dn srcn1 vss nmos_slvt l=20n nfin=8 ; dn pulls from vcp
-Nsn1d dump dnb srcn1 vss nmos_slvt l=20n nfin=8 ; dump side, same size
+Nsn1d dumpp dnb srcn1 vss nmos_slvt l=20n nfin=8 ; dump side, same size
+Nsp2o vcn dnb srcp2 vdd pmos_slvt l=20n nfin=8 ; dn pushes into vcn
+Nsp2d dumpn dn srcp2 vdd pmos_slvt l=20n nfin=8 ; dump side, same size
+Nsn2o vcn up srcn2 vss nmos_slvt l=20n nfin=8 ; up pulls from vcn
+Nsn2d dumpn upb srcn2 vss nmos_slvt l=20n nfin=8 ; dump side, same size
 
-* Dump node
-* The dump only carries the difference of the p and n currents, so a self-biased
-* inverter holds it near mid-rail.
-Ndp dump dump dhp vdd pmos_slvt l=42n nfin=1 ; self-biased inverter, a few uA
-Ndpe dhp enb vdd vdd pmos_lvt l=20n nfin=2 ; enable
-Ndn dump dump dhn vss nmos_slvt l=42n nfin=1 ; self-biased inverter, a few uA
-Ndne dhn en vss vss nmos_lvt l=20n nfin=2 ; enable
-Cdump dump vss {50f*cscale} ; absorbs the steering transients
+* Dump followers
+* Each side dumps into its own node, which a unity-gain amplifier holds at that side's output.
+* A steered source then keeps its node voltage, so it carries no charge across the edge.
+Nfpt ftp nbias vss vss nmos_slvt l=84n nfin=8 ; tail of half the pump current, settles within a reference cycle
+Nfp1 fdp vcp ftp vss nmos_slvt l=42n nfin=16 ; low Vgs leaves the tail room at vcp of 0.23 V, ss_cold
+Nfp2 dumpp dumpp ftp vss nmos_slvt l=42n nfin=16 ; same as the input
+Nfp3 fdp fdp vdd vdd pmos_slvt l=84n nfin=8 ; mirror load
+Nfp4 dumpp fdp vdd vdd pmos_slvt l=84n nfin=8 ; mirror load
+Cdp dumpp vss {50f*cscale} ; takes the switch charge at the edges
+Nfnt ftn nbias vss vss nmos_slvt l=84n nfin=8 ; same as the vcp side
+Nfn1 fdn vcn ftn vss nmos_slvt l=42n nfin=16 ; same as the vcp side
+Nfn2 dumpn dumpn ftn vss nmos_slvt l=42n nfin=16 ; same as the vcp side
+Nfn3 fdn fdn vdd vdd pmos_slvt l=84n nfin=8 ; same as the vcp side
+Nfn4 dumpn fdn vdd vdd pmos_slvt l=84n nfin=8 ; same as the vcp side
+Cdn dumpn vss {50f*cscale} ; same as the vcp side
 
 * Common-mode feedback
 Nca1 cmx vcp cma1 vss nmos_slvt l=84n nfin=4 ; senses vcp
@@ -150,7 +157,8 @@ Nctb1 cmb1 nbias vss vss nmos_slvt l=84n nfin=2 ; half the reference current
 Nctb2 cmb2 nbias vss vss nmos_slvt l=84n nfin=2 ; half the reference current
 Ncx cmx cmx vdd vdd pmos_slvt l=84n nfin=4 ; mirror load, same density as the p sources
 Ncy pbias cmx vdd vdd pmos_slvt l=84n nfin=4 ; mirror load, output at pbias
-Cpbias pbias vdd {1p*cscale} ; dominant pole, the loop sees the filter resistor above 1 MHz
+Cpbias pz vdd {1p*cscale} ; dominant pole, the loop sees the filter resistor above 1 MHz
+Rpz pbias pz {6k*rscale} ; zero on the filter's C2 pole (6 ns), tracks it over corners
 Ncyo pbias en vdd vdd pmos_lvt l=20n nfin=1 ; p sources off while disabled
 
 * Wire load
@@ -204,9 +212,9 @@ Cw47 srcp1 vss {0.15f*wire}
 Cw48 srcp2 vss {0.15f*wire}
 Cw49 srcn1 vss {0.15f*wire}
 Cw50 srcn2 vss {0.15f*wire}
-Cw51 dump vss {0.15f*wire}
-Cw52 dhp vss {0.15f*wire}
-Cw53 dhn vss {0.15f*wire}
+Cw51 dumpp vss {0.15f*wire}
+Cw52 dumpn vss {0.15f*wire}
+Cw53 ftp vss {0.15f*wire}
 Cw54 cma1 vss {0.15f*wire}
 Cw55 cma2 vss {0.15f*wire}
 Cw56 cmb1 vss {0.15f*wire}
@@ -215,5 +223,9 @@ Cw58 cmx vss {0.15f*wire}
 Cw59 pbias vss {0.15f*wire}
 Cw60 vcp vss {0.15f*wire}
 Cw61 vcn vss {0.15f*wire}
+Cw62 ftn vss {0.15f*wire}
+Cw63 fdp vss {0.15f*wire}
+Cw64 fdn vss {0.15f*wire}
+Cw65 pz vss {0.15f*wire}
 
 .ends

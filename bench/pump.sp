@@ -1,8 +1,8 @@
-* mr_cp testbench: current per code, up/dn mismatch, common-mode error and power
+* mr_cp testbench: current per code, up/dn mismatch, common-mode error and step, power
 
 Vdd vdd 0 {vdd}
 Vpump vddp 0 {vdd}
-Vcm vcm 0 {vdd/2}
+Vcm vcm 0 dc {vdd/2} pulse({vdd/2} {vdd/2+10m} 20n 1n 1n 1u 2u)
 
 * up, upb, dn and dnb through kit inverters, set per step below
 Vsu su 0 0
@@ -41,7 +41,9 @@ Rt0 t0 0 {1750*rscale}
 Vd vcp vcn 0
 Gcp vcp 0 value={1u*((v(vcp)+v(vcn))/2-v(vcm))}
 Gcn vcn 0 value={1u*((v(vcp)+v(vcn))/2-v(vcm))}
-.nodeset v(vcp)={vdd/2} v(vcn)={vdd/2} v(xdut.pbias)={vdd-0.3}
+* A one-sided state drives the dump nodes towards the rails, and at ss_cold the next operating
+* point can then fail, so the node set starts each one with the dumps at mid-rail.
+.nodeset v(vcp)={vdd/2} v(vcn)={vdd/2} v(xdut.pbias)={vdd-0.3} v(xdut.dumpp)={vdd/2} v(xdut.dumpn)={vdd/2}
 
 .control
 * Loop state lives in the const plot, which every later plot can see.
@@ -149,6 +151,39 @@ op
 let p = -i(vpump)*v(vddp)*1e6
 set p7_s = $&p
 
+* Common-mode step of 10 mV on vcm at code 15, up and dn both on, where the loop gain is highest
+alter vsu = 0
+alter vsub = $vs_s
+alter vsd = 0
+alter vsdb = $vs_s
+alter vb3 = $vs_s
+set cmstep_s = 0
+tran 1n 420n
+let points = length(time)
+let tend = 0
+if points > 1
+  let tend = time[points-1]
+end
+if tend > 419e-9
+  let cmo = (v(vcp)+v(vcn))/2
+  meas tran cm_before find cmo at=19n
+  meas tran cm_after find cmo at=419n
+  meas tran cm_peak max cmo from=20n to=419n
+  let cm_rise = cm_after - cm_before
+  if cm_rise > 5e-3
+    let overshoot = 100*(cm_peak - cm_after)/cm_rise
+    set cmstep_s = 1
+    set overshoot_s = $&overshoot
+  else
+    echo "common-mode step: the output moved $&cm_rise V for a 10 mV step"
+  end
+else
+  echo "common-mode step: the transient stopped at $&tend s"
+end
+alter vsd = $vs_s
+alter vsdb = 0
+setplot const
+
 * Disabled, up only
 alter ven = 0
 alter vsu = 0
@@ -200,6 +235,9 @@ echo "step_max_pct = $&step_max_pct"
 echo "step_min_pct = $&step_min_pct"
 echo "mismatch_pct = $&mismatch_pct"
 echo "cm_error_mv = $&cm_error_mv"
+if $cmstep_s = 1
+  echo "cm_overshoot_pct = $overshoot_s"
+end
 echo "leak_na = $&leak_na"
 echo "power_uw = $p15_s"
 echo "power_code7_uw = $p7_s"
