@@ -6,18 +6,19 @@ Nn y a vss vss nmos_slvt l=21n nfin=2 ; static enable
 .ends mr_reg_inv
 
 .subckt mr_reg vdd vss vcp vcn vref0 vcm nbias en vp vn
-* vcm is not used. Both rails are set from V0 by the divider below, with their common mode at
-* 0.72 V0 (about 0.33 V), so the vdd/2 ripple that vcm carries stays off the rails.
+* vcm is not used. Both rails are set from V0 by the divider below, so the vdd/2 ripple that vcm
+* carries stays off the rails. VP - VN is 0.79 V0 (0.36 V at tt), where the ring's frequency does
+* not move with temperature, and VN is 0.27 VP, so each pass device keeps 80 mV at 0.665 V.
 Xen en enb vdd vss mr_reg_inv
 
 * sense divider
 * The divider is capacitively compensated, so the loops see a flat ratio and its resistor noise is filtered.
-Rd1 vp k {10k*rscale} ; k = 0.8214 vp, so vp = vref0/0.8214
-Rd2 k m {36k*rscale} ; m = 0.1786 vp, the vn target, so vp - vn = vref0
-Rd3 m vss {10k*rscale} ; 10 uA from vp
-Cd1 vp k {10p*cscale} ; equal time constants on every section
-Cd2 k m {2.78p*cscale} ; equal time constants on every section
-Cd3 m vss {10p*cscale} ; equal time constants on every section
+Rd1 vp k {8.77k*rscale} ; k = 0.9217 vp, so vp = vref0/0.9217
+Rd2 k m {73.0k*rscale} ; m = 0.27 vp, the vn target, so vp - vn = 0.792 vref0
+Rd3 m vss {30.2k*rscale} ; 4.5 uA from vp
+Cd1 vp k {11.4p*cscale} ; equal time constants on every section
+Cd2 k m {1.37p*cscale} ; equal time constants on every section
+Cd3 m vss {3.31p*cscale} ; equal time constants on every section
 
 * pair currents from V0
 * The input pairs run in weak inversion on a current set by V0 over a resistor, so their gm falls
@@ -40,7 +41,7 @@ Npa2 po vref0 pta vss nmos_slvt l=42n nfin=16 nf=12 ; matched to Npa1
 Npta pta nv vss vss nmos_slvt l=84n nfin=16 nf=3 ; 60 uA, six times the V0 reference, for noise
 Npb1 pd1 vcn pbs1 vss nmos_slvt l=42n nfin=8 ; vd pair, drains summed into the same load
 Npb2 po vcp pbs2 vss nmos_slvt l=42n nfin=8 ; vd pair
-Rpb pbs1 pbs2 {24k*rscale} ; degeneration sets the control gain
+Rpb pbs1 pbs2 {41k*rscale} ; degeneration sets the control gain, G near 0.08 at tt
 Npt1 pbs1 nbias vss vss nmos_lvt l=42n nfin=8 ; 10 uA, above the 6 uA swing at vd = 0.2 V
 Npt2 pbs2 nbias vss vss nmos_lvt l=42n nfin=8 ; 10 uA
 Npl1 pd1 pd1 vdd vdd pmos_slvt l=84n nfin=16 nf=3 ; load, referred to vdd, long for gain
@@ -65,7 +66,7 @@ Cnc no vss {1.2p*cscale} ; dominant pole, tied to vss so no follows ground rippl
 * The vd pair cannot share the NMOS load, its sources sit too high, so it is folded in through PMOS mirrors.
 Nnb1 nf1 vcn nbs1 vss nmos_slvt l=42n nfin=8 ; vd pair
 Nnb2 nf2 vcp nbs2 vss nmos_slvt l=42n nfin=8 ; vd pair
-Rnb nbs1 nbs2 {24k*rscale} ; degeneration sets the control gain
+Rnb nbs1 nbs2 {41k*rscale} ; degeneration sets the control gain, as on the vp side
 Nnt1 nbs1 nbias vss vss nmos_lvt l=42n nfin=8 ; 10 uA
 Nnt2 nbs2 nbias vss vss nmos_lvt l=42n nfin=8 ; 10 uA
 Nnf1 nf1 nf1 vdd vdd pmos_slvt l=84n nfin=8 ; fold

@@ -1,26 +1,39 @@
 * mr_ring: three-stage inverter ring between the virtual rails vp and vn
 
 .subckt mr_ring_stage in out vdd vss vp vn
-Np out in vp vdd pmos_slvt l=42n nfin=8 nf=11 ; twice min length for flicker, 88 fins set about 0.6 mA of ring current
+Np out in vp vdd pmos_slvt l=42n nfin=8 nf=11 ; twice min length for flicker, 88 fins set about 0.4 mA of ring current
 Nn out in vn vss nmos_slvt l=42n nfin=8 nf=11 ; matched to the PMOS so the trip point sits near mid-swing
 .ends mr_ring_stage
 
-.subckt mr_ring_node x vdd vss vp vn s0 s1 s2
+* Every load on a ring node is MOS gate capacitance, fixed or switched, so its temperature
+* coefficient is the same in every band. With the swing near 0.36 V the rise of the gate
+* capacitance with temperature cancels the rise of the drive current, and the ring holds its
+* frequency from -40 to 125 C in every band.
+.subckt mr_ring_node x vdd vss vp vn s0 s1 s2 t0 t1 t2
 * fixed load
-Nln vn x vn vss nmos_slvt l=42n nfin=49 nf=10 ; 490 fins of MOS load set the fast band, which then barely follows the passive spread
-Nlp vp x vp vdd pmos_slvt l=42n nfin=49 nf=10 ; pairs with the NMOS load to keep the node capacitance flat over the swing
+Nln vn x vn vss nmos_slvt l=42n nfin=56 nf=5 ; sets the fast band, 6 GHz at ss and 125 C at the top of the control
+Nlp vp x vp vdd pmos_slvt l=42n nfin=56 nf=5 ; pairs with the NMOS load to keep the node capacitance flat over the swing
 
-* band capacitors
-C0 x b0 {6.5f*cscale} ; one band step, 6 to 9% at tt, largest at the fast end
-C1 x b1 {13f*cscale} ; twice the unit
-C2 x b2 {26f*cscale} ; four times the unit
-Ns0 b0 s0 vn vss nmos_slvt l=21n nfin=8 ; on resistance well under the edge time, off capacitance small against the unit
+* band capacitors, an NMOS and a PMOS gate on the node, switched at their channel
+Ncn0 b0 x b0 vss nmos_slvt l=42n nfin=38 ; one band step, 4 to 8% of frequency
+Ncn1 b1 x b1 vss nmos_slvt l=42n nfin=38 nf=2 ; twice the unit
+Ncn2 b2 x b2 vss nmos_slvt l=42n nfin=38 nf=4 ; four times the unit
+Ncp0 c0 x c0 vdd pmos_slvt l=42n nfin=38 ; PMOS half of the unit
+Ncp1 c1 x c1 vdd pmos_slvt l=42n nfin=38 nf=2 ; twice the unit
+Ncp2 c2 x c2 vdd pmos_slvt l=42n nfin=38 nf=4 ; four times the unit
+Ns0 b0 s0 vn vss nmos_slvt l=21n nfin=8 ; on resistance well under the edge time
 Ns1 b1 s1 vn vss nmos_slvt l=21n nfin=8 nf=2 ; scaled with its capacitor
 Ns2 b2 s2 vn vss nmos_slvt l=21n nfin=8 nf=4 ; scaled with its capacitor
+Nt0 c0 t0 vp vdd pmos_slvt l=21n nfin=8 ; PMOS switch to vp, on with the NMOS switch
+Nt1 c1 t1 vp vdd pmos_slvt l=21n nfin=8 nf=2 ; scaled with its capacitor
+Nt2 c2 t2 vp vdd pmos_slvt l=21n nfin=8 nf=4 ; scaled with its capacitor
 Cw x vss {0.5f*wire} ; ring node wire
-Cw0 b0 vss {0.15f*wire} ; local wire
-Cw1 b1 vss {0.15f*wire} ; local wire
-Cw2 b2 vss {0.15f*wire} ; local wire
+Cwb0 b0 vss {0.15f*wire} ; local wire
+Cwb1 b1 vss {0.15f*wire} ; local wire
+Cwb2 b2 vss {0.15f*wire} ; local wire
+Cwc0 c0 vss {0.15f*wire} ; local wire
+Cwc1 c1 vss {0.15f*wire} ; local wire
+Cwc2 c2 vss {0.15f*wire} ; local wire
 .ends mr_ring_node
 
 .subckt mr_ring_inv in out vdd vss
@@ -34,14 +47,17 @@ Cw out vss {0.15f*wire} ; local wire
 Xi0 band0 s0 vdd vss mr_ring_inv
 Xi1 band1 s1 vdd vss mr_ring_inv
 Xi2 band2 s2 vdd vss mr_ring_inv
+Xj0 s0 t0 vdd vss mr_ring_inv
+Xj1 s1 t1 vdd vss mr_ring_inv
+Xj2 s2 t2 vdd vss mr_ring_inv
 
 Xs1 ph1 ph2 vdd vss vp vn mr_ring_stage
 Xs2 ph2 ph3 vdd vss vp vn mr_ring_stage
 Xs3 ph3 ph1 vdd vss vp vn mr_ring_stage
 
-Xn1 ph1 vdd vss vp vn s0 s1 s2 mr_ring_node
-Xn2 ph2 vdd vss vp vn s0 s1 s2 mr_ring_node
-Xn3 ph3 vdd vss vp vn s0 s1 s2 mr_ring_node
+Xn1 ph1 vdd vss vp vn s0 s1 s2 t0 t1 t2 mr_ring_node
+Xn2 ph2 vdd vss vp vn s0 s1 s2 t0 t1 t2 mr_ring_node
+Xn3 ph3 vdd vss vp vn s0 s1 s2 t0 t1 t2 mr_ring_node
 
 Cwp vp vss {2f*wire} ; virtual rail wire
 Cwn vn vss {2f*wire} ; virtual rail wire

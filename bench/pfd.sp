@@ -1,4 +1,4 @@
-mr_pfd reset pulse at equal edges, up and dn mismatch, power, and the pump's charge per cycle in lock
+mr_pfd reset pulse at equal edges, up and dn mismatch and power, into the pump and filter
 
 .param tref=3.2n
 .param tedge=20p
@@ -31,8 +31,8 @@ Rt2 t2 t1 {200*rscale}
 Rt1 t1 t0 {200*rscale}
 Rt0 t0 0 {1750*rscale}
 
-* The floating source holds vd and carries the pump's differential current; the
-* common mode is left to the pump, with equal 1 uS sources to define it at the start.
+* The floating source holds vd; the common mode is left to the pump, with equal 1 uS sources
+* to define it at the start. The charge the pump delivers is judged by the charge bench.
 Vd vcp vcn 0
 Gcp vcp 0 value={1u*((v(vcp)+v(vcn))/2-v(vcm))}
 Gcn vcn 0 value={1u*((v(vcp)+v(vcn))/2-v(vcm))}
@@ -57,7 +57,6 @@ meas tran upb_fall when v(upb)=vh fall=1 td=6.6n
 meas tran rst_fall when v(xdut.rst)=vh fall=1 td=6.6n
 meas tran rstd_fall when v(xdut.rstd)=vh fall=1 td=6.6n
 meas tran ipfd avg i(vpfd) from=3.6n to=6.8n
-meas tran q0 integ i(vd) from=3.6n to=6.8n
 let up_width = (up_fall - up_rise)*1e12
 let dn_width = (dn_fall - dn_rise)*1e12
 let narrow = min(up_width, dn_width)
@@ -74,41 +73,7 @@ set mismatch_s = $&mismatch_ps
 set skew_s = $&skew_ps
 set delay_s = $&delay_ps
 set power_s = $&power_uw
-set q0_s = $&q0
 
-* Charge per cycle at the ends of the control range
-alter vd = 0.2
-run
-meas tran qp integ i(vd) from=3.6n to=6.8n
-set qp_s = $&qp
-alter vd = -0.2
-run
-meas tran qn integ i(vd) from=3.6n to=6.8n
-set qn_s = $&qn
-
-* Detector and pump gain from a 20 ps lag of the feedback
-alter vd = 0
-alter @vfb[pulse] = [ 0 $vs_s 0.52n 20p 20p 1.58n 3.2n ]
-run
-meas tran qlag integ i(vd) from=3.6n to=6.8n
-set qlag_s = $&qlag
-
-* Figures
-setplot const
-let gain_ua = ($qlag_s - $q0_s)/20e-12*1e6
-let kick_fc = abs($q0_s)
-if abs($qp_s) > kick_fc
-  let kick_fc = abs($qp_s)
-end
-if abs($qn_s) > kick_fc
-  let kick_fc = abs($qn_s)
-end
-let kick_fc = kick_fc*1e15
-let spe_ps = kick_fc*1e-15/(gain_ua*1e-6)*1e12
-let q0_fc = $q0_s*1e15
-let qp_fc = $qp_s*1e15
-let qn_fc = $qn_s*1e15
-let lag_fc = $qlag_s*1e15
 echo "up_pulse_ps = $upw_s"
 echo "dn_pulse_ps = $dnw_s"
 echo "pulse_ps = $narrow_s"
@@ -117,13 +82,6 @@ echo "mismatch_ps = $mismatch_s"
 echo "skew_ps = $skew_s"
 echo "delay_ps = $delay_s"
 echo "power_uw = $power_s"
-echo "gain_ua = $&gain_ua"
-echo "lag_fc = $&lag_fc"
-echo "q_vd0_fc = $&q0_fc"
-echo "q_vdpos_fc = $&qp_fc"
-echo "q_vdneg_fc = $&qn_fc"
-echo "kick_fc = $&kick_fc"
-echo "spe_ps = $&spe_ps"
 .endc
 
 .end

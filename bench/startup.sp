@@ -25,11 +25,13 @@ Xload1 vss vdd ph1 out1 INVx1_ASAP7_75t_R
 Xload2 vss vdd ph1 out2 INVx1_ASAP7_75t_R
 Bmid mid 0 v='(v(vp)+v(vn))/2'
 
-* every node discharged, one ring node apart so the noiseless ring leaves its metastable point
+* every node discharged, one ring node apart so the noiseless ring leaves its metastable point.
+* The run starts from these values (uic) rather than an operating point, which at ss_cold does not
+* converge with the ring and regulator attached.
 .ic v(vref0)=0 v(xbias.vout)=0 v(nbias)=0 v(vcm)=0 v(xbias.ed)=0 v(vp)=0 v(vn)=0 v(ph1)=0 v(ph2)=0.1 v(ph3)=0
 
 .control
-tran 1p 270n 0 5p
+tran 1p 270n 0 5p uic
 meas tran ten when v(en)=0.35 rise=1
 meas tran vfin find v(vref0) at=269n
 meas tran vcore find v(xbias.vout) at=269n
@@ -53,14 +55,14 @@ if started > 0.5
     let settle = (tlast - ten)*1e9
   end
 end
-* ring: running, and its rails near their targets, 200 ns after enable
+* ring: running, and VP-VN within 20 mV of the regulator's 0.792 V0, 200 ns after enable
 meas tran ringa when v(ph1)=v(mid) rise=1 from=220n to=270n
 meas tran ringb when v(ph1)=v(mid) rise=101 from=220n to=270n
 let ring_ghz = 100/(ringb - ringa)/1e9
 meas tran top avg v(vp) from=220n to=270n
 meas tran bottom avg v(vn) from=220n to=270n
 let rails = top - bottom
-if rails < 0.35
+if abs(rails - 0.792*vfin) > 0.02
   let started = 0
 end
 echo ring_ghz = $&ring_ghz

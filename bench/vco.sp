@@ -1,9 +1,12 @@
 mr_reg with mr_ring and mr_bias, frequency of every band at the ends and middle of the control
 
-* The chip powers up from zero in the first 1 ns and settles for 60 ns, because the operating
+* The chip powers up from zero in the first 1 ns and settles until lead, because the operating
 * point of the whole loop fails to converge at some corners. One transient then walks the eight
-* bands, each through vd = -0.2, 0 and +0.2 V. Each step settles for 2.5 ns and then holds for
-* at least 20 cycles at 2.6 GHz times 1.07 per band.
+* bands, one segment a point, through vd = -0.2, 0 and +0.2 V in the even bands and back down
+* in the odd ones, so the control never steps by more than 0.2 V. Each segment settles for 4 ns,
+* since the regulator rings for about that long after a control step, and is then measured over
+* as many whole cycles as its window holds.
+.param lead=62n seg=7.5n settle=4n ramp=0.1n
 
 * supplies, the core on its own source for its current
 Vcore vddc 0 pwl(0 0 1n {vdd})
@@ -12,21 +15,16 @@ Ven en 0 pwl(0 0 1n {vdd})
 Vpre preset 0 0
 
 * control, held about vcm as the pump's common-mode loop holds it
-Vvd vd 0 pwl(0 -0.2 74.2n -0.2 74.3n 0 84.4n 0 84.5n 0.2 94.6n 0.2 94.7n -0.2 104.3n -0.2 104.4n 0
-+ 114n 0 114.1n 0.2 123.7n 0.2 123.8n -0.2 132.9n -0.2 133n 0 142.1n 0 142.2n 0.2 151.3n 0.2 151.4n -0.2
-+ 160.1n -0.2 160.2n 0 168.9n 0 169n 0.2 177.7n 0.2 177.8n -0.2 186.1n -0.2 186.2n 0 194.5n 0
-+ 194.6n 0.2 202.9n 0.2 203n -0.2 210.9n -0.2 211n 0 218.9n 0 219n 0.2 226.9n 0.2 227n -0.2
-+ 234.6n -0.2 234.7n 0 242.3n 0 242.4n 0.2 250n 0.2 250.1n -0.2 257.3n -0.2 257.4n 0 264.6n 0
-+ 264.7n 0.2 271.9n 0.2)
+Vvd vd 0 pwl(0 -0.2 {seg} -0.2 {seg+ramp} 0 {2*seg} 0 {2*seg+ramp} 0.2 {4*seg} 0.2 {4*seg+ramp} 0
++ {5*seg} 0 {5*seg+ramp} -0.2 {6*seg} -0.2) td={lead} r=0
 Ehalf half 0 vd 0 0.5
 Ecp vcp half vcm 0 1
 Ecn vcn 0 vcm half 1
 
-* band code, stepped at the start of each band
-Vb0 band0 0 pwl(0 0 94.6n 0 94.7n {vdd} 123.7n {vdd} 123.8n 0 151.3n 0 151.4n {vdd} 177.7n {vdd}
-+ 177.8n 0 202.9n 0 203n {vdd} 226.9n {vdd} 227n 0 250n 0 250.1n {vdd})
-Vb1 band1 0 pwl(0 0 123.7n 0 123.8n {vdd} 177.7n {vdd} 177.8n 0 226.9n 0 227n {vdd})
-Vb2 band2 0 pwl(0 0 177.7n 0 177.8n {vdd})
+* band code, one step every three segments
+Vb0 band0 0 pulse(0 {vdd} {lead+3*seg} {ramp} {ramp} {3*seg-ramp} {6*seg})
+Vb1 band1 0 pulse(0 {vdd} {lead+6*seg} {ramp} {ramp} {6*seg-ramp} {12*seg})
+Vb2 band2 0 pulse(0 {vdd} {lead+12*seg} {ramp} {ramp} {12*seg-ramp} {24*seg})
 
 Xbias vdda 0 en preset vcm vref0 nbias t0 t1 t2 t3 t4 t5 t6 t7 mr_bias
 Xreg vddc 0 vcp vcn vref0 vcm nbias en vp vn mr_reg
@@ -39,38 +37,92 @@ Xload2 0 vdda ph1 out2 INVx1_ASAP7_75t_R
 * crossing level for the measurements only
 Bmid mid 0 v='(v(vp)+v(vn))/2'
 
+* segment timing read back by the control block, measurements only
+Vlead tlead 0 {lead}
+Vseg tseg 0 {seg}
+Vsettle tsettle 0 {settle}
+
+* one ring node apart at the start, so the noiseless ring leaves its metastable point
+.ic v(ph2)=0.1
+
 .options method=trap
-.tran 2.5p 271.9n 0 2.5p uic
+.tran 2.5p {lead+24*seg} 0 2.5p uic
 
 .control
 run
+let lead = v(tlead)[0]
+let seg = v(tseg)[0]
+let settle = v(tsettle)[0]
+let supply = v(vddc)[length(v(vddc))-1]
 
-* measurement windows, settling excluded
-let from = vector(24)
-let upto = vector(24)
-compose from values 66.5n 76.7n 86.9n 97.1n 106.8n 116.5n 126.2n 135.4n 144.6n 153.8n 162.6n 171.4n
-+ 180.2n 188.6n 197n 205.4n 213.4n 221.4n 229.4n 237.1n 244.8n 252.5n 259.8n 267.1n
-compose upto values 74.2n 84.4n 94.6n 104.3n 114n 123.7n 132.9n 142.1n 151.3n 160.1n 168.9n 177.7n
-+ 186.1n 194.5n 202.9n 210.9n 218.9n 226.9n 234.6n 242.3n 250n 257.3n 264.6n 271.9n
+* one window a segment: the first rising crossing and its period set how many cycles fit
 let freq = vector(24)*0
+let headroom = vector(24)*0
 foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23
-  let ta = from[$k]
-  let tb = upto[$k]
+  let ta = lead + $k*seg + settle
+  let tb = lead + ($k+1)*seg
+  let first$k = -1
+  let second$k = -1
+  let last$k = -1
   meas tran first$k when v(ph1)=v(mid) rise=1 from=$&ta to=$&tb
-  meas tran last$k when v(ph1)=v(mid) rise=21 from=$&ta to=$&tb
-  let freq[$k] = 20/(last{$k}-first{$k})/1e9
+  meas tran second$k when v(ph1)=v(mid) rise=2 from=$&ta to=$&tb
+  if first$k < 0 or second$k <= first$k
+    echo "vco bench: segment $k holds no whole cycle"
+    quit 1
+  end
+  * a tenth of the window is kept spare, since the first period only estimates the rest
+  let cycles = floor(0.9*(tb - first$k)/(second$k - first$k))
+  if cycles < 8
+    echo "vco bench: segment $k holds fewer than 8 cycles"
+    quit 1
+  end
+  let edge = cycles + 1
+  meas tran last$k when v(ph1)=v(mid) rise=$&edge from=$&ta to=$&tb
+  if last$k <= second$k
+    echo "vco bench: segment $k lost its last edge"
+    quit 1
+  end
+  let freq[$k] = cycles/(last{$k}-first{$k})/1e9
+  meas tran top$k avg v(vp) from=$&ta to=$&tb
+  meas tran bottom$k avg v(vn) from=$&ta to=$&tb
+  let headroom[$k] = supply - top$k
+  if bottom$k < headroom[$k]
+    let headroom[$k] = bottom$k
+  end
 end
 
-* A window that found no 20 cycles leaves a zero, and then no figure is printed.
+* A window whose edges were not found leaves a zero, and then no figure is printed.
 if vecmin(freq) <= 0
-  echo "vco bench: a measurement window found no 20 cycles"
+  echo "vco bench: a measurement window found no cycles"
   quit 1
 end
 
+* band b at vd = -0.2 and +0.2 V, in the order the segments visit them
+let low = vector(8)
+let high = vector(8)
+let endlow = vector(8)
+let endhigh = vector(8)
 foreach b 0 1 2 3 4 5 6 7
-  let fm = freq[3*$b]
+  let up = 1 - 2*($b - 2*floor($b/2))
+  let first = 3*$b
+  let last = 3*$b + 2
+  if up > 0
+    let low[$b] = freq[first]
+    let high[$b] = freq[last]
+    let endlow[$b] = headroom[first]
+    let endhigh[$b] = headroom[last]
+  else
+    let low[$b] = freq[last]
+    let high[$b] = freq[first]
+    let endlow[$b] = headroom[last]
+    let endhigh[$b] = headroom[first]
+  end
+end
+
+foreach b 0 1 2 3 4 5 6 7
+  let fm = low[$b]
   let fz = freq[3*$b+1]
-  let fp = freq[3*$b+2]
+  let fp = high[$b]
   let kvco = (fp-fm)/0.4
   echo "f_b{$b}_m = $&fm"
   echo "f_b{$b}_z = $&fz"
@@ -79,21 +131,27 @@ foreach b 0 1 2 3 4 5 6 7
 end
 
 * core current in band 4 at vd = 0
-meas tran icore avg i(vcore) from=188.6n to=194.5n
+let ta = lead + 13*seg + settle
+let tb = lead + 14*seg
+meas tran icore avg i(vcore) from=$&ta to=$&tb
 let icore_ma = -icore*1e3
 echo "icore_ma = $&icore_ma"
 
-* adjacent bands b and b+1 share (f_b at +0.2 V - f_b+1 at -0.2 V)/f_b+1 at -0.2 V
-let lo = vector(7)
-let hi = vector(7)
-foreach b 0 1 2 3 4 5 6
-  let lo[$b] = freq[3*$b+3]
-  let hi[$b] = freq[3*$b+2]
+* pass-device headroom at the ends of the control, the smaller of vdd - VP and VN
+let headroom_mv = vecmin(endlow)*1e3
+if vecmin(endhigh)*1e3 < headroom_mv
+  let headroom_mv = vecmin(endhigh)*1e3
 end
-let ov = 100*(hi-lo)/lo
+echo "headroom_mv = $&headroom_mv"
+
+* adjacent bands b and b+1 share (f_b at +0.2 V - f_b+1 at -0.2 V)/f_b+1 at -0.2 V
+let ov = vector(7)
+foreach b 0 1 2 3 4 5 6
+  let ov[$b] = 100*(high[$b] - low[$b+1])/low[$b+1]
+end
 let overlap = vecmin(ov)
-let fmin = freq[0]
-let fmax = freq[23]
+let fmin = low[0]
+let fmax = high[7]
 echo "fmin_ghz = $&fmin"
 echo "fmax_ghz = $&fmax"
 echo "overlap_pct = $&overlap"

@@ -1,27 +1,59 @@
-"""Band hold from one end of the temperature range to the other, at one corner's process and supply."""
+"""Band hold: a band chosen at one end of the temperature range, held at the other end."""
 
 import os
 import re
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-import numpy as np
-
-from mallard import spice, vco
+from mallard import spice
 from mallard.decks import RATIOS, REFERENCE_HZ
 from mallard.loop import Setup
 
 TEMPERATURES = (-40, 125)
-CONTROLS = (-0.2, 0.0, 0.2)
-WORKERS = 4
+BANDS = range(8)
+# The band search counts clk/2 for 32 reference cycles at each of taps 3 and 4, whose controls
+# are -1 and +1 ladder steps, and keeps the band whose sum of the two counts lies nearest the
+# target's. A ladder step is 23.8 ohm of the 582.6 ohm ladder (mr_bias), about 28.6 mV at 0.7 V.
+WINDOW = 32
+TAPS = (3, 4)
+LADDER_STEP = 23.8 / 582.6
+CONTROL_ENDS = (-0.2, 0.2)
+
+
+def tap_control(tap, vdd):
+    """vd with vcp on ladder tap k and vcn on tap 7 - k."""
+    return (2 * tap - 7) * LADDER_STEP * vdd
+
+
+def count(frequency):
+    """What the calibration counter holds after one window: clk/2 edges in 32 reference cycles."""
+    if not frequency > 0:
+        raise ValueError(f"no count for a frequency of {frequency}")
+    return round(frequency / 2 * WINDOW / REFERENCE_HZ)
+
+
+def choose(counts, ratio):
+    """The band whose summed tap counts lie nearest the target's; the slower band on a tie.
+
+    Each count is 16 N at the target, so the two sum to 32 N."""
+    if not counts:
+        raise ValueError("no band was counted")
+    target = ratio * WINDOW
+    return min(sorted(counts), key=lambda band: abs(sum(counts[band]) - target))
+
+
+def margin(low, high, target):
+    """Distance of the target inside a band's range, as a share of its span (negative: outside)."""
+    if not high > low:
+        raise ValueError(f"the band runs {low / 1e9:.4f} to {high / 1e9:.4f} GHz over the control, not upwards")
+    return min(target - low, high - target) / (high - low)
 
 
 def at_temperature(header, folder, temperature):
     """A copy of the corner's header with its temperature replaced."""
-    text, count = re.subn(r"(?m)^\.temp\s+\S+", f".temp {temperature}", Path(header).read_text())
-    if count != 1:
-        raise spice.SimulationError(f"{header} holds {count} .temp lines, not one")
+    text, count_found = re.subn(r"(?m)^\.temp\s+\S+", f".temp {temperature}", Path(header).read_text())
+    if count_found != 1:
+        raise spice.SimulationError(f"{header} holds {count_found} .temp lines, not one")
     folder = Path(folder) / f"t{temperature:+d}"
     folder.mkdir(parents=True, exist_ok=True)
     copy = folder / "header.spice"
@@ -29,46 +61,138 @@ def at_temperature(header, folder, temperature):
     return copy, folder
 
 
-def sweep_all(header, netlist, folder, temperature):
-    """Frequency of every band at each control, at one temperature."""
+def setup_at(header, netlist, folder, temperature, vdd):
     header, folder = at_temperature(header, folder, temperature)
-    setup = Setup(header, netlist, folder, float(os.environ["SIGNOFF_VDD"]), f"{temperature:+d} C")
-    state = vco.operating_state(setup, 0)
-    with ThreadPoolExecutor(WORKERS) as pool:
-        rows = list(pool.map(lambda band: vco.measure_segments(setup, f"band{band}", band, CONTROLS, state), range(8)))
-    table = np.array([[point[0] for point in row] for row in rows])
-    for band, frequencies in enumerate(table):
-        print(f"note: {temperature:+d} C band {band}: " + ", ".join(
-            f"{frequency / 1e9:.4f} GHz at vd {control * 1e3:+.0f} mV" for control, frequency in zip(CONTROLS, frequencies)))
-    return table
+    return Setup(header, netlist, folder, vdd, f"{temperature:+d} C")
 
 
-def margin(frequencies, target):
-    """Distance of the target inside a band's range, as a fraction of its span (negative: outside)."""
-    low, high = frequencies[0], frequencies[-1]
-    if not high > low:
-        raise ValueError(f"the band runs {low / 1e9:.4f} to {high / 1e9:.4f} GHz over the control, not upwards")
-    return min(target - low, high - target) / (high - low)
+# The sweep powers the chip up from zero as the vco bench does, then walks its points one segment
+# each. A segment settles before its window, because the regulator rings for about 4 ns after a
+# small control step and about 7 ns after a step across the whole control.
+SWEEP = """
+vcore vddc 0 pwl(0 0 1n {{vdd}})
+vaux vdda 0 pwl(0 0 1n {{vdd}})
+ven en 0 pwl(0 0 1n {{vdd}})
+vpreset preset 0 0
+vvd vd 0 pwl({control})
+ehalf half 0 vd 0 0.5
+ecp vcp half vcm 0 1
+ecn vcn 0 vcm half 1
+{bands}
+xbias vdda 0 en preset vcm vref0 nbias vtap0 vtap1 vtap2 vtap3 vtap4 vtap5 vtap6 vtap7 mr_bias
+xreg vddc 0 vcp vcn vref0 vcm nbias en vp vn mr_reg
+xring vddc 0 vp vn band0 band1 band2 ph1 ph2 ph3 mr_ring
+xload1 0 vdda ph1 out1 INVx1_ASAP7_75t_R
+xload2 0 vdda ph1 out2 INVx1_ASAP7_75t_R
+bmid mid 0 v='(v(vp)+v(vn))/2'
+.ic v(ph2)=0.1
+.options method=trap
+.tran 2.5p {stop:.4e} 0 2.5p uic
+.control
+run
+{measurements}
+.endc
+"""
+LEAD = 62e-9
+MEASURE = 3e-9
+RAMP = 100e-12
+
+
+def pwl(times, values):
+    """Points of a stepped waveform, each value held from its time to the next."""
+    points = [f"0 {values[0]}"]
+    for time, before, after in zip(times[1:], values, values[1:]):
+        points += [f"{time:.4e} {before}", f"{time + RAMP:.4e} {after}"]
+    return " ".join(points)
+
+
+def sweep_deck(points, settle):
+    """Deck body that measures the ring's frequency at each (band, vd) point."""
+    segment = settle + MEASURE
+    starts = [LEAD + index * segment for index in range(len(points))]
+    times = [0.0] + starts[1:]
+    control = pwl(times, [f"{vd:.5f}" for _, vd in points])
+    bands = "\n".join(f"vband{bit} band{bit} 0 pwl({pwl(times, [f'{{{(band >> bit) & 1}*vdd}}' for band, _ in points])})"
+                      for bit in range(3))
+    lines = []
+    for index, start in enumerate(starts):
+        begin, end = start + settle, start + segment
+        lines += [f"let first{index} = -1", f"let second{index} = -1", f"let last{index} = -1",
+                  f"meas tran first{index} when v(ph1)=v(mid) rise=1 from={begin:.4e} to={end:.4e}",
+                  f"meas tran second{index} when v(ph1)=v(mid) rise=2 from={begin:.4e} to={end:.4e}",
+                  f"let cycles{index} = floor(0.9*({end:.4e} - first{index})/(second{index} - first{index}))",
+                  f"let edge{index} = cycles{index} + 1",
+                  f"meas tran last{index} when v(ph1)=v(mid) rise=$&edge{index} from={begin:.4e} to={end:.4e}",
+                  f"let frequency{index} = cycles{index}/(last{index} - first{index})",
+                  f"if first{index} < 0 or second{index} <= first{index} or last{index} <= second{index} or cycles{index} < 8",
+                  f"  let frequency{index} = -1",
+                  "end",
+                  f"print frequency{index}"]
+    return SWEEP.format(control=control, bands=bands, stop=starts[-1] + segment, measurements="\n".join(lines))
+
+
+def sweep(setup, name, points, settle):
+    log = spice.run(sweep_deck(points, settle), setup.folder, name, setup.header, setup.netlist)
+    print(f"note: run {name} at {setup.corner}: {len(points)} points in {log.cpu:.0f} s of ngspice CPU")
+    found = spice.values(log, [f"frequency{index}" for index in range(len(points))])
+    frequencies = [found[f"frequency{index}"] for index in range(len(points))]
+    if min(frequencies) <= 0:
+        raise spice.SimulationError(f"{name}: a segment held fewer than 8 whole cycles")
+    return frequencies
+
+
+def tap_counts(setup):
+    """Counts of every band at both taps, visited so that the control only steps by one tap pair."""
+    points = []
+    for band in BANDS:
+        taps = TAPS if band % 2 == 0 else TAPS[::-1]
+        points += [(band, tap_control(tap, setup.vdd)) for tap in taps]
+    counts = {}
+    for (band, control), frequency in zip(points, sweep(setup, "taps", points, 4e-9)):
+        counts.setdefault(band, {})[control] = count(frequency)
+        print(f"note: {setup.corner} band {band} at vd {control * 1e3:+.1f} mV: {frequency / 1e9:.4f} GHz, "
+              f"count {counts[band][control]}")
+    return {band: [by_control[key] for key in sorted(by_control)] for band, by_control in counts.items()}
+
+
+def control_ends(setup, bands):
+    """Frequency of each band at both ends of the control."""
+    points = []
+    for index, band in enumerate(bands):
+        ends = CONTROL_ENDS if index % 2 == 0 else CONTROL_ENDS[::-1]
+        points += [(band, control) for control in ends]
+    ends = {}
+    for (band, control), frequency in zip(points, sweep(setup, "ends", points, 7e-9)):
+        ends.setdefault(band, {})[control] = frequency
+        print(f"note: {setup.corner} band {band} at vd {control * 1e3:+.0f} mV: {frequency / 1e9:.4f} GHz")
+    return {band: [by_control[key] for key in sorted(by_control)] for band, by_control in ends.items()}
 
 
 def main():
     header, netlist, folder = spice.environment()
-    with ThreadPoolExecutor(len(TEMPERATURES)) as pool:
-        tables = dict(zip(TEMPERATURES, pool.map(lambda temperature: sweep_all(header, netlist, folder, temperature),
-                                                 TEMPERATURES)))
-    middle = CONTROLS.index(0.0)
-    worst = np.inf
-    for ratio in sorted(RATIOS):
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    chosen_at = round(float(os.environ["SIGNOFF_TEMP"]))
+    if chosen_at not in TEMPERATURES:
+        raise spice.SimulationError(f"band hold runs at {TEMPERATURES[0]} or {TEMPERATURES[1]} C, not {chosen_at} C")
+    held_at = TEMPERATURES[1 - TEMPERATURES.index(chosen_at)]
+
+    counts = tap_counts(setup_at(header, netlist, folder, chosen_at, vdd))
+    choice = {ratio: choose(counts, ratio) for ratio in sorted(RATIOS)}
+    ends = control_ends(setup_at(header, netlist, folder, held_at, vdd), sorted(set(choice.values())))
+
+    for ratio, band in choice.items():
         target = ratio * REFERENCE_HZ
-        for chosen, other in (TEMPERATURES, TEMPERATURES[::-1]):
-            band = int(np.argmin(np.abs(tables[chosen][:, middle] - target)))
-            here, there = margin(tables[chosen][band], target), margin(tables[other][band], target)
-            worst = min(worst, there)
-            print(f"note: N={ratio}, {target / 1e9:.4f} GHz: band {band} chosen at {chosen:+d} C holds the target "
-                  f"{here:+.2f} of its span inside at {chosen:+d} C and {there:+.2f} at {other:+d} C")
-    print(f"band_hold_margin = {worst:.4f}")
+        share = margin(*ends[band], target)
+        print(f"note: N={ratio}, {target / 1e9:.4f} GHz: band {band} chosen at {chosen_at:+d} C from counts "
+              f"{counts[band]} against {ratio * WINDOW} in all, holds the target {share:+.3f} of its span inside "
+              f"at {held_at:+d} C")
+        print(f"band_hold_margin = {share:.4f}")
     return 0
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    try:
+        sys.exit(main())
+    except (spice.SimulationError, ValueError) as error:
+        print(f"band hold bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,19 +1,59 @@
-import numpy as np
 import pytest
 
-from mallard.band_hold import margin
+from mallard.band_hold import choose, count, margin, tap_control
 
 
 def test_margin_inside_is_the_nearer_end():
-    assert margin(np.array([4.0e9, 4.3e9, 4.6e9]), 4.45e9) == pytest.approx(0.25)
-    assert margin(np.array([4.0e9, 4.3e9, 4.6e9]), 4.15e9) == pytest.approx(0.25)
+    assert margin(4.0e9, 4.6e9, 4.45e9) == pytest.approx(0.25)
+    assert margin(4.0e9, 4.6e9, 4.15e9) == pytest.approx(0.25)
 
 
 def test_margin_outside_is_negative_on_either_side():
-    assert margin(np.array([4.0e9, 4.3e9, 4.6e9]), 4.9e9) == pytest.approx(-0.5)
-    assert margin(np.array([4.0e9, 4.3e9, 4.6e9]), 3.7e9) == pytest.approx(-0.5)
+    assert margin(4.0e9, 4.6e9, 4.9e9) == pytest.approx(-0.5)
+    assert margin(4.0e9, 4.6e9, 3.7e9) == pytest.approx(-0.5)
 
 
 def test_margin_of_a_falling_band_fails():
     with pytest.raises(ValueError):
-        margin(np.array([4.6e9, 4.3e9, 4.0e9]), 4.3e9)
+        margin(4.6e9, 4.0e9, 4.3e9)
+
+
+def test_taps_three_and_four_sit_one_step_either_side_of_zero():
+    assert tap_control(3, 0.7) == pytest.approx(-0.0286, abs=1e-4)
+    assert tap_control(4, 0.7) == pytest.approx(0.0286, abs=1e-4)
+    assert tap_control(0, 0.7) == pytest.approx(-0.2, abs=1e-3)
+
+
+def test_count_is_sixteen_n_at_the_target():
+    assert count(15 * 312.5e6) == 240
+    assert count(14 * 312.5e6) == 224
+    assert count(2 * 15 * 312.5e6) == 480
+
+
+def test_count_of_no_frequency_fails():
+    with pytest.raises(ValueError):
+        count(0.0)
+    with pytest.raises(ValueError):
+        count(float("nan"))
+
+
+def test_choice_is_the_nearest_sum_whichever_side():
+    counts = {3: [228, 236], 4: [236, 246], 5: [247, 257]}
+    assert choose(counts, 15) == 4
+    assert choose({5: [247, 257], 3: [228, 236]}, 15) == 3
+    assert choose({4: [230, 236], 5: [238, 244]}, 15) == 5
+
+
+def test_choice_on_a_tie_takes_the_slower_band():
+    assert choose({2: [230, 240], 6: [240, 250]}, 15) == 2
+    assert choose({6: [240, 250], 2: [230, 240]}, 15) == 2
+
+
+def test_choice_with_no_counts_fails():
+    with pytest.raises(ValueError):
+        choose({}, 15)
+
+
+def test_pwl_holds_each_value_until_the_next_time():
+    from mallard.band_hold import pwl
+    assert pwl([0.0, 1e-9, 2e-9], ["a", "b", "c"]) == "0 a 1.0000e-09 a 1.1000e-09 b 2.0000e-09 b 2.1000e-09 c"

@@ -24,4 +24,5 @@ voltage follows the geometric series. The resistor values came from three passes
 tt. The span is 2.40 at tt, 2.40 at ss_cold, 2.39 at ff_hot and 2.36 at the ss_hot crossing.
 
 Note that "steps of at most 6%" and "at least 2.4x over 15 steps" cannot both hold exactly,
-because 1.06^15 is 2.397. The ladder aims at 2.40 overall, which needs 6.01% a step.
+because 1.06^15 is 2.397. The ladder has since been retuned to equal steps of at most 6% (see
+the note on the pump's trim steps and span).

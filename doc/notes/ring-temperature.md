@@ -16,7 +16,7 @@ when hot, by about 0.08% a kelvin.
 
 ## Consequence
 
-Slow process with hot and fast process with cold are the ring's real extremes, and both are
-crossings, which run outside CI. The range rows at ss_cold and ff_hot do not bound the range on
-their own, so the crossings entry of the open list covers the vco bench at ss hot and ff cold
-before any range figure is called final. The corners themselves are locked and stay as they are.
+Slow process with hot and fast process with cold are the ring's real extremes. The locked range
+rows now run at both -40 and 125 C at every corner, which reaches both. The ring has since been
+moved to the swing at which its frequency does not follow temperature (see the note on the ring's
+zero-temperature-coefficient swing).
