@@ -1,8 +1,8 @@
-# V0 temperature slope, two attempts not yet taken
+# Band hold over temperature: two V0 slopes not taken, and the swing that was
 
-The mr_bias in the design still has its sram core. The two attempts below were made on a copy of
-the block at tt and the three sign-off corners, and are kept here with their results because the
-band_hold row still fails without them.
+The first two attempts below were made on a copy of mr_bias at tt and the three sign-off corners,
+and were not taken. The third, which moved the ring to the swing where its frequency does not
+follow temperature, is in the design.
 
 ## Failure
 
@@ -64,3 +64,18 @@ low, and the ss hot crossing leaves the regulator's pass device 17 mV, where it 
 The offset gain also grew. The core needs a third attempt that keeps VP clear of the supply at
 ss hot (for example a lower common mode of the rails, with VN nearer ground, so that VP sits lower at the same swing), and then the whole
 sign-off run, before it replaces the sram core.
+
+## Third attempt, taken
+
+Rather than tilt V0 to follow the ring, the ring now runs at the swing where its frequency does
+not move with temperature, near 0.36 V, with MOS gate capacitance for every load so that all
+bands share that swing (see the note on the ring's zero-temperature-coefficient swing). V0 keeps
+the sram core and its slope, and the regulator scales it by 0.792. VP then sits near 0.50 V, so
+the ss hot crossing keeps over 100 mV across the pass device.
+
+The band_hold bench now also chooses its band as the band search will: it counts clk/2 for 32
+reference cycles at taps 3 and 4 (vd of about -28.6 and +28.6 mV), rounds each count, and keeps
+the band whose sum lies nearest the target's. It runs at every corner's process, supply and
+passives, once from each end of the temperature range. Runs core-bhold3 (tt and ss_cold at -40
+and 125 C, schematic) gave margins of 0.24 to 0.50 of a band's span for every ratio, against
+-0.42 before. The README gives the figures of the whole sign-off run at every corner.
