@@ -8,7 +8,8 @@ from pathlib import Path
 
 import numpy as np
 
-from mallard import spice, vco
+from mallard import spice
+from mallard.sweep import sweep
 from mallard.loop import Setup
 
 SEEDS = range(1, 17)
@@ -17,10 +18,12 @@ BLOCKS = ("mr_bias", "mr_reg")
 WORKERS = 2
 # A resistor stands in for the ring at DC: 0.36 V at 0.6 mA.
 RING_LOAD = 600
-# The range's ends: the top of band 7 at ss and 125 C, and the bottom of band 0 at ff and -40 C.
+# The two controls are 30 mV apart, a small step for the regulator.
+SETTLE = 4e-9
+# The range's ends: the top of band 7 at ss and -40 C, and the bottom of band 0 at ff and -40 C.
 # The ring's gain there is read between these two controls.
 ENDS = {
-    "top": dict(process="SS", vdd=0.665, temp=125, scale=1.2, band=7, controls=(0.17, 0.2)),
+    "top": dict(process="SS", vdd=0.665, temp=-40, scale=1.2, band=7, controls=(0.17, 0.2)),
     "bottom": dict(process="FF", vdd=0.735, temp=-40, scale=0.8, band=0, controls=(-0.2, -0.17)),
 }
 
@@ -116,8 +119,7 @@ def gain_at(header, netlist, folder, end, point):
     copy.write_text(at_corner(header, point["process"], point["vdd"], point["temp"], point["scale"]))
     setup = Setup(copy, netlist, folder / end, point["vdd"], end)
     setup.folder.mkdir(exist_ok=True)
-    state = vco.operating_state(setup, point["band"])
-    results = vco.measure_points(setup, "gain", [(point["band"], control) for control in point["controls"]], state)
+    results = sweep(setup, "gain", [(point["band"], control) for control in point["controls"]], SETTLE)
     frequencies = [result[0] for result in results]
     swings = [result[1] for result in results]
     gain = ring_gain(frequencies, swings)

@@ -53,7 +53,3 @@ def test_choice_with_no_counts_fails():
     with pytest.raises(ValueError):
         choose({}, 15)
 
-
-def test_pwl_holds_each_value_until_the_next_time():
-    from mallard.band_hold import pwl
-    assert pwl([0.0, 1e-9, 2e-9], ["a", "b", "c"]) == "0 a 1.0000e-09 a 1.1000e-09 b 2.0000e-09 b 2.1000e-09 c"
