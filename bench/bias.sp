@@ -106,6 +106,9 @@ echo vtap0_v = $&tap0
 echo vtap7_v = $&tap7
 echo ladder_ua = $&ladder
 echo tap_settle_ns = $&tset
+
+* run time, for the README's table of CPU minutes
+rusage time
 .endc
 
 .end

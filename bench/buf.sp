@@ -138,5 +138,8 @@ foreach sw 0.34 0.45
   let cin = 1e15*(-qin-qnode)/(vhigh-vlow)
   echo "cin_ff = $&cin"
 end
+
+* run time, for the README's table of CPU minutes
+rusage time
 .endc
 .end

@@ -113,6 +113,9 @@ if $failed = 0
     echo "spe_worst_ps = $&worst"
   end
 end
+
+* run time, for the README's table of CPU minutes
+rusage time
 .endc
 
 .end

@@ -124,5 +124,8 @@ foreach run 1 2
   echo "active_uw = $&active_uw"
   echo "idle_uw = $&idle_uw"
 end
+
+* run time, for the README's table of CPU minutes
+rusage time
 .endc
 .end

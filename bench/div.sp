@@ -199,5 +199,8 @@ foreach r 14 15 16
     echo "no steady sequence at $r: $&unclean unclean samples, $&rises q1 edges in the last $r clocks"
   end
 end
+
+* run time, for the README's table of CPU minutes
+rusage time
 .endc
 .end

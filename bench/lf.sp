@@ -108,6 +108,9 @@ echo "release_mv = $rel_s"
 echo "release_c1_mv = $relc1_s"
 echo "leak_pa = $&leak_pa"
 echo "leak_ps = $&leak_ps"
+
+* run time, for the README's table of CPU minutes
+rusage time
 .endc
 
 .end

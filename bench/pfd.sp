@@ -82,6 +82,9 @@ echo "mismatch_ps = $mismatch_s"
 echo "skew_ps = $skew_s"
 echo "delay_ps = $delay_s"
 echo "power_uw = $power_s"
+
+* run time, for the README's table of CPU minutes
+rusage time
 .endc
 
 .end

@@ -243,6 +243,9 @@ echo "power_uw = $p15_s"
 echo "power_code7_uw = $p7_s"
 echo "off_ua = $ioff_s"
 echo "off_power_uw = $poff_s"
+
+* run time, for the README's table of CPU minutes
+rusage time
 .endc
 
 .end

@@ -71,6 +71,9 @@ echo v0_final_v = $&vfin
 echo started = $&started
 echo v0_settle_ns = $&settle
 echo v0_capture_mv = $&capture
+
+* run time, for the README's table of CPU minutes
+rusage time
 .endc
 
 .end

@@ -156,5 +156,8 @@ let fmax = high[7]
 echo "fmin_ghz = $&fmin"
 echo "fmax_ghz = $&fmax"
 echo "overlap_pct = $&overlap"
+
+* run time, for the README's table of CPU minutes
+rusage time
 .endc
 .end

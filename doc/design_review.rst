@@ -2,7 +2,9 @@ Design review
 =============
 
 The plan was reviewed before any circuit was drawn, by reading and arithmetic only. A second
-reading of the plan against the specification added R1 to R3. Each finding below has its failing
+reading of the plan against the specification added R1 to R3. The first loop as built was then
+reviewed by reading its netlists and results and by short runs at single corners (AR1 to AR7),
+and the plan as revised after that was reviewed by reading and arithmetic (PR1 to PR5). Each finding below has its failing
 case, its severity, the fix taken and the test or run that covers it. Status is "built" where that
 test or run exists in the project today and passes, "built, not met" where it exists and still
 fails, and "to come" where the part it needs is not built yet. Every item that is not "built" stands
@@ -133,3 +135,100 @@ in ``signoff/pending``.
        every corner, and a failure to start fails its row.
      - The startup bench and its rows.
      - built
+   * - AR1
+     - The ring runs faster cold, so ss with 125 °C and ff with -40 °C bound its range. There the top
+       of band 7 was 5.179 GHz against 5.2 and the bottom of band 0 4.417 GHz against 4.3, and two
+       of the vco bench's fixed measurement windows found no 20 cycles.
+     - high
+     - Every ring load is MOS gate capacitance and the swing sits where the ring's frequency does
+       not follow temperature, with the bands set afterwards for margin at both ends. The vco bench
+       measures as many whole cycles as each window holds, counted from the ring's own period.
+     - range_low, range_high and band_overlap at -40 and 125 °C at every corner.
+     - built
+   * - AR2
+     - The static phase error followed the control: -0.13 ps at vd = 0 and about -10 ps at
+       vd = -0.2 V at tt and code 0, because a source steered between an output and the shared dump
+       node swings by the control voltage.
+     - high
+     - Each side dumps into its own node, held at that side's output by a follower.
+     - The charge bench at vd of -0.2, 0 and +0.2 V and codes 0 and 15 at every corner, within
+       ±16 ps to leave room for 3 sigma of mismatch (charge_balance).
+     - built
+   * - AR3
+     - The divider's ÷16 and ÷14 feedback is a twisted ring, so from 10100000 at ÷16 fb gave three
+       edges every 16 clocks for ever, and ÷15 locks up too.
+     - high
+     - A second factor on d1 holds a new run of ones out of q1 until q4 to q7 are clear.
+     - An enumeration of the netlist's feedback equation over all 256 states at each ratio, and the
+       div bench started from the slowest state of each ratio at 12.5 GHz at every corner.
+     - built
+   * - AR4
+     - V0 spreads with about 57 mV sigma over 16 fixed mismatch seeds, and VP-VN with about 60 mV
+       once the regulator's own offsets are added, far more than the bands' spare coverage.
+     - high
+     - Three attempts at a lower-offset reference are recorded, none taken yet (see the note on the
+       spread of VP-VN).
+     - The spread bench over 16 seeds of mr_bias and mr_reg, against the range's margin (v0_spread).
+     - built, not met
+   * - AR5
+     - A band chosen at one end of -40 to 125 °C missed the target at the other end by up to 0.42 of
+       its span.
+     - high
+     - The ring runs at the swing where its frequency does not follow temperature (see AR1), and
+       V0 keeps its flat slope.
+     - band_hold at every corner, chosen at each end of the temperature range.
+     - built
+   * - AR6
+     - The bias, pump, detector, divider, buffer, counter and filter decks were in no
+       configuration, and the loop bench showed lock at ÷15 only.
+     - medium
+     - Every block deck is in the configuration with rows for its finding, and the settling run
+       covers ÷14, ÷15 and ÷16.
+     - The block rows, and lock, static_phase_error and reference_spur at each ratio.
+     - built
+   * - AR7
+     - CI took 58 to 62 minutes for one configuration, mostly in a settling run stepped at a fixed
+       3 ps although its ring is a model.
+     - high
+     - The settling run's oscillator runs at the fb rate and the run steps by its own edges; the
+       ripple bench runs its VDD and ground cases side by side; coarser steps where the figures
+       showed no change.
+     - The CI wall time and the README's table of CPU minutes per bench.
+     - built, not met
+   * - PR1
+     - With everything this work adds, one configuration needs well over 200 CPU-minutes, and the
+       1 MHz ripple case alone was a 25 to 36 minute run.
+     - high
+     - A measured table of CPU minutes per bench and corner, with a projection, decides what runs
+       in CI. No single run over about 18 minutes.
+     - The README's table and projection.
+     - built
+   * - PR2
+     - A V0 slope or a wider control range put VP within 17 to 39 mV of the supply at ss, 125 °C and
+       0.665 V, and no row saw it.
+     - high
+     - The lower swing puts VP near 0.50 V and VN near 0.13 V.
+     - headroom (the smaller of vdd - VP and VN at vd = ±0.2 V over every band, at least 80 mV, at
+       the six points), and the ripple rows at ss, 125 °C and vd = +0.2 V.
+     - built
+   * - PR3
+     - The bands could not be set before V0's spread and the temperature choice were known.
+     - high
+     - The bands were set last, and the spread row's limit is the range's smaller margin, 11%.
+     - v0_spread and the range rows.
+     - built, not met
+   * - PR4
+     - band_hold chose its band by the frequency at vd = 0, which the logic can't measure.
+     - medium
+     - band_hold counts at taps 3 and 4 as the band search will and keeps the band whose summed
+       counts lie nearest the target's.
+     - band_hold at every corner, and the logic bench's band-edge cases.
+     - to come
+   * - PR5
+     - A filter resistor at a tenth of its value leaves a model built from design values unchanged,
+       and dropping a hold margin from the flow only raises its slack.
+     - medium
+     - The model takes R, C1, C2 and the preset settling from mr_lf at the corner; the flow bench
+       times the routed logic against constraints it holds itself.
+     - The circuit and layout faults, caught by ``signoff run``.
+     - to come

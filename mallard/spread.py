@@ -110,7 +110,7 @@ def sample(folder, header, netlist, seed):
     (folder / f"{name}.header.spice").write_text(header)
     log = spice.run(SAMPLE.format(load=RING_LOAD), folder, name, folder / f"{name}.header.spice", netlist)
     found = spice.values(log, ["reference", "swing"])
-    return found["reference"], found["swing"]
+    return found["reference"], found["swing"], log.cpu
 
 
 def gain_at(header, netlist, folder, end, point):
@@ -141,7 +141,8 @@ def main():
     with ThreadPoolExecutor(WORKERS) as pool:
         samples = list(pool.map(lambda seed: sample(folder, seeded(base, seed), netlist_copy, seed), SEEDS))
         gains = dict(zip(ENDS, pool.map(lambda end: gain_at(base, netlist, folder, end, ENDS[end]), ENDS)))
-    references, swings = zip(*samples)
+    references, swings, seconds = zip(*samples)
+    print(f"note: {len(SEEDS)} mismatch samples in {sum(seconds):.0f} s of ngspice CPU")
     reference_mean, reference_sigma = spread(references)
     swing_mean, swing_sigma = spread(swings)
     print(f"note: V0 {reference_mean * 1e3:.1f} mV mean, {reference_sigma * 1e3:.2f} mV sigma; VP-VN {swing_mean * 1e3:.1f} mV "
