@@ -13,16 +13,20 @@ RATIOS = {14: 0, 15: 1, 16: 2}
 OSCILLATOR = ("ring", "buf", "div", "cnt")
 
 
-def behavioural_files(blocks, oscillator=None):
+# Oscillator models of ring, buffer, divider and counter together
+OSCILLATOR_MODELS = ("mr_osc_beh", "mr_osc_ring_beh")
+
+
+def behavioural_files(blocks, oscillator=None, model=OSCILLATOR_MODELS[0]):
     files = [f"bench/behav/mr_{block}_beh.sp" for block in blocks]
-    return files + ["bench/behav/mr_osc_beh.sp"] * (oscillator is not None)
+    return files + [f"bench/behav/{model}.sp"] * (oscillator is not None)
 
 
-def top(name, behavioural, oscillator=None, drop=()):
+def top(name, behavioural, oscillator=None, drop=(), model=OSCILLATOR_MODELS[0]):
     """mr_pll renamed to name, with each block in behavioural (block -> instance parameters) swapped for its model.
 
     With oscillator (its instance parameters), ring, buffer, divider and counter give way to one
-    model of oscillator and divider, so the run has no edges at the ring's rate."""
+    model of oscillator and divider: mr_osc_beh runs at the fb rate, mr_osc_ring_beh at the ring's."""
     text = (ROOT / "analog/mr_pll.sp").read_text()
     text, count = re.subn(r"(?m)^\.subckt mr_pll\b", f".subckt {name}", text)
     if count != 1:
@@ -48,7 +52,9 @@ def top(name, behavioural, oscillator=None, drop=()):
         if count != len(OSCILLATOR):
             raise ValueError("mr_pll does not instantiate each of ring, buf, div and cnt once")
         idle = " ".join(["clkp", "clkn"] + [f"cnt{bit}" for bit in range(10)])
-        lines = [f"xosc vdd vss vp vn fb mr_osc_beh {oscillator}"]
+        if model not in OSCILLATOR_MODELS:
+            raise ValueError(f"no oscillator model {model}")
+        lines = [f"xosc vdd vss vp vn fb {model} {oscillator}"]
         lines += [f"ridle{node} {node} vss 1meg" for node in idle.split()]
         text = re.sub(r"(?m)^\.ends", "\n".join(lines) + "\n.ends", text)
     if drop:

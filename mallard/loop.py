@@ -2,11 +2,8 @@
 
 import argparse
 import dataclasses
-import math
 import os
-import resource
 import sys
-import time
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -20,6 +17,10 @@ PERIOD = 1 / REFERENCE_HZ
 PHASE_STEP = 50e-12
 SETTLED_WINDOW = 24
 SETTLED_SPREAD = 2e-12
+SETTLE_RATIOS = (14, 15, 16)
+TRANSISTOR_RATIO = 15
+# ngspice runs that go on at once, unless --jobs says otherwise
+JOBS = 4
 
 
 @dataclass
@@ -69,6 +70,40 @@ def guesses(lock):
     return ways
 
 
+@dataclass(frozen=True)
+class Stepping:
+    """How a transient picks its steps: step and ceiling as in .tran, with options and control lines."""
+
+    step: str
+    ceiling: str
+    options: tuple = ()
+    controls: tuple = ()
+    pacing: bool = False
+    fallback: "Stepping" = None
+
+    def describe(self):
+        if self.step == self.ceiling:
+            return f"a fixed {self.step}s step"
+        tolerance = next((line.split("=")[1] for line in self.controls if line.startswith("set xtrtol=")), "1")
+        return f"steps of at most {self.ceiling}s set by truncation error (trtol {tolerance}), fine at every edge"
+
+
+# The settling run steps by its own edges. Truncation error sets the step once the charge
+# tolerance fits femtofarad nodes (the default of 10 fC never acts on them). The kit's devices abort
+# when a step that is too long meets an edge, so xtrtol stays at 7 (10 aborted at ss_cold, at the
+# detector's reset), and breakpoints come through the start and ahead of every edge. abstol is raised
+# because the kit's gate currents fail the default 1 pA test at a breakpoint, however short the step.
+# A run that still aborts is made again with the tolerance that ngspice itself sets for XSPICE decks.
+EDGES = Stepping("10p", "200p", (".option chgtol=1e-18 abstol=1e-10",), ("set xtrtol=7",), pacing=True,
+                 fallback=Stepping("10p", "200p", (".option chgtol=1e-18 abstol=1e-10",), (), pacing=True))
+RING_RATE = Stepping("3p", "3p")
+TRANSISTORS = Stepping("2p", "2p", (".option abstol=1e-10",))
+# Breakpoints through the start, while the detector leaves its operating point, and this far
+# ahead of each reference edge
+START_PACING = 0.5e-9
+HERALD = 30e-12
+
+
 @dataclass
 class Blocks:
     """Which blocks a run holds as models: behavioural maps a block to its model's instance
@@ -76,19 +111,53 @@ class Blocks:
 
     behavioural: dict = field(default_factory=dict)
     oscillator: str = None
-    step: str = "10p"
+    stepping: Stepping = TRANSISTORS
+    model: str = decks.OSCILLATOR_MODELS[0]
     clock: bool = False
     drop: tuple = ()
     state: dict = None
     guesses: tuple = (GUESSES,)
 
     def describe(self):
-        models = sorted(self.behavioural) + (["ring, buf, div and cnt as one oscillator model"] if self.oscillator else [])
-        return "every block as transistors" if not models else "transistors but for " + ", ".join(models)
+        models = sorted(self.behavioural) + ([f"ring, buf, div and cnt as one oscillator model ({self.model})"]
+                                             if self.oscillator else [])
+        held = "every block as transistors" if not models else "transistors but for " + ", ".join(models)
+        return f"{held}, at {self.stepping.describe()}"
+
+
+def pacing(stimulus):
+    """Sources whose corners are breakpoints through the start and just ahead of every reference edge."""
+    start = " ".join(f"{index * 5}p 0" for index in range(round(START_PACING / 5e-12) + 1))
+    return [
+        "* breakpoints only",
+        f"vpace pace 0 pwl({start})",
+        f"vrefherald refherald 0 pulse(0 {{vdd}} {stimulus.reference_delay - HERALD:.6e} 25p 25p "
+        f"{PERIOD / 2 - 25e-12:.6e} {PERIOD:.6e})",
+    ]
 
 
 def simulate(setup, name, blocks, stimulus, initial, stop):
-    """One closed-loop transient."""
+    """One closed-loop transient, made again with the fallback stepping if it aborts after its start."""
+    stepping = blocks.stepping
+    while True:
+        try:
+            log, data = transient(setup, name, blocks, stepping, stimulus, initial, stop)
+            break
+        except spice.StartError:
+            raise
+        except spice.SimulationError as error:
+            if stepping.fallback is None or "Timestep too small" not in str(error):
+                raise
+            setup.note(f"run {name} aborted at {stepping.describe()}, so it is made again at "
+                       f"{stepping.fallback.describe()}: {error}")
+            stepping = stepping.fallback
+    setup.note(f"run {name}: {stop * 1e9:.1f} ns simulated in {log.cpu:.0f} s of ngspice CPU, {data['time'].size} time points")
+    return Run(name, data["time"], data["v(ref)"], data["v(fb)"], data["v(xpll.vcp)"], data["v(xpll.vcn)"],
+               data["v(xpll.vp)"], data["v(xpll.vn)"], -data["i(vsupply)"], data.get("v(clkp)"), log.cpu)
+
+
+def transient(setup, name, blocks, stepping, stimulus, initial, stop):
+    """The deck of one closed-loop transient, tried with each node set in turn until one starts."""
     top_name = f"pll_{name}"
     columns = ["v(ref)", "v(fb)", "v(xpll.vcp)", "v(xpll.vcn)", "v(xpll.vp)", "v(xpll.vn)", "i(vsupply)"]
     if blocks.clock:
@@ -99,33 +168,30 @@ def simulate(setup, name, blocks, stimulus, initial, stop):
     reasons = []
     for nodeset in (blocks.guesses if blocks.state is None else ("",)):
         body = "\n".join([
-            decks.top(top_name, blocks.behavioural, blocks.oscillator, blocks.drop),
+            decks.top(top_name, blocks.behavioural, blocks.oscillator, blocks.drop, blocks.model),
             stimulus.lines(top_name),
+            *(pacing(stimulus) if stepping.pacing else []),
             f".ic {conditions}" if conditions else "",
             nodeset,
-            f".tran {blocks.step} {stop:.6e} 0 {blocks.step}" + (" uic" if blocks.state is not None else ""),
+            *stepping.options,
+            f".tran {stepping.step} {stop:.6e} 0 {stepping.ceiling}" + (" uic" if blocks.state is not None else ""),
             ".control",
             "set wr_singlescale",
             "set wr_vecnames",
             "option numdgt=12",
+            *stepping.controls,
             "run",
             f"wrdata {name}.dat {' '.join(columns)}",
             ".endc",
         ])
         try:
             log = spice.run(body, setup.folder, name, setup.header, setup.netlist,
-                            decks.behavioural_files(blocks.behavioural, blocks.oscillator))
-            break
+                            decks.behavioural_files(blocks.behavioural, blocks.oscillator, blocks.model))
+            return log, spice.table(setup.folder / f"{name}.dat", ["time"] + columns)
         except spice.StartError as error:
             reasons.append(str(error))
             setup.note(f"run {name} found no initial solution with {nodeset or 'no node set'}: {error}")
-    else:
-        raise spice.SimulationError(f"{name}: no initial solution with any node set: " + "; ".join(reasons))
-    data = spice.table(setup.folder / f"{name}.dat", ["time"] + columns)
-    seconds = log.cpu
-    setup.note(f"run {name}: {stop * 1e9:.1f} ns simulated in {seconds:.0f} s of ngspice CPU")
-    return Run(name, data["time"], data["v(ref)"], data["v(fb)"], data["v(xpll.vcp)"], data["v(xpll.vcn)"],
-               data["v(xpll.vp)"], data["v(xpll.vn)"], -data["i(vsupply)"], data.get("v(clkp)"), seconds)
+    raise spice.StartError(f"{name}: no initial solution with any node set: " + "; ".join(reasons))
 
 
 def first_feedback_edge(setup, name, blocks, stimulus, initial, stop, after=0.0):
@@ -219,28 +285,33 @@ def power_mw(setup, run, cycles=8):
     return current * setup.vdd * 1e3
 
 
-def settling_run(setup, args, lock):
-    """The settling run: the lock voltage with a phase step, until the step has settled."""
+def settling_run(setup, args, lock, ratio):
+    """The settling run at one ratio: the lock voltage with a phase step, until the step has settled."""
+    name = f"settle{ratio}" + ("_ring" if args.ring_rate else "")
     lock = dataclasses.replace(lock)  # its swing offset is this run's own
-    oscillator = lock.oscillator_parameters(args.ratio)
+    oscillator = lock.oscillator_parameters(ratio)
     behavioural = {block: "" for block in filter(None, args.behavioural.split(","))}
+    stepping, model = EDGES, decks.OSCILLATOR_MODELS[0]
+    if args.ring_rate:
+        stepping, model = RING_RATE, decks.OSCILLATOR_MODELS[1]
     if args.full_rate_models:
-        behavioural.update(ring=lock.ring_parameters(), buf="", div=f"ratio={args.ratio} delay={lock.divider_delay:.4e}", cnt="")
-        oscillator = None
-    blocks = Blocks(behavioural, oscillator, step="3p", guesses=tuple(guesses(lock)))
+        behavioural.update(ring=lock.ring_parameters(), buf="", div=f"ratio={ratio} delay={lock.divider_delay:.4e}", cnt="")
+        oscillator, stepping = None, RING_RATE
+    blocks = Blocks(behavioural, oscillator, stepping, model, guesses=tuple(guesses(lock)))
     # The models drive no transistor clock chain, so the kit loads would only slow the run.
-    stimulus = Stimulus(band=lock.band, ratio=args.ratio, loads=False)
+    stimulus = Stimulus(band=lock.band, ratio=ratio, loads=False)
     initial = lock.filter_conditions()
     if oscillator is not None:
         held = Stimulus(**{**stimulus.__dict__, "reference_delay": 1.0})
-        start = simulate(setup, "settle_rails", blocks, held, initial, 10e-12)
+        start = simulate(setup, f"{name}_rails", blocks, held, initial, 10e-12)
         lock.swing_offset = lock.swing - float(start.vp[0] - start.vn[0])
-        blocks.oscillator = lock.oscillator_parameters(args.ratio)
-        setup.note(f"the regulator holds VP-VN {lock.swing_offset * 1e3:+.2f} mV off the vco sweep's value with the "
-                   f"model's DC load, so the model's table is moved by that much")
-    stimulus.reference_delay = align(setup, "settle_align", blocks, stimulus, initial, 8e-9)
-    run = simulate(setup, "settle", blocks, stimulus, initial, stimulus.reference_delay + args.settle)
-    print(f"note: run settle holds {blocks.describe()}; it gives spe_ps, spur_dbc and the settling part of locked")
+        blocks.oscillator = lock.oscillator_parameters(ratio)
+        setup.note(f"{name}: the regulator holds VP-VN {lock.swing_offset * 1e3:+.2f} mV off the vco sweep's value with "
+                   f"the model's DC load, so the model's table is moved by that much")
+    stimulus.reference_delay = align(setup, f"{name}_align", blocks, stimulus, initial, 8e-9)
+    run = simulate(setup, name, blocks, stimulus, initial, stimulus.reference_delay + args.settle)
+    setup.note(f"run {name} holds {blocks.describe()}; it gives spe_ps, spur_dbc and the settling part of "
+               f"locked at ratio {ratio}")
     return judge_settling(setup, run, lock)
 
 
@@ -265,7 +336,7 @@ def transistor_state(setup, lock, stimulus):
         ])
 
     state, pins = spice.operating_state(body, setup.folder, "cycles_state", setup.header, setup.netlist,
-                                        prefix="xpll.", nodesets=guesses(lock))
+                                        prefix="xpll.", nodesets=guesses(lock), band=lock.band)
     setup.note(f"transistor run starts from an operating point with the ring held at {pins}")
     return state
 
@@ -273,7 +344,7 @@ def transistor_state(setup, lock, stimulus):
 def transistor_runs(setup, args, lock, stop_cycles, steps=(PHASE_STEP,)):
     """Every block as transistors, started at the lock voltage with each phase step, side by side."""
     stimulus = Stimulus(band=lock.band, ratio=args.ratio, reset_release=3e-9)
-    blocks = Blocks(step="2p", clock=True, state=transistor_state(setup, lock, stimulus))
+    blocks = Blocks(stepping=TRANSISTORS, clock=True, state=transistor_state(setup, lock, stimulus))
     initial = lock.filter_conditions()
     edge = first_feedback_edge(setup, "cycles_feedback", blocks, stimulus, initial, 9e-9, after=3e-9)
 
@@ -287,74 +358,92 @@ def transistor_runs(setup, args, lock, stop_cycles, steps=(PHASE_STEP,)):
         return list(pool.map(one, steps))
 
 
+def ratios(text):
+    values = tuple(sorted({int(word) for word in text.split(",") if word.strip()}))
+    if not values or set(values) - set(decks.RATIOS):
+        raise argparse.ArgumentTypeError(f"ratios must be some of {sorted(decks.RATIOS)}, comma-separated")
+    return values
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
-    parser.add_argument("--ratio", type=int, default=15, choices=sorted(decks.RATIOS))
+    parser.add_argument("--ratio", type=int, default=TRANSISTOR_RATIO, choices=sorted(decks.RATIOS),
+                        help="ratio of the transistor runs and of --full")
+    parser.add_argument("--settle-ratios", type=ratios, default=SETTLE_RATIOS, help="ratios of the settling runs")
     parser.add_argument("--behavioural", default="", help="blocks also held behavioural in the settling run, comma-separated")
+    parser.add_argument("--ring-rate", action="store_true",
+                        help="settling runs on the oscillator model at the ring's rate, at a fixed 3 ps step")
     parser.add_argument("--full-rate-models", action="store_true",
                         help="ring, buffer, divider and counter as separate models at the ring's rate")
-    parser.add_argument("--skip-transistors", action="store_true", help="settling run only, while blocks are built")
+    parser.add_argument("--skip-transistors", action="store_true", help="settling runs only, while blocks are built")
     parser.add_argument("--skip-settle", action="store_true", help="transistor run only, while blocks are built")
     parser.add_argument("--nominal-oscillator", action="store_true", help="oscillator model from nominal figures, not fitted")
     parser.add_argument("--full", action="store_true", help="the whole loop on transistors until settled, in place of both runs")
     parser.add_argument("--settle", type=float, default=0.45e-6, help="length of the settling run, s")
+    parser.add_argument("--jobs", type=int, default=JOBS, help="ngspice runs that go on at once")
     args = parser.parse_args(argv)
 
     header, netlist, folder = spice.environment()
     setup = Setup(header, netlist, folder, float(os.environ["SIGNOFF_VDD"]), os.environ.get("SIGNOFF_CORNER", "?"))
-    target = args.ratio * REFERENCE_HZ
+    spice.share(args.jobs)
+    settle_ratios = () if args.skip_settle or args.full else args.settle_ratios
+    needed = sorted(set(settle_ratios) | {args.ratio})
 
-    # oscillator at this corner
+    # oscillator at this corner, a lock point for each ratio
     if args.nominal_oscillator:
-        lock = vco.nominal(target, setup.vdd)
+        locks = {ratio: vco.nominal(ratio * REFERENCE_HZ, setup.vdd) for ratio in needed}
         setup.note("oscillator model: nominal figures, not fitted to transistors")
     else:
-        lock = vco.fit(setup, target)
-    setup.note(f"lock point: band {lock.band}, vd {lock.vd * 1e3:+.1f} mV, VP-VN {lock.swing * 1e3:.1f} mV, "
-               f"Kvco {lock.kvco / 1e9:.2f} GHz/V, ring gain {lock.ring_gain / 1e9:.2f} GHz/V")
+        fits = vco.fit(setup, [ratio * REFERENCE_HZ for ratio in needed])
+        locks = {ratio: fits[ratio * REFERENCE_HZ] for ratio in needed}
+    for ratio, lock in locks.items():
+        setup.note(f"lock point at ratio {ratio}: band {lock.band}, vd {lock.vd * 1e3:+.1f} mV, VP-VN {lock.swing * 1e3:.1f} mV, "
+                   f"Kvco {lock.kvco / 1e9:.2f} GHz/V, ring gain {lock.ring_gain / 1e9:.2f} GHz/V")
 
     if args.full:
-        started = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-        run, = transistor_runs(setup, args, lock, round(args.settle / PERIOD))
-        settled, spe, spur, _ = judge_settling(setup, run, lock)
+        run, = transistor_runs(setup, args, locks[args.ratio], round(args.settle / PERIOD))
+        settled, spe, spur, _ = judge_settling(setup, run, locks[args.ratio])
         count_ok, _, _ = transistor_summary(setup, run, args.ratio)
-        minutes = (resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - started) / 60
         print("note: run cycles holds every block as transistors for the whole settling")
         print(f"locked = {int(settled and count_ok)}")
         print(f"spe_ps = {spe * 1e12:.3f}")
         print(f"spur_dbc = {spur:.2f}")
         print(f"power_mw = {power_mw(setup, run):.4f}")
-        print(f"cpu_minutes = {minutes:.1f}")
+        print(f"cpu_minutes = {spice.spent() / 60:.1f}")
         return 0
 
-    if args.skip_settle:
-        setup.note("the settling run was not made, so locked is 0 and spe_ps and spur_dbc are not given")
-        lagging, leading = transistor_runs(setup, args, lock, 10, (PHASE_STEP, -PHASE_STEP))
-        judge_transistors(setup, lagging, leading, args.ratio)
-        print(f"power_mw = {power_mw(setup, lagging):.4f}")
-        print("locked = 0")
-        return 0
-    # The settling run and the transistor runs start from the same fit, so they run side by side.
-    with ThreadPoolExecutor(2) as pool:
-        settling = pool.submit(settling_run, setup, args, lock)
+    # The settling runs and the transistor runs all start from the fit, so they go on side by side.
+    with ThreadPoolExecutor(len(settle_ratios) + 1) as pool:
+        cycles = None
         if not args.skip_transistors:
-            cycles = pool.submit(transistor_runs, setup, args, lock, 10, (PHASE_STEP, -PHASE_STEP))
-        settled, spe, spur, _ = settling.result()
-    locked = settled
-    if args.skip_transistors:
-        setup.note("the ten-cycle transistor run was not made, so locked is 0")
-        locked = False
-    else:
-        lagging, leading = cycles.result()
-        count_ok, sign_ok = judge_transistors(setup, lagging, leading, args.ratio)
-        locked = settled and count_ok and sign_ok
-        print("note: runs cycles_lag and cycles_lead hold every block as transistors; they give the count and sign "
-              "part of locked, and cycles_lag gives power_mw")
-        print(f"power_mw = {power_mw(setup, lagging):.4f}")
+            cycles = pool.submit(transistor_runs, setup, args, locks[args.ratio], 10, (PHASE_STEP, -PHASE_STEP))
+        settles = {ratio: pool.submit(settling_run, setup, args, locks[ratio], ratio) for ratio in settle_ratios}
+        settles = {ratio: future.result() for ratio, future in settles.items()}
+        transistors_ok = False
+        if cycles is not None:
+            lagging, leading = cycles.result()
+            count_ok, sign_ok = judge_transistors(setup, lagging, leading, args.ratio)
+            transistors_ok = count_ok and sign_ok
 
-    print(f"locked = {int(locked)}")
-    print(f"spe_ps = {spe * 1e12:.3f}")
-    print(f"spur_dbc = {spur:.2f}")
+    if cycles is None:
+        setup.note("the ten-cycle transistor runs were not made, so locked is 0")
+    else:
+        print(f"note: runs cycles_lag and cycles_lead hold every block as transistors at ratio {args.ratio}; they give "
+              "the count and sign part of locked at every ratio, and cycles_lag gives power_mw")
+        print(f"power_mw = {power_mw(setup, lagging):.4f}")
+    if not settles:
+        setup.note("the settling runs were not made, so locked is 0 and spe_ps and spur_dbc are not given")
+        print("locked = 0")
+    for ratio, (settled, spe, spur, _) in settles.items():
+        setup.note(f"ratio {ratio}: {'settled' if settled else 'not settled'} in run settle{ratio}, static phase error "
+                   f"{spe * 1e12:+.3f} ps, spur {spur:.2f} dBc")
+    for settled, _, _, _ in settles.values():
+        print(f"locked = {int(settled and transistors_ok)}")
+    for _, spe, _, _ in settles.values():
+        print(f"spe_ps = {spe * 1e12:.3f}")
+    for _, _, spur, _ in settles.values():
+        print(f"spur_dbc = {spur:.2f}")
+    setup.note(f"ngspice CPU of the bench: {spice.spent() / 60:.1f} minutes")
     return 0
 
 

@@ -1,8 +1,10 @@
 """Running ngspice decks from the project's command benches and reading back what they wrote."""
 
+import contextlib
 import os
 import re
 import subprocess
+import threading
 from pathlib import Path
 
 import numpy as np
@@ -32,6 +34,25 @@ class StartError(SimulationError):
     """A transient that failed before its initial solution was found."""
 
 
+_slots = None
+_tally = {"seconds": 0.0}
+_tally_lock = threading.Lock()
+
+
+def spent():
+    """CPU seconds of every ngspice run this process has made so far."""
+    with _tally_lock:
+        return _tally["seconds"]
+
+
+def share(count):
+    """Let at most count ngspice runs of this process go on at once, whatever threads start them."""
+    global _slots
+    if count < 1:
+        raise ValueError("at least one run must be allowed")
+    _slots = threading.BoundedSemaphore(count)
+
+
 def environment():
     """Header and cell netlist given by signoff to a command bench."""
     try:
@@ -49,19 +70,26 @@ def run(body, folder, name, header, netlist, includes=()):
     deck = folder / f"{name}.sp"
     deck.write_text("\n".join(lines) + "\n" + body.strip() + "\n.end\n")
     # The run's own CPU time is read from its exit status, since runs go on side by side.
-    with (folder / f"{name}.log").open("w+") as output:
+    with _slots or contextlib.nullcontext(), (folder / f"{name}.log").open("w+") as output:
         child = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=output, stderr=subprocess.STDOUT)
         _, status, usage = os.wait4(child.pid, 0)
         child.returncode = os.waitstatus_to_exitcode(status)
         output.seek(0)
         log = Log(output.read())
     log.cpu = usage.ru_utime + usage.ru_stime
-    found = [match.group(0).strip() for match in FAILURES.finditer(log)]
+    with _tally_lock:
+        _tally["seconds"] += log.cpu
+    found = [whole_line(log, match) for match in FAILURES.finditer(log)]
     if child.returncode != 0 or found:
         reason = found[0] if found else f"exit code {child.returncode}"
         failure = StartError if ".tran" in body and "Initial Transient Solution" not in log else SimulationError
         raise failure(f"{name}: ngspice failed ({reason}); see {folder / (name + '.log')}")
     return log
+
+
+def whole_line(text, match):
+    end = text.find("\n", match.end())
+    return text[text.rfind("\n", 0, match.start()) + 1:end if end >= 0 else len(text)].strip()
 
 
 def values(log, names):
@@ -112,17 +140,30 @@ def first_point(path):
             if name.startswith("v(") and "#" not in name and np.isfinite(value)}
 
 
-# The operating point of bias, regulator and a ring held at one node converges or not on small
-# details, so a few fixed ways of holding the ring are tried in turn.
+# The operating point of bias, regulator and a held ring converges or not on small details, so a
+# few fixed ways of holding the ring are tried in turn. At ss_cold only a ring held at all three
+# nodes converged, so that way goes first.
 RING_PINS = (
-    {"ph1": 0.3},
     {"ph1": 0.3, "ph2": 0.35, "ph3": 0.3},
+    {"ph1": 0.3},
     {"ph1": 0.25, "ph2": 0.4, "ph3": 0.3},
     {"ph1": 0.35, "ph2": 0.3, "ph3": 0.4},
 )
 
 
-def operating_state(make_body, folder, name, header, netlist, prefix="", nodesets=("",)):
+# A band capacitor whose switch is open hangs on leakage alone. At ss_cold that leaves the
+# operating point singular once a ring node is held, so these plates are held too, between the
+# rail of their switch and mid-swing, where they sit when the operating point is found unheld.
+OPEN_PLATES = {"b": 0.2, "c": 0.4}
+
+
+def open_plates(band):
+    """Holds for the bottom plates of the band capacitors that the band code leaves open."""
+    return {f"xring.xn{node}.{plate}{bit}": value for node in (1, 2, 3) for bit in range(3) if band >> bit & 1
+            for plate, value in OPEN_PLATES.items()}
+
+
+def operating_state(make_body, folder, name, header, netlist, prefix="", nodesets=("",), band=0):
     """The first point of a short run whose operating point holds the ring at one of RING_PINS.
 
     make_body takes the .ic text for the ring and a node set, and returns a deck body that writes
@@ -130,7 +171,8 @@ def operating_state(make_body, folder, name, header, netlist, prefix="", nodeset
     reasons = []
     ways = [(nodeset, pins) for nodeset in nodesets for pins in RING_PINS]
     for index, (nodeset, pins) in enumerate(ways):
-        conditions = " ".join(f"v({prefix}{node})={value}" for node, value in pins.items())
+        held = {**pins, **open_plates(band)}
+        conditions = " ".join(f"v({prefix}{node})={value}" for node, value in held.items())
         try:
             run(make_body(conditions, nodeset), folder, f"{name}{index}", header, netlist)
         except SimulationError as error:

@@ -20,11 +20,12 @@ WORKERS = 2
 RING_LOAD = 600
 # The two controls are 30 mV apart, a small step for the regulator.
 SETTLE = 4e-9
-# The range's ends: the top of band 7 at ss and -40 C, and the bottom of band 0 at ff and -40 C.
+# The range's ends: the top of band 7 at ss and -40 C, and the bottom of band 0 at ff and 125 C,
+# where the vco bench finds the range narrowest.
 # The ring's gain there is read between these two controls.
 ENDS = {
     "top": dict(process="SS", vdd=0.665, temp=-40, scale=1.2, band=7, controls=(0.17, 0.2)),
-    "bottom": dict(process="FF", vdd=0.735, temp=-40, scale=0.8, band=0, controls=(-0.2, -0.17)),
+    "bottom": dict(process="FF", vdd=0.735, temp=125, scale=0.8, band=0, controls=(-0.2, -0.17)),
 }
 
 SAMPLE = """

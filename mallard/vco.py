@@ -74,9 +74,7 @@ vsupply vdd 0 {{vdd}}
 vsupplyx vddx 0 {{vdd}}
 ven en 0 {{vdd}}
 vpreset preset 0 0
-vband0 band0 0 {{{band0}*vdd}}
-vband1 band1 0 {{{band1}*vdd}}
-vband2 band2 0 {{{band2}*vdd}}
+{bands}
 
 * references and control about the bias block's common mode
 xbias vdd 0 en preset vcm vref0 nbias vtap0 vtap1 vtap2 vtap3 vtap4 vtap5 vtap6 vtap7 mr_bias
@@ -109,16 +107,38 @@ ropstandn clkn 0 1meg"""
 # Node sets steer the references past their start-up states for the operating point.
 GUESSES = ".nodeset v(vref0)=0.456 v(nbias)=0.29 v(vcm)=0.35 v(vp)=0.555 v(vn)=0.1"
 # A run starts from the operating point with the buffer discharged, which upsets the rails for a few
-# nanoseconds, so the first control is held through a lead-in that is not measured.
+# nanoseconds, so the first point is held through a lead-in that is not measured.
 LEAD = 6e-9
 SEGMENT = 6e-9
 SETTLE = 2e-9
+CYCLES = 10
+# The band scan only picks bands, so it counts fewer cycles in shorter segments.
+SCAN_CYCLES = 5
+SCAN_SEGMENT = 4.2e-9
+# Lowest frequency in a band's sweep, as a share of its middle, that a segment must hold
+SWEEP_FLOOR = 0.8
+# The fit steps at 3 ps, 53 steps a cycle at 6.3 GHz. Against 2 ps it moved the frequencies of a
+# sweep at tt by 0.04% at most and the swings by less than 0.01 mV.
+FIT_STEP = "3p"
 WORKERS = 2
 
 
-def deck(band, control, buffer, conditions, analysis):
-    bits = {f"band{bit}": (band >> bit) & 1 for bit in range(3)}
-    return SWEEP.format(control=control, buffer=buffer, conditions=conditions, analysis=analysis, **bits)
+def band_sources(bands, times=None):
+    """Band bits, static for one band or stepped at the given times for several."""
+    if times is None:
+        return "\n".join(f"vband{bit} band{bit} 0 {{{(bands >> bit) & 1}*vdd}}" for bit in range(3))
+    lines = []
+    for bit in range(3):
+        levels = [(band >> bit) & 1 for band in bands]
+        points = [f"0 {{{levels[0]}*vdd}}"]
+        for time, before, after in zip(times[1:], levels, levels[1:]):
+            points += [f"{time:.4e} {{{before}*vdd}}", f"{time + 100e-12:.4e} {{{after}*vdd}}"]
+        lines.append(f"vband{bit} band{bit} 0 pwl({' '.join(points)})")
+    return "\n".join(lines)
+
+
+def deck(bands, control, buffer, conditions, analysis):
+    return SWEEP.format(bands=bands, control=control, buffer=buffer, conditions=conditions, analysis=analysis)
 
 
 def operating_state(setup, band):
@@ -126,52 +146,66 @@ def operating_state(setup, band):
     analysis = ".tran 1p 1p 0 1p\n.control\nset filetype=ascii\nrun\nwrite state.raw\n.endc"
 
     def body(pins, nodeset):
-        return deck(band, 0.0, STAND_IN, f"{nodeset}\n.ic {pins}", analysis)
+        return deck(band_sources(band), 0.0, STAND_IN, f"{nodeset}\n.ic {pins}", analysis)
 
     state, pins = spice.operating_state(body, setup.folder, "vco_state", setup.header, setup.netlist, nodesets=(GUESSES,))
     setup.note(f"vco operating point found with the ring held at {pins}")
     return {node: value for node, value in state.items() if "opstand" not in node}
 
 
-def measure_segments(setup, name, band, controls, state):
-    """Frequency, VP-VN, ring current and common mode at each control, one segment a control."""
-    points = ["0 {:.4f}".format(controls[0])]
-    for index, control in enumerate(controls):
-        start = LEAD + index * SEGMENT
-        points += [f"{start + (100e-12 if index else 0):.4e} {control:.4f}", f"{start + SEGMENT:.4e} {control:.4f}"]
+def measure_points(setup, name, points, state, segment=SEGMENT, cycles=CYCLES, step="2p"):
+    """Frequency, VP-VN, ring current and common mode at each (band, control) point, one segment a point."""
+    starts = [LEAD + index * segment for index in range(len(points))]
+    bands = [band for band, _ in points]
+    controls = [control for _, control in points]
+    shape = ["0 {:.4f}".format(controls[0])]
+    for index, (start, control) in enumerate(zip(starts, controls)):
+        shape += [f"{start + (100e-12 if index else 0):.4e} {control:.4f}", f"{start + segment:.4e} {control:.4f}"]
+    sources = band_sources(bands[0]) if len(set(bands)) == 1 else band_sources(bands, [0.0] + starts[1:])
     conditions = ".ic " + " ".join(f"{node}={value:.6g}" for node, value in state.items())
-    lines = [f".tran 2p {LEAD + len(controls) * SEGMENT:.4e} 0 2p uic", ".control", "run",
+    # The kit's gate currents fail the default 1 pA test at the control's breakpoints now and then.
+    lines = [".option abstol=1e-10", f".tran {step} {starts[-1] + segment:.4e} 0 {step} uic", ".control", "run",
              "let railswing = v(vpload) - v(vn)"]
-    for index in range(len(controls)):
-        begin, end = LEAD + index * SEGMENT + SETTLE, LEAD + (index + 1) * SEGMENT
+    for index, start in enumerate(starts):
+        begin, end = start + SETTLE, start + segment
         lines += [f"meas tran first{index} when v(clkp)={{0.5*vdd}} rise=1 from={begin:.4e} to={end:.4e}",
-                  f"meas tran edges{index} when v(clkp)={{0.5*vdd}} rise=11 from={begin:.4e} to={end:.4e}",
-                  f"let frequency{index} = 10/(edges{index}-first{index})",
+                  f"meas tran edges{index} when v(clkp)={{0.5*vdd}} rise={cycles + 1} from={begin:.4e} to={end:.4e}",
+                  f"let frequency{index} = {cycles}/(edges{index}-first{index})",
                   f"meas tran swing{index} avg railswing from=$&first{index} to=$&edges{index}",
                   f"meas tran ring{index} avg i(vsense) from=$&first{index} to=$&edges{index}",
                   f"meas tran common{index} avg v(vcm) from=$&first{index} to=$&edges{index}",
                   f"print frequency{index} swing{index} ring{index} common{index}"]
     lines.append(".endc")
-    body = deck(band, f"pwl({' '.join(points)})", BUFFER, conditions, "\n".join(lines))
+    body = deck(sources, f"pwl({' '.join(shape)})", BUFFER, conditions, "\n".join(lines))
     log = spice.run(body, setup.folder, name, setup.header, setup.netlist)
-    names = [f"{kind}{index}" for index in range(len(controls)) for kind in ("frequency", "swing", "ring", "common")]
+    setup.note(f"run {name}: {(starts[-1] + segment) * 1e9:.1f} ns simulated in {log.cpu:.0f} s of ngspice CPU")
+    names = [f"{kind}{index}" for index in range(len(points)) for kind in ("frequency", "swing", "ring", "common")]
     found = spice.values(log, names)
-    return [tuple(found[f"{kind}{index}"] for kind in ("frequency", "swing", "ring", "common")) for index in range(len(controls))]
+    return [tuple(found[f"{kind}{index}"] for kind in ("frequency", "swing", "ring", "common")) for index in range(len(points))]
 
 
-def fit(setup, target, bands=range(8)):
-    """Pick the band whose middle lies nearest the target, then fit frequency and current over its control range."""
-    state = operating_state(setup, 0)
+def measure_segments(setup, name, band, controls, state):
+    """Frequency, VP-VN, ring current and common mode at each control of one band."""
+    return measure_points(setup, name, [(band, control) for control in controls], state)
+
+
+def scan(setup, state, bands=range(8)):
+    """Every band at vd = 0, in two runs side by side that step through the bands."""
+    bands = list(bands)
+    halves = [bands[:len(bands) // 2], bands[len(bands) // 2:]]
     with ThreadPoolExecutor(WORKERS) as pool:
-        middle = dict(zip(bands, pool.map(lambda band: measure_segments(setup, f"vco_b{band}", band, [0.0], state)[0], bands)))
+        rows = pool.map(lambda part: measure_points(setup, f"vco_scan{part[0]}", [(band, 0.0) for band in part], state,
+                                                    SCAN_SEGMENT, SCAN_CYCLES, FIT_STEP), [part for part in halves if part])
+        middle = dict(zip(bands, [point for row in rows for point in row]))
     for band, (frequency, swing, ring, _) in middle.items():
         setup.note(f"vco band {band} at vd 0: {frequency / 1e9:.4f} GHz, VP-VN {swing * 1e3:.1f} mV, ring {ring * 1e3:.3f} mA")
-    band = min(middle, key=lambda code: abs(middle[code][0] - target))
-    results = measure_segments(setup, f"vco_b{band}_sweep", band, CONTROLS, state)
+    return middle
+
+
+def lock_point(band, results, target, state):
+    """The lock voltage for target in a swept band, and the model's table over that band."""
     controls = np.array(CONTROLS)
     frequencies, swings, ring, common = (np.array(column) for column in zip(*results))
-    for vd, frequency, swing in zip(controls, frequencies, swings):
-        setup.note(f"vco band {band} at vd {vd * 1e3:+.0f} mV: {frequency / 1e9:.4f} GHz, VP-VN {swing * 1e3:.1f} mV")
     if np.any(np.diff(frequencies) <= 0) or np.any(np.diff(swings) <= 0):
         raise spice.SimulationError(f"band {band}: frequency or VP-VN does not rise with the control")
     if not frequencies[0] <= target <= frequencies[-1]:
@@ -183,3 +217,24 @@ def fit(setup, target, bands=range(8)):
     references = {node: state[f"v({node})"] for node in REFERENCE_NODES if f"v({node})" in state}
     return Lock(band, vd, float(common[middle_index]), swings, frequencies, controls, float(ring[middle_index]),
                 float(slope), references=references)
+
+
+def fit(setup, targets, bands=range(8)):
+    """For each target, the band whose middle lies nearest it, with frequency and current fitted over its control range."""
+    state = operating_state(setup, 0)
+    middle = scan(setup, state, bands)
+    chosen = {target: min(middle, key=lambda code: abs(middle[code][0] - target)) for target in targets}
+    swept = sorted(set(chosen.values()))
+
+    def sweep(band):
+        # Segments hold CYCLES cycles at the bottom of the band's control range, with a margin.
+        segment = SETTLE + (CYCLES + 1.5) / (SWEEP_FLOOR * middle[band][0])
+        return measure_points(setup, f"vco_b{band}_sweep", [(band, control) for control in CONTROLS], state, segment,
+                              step=FIT_STEP)
+
+    with ThreadPoolExecutor(WORKERS) as pool:
+        sweeps = dict(zip(swept, pool.map(sweep, swept)))
+    for band in swept:
+        for vd, (frequency, swing, _, _) in zip(CONTROLS, sweeps[band]):
+            setup.note(f"vco band {band} at vd {vd * 1e3:+.0f} mV: {frequency / 1e9:.4f} GHz, VP-VN {swing * 1e3:.1f} mV")
+    return {target: lock_point(chosen[target], sweeps[chosen[target]], target, state) for target in targets}

@@ -58,3 +58,18 @@ def test_top_drop_leaves_out_clocked_blocks_and_holds_their_nets():
     assert re.search(r"(?m)^rheldfb fb vss 1meg$", text)
     with pytest.raises(ValueError):
         decks.top("pll_state", {}, drop=("ring",))
+
+
+def test_top_takes_either_oscillator_model():
+    text = decks.top("pll_run", {}, oscillator="ratio=15", model="mr_osc_ring_beh")
+    assert re.search(r"(?m)^xosc vdd vss vp vn fb mr_osc_ring_beh ratio=15$", text)
+    assert decks.behavioural_files({}, "ratio=15", "mr_osc_ring_beh") == ["bench/behav/mr_osc_ring_beh.sp"]
+    assert decks.behavioural_files({"cp": ""}) == ["bench/behav/mr_cp_beh.sp"]
+    with pytest.raises(ValueError):
+        decks.top("pll_run", {}, oscillator="ratio=15", model="mr_vco_beh")
+
+
+def test_every_oscillator_model_file_defines_its_subcircuit():
+    for model in decks.OSCILLATOR_MODELS:
+        text = (decks.ROOT / f"bench/behav/{model}.sp").read_text()
+        assert re.search(rf"(?m)^\.subckt {model} vdd vss vp vn fb$", text)

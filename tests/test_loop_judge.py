@@ -1,9 +1,11 @@
+import argparse
 import math
 
 import numpy as np
 import pytest
 
-from mallard import loop, measure
+from mallard import loop, measure, spice
+from mallard.decks import Stimulus
 from mallard.loop import PERIOD, Run, Setup
 from mallard.vco import Lock
 
@@ -94,3 +96,70 @@ def test_wrong_divide_count_fails(setup):
     leading = make_run("lead", 11, lambda k: -50e-12, ratio=14)
     count_ok, _ = loop.judge_transistors(setup, lagging, leading, 15)
     assert not count_ok
+
+
+# stepping and its fallback
+
+def fake_transient(outcomes, calls):
+    def transient(setup, name, blocks, stepping, stimulus, initial, stop):
+        calls.append(stepping)
+        outcome = outcomes.pop(0)
+        if isinstance(outcome, Exception):
+            raise outcome
+        time = np.linspace(0, stop, 11)
+        columns = ["v(ref)", "v(fb)", "v(xpll.vcp)", "v(xpll.vcn)", "v(xpll.vp)", "v(xpll.vn)", "i(vsupply)"]
+        return spice.Log(""), {"time": time, **{column: np.zeros_like(time) for column in columns}}
+    return transient
+
+
+def test_an_aborted_run_is_made_again_at_the_fallback(setup, monkeypatch):
+    calls = []
+    monkeypatch.setattr(loop, "transient", fake_transient(
+        [spice.SimulationError("settle15: ngspice failed (doAnalyses: TRAN:  Timestep too small; time = 8e-09)"), None], calls))
+    blocks = loop.Blocks(stepping=loop.EDGES)
+    loop.simulate(setup, "settle15", blocks, Stimulus(band=4), {}, 1e-9)
+    assert calls == [loop.EDGES, loop.EDGES.fallback]
+    assert any("made again" in note for note in setup.notes)
+
+
+@pytest.mark.parametrize("error", [
+    spice.SimulationError("settle15: ngspice failed (Error: no such vector v(fb))"),
+    spice.StartError("settle15: no initial solution with any node set: Timestep too small; initial timepoint"),
+])
+def test_other_failures_are_not_made_again(setup, monkeypatch, error):
+    calls = []
+    monkeypatch.setattr(loop, "transient", fake_transient([error, None], calls))
+    with pytest.raises(type(error)):
+        loop.simulate(setup, "settle15", loop.Blocks(stepping=loop.EDGES), Stimulus(band=4), {}, 1e-9)
+    assert calls == [loop.EDGES]
+
+
+def test_a_fixed_step_has_no_fallback(setup, monkeypatch):
+    calls = []
+    monkeypatch.setattr(loop, "transient", fake_transient([spice.SimulationError("Timestep too small"), None], calls))
+    with pytest.raises(spice.SimulationError):
+        loop.simulate(setup, "settle15_ring", loop.Blocks(stepping=loop.RING_RATE), Stimulus(band=4), {}, 1e-9)
+    assert calls == [loop.RING_RATE]
+
+
+def test_pacing_heralds_each_reference_edge():
+    lines = loop.pacing(Stimulus(band=4, reference_delay=2.0e-9))
+    herald = next(line for line in lines if line.startswith("vrefherald"))
+    delay, rise, fall, width, period = (float(word.rstrip(")").replace("p", "e-12")) for word in herald.split()[5:10])
+    assert delay == pytest.approx(2.0e-9 - loop.HERALD)
+    assert period == pytest.approx(PERIOD)
+    assert delay + rise + width + fall == pytest.approx(2.0e-9 - loop.HERALD + PERIOD / 2 + 25e-12)
+    start = next(line for line in lines if line.startswith("vpace"))
+    times = start.split("pwl(")[1].rstrip(")").split()[::2]
+    assert len(times) == 101 and times[-1] == "500p"
+
+
+@pytest.mark.parametrize("text, expected", [("16,14", (14, 16)), ("15", (15,)), ("14,15,16,15", (14, 15, 16))])
+def test_ratio_lists(text, expected):
+    assert loop.ratios(text) == expected
+
+
+@pytest.mark.parametrize("text", ["", "13", "14,17", "fifteen"])
+def test_bad_ratio_lists_fail(text):
+    with pytest.raises((ValueError, argparse.ArgumentTypeError)):
+        loop.ratios(text)

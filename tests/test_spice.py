@@ -102,3 +102,28 @@ def test_run_with_an_undefined_parameter_fails(tmp_path):
     netlist.write_text("* no cells\n")
     with pytest.raises(spice.SimulationError):
         spice.run("v1 a 0 {vdd}\nr1 a 0 1k\n.control\nop\nprint v(a)\n.endc", tmp_path, "broken", header, netlist)
+
+
+def test_open_plates_follow_the_band_code():
+    assert spice.open_plates(0) == {}
+    held = spice.open_plates(5)
+    assert len(held) == 12
+    assert held["xring.xn2.b0"] == spice.OPEN_PLATES["b"]
+    assert held["xring.xn3.c2"] == spice.OPEN_PLATES["c"]
+    assert not any(node.endswith("1") for node in held)
+    assert len(spice.open_plates(7)) == 18
+
+
+def test_operating_state_holds_the_open_plates(tmp_path, monkeypatch):
+    bodies = []
+
+    def fake_run(body, folder, name, *args):
+        bodies.append(body)
+        (tmp_path / "state.raw").write_text(RAW)
+
+    monkeypatch.setattr(spice, "run", fake_run)
+    state, pins = spice.operating_state(lambda pins, nodeset: f".ic {pins}", tmp_path, "state", "h", "n",
+                                        prefix="xpll.", band=1)
+    assert pins == spice.RING_PINS[0]
+    assert "v(xpll.xring.xn1.b0)=0.2" in bodies[0] and "v(xpll.xring.xn3.c0)=0.4" in bodies[0]
+    assert "xn1.b1" not in bodies[0]

@@ -1,0 +1,80 @@
+import re
+
+import pytest
+
+from mallard import ripple, spice
+
+
+def parameters(text):
+    line = re.search(r"(?m)^\.param rail=.*$", text).group(0)
+    return dict(word.split("=") for word in line.split()[1:])
+
+
+STATE = {"v(vp)": 0.52, "v(vn)": 0.13}
+
+
+def test_body_sets_the_rail_and_the_case():
+    lead = {"tramp": "0", "tup": "2e-08"}
+    assert parameters(ripple.body("vdd", 1e6, 4, 0.03, STATE)) == {
+        "rail": "0", "ripple_hz": "1e+06", "band": "4", "vdctl": "0.03", **lead}
+    assert parameters(ripple.body("gnd", 0, 6, 0.2, STATE)) == {
+        "rail": "1", "ripple_hz": "0", "band": "6", "vdctl": "0.2", **lead}
+
+
+def test_body_starts_from_the_state_and_drops_the_title_and_end():
+    text = ripple.body("vdd", 1e7, 4, 0.03, STATE)
+    assert not text.startswith("mr_reg")
+    assert not re.search(r"(?m)^\.end\s*$", text)
+    assert re.search(r"(?m)^\.endc\s*$", text)
+    assert re.search(r"(?m)^\.ic v\(vp\)=0.52 v\(vn\)=0.13\n\.tran .* uic$", text)
+
+
+def test_state_body_solves_one_point_and_writes_it():
+    text = ripple.state_body(4, 0.03, "v(ph1)=0.3", ".nodeset v(vp)=0.55")
+    assert re.search(r"(?m)^\.nodeset v\(vp\)=0.55\n\.ic v\(ph1\)=0.3\n\.tran 1p 1p 0 1p$", text)
+    assert "write state.raw" in text and "uic" not in text and "meas " not in text
+
+
+def test_setting_reads_defaults_and_rejects_garble(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_BAND", raising=False)
+    assert ripple.setting("band", 4) == 4
+    monkeypatch.setenv("SIGNOFF_BAND", "6")
+    assert ripple.setting("band", 4) == 6
+    monkeypatch.setenv("SIGNOFF_BAND", "six")
+    with pytest.raises(spice.SimulationError):
+        ripple.setting("band", 4)
+    monkeypatch.delenv("SIGNOFF_RIPPLE_HZ", raising=False)
+    with pytest.raises(spice.SimulationError):
+        ripple.setting("ripple_hz")
+
+
+@pytest.mark.parametrize("vdd, gnd", [(0.03, 0.05), (0.05, 0.03)])
+def test_each_rail_prints_its_own_run(monkeypatch, tmp_path, capsys, vdd, gnd):
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_RIPPLE_HZ", "1e6")
+    figures = {"vdd": (vdd, 4.70), "gnd": (gnd, 4.71)}
+
+    monkeypatch.setattr(spice, "operating_state", lambda *args, **kwargs: (STATE, {"ph1": 0.3}))
+
+    def run(body, folder, name, header, netlist):
+        rail = "vdd" if parameters(body)["rail"] == "0" else "gnd"
+        assert name == f"ripple_{rail}"
+        return spice.Log(f"pct = {figures[rail][0]}\nf_ghz = {figures[rail][1]}\n")
+
+    monkeypatch.setattr(spice, "run", run)
+    assert ripple.main() == 0
+    printed = spice.values(capsys.readouterr().out, ["vdd_pct", "gnd_pct", "f_vdd_ghz", "f_gnd_ghz"])
+    assert printed == {"vdd_pct": vdd, "gnd_pct": gnd, "f_vdd_ghz": 4.70, "f_gnd_ghz": 4.71}
+
+
+def test_a_run_without_its_figure_fails(monkeypatch, tmp_path):
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_RIPPLE_HZ", "0")
+    monkeypatch.setattr(spice, "operating_state", lambda *args, **kwargs: (STATE, {"ph1": 0.3}))
+    monkeypatch.setattr(spice, "run", lambda *args: spice.Log("f_ghz = 4.7\n"))
+    with pytest.raises(spice.SimulationError):
+        ripple.main()
