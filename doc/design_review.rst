@@ -97,8 +97,8 @@ in ``signoff/pending``.
        of CI on 8 cores.
      - medium
      - A CPU budget for each bench and the split loop.
-     - The CI wall time, recorded with each landing's results. It is about an hour on 8 cores,
-       because the settling run alone takes near 30 minutes of CPU a corner.
+     - The CI wall time, recorded with each landing's results, and the README's CPU table. CI-4
+       took 61 minutes on 8 cores and 440 minutes of ngspice CPU, 203 of them in the loop bench.
      - built, not met
    * - DR11
      - With a lock detector of one count and windows free against fb, a loop railed 0.86% off counts
@@ -201,16 +201,19 @@ in ``signoff/pending``.
      - high
      - A measured table of CPU minutes per bench and corner, with a projection, decides what runs
        in CI. No single run over about 18 minutes.
-     - The README's table and projection.
-     - built
+     - The README's table and projection. No ngspice run takes more than 11.6 minutes of CPU, but
+       each loop bench run took about 58 minutes of wall time in CI-4, and the projection puts the
+       doubled-wire configuration outside CI.
+     - built, not met
    * - PR2
      - A V0 slope or a wider control range put VP within 17 to 39 mV of the supply at ss, 125 °C and
        0.665 V, and no row saw it.
      - high
      - The lower swing puts VP near 0.50 V and VN near 0.13 V.
      - headroom (the smaller of vdd - VP and VN at vd = ±0.2 V over every band, at least 80 mV, at
-       the six points), and the ripple rows at ss, 125 °C and vd = +0.2 V.
-     - built
+       the six points), and the ripple rows at ss, 125 °C and vd = +0.2 V. The ground case at DC
+       reads 0.218% against 0.2% (see the note on ripple at the headroom's worst point).
+     - built, not met
    * - PR3
      - The bands could not be set before V0's spread and the temperature choice were known.
      - high

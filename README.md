@@ -19,37 +19,69 @@ with a Python loop bench. The SystemVerilog control logic and the loop model are
 ## Results
 
 Every figure below comes from the schematic (no layout is drawn yet). They were made by one
-whole sign-off run, `bash .ci/run` on a clean clone on 2026-12-20 (run "CI-2"), except where a row
-names another run. The loop figures come from two runs of the loop bench at each corner: the
-settling run holds pump, detector, filter, references and regulator as transistors and the ring,
-buffer, divider and counter as one model fitted at that corner, and the transistor runs hold
-every block as transistors for ten reference cycles (see "Loop bench" below).
+whole sign-off run, `bash .ci/run` on a clean clone on 2026-12-21 (run "CI-4"), except where a row
+names another run. The range rows run at -40 and 125 °C at every corner, and the table gives the
+worse of the two. The loop figures come from the loop bench at each corner: a settling run at each
+of the ratios 14, 15 and 16, whose ring, buffer, divider and counter are one model fitted at that
+corner, and two transistor runs at ÷15 that hold every block as transistors for ten reference
+cycles (see "Loop bench" below).
 
-| Row | Limit | tt | ss_cold | ff_hot | Run |
-|---|---|---|---|---|---|
-| Lowest band, lowest frequency (GHz) | at most 4.3 | 3.36 | 3.00 | 3.82 | vco bench |
-| Highest band, highest frequency (GHz) | at least 5.2 | 6.06 | 6.10 | 5.96 | vco bench |
-| Overlap of adjacent bands (%) | at least 3 | 10.2 | 5.30 | 12.3 | vco bench |
-| Ring frequency change, 1% ripple on VDD, worst of DC, 1 and 10 MHz (%) | at most 0.2 | 0.028 | 0.051 | 0.013 | ripple bench |
-| Ring frequency change, 1% ripple on ground, worst of DC, 1 and 10 MHz (%) | at most 0.2 | 0.028 | 0.051 | 0.013 | ripple bench |
-| Lock, first closed loop on transistors | 1 | 1 | 1 | 1 | settling run and transistor runs |
-| Static phase error (ps) | -40 to 40 | -1.94 | -5.40 | -2.20 | settling run |
-| Reference spur (dBc) | at most -32 | -103.3 | -96.6 | -110.7 | settling run |
-| Supply power in lock (mW) | at most 12 | 1.09 | | | transistor run cycles_lag |
-| Start-up of V0 and ring from discharged nodes | 1 | 1 | 1 | 1 | startup bench |
-| V0 settling after enable (ns) | at most 100 | 23.7 | 38.7 | 22.9 | startup bench |
-| Band hold from -40 to 125 C, share of a band's span | at least 0 | -0.42 | | | band_hold bench, project row, not met |
+| Row | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| Lowest band, lowest frequency (GHz) | at most 4.3 | 3.532 | 3.251 | 3.820 |
+| Highest band, highest frequency (GHz) | at least 5.2 | 6.385 | 5.859 | 6.919 |
+| Overlap of adjacent bands (%) | at least 3 | 10.2 | 11.7 | 8.4 |
+| Ring frequency change, 1% ripple on VDD, worst of DC, 1 and 10 MHz (%) | at most 0.2 | 0.075 | 0.098 | 0.060 |
+| Ring frequency change, 1% ripple on ground, worst of DC, 1 and 10 MHz (%) | at most 0.2 | 0.123 | 0.100 | 0.084 |
+| Lock, ratios 14, 15 and 16 | 1 | 1 | 1 | 1 |
+| Static phase error, worst ratio (ps) | -40 to 40 | -2.72 | -3.28 | -1.78 |
+| Reference spur, worst ratio (dBc) | at most -32 | -104.5 | -105.5 | -114.5 |
+| Supply power in lock (mW) | at most 12 | 0.766 | | |
 
-At every corner the transistor runs counted exactly 15 ring cycles in each of the ten fb periods,
-and with fb 50 ps late the control rose 3.4 to 4.2 mV more, and the phase error moved 65 to 82 ps
-further towards the reference, than with fb 50 ps early, which is the right sign. The model agreement, bandwidth, phase margin, cold start, random
-jitter, mismatch and logic rows are not measured, because the loop model, the control logic and
-the mismatch bench are not built yet. They stand in `signoff/pending` with every other open item.
+At every corner the transistor runs counted exactly 15 ring cycles in each fb period, and the
+control moved further up with fb 50 ps late than with fb 50 ps early, which is the right sign. The
+model agreement, bandwidth, phase margin, cold start, random jitter, mismatch and logic rows are
+not measured, because the loop model, the control logic and the mismatch bench are not built
+yet. They stand in `signoff/pending` with every other open item.
 
-The whole loop on transistors at tt (`make loop-full`, run once on 2026-12-20, schematic) settled
-from a 50 ps step in 0.45 us with a static phase error of -1.00 ps, a reference spur of -90.3 dBc,
-15 clkp cycles in every one of its 141 fb periods and 1.089 mW. It took 169 minutes of CPU after
-the vco fit, so it stays outside CI.
+The project's own rows hold the fixes of the design review (see `doc/design_review.rst`):
+
+| Row | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| Headroom, smaller of vdd - VP and VN at vd = ±0.2 V, -40 and 125 °C (mV) | at least 80 | 113.2 | 116.3 | 111.9 |
+| Ripple at ss, 125 °C and vd = +0.2 V, VDD, DC and 10 MHz (%) | at most 0.2 | | 0.183 | |
+| Ripple at ss, 125 °C and vd = +0.2 V, ground, DC and 10 MHz (%) | at most 0.2 | | 0.218, not met | |
+| Band hold from one end of -40 to 125 °C to the other, share of a band's span | at least 0 | 0.231 | 0.350 | 0.307 |
+| Three sigma of ring frequency from VP-VN mismatch (%) | at most 11 | 101, not met | | |
+| Start-up of V0 and ring from discharged nodes | 1 | 1 | 1 | 1 |
+| V0 settling after enable (ns) | at most 100 | 43.7 | 58.7 | 22.9 |
+| V0 coupling from either rail, DC to 10 MHz (V/V) | at most 0.05 | 0.0008 | 0.0007 | 0.0021 |
+| Detector reset delay, -40 and 125 °C (ps) | at least 25 | 33.2 | 41.4 | 27.6 |
+| Narrower detector pulse, -40 and 125 °C (ps) | at least 25 | 43.9 | 54.6 | 36.5 |
+| Static phase error from detector and pump charge, vd = -0.2 to 0.2 V, codes 0 and 15 (ps) | -16 to 16 | ±3.39 | ±3.31 | ±3.87 |
+| Largest pump trim step (%) | at most 6 | 5.97 | 5.98 | 5.96 |
+| Pump current, code 15 over code 0 | at least 2.4 | 2.385, not met | 2.389, not met | 2.378, not met |
+| Pump output common mode error (mV) | at most 10 | 3.5 | 4.2 | 1.5 |
+| Pump common-mode step overshoot, code 15 (%) | at most 10 | 1.8 | 1.6 | 1.2 |
+| Divider recovery from the slowest state, each ratio, 12.5 GHz (clocks) | at most 16 | 10 | 10 | 10 |
+| Divider period error (clocks) | at most 0.05 | 0.006 | 0.006 | 0.005 |
+| Buffer duty cycle at 4.375 and 5.0 GHz, -40 and 125 °C (%) | 49 to 51 | 49.6 to 50.2 | 49.2 to 50.4 | 49.6 to 50.2 |
+| Buffer slowest 20 to 80% edge (ps) | at most 15 | 11.0 | 13.3 | 9.3 |
+| Counter errors, reset and unsettled bits | 0 | 0 | 0 | 0 |
+| Filter preset settling (ns) | at most 50 | 26.3 | 41.1 | 16.7 |
+
+Band hold chooses its band as the band search will: it counts clk/2 over 32 reference cycles at
+preset taps 3 and 4 (vd = -28.6 and +28.6 mV), keeps the band whose two counts sum nearest 32 N,
+and measures that band at both ends of the control at the other end of the temperature range.
+The ring's load is MOS gate capacitance throughout and it runs at the swing where its frequency
+hardly follows temperature (about 0.36 V), so it now runs 0.8 to 2.5% faster at 125 °C than at
+-40 °C, where it ran 13.7% slower before.
+
+Three rows are not met. The pump's span needs 1.06^15 = 2.397 from 15 trim steps of at most 6%,
+just under 2.4. V0's mismatch moves the ring's frequency by about ten times what the range's
+spare allows, and three recorded attempts at a lower-offset reference were not kept (note on the
+spread of VP-VN). A 1% step on ground at ss, 125 °C and the top of the control moves the ring by
+0.218% (note on ripple at the headroom's worst point).
 
 ![Tuning of every band at tt, at -40 and 125 C](doc/plots/tuning.png)
 
@@ -57,25 +89,72 @@ the vco fit, so it stays outside CI.
 
 ![Whole loop on transistors at tt](doc/plots/lock-full.png)
 
-The plots are generated by `make plots` from the band_hold and loop folders of CI-2 and from the
+LOOPFULL
+
+The plots are generated by `make plots` from the vco and loop folders of CI-4 and from the
 loop-full run.
 
 ### Loop bench
 
-The loop bench (`python3 -m mallard.loop`) first sweeps regulator, bias and ring at the corner,
-picks the band whose middle lies nearest the target and fits the model of ring and divider over
-that band. The settling run then starts at the lock voltage with a 50 ps phase step and runs
-0.45 us, and the loop counts as settled when the phase error of the last 24 reference cycles
-spreads by less than 2 ps. The two transistor runs start from the same lock voltage with fb 50 ps
-late and 50 ps early. The run that made each printed figure is named in the bench's log.
+The loop bench (`python3 -m mallard.loop`) first steps regulator, bias and ring through every
+band at vd = 0, picks for each ratio the band whose middle lies nearest the target, and fits the
+model of ring and divider over that band. The settling runs then start at the lock voltage of
+each ratio with a 50 ps phase step and run 0.45 us, and the loop counts as settled when the phase
+error of the last 24 reference cycles spreads by less than 2 ps. The model runs at the fb rate,
+so the settling run steps by its own edges rather than at the ring's rate. The two transistor
+runs start at ÷15 from the same lock voltage with fb 50 ps late and 50 ps early. Up to four
+ngspice runs go on side by side. The run that made each printed figure is named in the bench's
+log.
 
 ### CI time
 
-CI-2 took 62 minutes (3719 s) of wall time on 8 cores, against the 30 minutes aimed at, while
-the loop-full run still held one core. A later whole run on the final commit (CI-3, 58 minutes,
-3488 s, with the machine to itself) gave every figure in the table above unchanged. The loop bench is the
-longest part: at each corner the settling run takes about 27 minutes of CPU and the two
-transistor runs about 12.5 minutes each, side by side, after a vco fit of about 8 minutes.
+CI-4 took 61 minutes (3654 s) of wall time on 8 cores, against the 35 minutes aimed at, while one
+core also held the loop-full run. The three loop bench runs set it: each ran for about 58 minutes
+of wall time while up to 17 ngspice runs shared the 8 cores. The table gives the ngspice CPU minutes of
+every bench and corner in CI-4, generated by `python3 -m mallard.cputable` from the run's logs.
+The same runs take up to about half as much CPU on a lightly loaded machine (cycles_lag at ff_hot
+took 370 s in run loop-full-ff_hot and 649 s in CI-4), so the table reads high against a quiet run.
+
+| Bench | tt | ss_cold | ff_hot | All |
+|---|---|---|---|---|
+| loop | 67.9 | 70.1 | 65.2 | 203.2 |
+| ripple | 28.5 | 37.6 | 30.9 | 97.0 |
+| vco | 12.5 | 11.1 | 12.8 | 36.3 |
+| band_hold | 9.9 | 10.7 | 12.7 | 33.4 |
+| startup | 11.4 | 9.5 | 9.5 | 30.4 |
+| lf | 2.5 | 2.4 | 2.4 | 7.3 |
+| pfd | 2.0 | 2.5 | 2.3 | 6.8 |
+| buf | 2.4 | 2.2 | 1.6 | 6.3 |
+| spread | 5.5 | | | 5.5 |
+| charge | 1.4 | 1.3 | 1.3 | 3.9 |
+| cnt | 1.2 | 1.3 | 1.2 | 3.7 |
+| pump | 1.2 | 1.4 | 0.7 | 3.4 |
+| bias | 0.6 | 0.5 | 0.5 | 1.6 |
+| div | 0.6 | 0.6 | 0.4 | 1.5 |
+| all | 147.6 | 151.2 | 141.5 | 440.3 |
+
+The longest single ngspice runs are the ripple bench's 1 MHz cases (11.0 to 11.6 minutes each
+rail), the transistor run cycles_lag (10.8 to 11.5 minutes) and the settling runs (10.1 to 11.4
+minutes). Within the loop bench, the settling runs take 32 to 35 minutes of CPU a corner, the
+transistor runs 25 to 26 and the vco fit about 8.5.
+
+The projection below adds what is still to come, at CI-4's rates. The figures for parts that do
+not exist yet are estimates from their planned runs, not measurements.
+
+| Part still to come | Runs | CPU minutes, estimated |
+|---|---|---|
+| Loop model, in the model bench twice a corner and once in the loop bench | 9 Python runs | 10 |
+| Logic bench, cocotb and Icarus around the model, and the reset test | 2 | 5 |
+| Stock ASAP7 OpenROAD flow of the logic | 1 | 10 |
+| ISF of the ring and .noise of regulator, references and pump | 3 corners | 30 |
+| Mismatch bench of detector, pump and buffer over 16 seeds | 16 at tt | 30 |
+| One configuration in all | | about 525 |
+| Doubled-wire configuration, everything again | | about 525 |
+
+One configuration then needs about 73 minutes of wall time at CI-4's rate, and both about
+145 minutes, past the 120-minute cut-off. The doubled-wire configuration therefore cannot run in
+CI as things stand, and will be a make target whose results are recorded. The CI time stands in
+`signoff/pending`.
 
 ## Tools
 
@@ -102,7 +181,7 @@ Other targets: `make bench BENCH=vco CORNER=ss_cold` runs one bench at one corne
 |---|---|
 | `analog/` | one subcircuit a block (`mr_pfd` ... `mr_cnt`), `mr_pll` that connects them, wire scale |
 | `bench/` | block and closed-loop benches; `bench/behav/` holds the behavioural models |
-| `mallard/` | the loop and band-hold benches, the oscillator fit, the waveform measurements and the plots |
+| `mallard/` | the loop, ripple, band-hold and spread benches, the oscillator fit, the waveform measurements, the CPU table and the plots |
 | `signoff/` | the sign-off configuration, the locked limits and the open list |
 | `doc/` | design review table, design notes and plots |
 | `tests/` | pytest tests of the measurement code |

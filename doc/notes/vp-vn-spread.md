@@ -24,9 +24,12 @@ from two nominal transistor runs of regulator and ring at ss and -40 C (band 7, 
 
 ## Where it stands
 
-Run core-bs5 (tt, schematic) gives V0 with 56.7 mV sigma and VP-VN with 59.9 mV sigma. At the
-ring's gains of 5.6 and 6.1 per volt that is 101% and 110% of frequency at three sigma, against
-11%. Group runs, each with the offsets in one part only, traced the spread:
+Run CI-4 (tt, schematic) gives V0 with 56.7 mV sigma and VP-VN with 59.9 mV sigma. At the
+ring's relative gains of 5.64 per volt at the top and 3.63 per volt at the bottom that is 101% and
+65% of frequency at three sigma, against 11%. (Run core-bs5 read the bottom gain at ff and
+-40 C, 6.11 per volt and 110%, before the bottom was found to bind at 125 C.)
+
+Group runs, each with the offsets in one part only, traced the spread:
 
 | Offsets in | Sigma of V0 or VP-VN (mV) |
 |---|---|

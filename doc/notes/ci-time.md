@@ -1,0 +1,49 @@
+# CI time
+
+## Failure
+
+The first loop's configuration took 58 to 62 minutes of CI on 8 cores, against 30 minutes aimed
+at then and 35 now. With the range rows at two temperatures, band_hold at every corner, the
+settling run at three ratios and every block bench, CI-4 took 61 minutes (3654 s) and 440 minutes
+of ngspice CPU. The README gives the table by bench and corner.
+
+## Where the time goes
+
+| Part | CPU minutes in CI-4 | Share |
+|---|---|---|
+| loop bench: nine settling runs | 101 | 23% |
+| loop bench: transistor runs at ÷15 | 77 | 17% |
+| loop bench: vco fit | 25 | 6% |
+| ripple bench, 1 MHz cases | 68 | 15% |
+| ripple bench, DC and 10 MHz cases | 29 | 7% |
+| vco, band_hold and startup | 100 | 23% |
+| block benches and spread | 40 | 9% |
+
+The loop bench runs were the critical path: each started at once and ended after about 58 minutes
+of wall time, three minutes before the end, because up to 17 ngspice runs shared the 8 cores.
+A run also costs more CPU when the machine is full. cycles_lag at ff_hot took 370 s in a lighter
+development run (loop-full-ff_hot) and 649 s in CI-4, and the startup bench at ff_hot 5.4 minutes
+in run su-ff against 9.5 in CI-4.
+
+## Attempts
+
+1. The settling run's oscillator model runs at the fb rate and the run steps by its own edges
+   (note on the settling run's time). One run fell from about 27 to about 10 minutes of CPU, so
+   the three ratios together cost what ÷15 alone did before.
+2. The ripple bench runs its VDD and ground cases as two runs side by side, each started from an
+   operating point with a 20 ns lead in place of a 60 ns power-up (note on bench run time). The
+   1 MHz case fell from 25 to 36 minutes of wall time to about 11 minutes of CPU a rail.
+3. The vco bench steps at 5 ps in place of 2.5 ps (every figure moved by less than 0.15%), the
+   loop bench's vco fit at 3 ps, and its band scan counts 5 cycles in 4.2 ns segments.
+
+Together these held CI near its earlier time while the work in it roughly doubled, but not
+within 35 minutes.
+
+## Still open
+
+The settling runs cannot be shortened without moving the static phase error: at tt the phase
+error still creeps from -2.72 to -2.58 ps over the last 40 of 141 cycles (CI-4, settle15). Steps
+that have not been tried yet are the transistor runs at 3 ps (the note on transient aborts saw
+aborts at 5 ps, none at 2 or 3 ps), one vco sweep shared by the loop and vco benches, and a
+shorter start-up run. None of them brings 440 minutes of CPU near the 280 that 35 minutes on
+8 cores hold, so the CI time stands in `signoff/pending`.
