@@ -15,24 +15,39 @@ pass, two of them with little margin (CI-4 gave the same figures):
 
 ## What is known
 
-The ripple bench puts bias, regulator, ring and control between vddc and vssc, so a 1% step up on
-ground is a 1% step down of the supply that all of them see, and the VDD case a step up. Only
-vdd - VP changes, so only the VP side is stressed. In the operating point of that case VP sits at
+The ripple bench puts bias, regulator, ring and control between vddc and vssc, so to first order a
+1% step up on ground is a 1% step down of the supply that all of them see, and the VDD case a step
+up. Of the two pass devices, only the PMOS sees its headroom change. In the operating point of that case VP sits at
 0.528 V and VN at 0.114 V, so the pass devices keep 137 and 114 mV. V0 itself is clean there: the
 bias bench at ss_cold and 125 C gives 0.0027 V/V from either rail at DC (run bias-ss125). A ring
 gain near 29 GHz/V puts the ground case at about 0.37 mV of VP-VN for the 6.65 mV step, 0.055 V/V.
 The PMOS pass device runs in weak inversion, where it needs a few kT/q of drain voltage to
-saturate, about 100 to 140 mV at 125 C, so its output conductance and the regulator's sensitivity
-rise quickly as vdd - VP falls. The two cases bracket it: 0.139% with vdd - VP near 144 mV and
-0.218% near 130 mV, about 0.006% a millivolt.
+saturate, about 100 to 140 mV at 125 C, so a first guess was that the VP side's headroom sets the
+figure.
+
+## Attempts
+
+1. Both rails moved down by about 10 mV at the same VP-VN, through the sense divider alone
+   (Rd1 6.65k, Rd2 76.8k, Rd3 28.5k, k = 0.9406 VP and m = 0.2545 VP, capacitors scaled for equal
+   time constants), in a scratch copy. The ground case fell only from 0.218% to 0.213% and the VDD
+   case rose from 0.139% to 0.147%, while the headroom row's worst point (ff_hot, 125 C) fell from
+   111.9 to 101.0 mV. Headroom is not the main cause, and the change was not kept.
+
+The same case at other controls (runs rip-ss125-vd0 and rip-ss125-vdm, ss_cold, 125 C, DC) shows
+that the figure follows the control and that the ground case is near its limit at vd = 0 too:
+
+| vd | VDD | Ground |
+|---|---|---|
+| -0.2 V | 0.031% | 0.110% |
+| 0 | 0.089% | 0.197% |
+| +0.2 V | 0.139% | 0.218% |
+
+The two rails' figures are not equal and opposite, so the response 20 ns after a step is not a
+plain change of the supply. The vd pairs' sources sit on tails from nbias, and the pairs run
+further off balance as vd grows, so their common-mode rejection is the next suspect, with the
+coupling of the references' filter capacitors. The locked ripple rows run ss_cold at -40 C only,
+where the ground case reads 0.100%, and do not see this.
 
 ## Status
 
-No change to the regulator has been tried for this case yet. The first candidate moves both rails
-down by about 10 mV at the same VP-VN, which the sense divider can do alone: Rd1 6.65k, Rd2 76.8k
-and Rd3 28.5k (k = 0.9406 VP and m = 0.2545 VP, with the capacitors scaled for equal time
-constants) give VP near 0.485 V and VN near 0.123 V at tt and vd = 0. That gives the VP side about
-10 mV more and, by the slope above, should bring the ground case near 0.16%, while the headroom
-row's worst point (ff_hot, 125 C, 111.9 mV in CI-4) falls to about 102 mV. It changes every bench
-that holds the regulator, so it needs a whole sign-off run. The ground row stands in
-`signoff/pending` with its figure.
+The ground row stands in `signoff/pending` with its figure, after one recorded attempt.
