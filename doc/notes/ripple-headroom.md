@@ -43,10 +43,23 @@ that the figure follows the control and that the ground case is near its limit a
 | +0.2 V | 0.139% | 0.218% |
 
 The two rails' figures are not equal and opposite, so the response 20 ns after a step is not a
-plain change of the supply. The vd pairs' sources sit on tails from nbias, and the pairs run
-further off balance as vd grows, so their common-mode rejection is the next suspect, with the
-coupling of the references' filter capacitors. The locked ripple rows run ss_cold at -40 C only,
-where the ground case reads 0.100%, and do not see this.
+plain change of the supply. Three diagnostic runs in scratch copies of the ripple deck (ss_cold,
+125 C, vd = +0.2 V, DC) each held one of the bias block's outputs at its operating-point value
+with an ideal source on vssc:
+
+| Held | VDD | Ground |
+|---|---|---|
+| nothing (CI-4) | 0.139% | 0.218% |
+| V0 | 0.136% | 0.218% |
+| nbias, the tails of the vd pairs | 0.120% | 0.200% |
+| vcm, the common mode of the control | 0.083% | 0.161% |
+
+V0 plays no part. Most of the figure comes in through the control's common mode: vcm sits near
+half the supply and moves with it, and the regulator's vd pairs, which run further off balance as
+vd grows, pass part of that common-mode step on to VP. Better common-mode rejection in the vd
+pairs (stiffer tails, or a common-mode path that cancels between the VP and VN sides) is the
+next thing to try. The locked ripple rows run ss_cold at -40 C only, where the ground case reads
+0.100%, and do not see this.
 
 ## Status
 
