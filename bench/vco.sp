@@ -5,8 +5,8 @@ mr_reg with mr_ring and mr_bias, frequency of every band at the ends and middle 
 * bands, one segment a point, through vd = -0.2, 0 and +0.2 V in the even bands and back down
 * in the odd ones, so the control never steps by more than 0.2 V. Each segment settles for 4 ns,
 * since the regulator rings for about that long after a control step, and is then measured over
-* as many whole cycles as its window holds. A 5 ps step moved every figure by less than 0.15%
-* against 2.5 ps at tt and ss_cold, and takes about half the time.
+* as many whole cycles as its window holds. A 5 ps step moved every frequency by at most 0.25%
+* against 2.5 ps, and takes about half the time.
 .param lead=62n seg=7.5n settle=4n ramp=0.1n
 
 * supplies, the core on its own source for its current

@@ -22,7 +22,7 @@ buffer's own bench covers it with its real loads.
 The ripple bench runs its 10 MHz and DC cases at a 5 ps maximum step and its 1 MHz case, one
 microsecond long, at 10 ps. At 10 MHz and tt a 5 ps step changed the result by 1% and a
 10 ps step by 7% against 2.5 ps, while the result sits ten times below its limit. The vco bench
-keeps 2.5 ps, 50 steps a cycle at 8 GHz.
+kept 2.5 ps at first, 50 steps a cycle at 8 GHz (see below for its change to 5 ps).
 
 ## Time-out on a busy machine
 
@@ -61,3 +61,20 @@ that the vco fit finds for the same band and control. At tt (run loop-ripple-tt,
 
 The longest run is now 7.6 minutes of CPU, against more than 20 minutes for the 1 MHz case in one
 transient, and the three cases of a corner take 20 minutes of CPU together.
+
+## The vco bench at 5 ps
+
+Once the ring ran at a lower swing with MOS band capacitors, the vco bench took about 8 minutes of
+CPU a run at 2.5 ps. It now steps at 5 ps, 35 to 60 steps a cycle. Run core-vco6 (2.5 ps) and
+CI-4 (5 ps) hold the same circuits, schematic:
+
+| Figure | Largest change at 5 ps over the six corner and temperature points |
+|---|---|
+| Lowest band, lowest frequency | -0.07% (ff_hot, 125 C) |
+| Highest band, highest frequency | -0.25% (ff_hot, 125 C) |
+| Overlap of adjacent bands | -0.08 points of 8.4 to 12.2% (tt, -40 C) |
+| Headroom | -0.07 mV (ff_hot, -40 C) |
+
+Every frequency reads a little low at 5 ps, by far less than any margin, and the run takes about
+4 minutes of CPU on a quiet machine.
+
