@@ -33,8 +33,18 @@ in run su-ff against 9.5 in CI-4.
 2. The ripple bench runs its VDD and ground cases as two runs side by side, each started from an
    operating point with a 20 ns lead in place of a 60 ns power-up (note on bench run time). The
    1 MHz case fell from 25 to 36 minutes of wall time to about 11 minutes of CPU a rail.
-3. The vco bench steps at 5 ps in place of 2.5 ps (every figure moved by less than 0.15%), the
-   loop bench's vco fit at 3 ps, and its band scan counts 5 cycles in 4.2 ns segments.
+3. The vco bench steps at 5 ps in place of 2.5 ps (every frequency moved by at most 0.25%, see
+   the note on bench run time), the loop bench's vco fit at 3 ps in place of 2 ps, and its band
+   scan counts 5 cycles in 4.2 ns segments. The fit at both steps, from one checkout at tt (run
+   fitcheck, a private check through the bench's own fit, schematic):
+
+   | Ratio | Lock vd at 2 ps | at 3 ps | Kvco at 2 ps | at 3 ps |
+   |---|---|---|---|---|
+   | 14 | -42.54 mV | -42.23 mV | 2.080 GHz/V | 2.079 GHz/V |
+   | 15 | -38.92 mV | -38.33 mV | 2.210 GHz/V | 2.204 GHz/V |
+   | 16 | -35.07 mV | -34.37 mV | 2.356 GHz/V | 2.350 GHz/V |
+
+   No swept frequency moved by more than 0.04%, and the fit's CPU fell from 650 to 396 s.
 
 Together these held CI near its earlier time while the work in it roughly doubled, but not
 within 35 minutes.
