@@ -82,7 +82,9 @@ def run(body, folder, name, header, netlist, includes=()):
     found = [whole_line(log, match) for match in FAILURES.finditer(log)]
     if child.returncode != 0 or found:
         reason = found[0] if found else f"exit code {child.returncode}"
-        failure = StartError if ".tran" in body and "Initial Transient Solution" not in log else SimulationError
+        # A run with uic prints no initial solution, so it never fails in its start.
+        solves = re.search(r"(?m)^\.tran\b(?!.*\buic\b)", body)
+        failure = StartError if solves and "Initial Transient Solution" not in log else SimulationError
         raise failure(f"{name}: ngspice failed ({reason}); see {folder / (name + '.log')}")
     return log
 

@@ -127,3 +127,16 @@ def test_operating_state_holds_the_open_plates(tmp_path, monkeypatch):
     assert pins == spice.RING_PINS[0]
     assert "v(xpll.xring.xn1.b0)=0.2" in bodies[0] and "v(xpll.xring.xn3.c0)=0.4" in bodies[0]
     assert "xn1.b1" not in bodies[0]
+
+
+@pytest.mark.parametrize("analysis, expected", [(".tran 1p 10p", spice.StartError),
+                                                 (".tran 1p 10p uic", spice.SimulationError)])
+def test_a_failed_transient_is_a_start_failure_only_without_uic(tmp_path, analysis, expected):
+    header = tmp_path / "header.spice"
+    header.write_text(".param vdd=0.7\n")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* no cells\n")
+    body = f"v1 a 0 {{vdd}}\nr1 a 0 {{nosuch}}\n{analysis}"
+    with pytest.raises(SimulationError) as raised:
+        spice.run(body, tmp_path, "broken", header, netlist)
+    assert type(raised.value) is expected

@@ -53,7 +53,10 @@ within 35 minutes.
 
 The settling runs cannot be shortened without moving the static phase error: at tt the phase
 error still creeps from -2.72 to -2.58 ps over the last 40 of 141 cycles (CI-4, settle15). Steps
-that have not been tried yet are the transistor runs at 3 ps (the note on transient aborts saw
-aborts at 5 ps, none at 2 or 3 ps), one vco sweep shared by the loop and vco benches, and a
-shorter start-up run. None of them brings 440 minutes of CPU near the 280 that 35 minutes on
+that have not been tried yet are one vco sweep shared by the loop and vco benches and a shorter
+start-up run. The transistor runs were tried at 3 ps in place of 2 ps in a scratch copy (run
+step3, every corner): cycles_feedback aborted at 3.6 ns at all three corners, just after the
+divider's reset is released, with "Timestep too small" at the reference driver, so they keep
+2 ps. The loop bench used to report such an abort in a run started with uic as a run that found
+no initial solution, and now reports ngspice's own reason. None of them brings 440 minutes of CPU near the 280 that 35 minutes on
 8 cores hold, so the CI time stands in `signoff/pending`.
