@@ -56,11 +56,16 @@ with an ideal source on vssc:
 
 V0 plays no part. Most of the figure comes in through the control's common mode: vcm sits near
 half the supply and moves with it, and the regulator's vd pairs, which run further off balance as
-vd grows, pass part of that common-mode step on to VP. Better common-mode rejection in the vd
-pairs (stiffer tails, or a common-mode path that cancels between the VP and VN sides) is the
-next thing to try. The locked ripple rows run ss_cold at -40 C only, where the ground case reads
-0.100%, and do not see this.
+vd grows, pass part of that common-mode step on to VP. The locked ripple rows run ss_cold at
+-40 C only, where the ground case reads 0.100%, and do not see this.
+
+2. The vd pairs' four tails (Npt1, Npt2, Nnt1, Nnt2) were made stiffer in scratch copies, same
+   case. Ideal 10 uA sources in their place gave 0.101% and 0.154%, so the tails carry much of
+   it. Longer tails at the same gate bias (l = 84n with 16 fins, and l = 168n with 32 fins) gave
+   0.174% and 0.244%, and 0.172% and 0.270%, worse, because they also drew more current, which
+   raised the control gain (the ring ran at 4.945 and 4.971 GHz against 4.898). Not kept. A
+   cascode on each tail, biased so that the control gain stays where it is, is the next step.
 
 ## Status
 
-The ground row stands in `signoff/pending` with its figure, after one recorded attempt.
+The ground row stands in `signoff/pending` with its figure, after two recorded attempts.
