@@ -63,9 +63,19 @@ vd grows, pass part of that common-mode step on to VP. The locked ripple rows ru
    case. Ideal 10 uA sources in their place gave 0.101% and 0.154%, so the tails carry much of
    it. Longer tails at the same gate bias (l = 84n with 16 fins, and l = 168n with 32 fins) gave
    0.174% and 0.244%, and 0.172% and 0.270%, worse, because they also drew more current, which
-   raised the control gain (the ring ran at 4.945 and 4.971 GHz against 4.898). Not kept. A
-   cascode on each tail, biased so that the control gain stays where it is, is the next step.
+   raised the control gain (the ring ran at 4.945 and 4.971 GHz against 4.898). Not kept.
+3. Each tail became a self-cascode, a 32-fin device on nbias above the tail (8 or 10 fins), in
+   scratch copies, same case. With 8 fins below, 0.104% and 0.206% at 4.813 GHz; with 10 fins,
+   0.130% and 0.241% at 4.866 GHz. At the same ring frequency, that is at the same control gain,
+   neither is better than the present tails. Not kept.
+
+Across the three attempts the ground figure follows the ring's frequency at vd = +0.2 V, that is
+the control gain, more than anything done to the tails. The control's contribution to VP, not
+the headroom, carries the supply step, so the next step is a control path whose gain does not
+move with its common mode (for example a vd pair whose tails and degeneration are referred to a
+common mode that the pump's loop holds), or a common-mode reference for the pump that does not
+follow the supply.
 
 ## Status
 
-The ground row stands in `signoff/pending` with its figure, after two recorded attempts.
+The ground row stands in `signoff/pending` with its figure, after three recorded attempts.
