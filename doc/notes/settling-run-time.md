@@ -51,4 +51,5 @@ The static phase error agrees within 0.5 ps and the spur within 3 dB. Both runs 
 limit either way.
 
 At ratios 14, 15 and 16 the three settling runs of one corner take about 6.5 minutes of CPU each
-at tt, so all three together take about what one run took before.
+at tt on a quiet machine, so all three together take about what one run took before. Under CI's
+full load each took 10.1 to 11.4 minutes (CI-4).
