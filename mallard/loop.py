@@ -77,15 +77,20 @@ class Stepping:
     step: str
     ceiling: str
     options: tuple = ()
-    controls: tuple = ()
+    trtol: int = None
     pacing: bool = False
     fallback: "Stepping" = None
+
+    @property
+    def controls(self):
+        """Control lines ahead of run; without trtol, ngspice keeps its own for XSPICE decks (1)."""
+        return () if self.trtol is None else (f"set xtrtol={self.trtol}",)
 
     def describe(self):
         if self.step == self.ceiling:
             return f"a fixed {self.step}s step"
-        tolerance = next((line.split("=")[1] for line in self.controls if line.startswith("set xtrtol=")), "1")
-        return f"steps of at most {self.ceiling}s set by truncation error (trtol {tolerance}), fine at every edge"
+        return (f"steps of at most {self.ceiling}s set by truncation error (trtol {self.trtol or 1}), "
+                "fine at every edge")
 
 
 # The settling run steps by its own edges. Truncation error sets the step once the charge
@@ -94,8 +99,8 @@ class Stepping:
 # detector's reset), and breakpoints come through the start and ahead of every edge. abstol is raised
 # because the kit's gate currents fail the default 1 pA test at a breakpoint, however short the step.
 # A run that still aborts is made again with the tolerance that ngspice itself sets for XSPICE decks.
-EDGES = Stepping("10p", "200p", (".option chgtol=1e-18 abstol=1e-10",), ("set xtrtol=7",), pacing=True,
-                 fallback=Stepping("10p", "200p", (".option chgtol=1e-18 abstol=1e-10",), (), pacing=True))
+EDGES = Stepping("10p", "200p", (".option chgtol=1e-18 abstol=1e-10",), trtol=7, pacing=True,
+                 fallback=Stepping("10p", "200p", (".option chgtol=1e-18 abstol=1e-10",), pacing=True))
 RING_RATE = Stepping("3p", "3p")
 TRANSISTORS = Stepping("2p", "2p", (".option abstol=1e-10",))
 # Breakpoints through the start, while the detector leaves its operating point, and this far

@@ -148,7 +148,8 @@ def operating_state(setup, band):
     def body(pins, nodeset):
         return deck(band_sources(band), 0.0, STAND_IN, f"{nodeset}\n.ic {pins}", analysis)
 
-    state, pins = spice.operating_state(body, setup.folder, "vco_state", setup.header, setup.netlist, nodesets=(GUESSES,))
+    state, pins = spice.operating_state(body, setup.folder, "vco_state", setup.header, setup.netlist, nodesets=(GUESSES,),
+                                        band=band)
     setup.note(f"vco operating point found with the ring held at {pins}")
     return {node: value for node, value in state.items() if "opstand" not in node}
 

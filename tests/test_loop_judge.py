@@ -163,3 +163,11 @@ def test_ratio_lists(text, expected):
 def test_bad_ratio_lists_fail(text):
     with pytest.raises((ValueError, argparse.ArgumentTypeError)):
         loop.ratios(text)
+
+
+def test_edge_stepping_sets_its_tolerance_and_its_fallback_keeps_ngspice_own():
+    from mallard import loop
+    assert loop.EDGES.controls == ("set xtrtol=7",)
+    assert loop.EDGES.fallback.controls == ()
+    assert "trtol 7" in loop.EDGES.describe() and "trtol 1" in loop.EDGES.fallback.describe()
+    assert loop.TRANSISTORS.describe() == "a fixed 2ps step"
