@@ -97,8 +97,8 @@ in ``signoff/pending``.
        of CI on 8 cores.
      - medium
      - A CPU budget for each bench and the split loop.
-     - The CI wall time, recorded with each landing's results, and the README's CPU table. CI-4
-       took 61 minutes on 8 cores and 440 minutes of ngspice CPU, 203 of them in the loop bench.
+     - The CI wall time, recorded with each landing's results, and the README's CPU table. CI-5
+       took 62 minutes on 8 cores and 471 minutes of ngspice CPU, 214 of them in the loop bench.
      - built, not met
    * - DR11
      - With a lock detector of one count and windows free against fb, a loop railed 0.86% off counts
@@ -201,8 +201,8 @@ in ``signoff/pending``.
      - high
      - A measured table of CPU minutes per bench and corner, with a projection, decides what runs
        in CI. No single run over about 18 minutes.
-     - The README's table and projection. No ngspice run takes more than 11.6 minutes of CPU, but
-       each loop bench run took about 58 minutes of wall time in CI-4, and the projection puts the
+     - The README's table and projection. No ngspice run takes more than 13.2 minutes of CPU, but
+       each loop bench run took 56 to 59 minutes of wall time in CI-5, and the projection puts the
        doubled-wire configuration outside CI.
      - built, not met
    * - PR2

@@ -60,3 +60,8 @@ divider's reset is released, with "Timestep too small" at the reference driver, 
 2 ps. The loop bench used to report such an abort in a run started with uic as a run that found
 no initial solution, and now reports ngspice's own reason. None of them brings 440 minutes of CPU near the 280 that 35 minutes on
 8 cores hold, so the CI time stands in `signoff/pending`.
+
+The final whole run, CI-5, repeated CI-4 on the same circuits with every figure unchanged. It
+took 62 minutes (3702 s) and 471 minutes of ngspice CPU, 214 of them in the loop bench, which
+shows how much the CPU of the same runs moves with the machine's load.
+
