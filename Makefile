@@ -3,7 +3,9 @@ CONFIG := signoff/mallard.toml
 CORNER ?= tt
 DEPS := build/.deps
 
-.PHONY: deps test loop loop-full signoff bench plots clean
+.PHONY: deps test loop loop-full signoff wire2 margins bench plots clean
+
+include rtl/logic.mk
 
 $(DEPS): requirements.txt
 	@mkdir -p build
@@ -12,9 +14,10 @@ $(DEPS): requirements.txt
 
 deps: $(DEPS)
 
-# measurement code
+# measurement code and the loop model, then the control logic's synthesis and testbenches
 test: $(DEPS)
-	$(PYTHON) -m pytest -q tests
+	OPENBLAS_NUM_THREADS=1 $(PYTHON) -m pytest -q tests
+	$(MAKE) rtl-synth rtl-reset rtl-test
 
 # closed loop at one corner, with its figures
 loop: $(DEPS)
@@ -31,6 +34,16 @@ loop-full: $(DEPS)
 # every check of the configuration
 signoff: $(DEPS)
 	signoff run $(CONFIG)
+
+# every check again with every wire load doubled, outside CI for its length
+wire2: $(DEPS)
+	signoff run wire2/mallard-wire2.toml
+
+# doc/wire_margins.md from the last whole runs of both configurations:
+# make margins RUN="name of the wire-1 run" WIRE2="name of the wire-2 run"
+margins: $(DEPS)
+	$(PYTHON) -m mallard.margins build/signoff/mallard build/signoff/mallard-wire2 \
+		--name1 "$(RUN)" --name2 "$(WIRE2)" > build/wire_margins.md && mv build/wire_margins.md doc/wire_margins.md
 
 # README plots from the last whole run and the last make loop-full:
 # make plots RUN="name of the whole run" FULL="name of the loop-full run"
