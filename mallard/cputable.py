@@ -1,4 +1,4 @@
-"""CPU minutes per bench and corner of a sign-off run, from the logs its runs left."""
+"""CPU minutes per bench and corner of a sign-off run, from the logs its runs left (ngspice CPU, or a bench's own)."""
 
 import argparse
 import re
@@ -9,6 +9,8 @@ from pathlib import Path
 CORNERS = ("tt", "ss_cold", "ff_hot")
 DECK = re.compile(r"^Total analysis time \(seconds\) = ([0-9.eE+-]+)\s*$", re.M)
 COMMAND = re.compile(r"([0-9.]+) s of ngspice CPU")
+# A bench that runs no ngspice (the logic bench) prints its whole CPU as a figure.
+OWN = re.compile(r"^cpu_seconds = ([0-9.]+)\s*$", re.M)
 
 
 class TableError(ValueError):
@@ -25,9 +27,10 @@ def run_seconds(folder):
             raise TableError(f"{deck} holds {len(found)} analysis times, not one")
         return float(found[0])
     if command.exists():
-        found = COMMAND.findall(command.read_text(errors="replace"))
+        text = command.read_text(errors="replace")
+        found = COMMAND.findall(text) or OWN.findall(text)
         if not found:
-            raise TableError(f"{command} notes no ngspice CPU")
+            raise TableError(f"{command} notes no ngspice CPU and prints no cpu_seconds")
         return sum(float(seconds) for seconds in found)
     raise TableError(f"{folder} holds neither run.log nor command.log")
 

@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from mallard import decks, measure, spice, vco
+from mallard import blocks, decks, measure, model, spice, vco
 from mallard.decks import REFERENCE_HZ, Stimulus
 
 PERIOD = 1 / REFERENCE_HZ
@@ -19,6 +19,8 @@ SETTLED_WINDOW = 24
 SETTLED_SPREAD = 2e-12
 SETTLE_RATIOS = (14, 15, 16)
 TRANSISTOR_RATIO = 15
+# The model's blocks are measured with the ring in its middle band, since the fit is not known yet.
+BLOCKS_BAND = 4
 # ngspice runs that go on at once, unless --jobs says otherwise
 JOBS = 4
 
@@ -253,6 +255,44 @@ def judge_settling(setup, run, lock):
     return settled, float(tail.mean()), spur, errors
 
 
+def step_error_pct(measured, modelled, step):
+    """Largest difference between two phase-error responses to the same step, as a share of the step.
+
+    Both responses run from the reference edge that carries the step, one value a reference cycle."""
+    count = min(len(measured), len(modelled))
+    if count < SETTLED_WINDOW + 8:
+        raise measure.MeasureError(f"only {count} reference cycles of the two responses can be compared")
+    difference = np.abs(np.asarray(measured[:count]) - np.asarray(modelled[:count]))
+    return 100 * float(difference.max()) / abs(step)
+
+
+def model_parameters(lock, figures, ratio, code):
+    """The loop model at this corner: the ring as the settling run's oscillator model sees it, the
+    other blocks as measured.
+
+    The regulator's gain and V0 are read off the vco sweep's VP-VN at the lock voltage, so the model
+    locks at the swing where the settling run does."""
+    swings = np.asarray(lock.swings) - lock.swing_offset
+    gain = float(np.interp(lock.vd, lock.controls, np.gradient(swings, lock.controls)))
+    v0 = float(np.interp(lock.vd, lock.controls, swings)) - gain * lock.vd
+    return model.LoopParameters(
+        f_ref=REFERENCE_HZ, ratio=ratio, reset_delay=figures.reset_delay, icp=figures.icp, icp_code=code,
+        mismatch=figures.mismatch, r=figures.r, c1=figures.c1, c2=figures.c2, preset_tau=figures.preset_tau,
+        gain=gain, regulator_pole=figures.regulator_pole, v0=v0, v0_tau=figures.v0_tau, swings=swings,
+        frequencies=np.asarray(lock.frequencies), divider_delay=figures.divider_delay)
+
+
+def model_agreement(setup, lock, figures, ratio, code, errors):
+    """step_error_pct of the model with this corner's parameters against a settling run's response."""
+    params = model_parameters(lock, figures, ratio, code)
+    modelled = model.step_response(params, PHASE_STEP, len(errors)).error
+    error = step_error_pct(errors, modelled, PHASE_STEP)
+    setup.note(f"model at ratio {ratio}: bandwidth {model.bandwidth(params) / 1e6:.2f} MHz, phase margin "
+               f"{model.phase_margin(params):.1f} deg; its step response lies within {error:.2f}% of the step of "
+               f"run settle{ratio} (first error {modelled[0] * 1e12:+.1f} ps, last {modelled[-1] * 1e12:+.2f} ps)")
+    return error
+
+
 def transistor_summary(setup, run, ratio):
     """Divide counts, and the change of phase error and control over the ten-cycle transistor run."""
     ref = run.edges("ref", setup.vdd)
@@ -290,8 +330,9 @@ def power_mw(setup, run, cycles=8):
     return current * setup.vdd * 1e3
 
 
-def settling_run(setup, args, lock, ratio):
-    """The settling run at one ratio: the lock voltage with a phase step, until the step has settled."""
+def settling_run(setup, args, lock, ratio, figures):
+    """The settling run at one ratio: the lock voltage with a phase step, until the step has settled,
+    and the loop model with this corner's measured blocks on the same step."""
     name = f"settle{ratio}" + ("_ring" if args.ring_rate else "")
     lock = dataclasses.replace(lock)  # its swing offset is this run's own
     oscillator = lock.oscillator_parameters(ratio)
@@ -317,7 +358,9 @@ def settling_run(setup, args, lock, ratio):
     run = simulate(setup, name, blocks, stimulus, initial, stimulus.reference_delay + args.settle)
     setup.note(f"run {name} holds {blocks.describe()}; it gives spe_ps, spur_dbc and the settling part of "
                f"locked at ratio {ratio}")
-    return judge_settling(setup, run, lock)
+    settled, spe, spur, errors = judge_settling(setup, run, lock)
+    agreement = model_agreement(setup, lock, figures.result(), ratio, stimulus.icp, errors)
+    return settled, spe, spur, agreement
 
 
 def transistor_state(setup, lock, stimulus):
@@ -394,6 +437,12 @@ def main(argv=None):
     settle_ratios = () if args.skip_settle or args.full else args.settle_ratios
     needed = sorted(set(settle_ratios) | {args.ratio})
 
+    # the other blocks for the loop model, measured while the oscillator is fitted
+    measuring = ThreadPoolExecutor(1)
+    figures = None
+    if settle_ratios:
+        figures = measuring.submit(blocks.measure, header, netlist, folder / "blocks", setup.vdd, BLOCKS_BAND)
+
     # oscillator at this corner, a lock point for each ratio
     if args.nominal_oscillator:
         locks = {ratio: vco.nominal(ratio * REFERENCE_HZ, setup.vdd) for ratio in needed}
@@ -418,11 +467,11 @@ def main(argv=None):
         return 0
 
     # The settling runs and the transistor runs all start from the fit, so they go on side by side.
-    with ThreadPoolExecutor(len(settle_ratios) + 1) as pool:
+    with ThreadPoolExecutor(len(settle_ratios) + 2) as pool:
         cycles = None
         if not args.skip_transistors:
             cycles = pool.submit(transistor_runs, setup, args, locks[args.ratio], 10, (PHASE_STEP, -PHASE_STEP))
-        settles = {ratio: pool.submit(settling_run, setup, args, locks[ratio], ratio) for ratio in settle_ratios}
+        settles = {ratio: pool.submit(settling_run, setup, args, locks[ratio], ratio, figures) for ratio in settle_ratios}
         settles = {ratio: future.result() for ratio, future in settles.items()}
         transistors_ok = False
         if cycles is not None:
@@ -448,6 +497,15 @@ def main(argv=None):
         print(f"spe_ps = {spe * 1e12:.3f}")
     for _, _, spur, _ in settles.values():
         print(f"spur_dbc = {spur:.2f}")
+    if settles:
+        print("note: step_error_pct compares the loop model, with this corner's blocks measured by mallard.blocks, "
+              "with each settling run on its 50 ps step")
+    for _, _, _, agreement in settles.values():
+        print(f"step_error_pct = {agreement:.3f}")
+    if figures is not None:
+        for line in figures.result().lines():
+            setup.note(f"measured by mallard.blocks: {line}")
+    measuring.shutdown()
     setup.note(f"ngspice CPU of the bench: {spice.spent() / 60:.1f} minutes")
     return 0
 

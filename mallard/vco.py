@@ -220,8 +220,22 @@ def lock_point(band, results, target, state):
                 float(slope), references=references)
 
 
+@dataclass
+class Survey:
+    """Every band at vd = 0 (frequency, VP-VN, ring current, common mode), and the swept bands at each control."""
+
+    middle: dict
+    sweeps: dict
+    locks: dict
+
+
 def fit(setup, targets, bands=range(8)):
     """For each target, the band whose middle lies nearest it, with frequency and current fitted over its control range."""
+    return survey(setup, targets, bands).locks
+
+
+def survey(setup, targets, bands=range(8)):
+    """The band scan and the sweeps of the bands that fit() chooses, with fit()'s lock points."""
     state = operating_state(setup, 0)
     middle = scan(setup, state, bands)
     chosen = {target: min(middle, key=lambda code: abs(middle[code][0] - target)) for target in targets}
@@ -238,4 +252,5 @@ def fit(setup, targets, bands=range(8)):
     for band in swept:
         for vd, (frequency, swing, _, _) in zip(CONTROLS, sweeps[band]):
             setup.note(f"vco band {band} at vd {vd * 1e3:+.0f} mV: {frequency / 1e9:.4f} GHz, VP-VN {swing * 1e3:.1f} mV")
-    return {target: lock_point(chosen[target], sweeps[chosen[target]], target, state) for target in targets}
+    locks = {target: lock_point(chosen[target], sweeps[chosen[target]], target, state) for target in targets}
+    return Survey(middle, sweeps, locks)

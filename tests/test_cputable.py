@@ -43,3 +43,8 @@ def test_a_run_without_its_time_fails(tmp_path):
     write(tmp_path / "d", "run.log", "Total analysis time (seconds) = 1\nTotal analysis time (seconds) = 2\n")
     with pytest.raises(TableError):
         run_seconds(tmp_path / "d")
+
+
+def test_a_bench_without_ngspice_counts_its_own_cpu(tmp_path):
+    write(tmp_path / "tt", "command.log", "reset_unknown = 0\nfailures = 0\ncpu_seconds = 45.0\n")
+    assert run_seconds(tmp_path / "tt") == pytest.approx(45.0)

@@ -171,3 +171,48 @@ def test_edge_stepping_sets_its_tolerance_and_its_fallback_keeps_ngspice_own():
     assert loop.EDGES.fallback.controls == ()
     assert "trtol 7" in loop.EDGES.describe() and "trtol 1" in loop.EDGES.fallback.describe()
     assert loop.TRANSISTORS.describe() == "a fixed 2ps step"
+
+
+def test_step_error_is_the_largest_difference_as_a_share_of_the_step():
+    measured = 50e-12 * np.exp(-np.arange(60) / 10.0)
+    modelled = measured.copy()
+    assert loop.step_error_pct(measured, modelled, 50e-12) == 0.0
+    modelled[7] += 5e-12
+    modelled[30] -= 2e-12
+    assert loop.step_error_pct(measured, modelled, 50e-12) == pytest.approx(10.0)
+    assert loop.step_error_pct(measured, modelled, -50e-12) == pytest.approx(10.0)
+
+
+def test_step_error_needs_the_settled_window():
+    with pytest.raises(measure.MeasureError):
+        loop.step_error_pct(np.zeros(20), np.zeros(20), 50e-12)
+
+
+class Figures:
+    reset_delay = 33e-12
+    icp = 20e-6 * 1.05965 ** (np.arange(16) - 8)
+    mismatch = 0.0
+    r, c1, c2 = 6.5e3, 23.1e-12, 0.96e-12
+    preset_tau = 8e-9
+    regulator_pole = 300e6
+    v0_tau = 20e-9
+    divider_delay = 40e-12
+
+
+def test_model_locks_where_the_settling_run_does():
+    controls = np.array([-0.2, -0.1, 0.0, 0.1, 0.2])
+    found = Lock(3, 0.06, 0.35, 0.46 + 0.13 * controls, 4.6875e9 + 2e9 * (controls - 0.06), controls, 6e-4, 3e-3)
+    found.swing_offset = 1.2e-3
+    params = loop.model_parameters(found, Figures, 15, 8)
+    assert params.lock_vd == pytest.approx(found.vd, abs=1e-4)
+    assert params.lock_swing == pytest.approx(found.swing - found.swing_offset, abs=1e-6)
+    assert params.gain == pytest.approx(0.13)
+
+
+def test_model_step_response_agrees_with_itself_and_not_with_a_slower_loop():
+    params = loop.model_parameters(lock(), Figures, 15, 8)
+    response = loop.model.step_response(params, loop.PHASE_STEP, 80).error
+    assert loop.step_error_pct(response, response, loop.PHASE_STEP) == 0.0
+    weaker = loop.model_parameters(lock(), Figures, 15, 0)
+    slower = loop.model.step_response(weaker, loop.PHASE_STEP, 80).error
+    assert loop.step_error_pct(response, slower, loop.PHASE_STEP) > 5
