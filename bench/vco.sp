@@ -43,6 +43,9 @@ Vlead tlead 0 {lead}
 Vseg tseg 0 {seg}
 Vsettle tsettle 0 {settle}
 
+* wire load scale of the configuration, printed to show which one ran
+Vwire wirescale 0 {wire}
+
 * one ring node apart at the start, so the noiseless ring leaves its metastable point
 .ic v(ph2)=0.1
 
@@ -119,6 +122,9 @@ foreach b 0 1 2 3 4 5 6 7
     let endhigh[$b] = headroom[first]
   end
 end
+
+let wirescale = v(wirescale)[0]
+echo "wire = $&wirescale"
 
 foreach b 0 1 2 3 4 5 6 7
   let fm = low[$b]

@@ -1,0 +1,2 @@
+* Wire load scale for the doubled-wire configuration
+.param wire=2
