@@ -5,7 +5,8 @@ clock of a forwarded-clock die-to-die PHY at 8.75 to 10 Gb/s a lane. It is tuned
 supply. The loop filter's differential output sets both virtual rails of a three-stage inverter
 ring, VP through a PMOS pass device and VN through an NMOS pass device, so ground bounce is
 rejected as well as supply noise. It is pre-layout IP: hand-written SPICE simulated in ngspice,
-with a Python loop bench. The SystemVerilog control logic and the loop model are not built yet.
+SystemVerilog control logic on the reference clock, and a Python loop bench and loop model. The
+model bench, which gives the model its parameters at each corner, is not built yet.
 
 ```
  ref ─► PFD ─► CP (4b trim, CMFB) ─► split diff RC filter ─► vcp/vcn ─► regulator ─► VP/VN
@@ -13,7 +14,7 @@ with a Python loop bench. The SystemVerilog control logic and the loop model are
          │ fb                         │                                              ▼
          └── TSPC divider ÷14/15/16 ◄── buffer ◄─────────── ring (3 stages, 3b cap bands)
                         ▲                 │
-            cal counter (clk/2) ◄─────────┘
+  control logic ◄── cal counter (clk/2) ◄─┘    logic sets band, icp, psel, preset, nsel, win
 ```
 
 ## Results
@@ -110,6 +111,81 @@ runs start at ÷15 from the same lock voltage with fb 50 ps late and 50 ps early
 ngspice runs go on side by side. The run that made each printed figure is named in the bench's
 log.
 
+### Control logic
+
+The control logic (`rtl/`, top `mr_ctrl`) runs on the reference clock. After reset it enables
+the analog blocks, waits 0.10 us for V0, searches the band from clk/2 counts of 32 reference cycles
+at preset taps 3 and 4 (the rule of the band_hold bench), measures the band's gain from 64-cycle
+counts at taps 0 and 7, sets the pump code so that icp × Kvco / N stays constant, presets the tap
+nearest the lock point and releases the loop, 1.76 to 2.10 us after enable. Lock is an exact count
+of 64 fb edges in each of four windows that open and close on the reference's falling edge, and
+one count off sets the sticky loss-of-lock flag. The design notes of the logic are in its own
+document (Control logic, in `rtl/`).
+
+The logic bench (`python3 -m mallard.logic`) runs the reset test in Icarus and 49 cocotb cases
+that close the logic around the loop model, with the typical corner's figures typed in
+`tests/cases/logic_tt.json` from recorded runs. The model bench runs the three cold-start cases
+again at each corner with figures that it measures there.
+
+Addresses not listed read as 0 and ignore writes.
+
+| Address | Name | Bits | Access | Reset | Meaning |
+|---|---|---|---|---|---|
+| 0x0 | control | 0 | RW | 1 | enable the sequence (0 returns to idle with `en` low) |
+| | | 1 | W | | recalibrate: restart at the band search, clear `lol` (self-clearing, reads 0) |
+| | | 2 | RW | 0 | auto recalibrate on loss of lock |
+| | | 3 | W | | clear `lol` (self-clearing, reads 0) |
+| 0x1 | ratio | 1:0 | RW | 1 | `nsel`, 0 for ÷14, 1 for ÷15, 2 for ÷16 (a write of 3 is kept as 2) |
+| 0x2 | band override | 7 | RW | 0 | drive `band` from bits 2:0 and skip the band search |
+| | | 2:0 | RW | 0 | band |
+| 0x3 | icp override | 7 | RW | 0 | drive `icp` from bits 3:0 and skip the trim |
+| | | 3:0 | RW | 8 | pump code |
+| 0x4 | preset override | 7 | RW | 0 | after calibration, hold the preset at the tap in bits 2:0 instead of releasing |
+| | | 2:0 | RW | 0 | tap |
+| 0x5 | status | 0 | R | 0 | `locked` |
+| | | 1 | R | 0 | `lol` |
+| | | 2 | R | 0 | `cal_fail` |
+| | | 3 | R | 0 | `trim_limit` |
+| | | 7:4 | R | 0 | sequencer state |
+| 0x6 | trim | 6:4 | R | 0 | band in use |
+| | | 3:0 | R | 8 | pump code in use |
+| 0x7 | gain | 7:0 | R | 0 | D, bits 7:0 |
+| 0x8 | gain high | 1:0 | R | 0 | D, bits 9:8 |
+| | | 7:5 | R | 0 | release tap |
+| 0x9 | fb count | 7:0 | R | 0 | fb edges in the last lock window |
+
+The sequencer states in the status register are:
+
+| Code | State | Outputs |
+|---|---|---|
+| 0 | idle | `en`, `preset` and `rstb` low |
+| 1 | bias | `en` high, preset at tap 3 |
+| 2 | band search | count windows at taps 3 and 4 |
+| 3, 4 | Kvco | count windows at taps 0 and 7 |
+| 5 | trim | preset at tap 7 |
+| 6 | place | preset at the release tap |
+| 7 | run | `preset` low, `rstb` high, lock detector on |
+| 8 | hold | preset override tap, `rstb` high, lock detector off |
+| 9 | fail | `cal_fail`, preset at the end tap (or the override tap), `rstb` low |
+
+The band and icp overrides act on the outputs at once. The preset override only takes over once
+calibration has finished, so that the counts are still taken at the sequencer's own taps. Setting
+it in run moves to hold, and clearing it in hold releases the loop again. A ratio change takes
+effect at the next calibration, so it should be followed by a recalibrate.
+
+### Loop model
+
+`mallard/model.py` holds the loop's linear gain and an edge-by-edge model of the sampled loop.
+Between detector events the filter, the regulator's pole and V0 evolve exactly by a matrix
+exponential, and each fb edge is solved for on that trajectory. The model bench
+(`python3 -m mallard.model_bench`) measures the blocks at its corner (`mallard/blocks.py`: the
+detector's reset overlap, the pump current of every code, R, C1 and C2 from an AC run of mr_lf,
+the preset and V0 time constants, the regulator's pole and the buffer and divider delay), takes
+the ring from the vco fit, runs the logic from reset around the model at each ratio, and gives
+the bandwidth and phase margin at the band and pump code that the logic chose. The loop bench
+compares the same model with each settling run on its 50 ps step (`step_error_pct`, the largest
+difference between the two phase-error responses as a share of the step).
+
 ### CI time
 
 CI-5, the final whole run, took 62 minutes (3702 s) of wall time on 8 cores, against the 35
@@ -163,8 +239,9 @@ CI as things stand, and will be a make target whose results are recorded. The CI
 
 ## Tools
 
-The project needs these on the PATH: `ngspice` (45), `make`, `python3` with pip, and `signoff`,
-the sign-off command of this design flow (`signoff help`). Only a last line of `SIGNOFF PASS`
+The project needs these on the PATH: `ngspice` (45), Icarus Verilog (`iverilog` and `vvp`, 13),
+`yosys` with its built-in `read_slang`, `make`, `python3` with pip, and `signoff`, the sign-off
+command of this design flow (`signoff help`). Only a last line of `SIGNOFF PASS`
 from `signoff run` is signed off; `SIGNOFF OPEN` means every failure is on the open list in
 `signoff/pending`. Python packages are pinned in `requirements.txt` and installed by the make
 targets.
@@ -173,7 +250,7 @@ Two commands do all the set-up on a fresh machine:
 
 ```
 make loop     # the closed loop at tt, with its figures
-make test     # the tests of the project's measurement code
+make test     # the tests of the measurement code and the model, then the logic's synthesis and testbenches
 ```
 
 Other targets: `make bench BENCH=vco CORNER=ss_cold` runs one bench at one corner,
@@ -185,8 +262,9 @@ Other targets: `make bench BENCH=vco CORNER=ss_cold` runs one bench at one corne
 | Path | Contents |
 |---|---|
 | `analog/` | one subcircuit a block (`mr_pfd` ... `mr_cnt`), `mr_pll` that connects them, wire scale |
-| `bench/` | block and closed-loop benches; `bench/behav/` holds the behavioural models |
-| `mallard/` | the loop, ripple, band-hold and spread benches, the oscillator fit, the waveform measurements, the CPU table and the plots |
+| `rtl/` | the control logic in SystemVerilog, its make fragment and the generator of its trim table |
+| `bench/` | block and closed-loop benches; `bench/behav/` holds the behavioural models, `bench/logic/` the reset test and the cocotb cases |
+| `mallard/` | the loop, model, logic, ripple, band-hold and spread benches, the loop model and the block measurements behind it, the oscillator fit, the waveform measurements, the CPU table and the plots |
 | `signoff/` | the sign-off configuration, the locked limits and the open list |
 | `doc/` | design review table, design notes and plots |
-| `tests/` | pytest tests of the measurement code |
+| `tests/` | pytest tests of the measurement code and the model, the logic's sequence testbench (`tests/logic/`), case figures (`tests/cases/`) and planted faults (`tests/faults/`) |

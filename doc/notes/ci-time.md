@@ -20,10 +20,10 @@ of ngspice CPU. The README gives the table by bench and corner.
 | block benches and spread | 40 | 9% |
 
 The loop bench runs were the critical path: each started at once and ended after about 58 minutes
-of wall time, three minutes before the end, because up to 17 ngspice runs shared the 8 cores.
-A run also costs more CPU when the machine is full. cycles_lag at ff_hot took 370 s in a lighter
-development run (loop-full-ff_hot) and 649 s in CI-4, and the startup bench at ff_hot 5.4 minutes
-in run su-ff against 9.5 in CI-4.
+of wall time, three minutes before the end, because up to 17 ngspice runs shared the 8 cores. A run
+also cost more CPU in CI than in lighter development runs. cycles_lag at ff_hot took 370 s in a
+lighter development run (loop-full-ff_hot) and 649 s in CI-4, and the startup bench at ff_hot 5.4
+minutes in run su-ff against 9.5 in CI-4.
 
 ## Attempts
 
@@ -63,5 +63,26 @@ no initial solution, and now reports ngspice's own reason. None of them brings 4
 
 The final whole run, CI-5, repeated CI-4 on the same circuits with every figure unchanged. It
 took 62 minutes (3702 s) and 471 minutes of ngspice CPU, 214 of them in the loop bench, which
-shows how much the CPU of the same runs moves with the machine's load.
+shows how much the CPU of the same runs moves from one whole run to the next.
 
+## Why 35 minutes is out of reach as the benches stand
+
+In one measurement CPU per run did not grow with our own concurrency. One 30 ns piece of the
+settling run at ss_cold (run speed, schematic, ngspice alone on the machine and then as 4 and 8
+copies side by side) took 48 s alone, 48 to 61 s as one of 4 and 44 to 48 s as one of 8, and the
+same deck had taken 36 s earlier in the day. So the spread between CI-4, CI-5 and the quiet runs
+comes from the host's speed at the time, not from the loop bench's jobs, and running fewer jobs at
+once would only leave cores idle.
+
+At CI-5's rates, 35 minutes on 8 cores hold 280 minutes of CPU. The loop bench (214) and the
+ripple bench's 1 MHz cases (about 68) fill that alone, and every run in them is one that a row
+needs: a settling run for each ratio at each corner, the two ten-cycle transistor runs that show
+the count and the sign of the correction, and a whole ripple period at 1 MHz for each rail. The
+settling run already steps by its own edges. Looser stepping was tried on the same 30 ns piece
+at ss_cold (run speed). A charge tolerance of 1e-17 or 1e-16 in place of 1e-18, a reltol of 2e-3,
+and gear integration at 1e-16 all aborted with "Timestep too small" between 1.7 and 27 ns, mostly
+at the reference driver. Of the mixes that ran through, 1e-17 with trtol 5 needed 28% fewer Newton
+iterations than the bench's own stepping, and trtol 10 16% fewer (it had already aborted at
+ss_cold in a whole run). Even 28% of the nine settling runs is only about 30 CPU minutes. The CI
+time therefore stays open, with CI-5's 62 minutes as its best figure, until the rest of the
+specification is built.
