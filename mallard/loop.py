@@ -282,10 +282,22 @@ def model_parameters(lock, figures, ratio, code):
         frequencies=np.asarray(lock.frequencies), divider_delay=figures.divider_delay)
 
 
-def model_agreement(setup, lock, figures, ratio, code, errors):
+def start_offset(run, setup):
+    """vd at the start of a settling run less its mean over the settled window.
+
+    The run starts at the fit's lock voltage, which lies a fraction of a millivolt from where the
+    run's own loop settles. That offset is a small frequency step on top of the phase step, so the
+    model starts the same distance from its own lock."""
+    ref = run.edges("ref", setup.vdd)
+    swing = run.vcp - run.vcn
+    settled = swing[run.time >= ref[-SETTLED_WINDOW - 1]]
+    return float(swing[0] - settled.mean())
+
+
+def model_agreement(setup, lock, figures, ratio, code, errors, offset):
     """step_error_pct of the model with this corner's parameters against a settling run's response."""
     params = model_parameters(lock, figures, ratio, code)
-    modelled = model.step_response(params, PHASE_STEP, len(errors)).error
+    modelled = model.step_response(params, PHASE_STEP, len(errors), offset).error
     error = step_error_pct(errors, modelled, PHASE_STEP)
     setup.note(f"model at ratio {ratio}: bandwidth {model.bandwidth(params) / 1e6:.2f} MHz, phase margin "
                f"{model.phase_margin(params):.1f} deg; its step response lies within {error:.2f}% of the step of "
@@ -359,7 +371,10 @@ def settling_run(setup, args, lock, ratio, figures):
     setup.note(f"run {name} holds {blocks.describe()}; it gives spe_ps, spur_dbc and the settling part of "
                f"locked at ratio {ratio}")
     settled, spe, spur, errors = judge_settling(setup, run, lock)
-    agreement = model_agreement(setup, lock, figures.result(), ratio, stimulus.icp, errors)
+    offset = start_offset(run, setup)
+    setup.note(f"{name}: vd starts {offset * 1e3:+.3f} mV from its settled value, and the model starts as far "
+               "from its own lock")
+    agreement = model_agreement(setup, lock, figures.result(), ratio, stimulus.icp, errors, offset)
     return settled, spe, spur, agreement
 
 

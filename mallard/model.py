@@ -363,12 +363,14 @@ def reference_edges(params, cycles, frequency_step=0.0):
     return params.period + np.arange(cycles) * period
 
 
-def step_response(params, phase_step, cycles):
+def step_response(params, phase_step, cycles, offset=0.0):
     """Trace from lock after a reference phase step in seconds, positive for a reference that leads.
 
     The step is taken at the first reference edge, so the phase error there is the static one plus
-    phase_step, with fb late for a positive step."""
-    return simulate(params, reference_edges(params, cycles), params.lock_vd, static_phase_error(params) + phase_step)
+    phase_step, with fb late for a positive step. offset starts the control that far from its lock
+    value, for a run that does not start exactly in lock."""
+    return simulate(params, reference_edges(params, cycles), params.lock_vd + offset,
+                    static_phase_error(params) + phase_step)
 
 
 def frequency_step(params, relative_step, cycles):

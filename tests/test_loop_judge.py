@@ -216,3 +216,19 @@ def test_model_step_response_agrees_with_itself_and_not_with_a_slower_loop():
     weaker = loop.model_parameters(lock(), Figures, 15, 0)
     slower = loop.model.step_response(weaker, loop.PHASE_STEP, 80).error
     assert loop.step_error_pct(response, slower, loop.PHASE_STEP) > 5
+
+
+def test_start_offset_is_the_start_less_the_settled_control():
+    run = make_run("settle", 40, lambda k: 1e-12, vd_slope=0.0, clock=False)
+    run.vcp = run.vcp + np.where(run.time < 5 * PERIOD, 1e-3, 0.0) / 2
+    run.vcn = run.vcn - np.where(run.time < 5 * PERIOD, 1e-3, 0.0) / 2
+    assert loop.start_offset(run, Setup(None, None, None, VDD, "tt")) == pytest.approx(1e-3)
+
+
+def test_a_start_off_lock_moves_the_response_as_a_frequency_step_would():
+    params = loop.model_parameters(lock(), Figures, 15, 8)
+    locked = loop.model.step_response(params, loop.PHASE_STEP, 300).error
+    below = loop.model.step_response(params, loop.PHASE_STEP, 300, offset=-2e-3).error
+    # a control below lock runs the ring slow, so fb falls further behind at first
+    assert below[5] > locked[5]
+    assert abs(below[-1] - locked[-1]) < 0.5e-12
