@@ -184,7 +184,10 @@ the preset and V0 time constants, the regulator's pole and the buffer and divide
 the ring from the vco fit, runs the logic from reset around the model at each ratio, and gives
 the bandwidth and phase margin at the band and pump code that the logic chose. The loop bench
 compares the same model with each settling run on its 50 ps step (`step_error_pct`, the largest
-difference between the two phase-error responses as a share of the step).
+difference between the two phase-error responses as a share of the step). A settling run starts at
+the fit's lock voltage, a fraction of a millivolt from where its own loop settles, so the model
+starts as far from its own lock. Without that the figure read up to 24% at ff_hot (runs
+loop7-ff and model-ff, schematic), because the start offset acts as a small frequency step.
 
 ### CI time
 
