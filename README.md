@@ -186,7 +186,7 @@ the bandwidth and phase margin at the band and pump code that the logic chose. T
 compares the same model with each settling run on its 50 ps step (`step_error_pct`, the largest
 difference between the two phase-error responses as a share of the step). A settling run starts at
 the fit's lock voltage, a fraction of a millivolt from where its own loop settles, so the model
-starts as far from its own lock. Without that the figure read up to 24% at ff_hot (runs
+starts as far from its own lock. Without that the figure read up to 23.5% at ff_hot (runs
 loop7-ff and model-ff, schematic), because the start offset acts as a small frequency step.
 
 ### CI time
