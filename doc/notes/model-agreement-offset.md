@@ -21,6 +21,7 @@ step, and it drifts the phase by about 2 ps a cycle at first, which the model di
 ## Fix
 
 The bench now reads the run's start offset (vd at the start less its mean over the settled
-window) and starts the model the same distance from its own lock. Recomputed from the same runs,
+window) and starts the model the same distance from its own lock. Recomputed from the same
+settling runs, with the blocks measured at each corner in runs blocks-tt, model-ss2 and model-ff,
 the figure falls to 4.2 to 4.3% at tt, 4.1 to 4.7% at ss_cold (run loop7-ss) and 1.4 to 2.9% at
 ff_hot. The settling runs themselves are unchanged.
