@@ -45,8 +45,10 @@ class Figures:
 
 # Detector
 
-# The second pair of edges is measured. The first clears whatever state the operating point left
-# in the latches, and 400 ps between them is about ten reset pulses.
+# The third pair of edges is measured. The first two clear whatever state the operating point left
+# in the latches (at ss_cold it can start with both outputs high, which takes two pairs to clear),
+# and 400 ps between pairs is about ten reset pulses.
+DETECTOR_PAIRS = 3
 DETECTOR_PERIOD = 400e-12
 DETECTOR_START = 50e-12
 DETECTOR = """
@@ -64,9 +66,10 @@ xfb1 0 vdd fbsource fbmid INVx1_ASAP7_75t_R
 xfb2 0 vdd fbmid fb INVx1_ASAP7_75t_R
 xpfd vdd 0 ref fb up upb dn dnb mr_pfd
 
-* pump at code 8 into the filter, preset off
+* pump at code 8, the detector's load, with its outputs held as below
+* The filter is left out: it does not load the detector, and with it the operating point diverged
+* at some corners once the zero resistor was a tenth of its value.
 xcp vdd 0 up upb dn dnb low low low vdd vcm en vcp vcn mr_cp
-xlf vdd 0 vcp vcn low low low low {taps} mr_lf
 
 * The floating source holds vd at 0 and the 1 uS sources define the common mode while the pump
 * is idle, as in the pump's own testbench.
@@ -111,11 +114,11 @@ def overlap(time, up, down, level, after):
 
 def detector(header, netlist, folder, vdd):
     body = DETECTOR.format(taps=TAPS, start=DETECTOR_START, width=0.5 * DETECTOR_PERIOD - 20e-12,
-                           period=DETECTOR_PERIOD, stop=DETECTOR_START + 1.5 * DETECTOR_PERIOD)
+                           period=DETECTOR_PERIOD, stop=DETECTOR_START + (DETECTOR_PAIRS - 0.5) * DETECTOR_PERIOD)
     log = spice.run(body, folder, "detector", header, netlist)
     data = spice.table(Path(folder) / "detector.txt", ["time", "v(up)", "v(dn)"])
-    second = DETECTOR_START + DETECTOR_PERIOD
-    return overlap(data["time"], data["v(up)"], data["v(dn)"], 0.5 * vdd, second), log.cpu
+    last = DETECTOR_START + (DETECTOR_PAIRS - 1) * DETECTOR_PERIOD
+    return overlap(data["time"], data["v(up)"], data["v(dn)"], 0.5 * vdd, last), log.cpu
 
 
 # Pump
