@@ -9,8 +9,9 @@ from pathlib import Path
 CORNERS = ("tt", "ss_cold", "ff_hot")
 DECK = re.compile(r"^Total analysis time \(seconds\) = ([0-9.eE+-]+)\s*$", re.M)
 COMMAND = re.compile(r"([0-9.]+) s of ngspice CPU")
-# A bench that runs no ngspice (the logic bench) prints its whole CPU as a figure.
-OWN = re.compile(r"^cpu_seconds = ([0-9.]+)\s*$", re.M)
+# A bench that runs no ngspice prints its whole CPU as a figure (the logic bench) or notes the
+# flow's (the flow bench, whose timing runs after it are not counted).
+OWN = re.compile(r"^(?:cpu_seconds = |note: flow wall [0-9.]+ s, CPU )([0-9.]+)", re.M)
 
 
 class TableError(ValueError):

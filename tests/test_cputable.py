@@ -48,3 +48,8 @@ def test_a_run_without_its_time_fails(tmp_path):
 def test_a_bench_without_ngspice_counts_its_own_cpu(tmp_path):
     write(tmp_path / "tt", "command.log", "reset_unknown = 0\nfailures = 0\ncpu_seconds = 45.0\n")
     assert run_seconds(tmp_path / "tt") == pytest.approx(45.0)
+
+
+def test_the_flow_bench_counts_the_flow_cpu_that_it_notes(tmp_path):
+    write(tmp_path / "tt", "command.log", "note: flow wall 408 s, CPU 633 s, 2 threads\nroute_violations = 0\n")
+    assert run_seconds(tmp_path / "tt") == pytest.approx(633.0)

@@ -86,3 +86,10 @@ iterations than the bench's own stepping, and trtol 10 16% fewer (it had already
 ss_cold in a whole run). Even 28% of the nine settling runs is only about 30 CPU minutes. The CI
 time therefore stays open, with CI-5's 62 minutes as its best figure, until the rest of the
 specification is built.
+
+## With the logic, the model and the flow
+
+CI-7 added the model bench at each corner, the block measurements inside the loop bench, the
+logic bench, the flow and three planted faults. It took 66 minutes (3970 s), 438 CPU minutes for
+the configuration and 28.5 for the faults, which ran after it in 6.7 minutes of wall time. The
+whole run is within the 80 minutes allowed for CI, not within the 35 aimed at.
