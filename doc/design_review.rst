@@ -29,7 +29,7 @@ in ``signoff/pending``.
        taps. Raise cal_fail when no band holds it, the end bands included.
      - Logic bench cases with the target just inside each band edge, both cal_fail cases, and the
        lock row at every corner.
-     - to come
+     - built
    * - DR2
      - V0 taken from a vdd ladder makes VP-VN follow the supply, so 1% on VDD or ground moves the ring
        by about 1.35%, against 0.2%, and the loop cannot remove an error in its own setpoint.
@@ -46,20 +46,20 @@ in ``signoff/pending``.
      - Count clk/2 in the calibration counter mr_cnt, 7 to 8 times finer, and trim the pump in
        geometric steps of at most 6%.
      - Bandwidth row at each ratio and corner, and logic bench trim cases over a 40% Kvco spread.
-     - to come
+     - built
    * - DR4
      - With the zero at fc/4 and the third pole at 4fc, the detector's sampling delay and a 200 MHz
        regulator pole leave 48° of phase margin at ss_cold.
      - high
      - Zero at fc/5 and pole at 5fc, with the sampling delay and the regulator pole in the model.
      - phase_margin and model_agreement rows.
-     - to come
+     - built
    * - DR5
      - 8.5 MHz at the open-loop crossover gives a closed-loop bandwidth of 14.4 MHz.
      - high
      - The bandwidth row means the closed-loop -3 dB bandwidth, and the crossover sits near 5.3 MHz.
      - A model unit test against an analytic second-order loop, and the bandwidth row.
-     - to come
+     - built
    * - DR6
      - With V0 fixed and VP-VN moving only a few tens of mV, the bands alone must absorb process,
        supply and temperature, and at ff_hot the plan could not reach 4.3 GHz.
@@ -82,8 +82,8 @@ in ``signoff/pending``.
      - medium
      - Preset switches drive the control nodes and the C1 nodes directly, taps are stiff only during
        calibration, and the release tap is the one nearest the lock point.
-     - cold_start row with the preset time taken from the filter bench.
-     - to come
+     - cold_start row, with the preset's time constant measured from mr_lf at each corner.
+     - built
    * - DR9
      - A whole transistor loop at 5 GHz needs about 250,000 steps a microsecond, over 30 minutes a
        corner.
@@ -107,7 +107,7 @@ in ``signoff/pending``.
      - Windows open and close on the reference's falling edge, lock is an exact count over four
        windows, and loss of lock is one count off.
      - Logic bench cases with a railed loop 0.5% off and with a reference step.
-     - to come
+     - built
    * - R1
      - A band chosen at one temperature can lose lock as the die warms or cools, because the band is
        frozen in lock. On the schematic at tt the ring slows by 13.7% from -40 to 125 °C at a fixed
@@ -226,7 +226,7 @@ in ``signoff/pending``.
      - band_hold counts at taps 3 and 4 as the band search will and keeps the band whose summed
        counts lie nearest the target's.
      - band_hold at every corner, and the logic bench's band-edge cases.
-     - to come
+     - built
    * - PR5
      - A filter resistor at a tenth of its value leaves a model built from design values unchanged,
        and dropping a hold margin from the flow only raises its slack.
@@ -234,4 +234,4 @@ in ``signoff/pending``.
      - The model takes R, C1, C2 and the preset settling from mr_lf at the corner; the flow bench
        times the routed logic against constraints it holds itself.
      - The circuit and layout faults, caught by ``signoff run``.
-     - to come
+     - built
