@@ -131,14 +131,15 @@ log.
 
 ### Control logic
 
-The control logic (`rtl/`, top `mr_ctrl`) runs on the reference clock. After reset it enables
-the analog blocks, waits 0.10 us for V0, searches the band from clk/2 counts of 32 reference cycles
-at preset taps 3 and 4 (the rule of the band_hold bench), measures the band's gain from 64-cycle
+The control logic (`rtl/`, top `mr_ctrl`) runs on the reference clock. After reset it enables the
+analog blocks, waits 0.10 us for V0, searches the band from clk/2 counts of 32 reference cycles at
+preset taps 3 and 4 (the rule of the band_hold bench), measures the band's gain from 64-cycle
 counts at taps 0 and 7, sets the pump code so that icp × Kvco / N stays constant, presets the tap
-nearest the lock point and releases the loop, 1.76 to 2.10 us after enable. Lock is an exact count
-of 64 fb edges in each of four windows that open and close on the reference's falling edge, and
-one count off sets the sticky loss-of-lock flag. The design notes of the logic are in its own
-document (Control logic, in `rtl/`).
+nearest the lock point and releases the loop, 1.76 to 2.10 us after enable in the sequence
+testbench (`make rtl-test`, RTL with a behavioural ring). Lock is an exact count of 64 fb edges in
+each of four windows that open and close on the reference's falling edge, and one count off sets
+the sticky loss-of-lock flag. The design notes of the logic are in its own document (Control logic,
+in `rtl/`).
 
 The logic bench (`python3 -m mallard.logic`) runs the reset test in Icarus and 49 cocotb cases
 that close the logic around the loop model, with the typical corner's figures typed in
