@@ -3,7 +3,7 @@ CONFIG := signoff/mallard.toml
 CORNER ?= tt
 DEPS := build/.deps
 
-.PHONY: deps test loop loop-full signoff wire2 margins bench plots clean
+.PHONY: deps test loop loop-full signoff wire2 margins budget bench plots clean
 
 include rtl/logic.mk
 
@@ -44,6 +44,11 @@ wire2: $(DEPS)
 margins: $(DEPS)
 	$(PYTHON) -m mallard.margins build/signoff/mallard build/signoff/mallard-wire2 \
 		--name1 "$(RUN)" --name2 "$(WIRE2)" > build/wire_margins.md && mv build/wire_margins.md doc/wire_margins.md
+
+# doc/jitter_budget.md and the phase-noise plot from the model bench folders of a whole run:
+# make budget RUN="name of the whole run"
+budget: $(DEPS)
+	$(PYTHON) -m mallard.jitter build/signoff/mallard --name "$(RUN)"
 
 # README plots from the last whole run and the last make loop-full:
 # make plots RUN="name of the whole run" FULL="name of the loop-full run"

@@ -1,4 +1,4 @@
-"""Model bench at one corner: the blocks measured, the logic run around the model from reset, and the loop's figures."""
+"""Model bench at one corner: the blocks measured, the logic run around the model from reset, the loop's figures and its random jitter."""
 
 import json
 import os
@@ -7,7 +7,7 @@ from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
-from mallard import blocks, cosim, logic, model, spice, vco
+from mallard import blocks, cosim, isf, jitter, logic, model, noise, spice, vco
 from mallard.decks import REFERENCE_HZ, RATIOS
 from mallard.loop import BLOCKS_BAND, JOBS, Setup
 
@@ -42,6 +42,21 @@ def corner_figures(setup, survey, figures):
         "detector": {"reset_delay_ps": figures.reset_delay * 1e12, "source": source + " (mallard.blocks)"},
         "divider": {"delay_ps": figures.divider_delay * 1e12, "source": source + " (mallard.blocks, buffer and divider)"},
     }
+
+
+def noise_sources(ring_noise, sources, params):
+    """Every source as (kind, PSD of offsets) for the loop at this ratio.
+
+    The ring's noise is measured at the ÷15 lock, and its phase noise is taken to scale with the
+    square of its frequency, as for the same timing noise per cycle."""
+    scale = (params.ratio * params.f_ref / ring_noise.frequency) ** 2
+    found = {
+        "ring, thermal": ("ring", lambda offsets: scale * ring_noise.phase_noise(offsets)["thermal"]),
+        "ring, flicker": ("ring", lambda offsets: scale * ring_noise.phase_noise(offsets)["flicker"]),
+    }
+    for name, source in sources.items():
+        found[name] = (source.kind, source.at)
+    return found
 
 
 def cold_starts(setup, path):
@@ -81,34 +96,57 @@ def main():
     path = folder / "figures.json"
     path.write_text(json.dumps(data, indent=2) + "\n")
 
-    # the logic from reset around the model, then the loop at the band and code it chose
-    starts = cold_starts(setup, path)
+    # the logic from reset around the model, beside the ring's kicks; then the other sources'
+    # noise at the pump code chosen at ÷15
+    lock = survey.locks[TUNING_RATIO * REFERENCE_HZ]
+    with ThreadPoolExecutor(1) as pool:
+        kicking = pool.submit(isf.measure, setup, lock, folder / "isf")
+        starts = cold_starts(setup, path)
+        code = starts[TUNING_RATIO].get("code")
+        if code is None:
+            raise spice.SimulationError(f"the cold start at ratio {TUNING_RATIO} chose no pump code")
+        sources = noise.measure(setup, lock, figures, code, folder / "noise")
+        ring_noise = kicking.result()
+    for line in ring_noise.lines():
+        setup.note(f"ring noise: {line}")
+    for name, source in sources.items():
+        setup.note(f"{name}: {source.detail}")
+
     loaded = cosim.load_figures(path)
     ring = cosim.make_ring(loaded)
-    results = {}
+    results, records = {}, {}
     for ratio, found in starts.items():
         band, code = found.get("band"), found.get("code")
         if band is None or code is None:
             raise spice.SimulationError(f"the cold start at ratio {ratio} released no loop")
         params = cosim.loop_parameters(loaded, ring, band, ratio, code)
-        results[ratio] = (model.bandwidth(params), model.phase_margin(params), found.get("coldstart_s"), found["run_s"])
+        shares, total = jitter.budget(params, noise_sources(ring_noise, sources, params))
+        records[ratio] = jitter.record(shares, total, params, {name: source.detail for name, source in sources.items()})
+        results[ratio] = (model.bandwidth(params), model.phase_margin(params), found.get("coldstart_s"), found["run_s"],
+                          total)
         setup.note(f"ratio {ratio}: band {band}, pump code {code}, Kvco {params.kvco / 1e9:.3f} GHz/V, "
                    f"crossover {model.crossover(params) / 1e6:.2f} MHz")
 
     print("note: bw_mhz and pm_deg come from the loop model with this corner's measured blocks at the band and "
           "pump code that the logic chose in its cold start; coldstart_us is that run's time from reset to a phase "
           "error that stays under 10 ps")
-    for bandwidth, _, _, _ in results.values():
+    for bandwidth, *_ in results.values():
         print(f"bw_mhz = {bandwidth / 1e6:.4f}")
-    for _, margin, _, _ in results.values():
+    for _, margin, *_ in results.values():
         print(f"pm_deg = {margin:.3f}")
-    for ratio, (_, _, start, length) in results.items():
+    for ratio, (_, _, start, length, _) in results.items():
         if start is None:
             # The run's length is then only a lower bound, but it fails the row as the loop would.
             setup.note(f"ratio {ratio}: the phase error did not stay under 10 ps within the cold start run, "
                        f"so coldstart_us gives the run's length, {length * 1e6:.3f} us")
             start = length
         print(f"coldstart_us = {start * 1e6:.4f}")
+    (folder / "jitter.json").write_text(json.dumps({"corner": setup.corner, "ratios": records}, indent=1) + "\n")
+    print("note: rj_ps is an estimate of random jitter from 1 to 156 MHz, from the ring's impulse sensitivity and "
+          ".noise of every block at its bias points, shaped by the loop model at the ratio's band and code; the ring "
+          "and the other blocks' noise are measured at the ÷15 lock point")
+    for *_, total in results.values():
+        print(f"rj_ps = {total:.4f}")
     setup.note(f"ngspice CPU of the bench: {spice.spent() / 60:.1f} minutes")
     return 0
 
