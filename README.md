@@ -6,7 +6,7 @@ supply. The loop filter's differential output sets both virtual rails of a three
 ring, VP through a PMOS pass device and VN through an NMOS pass device, so ground bounce is
 rejected as well as supply noise. It is pre-layout IP: hand-written SPICE simulated in ngspice,
 SystemVerilog control logic on the reference clock, and a Python loop bench and loop model. The
-model bench, which gives the model its parameters at each corner, is not built yet.
+model bench gives the model its parameters from block benches at each corner.
 
 ```
  ref ─► PFD ─► CP (4b trim, CMFB) ─► split diff RC filter ─► vcp/vcn ─► regulator ─► VP/VN
