@@ -97,8 +97,8 @@ in ``signoff/pending``.
        of CI on 8 cores.
      - medium
      - A CPU budget for each bench and the split loop.
-     - The CI wall time, recorded with each landing's results, and the README's CPU table. CI-5
-       took 62 minutes on 8 cores and 471 minutes of ngspice CPU, 214 of them in the loop bench.
+     - The CI wall time, recorded with each landing's results, and the README's CPU table. CI-8
+       took 54 minutes on 8 cores and 299 minutes of ngspice CPU, 114 of them in the loop bench.
      - built, not met
    * - DR11
      - With a lock detector of one count and windows free against fb, a loop railed 0.86% off counts
@@ -152,8 +152,11 @@ in ``signoff/pending``.
      - high
      - Each side dumps into its own node, held at that side's output by a follower.
      - The charge bench at vd of -0.2, 0 and +0.2 V and codes 0 and 15 at every corner, within
-       ±16 ps to leave room for 3 sigma of mismatch (charge_balance).
-     - built
+       ±16 ps to leave room for 3 sigma of mismatch (charge_balance), and the mismatch bench at the
+       same controls over 16 seeds (mismatch_phase_error). In CI-8 four seeds fall outside ±40 ps,
+       two because a follower loses its dump (see the note on the pump's dump followers under
+       mismatch).
+     - built, not met
    * - AR3
      - The divider's ÷16 and ÷14 feedback is a twisted ring, so from 10100000 at ÷16 fb gave three
        edges every 16 clocks for ever, and ÷15 locks up too.
@@ -201,9 +204,9 @@ in ``signoff/pending``.
      - high
      - A measured table of CPU minutes per bench and corner, with a projection, decides what runs
        in CI. No single run over about 18 minutes.
-     - The README's table and projection. No ngspice run takes more than 13.2 minutes of CPU, but
-       each loop bench run took 56 to 59 minutes of wall time in CI-5, and the projection puts the
-       doubled-wire configuration outside CI.
+     - The README's table. CI-8 took 54 minutes on 8 cores with every part of the specification,
+       and the doubled-wire configuration, which needs about as much again, runs outside CI as
+       ``make wire2`` (run W2-1).
      - built, not met
    * - PR2
      - A V0 slope or a wider control range put VP within 17 to 39 mV of the supply at ss, 125 °C and

@@ -9,6 +9,8 @@ from pathlib import Path
 CORNERS = ("tt", "ss_cold", "ff_hot")
 DECK = re.compile(r"^Total analysis time \(seconds\) = ([0-9.eE+-]+)\s*$", re.M)
 COMMAND = re.compile(r"([0-9.]+) s of ngspice CPU")
+# A bench's own total, where it notes one, holds runs that it notes no time for.
+TOTAL = re.compile(r"^note: ngspice CPU(?: of the bench:)? ([0-9.]+) min", re.M)
 # A bench that runs no ngspice prints its whole CPU as a figure (the logic bench) or notes the
 # flow's (the flow bench, whose timing runs after it are not counted).
 OWN = re.compile(r"^(?:cpu_seconds = |note: flow wall [0-9.]+ s, CPU )([0-9.]+)", re.M)
@@ -29,6 +31,11 @@ def run_seconds(folder):
         return float(found[0])
     if command.exists():
         text = command.read_text(errors="replace")
+        total = TOTAL.findall(text)
+        if len(total) > 1:
+            raise TableError(f"{command} notes {len(total)} totals of ngspice CPU, not one")
+        if total:
+            return 60 * float(total[0])
         found = COMMAND.findall(text) or OWN.findall(text)
         if not found:
             raise TableError(f"{command} notes no ngspice CPU and prints no cpu_seconds")

@@ -53,3 +53,13 @@ def test_a_bench_without_ngspice_counts_its_own_cpu(tmp_path):
 def test_the_flow_bench_counts_the_flow_cpu_that_it_notes(tmp_path):
     write(tmp_path / "tt", "command.log", "note: flow wall 408 s, CPU 633 s, 2 threads\nroute_violations = 0\n")
     assert run_seconds(tmp_path / "tt") == pytest.approx(633.0)
+
+
+def test_a_bench_total_stands_for_its_runs(tmp_path):
+    write(tmp_path / "tt", "command.log", "note: run a in 90 s of ngspice CPU\nnote: ngspice CPU of the bench: 2.5 minutes\n")
+    assert run_seconds(tmp_path / "tt") == pytest.approx(150.0)
+    write(tmp_path / "ss_cold", "command.log", "note: ngspice CPU 29.6 min, 4.2 min of it in the buffer runs\n")
+    assert run_seconds(tmp_path / "ss_cold") == pytest.approx(1776.0)
+    write(tmp_path / "ff_hot", "command.log", "note: ngspice CPU of the bench: 1 minutes\nnote: ngspice CPU 2 min\n")
+    with pytest.raises(TableError):
+        run_seconds(tmp_path / "ff_hot")

@@ -19,73 +19,58 @@ model bench gives the model its parameters from block benches at each corner.
 
 ## Results
 
-Every figure below comes from the schematic (no layout is drawn yet). They were made by one
-whole sign-off run, `bash .ci/run` on a clean clone on 2026-12-21 (run "CI-7"), except where a row
-names another run. Every figure that CI-4 and CI-5 also gave came out unchanged. The range rows run
-at -40 and 125 °C at every corner, and the table gives the worse of the two. The loop figures come
+Every figure below comes from the schematic (no layout is drawn yet) or from the loop model with
+blocks measured on the schematic. They were made by one whole sign-off run, `bash .ci/run` on a
+clean clone on 2026-12-21 (run "CI-8", commit bee1bb6), except where a row names another run.
+Every figure that CI-7 also gave came out exactly as in CI-7. The wire-2 column is the worst corner
+of run W2-1 of the doubled-wire configuration (see "Doubled wire loads"), and
+`doc/wire_margins.md` gives every row at every corner at both wire loads. The range rows run at
+-40 and 125 °C at every corner, and the table gives the worse of the two. The loop figures come
 from the loop bench at each corner: a settling run at each of the ratios 14, 15 and 16, whose ring,
 buffer, divider and counter are one model fitted at that corner, and two transistor runs at ÷15
 that hold every block as transistors for ten reference cycles (see "Loop bench" below). The model
 figures come from the loop model with the blocks measured at each corner (see "Loop model"), and
 the logic figures from the logic bench and the flow, which have no process corner.
 
-| Row | Limit | tt | ss_cold | ff_hot |
-|---|---|---|---|---|
-| Lowest band, lowest frequency (GHz) | at most 4.3 | 3.532 | 3.251 | 3.820 |
-| Highest band, highest frequency (GHz) | at least 5.2 | 6.385 | 5.859 | 6.919 |
-| Overlap of adjacent bands (%) | at least 3 | 10.2 | 11.7 | 8.4 |
-| Ring frequency change, 1% ripple on VDD, worst of DC, 1 and 10 MHz (%) | at most 0.2 | 0.075 | 0.098 | 0.060 |
-| Ring frequency change, 1% ripple on ground, worst of DC, 1 and 10 MHz (%) | at most 0.2 | 0.123 | 0.100 | 0.084 |
-| Lock, ratios 14, 15 and 16 | 1 | 1 | 1 | 1 |
-| Static phase error, worst ratio (ps) | -40 to 40 | -2.72 | -3.28 | -1.78 |
-| Reference spur, worst ratio (dBc) | at most -32 | -104.5 | -105.5 | -114.5 |
-| Supply power in lock (mW) | at most 12 | 0.766 | | |
-| Model against the settling run on a 50 ps step, worst ratio (%) | at most 20 | 5.6 | 6.5 | 3.8 |
-| Loop bandwidth after trim, ratios 14 to 16 (MHz) | 6 to 12 | 7.16 to 7.69 | 7.80 to 7.85 | 8.60 to 8.80 |
-| Phase margin after trim, worst ratio (deg) | at least 50 | 62.7 | 61.0 | 60.4 |
-| Cold start to under 10 ps, worst ratio (us) | at most 3 | 2.13 | 2.56 | 2.04 |
-| Failed checks of the logic bench, 49 cases | 0 | 0 | | |
-| Outputs unknown after reset | 0 | 0 | | |
-| Setup slack of the routed logic, slow and fast (ns) | at least 0 | 1.094, 1.304 | | |
-| Hold slack of the routed logic, slow and fast (ns) | at least 0 | 0.072, 0.009 | | |
-| Router violations | 0 | 0 | | |
+| Row | Limit | tt | ss_cold | ff_hot | Wire 2 |
+|---|---|---|---|---|---|
+| Lowest band, lowest frequency (GHz) | at most 4.3 | 3.532 | 3.251 | 3.820 | 3.800 |
+| Highest band, highest frequency (GHz) | at least 5.2 | 6.385 | 5.859 | 6.919 | 5.697 |
+| Overlap of adjacent bands (%) | at least 3 | 10.2 | 11.7 | 8.4 | 8.8 |
+| Ring frequency change, 1% ripple on VDD, worst of DC, 1 and 10 MHz (%) | at most 0.2 | 0.075 | 0.098 | 0.060 | 0.108 |
+| Ring frequency change, 1% ripple on ground, worst of DC, 1 and 10 MHz (%) | at most 0.2 | 0.123 | 0.100 | 0.084 | 0.128 |
+| Lock, ratios 14, 15 and 16 | 1 | 1 | 1 | 1 | 1 |
+| Static phase error, worst ratio (ps) | -40 to 40 | -2.72 | -3.28 | -1.78 | -3.05 |
+| Reference spur, worst ratio (dBc) | at most -32 | -104.5 | -105.5 | -114.5 | -103.8 |
+| Supply power in lock (mW) | at most 12 | 0.766 | | | 0.780 |
+| Model against the settling run on a 50 ps step, worst ratio (%) | at most 20 | 5.6 | 6.5 | 3.8 | 5.7 |
+| Loop bandwidth after trim, ratios 14 to 16 (MHz) | 6 to 12 | 7.16 to 7.69 | 7.80 to 7.85 | 8.60 to 8.80 | 7.51 to 8.78 |
+| Phase margin after trim, worst ratio (deg) | at least 50 | 62.7 | 61.0 | 60.4 | 60.4 |
+| Cold start to under 10 ps, worst ratio (us) | at most 3 | 2.13 | 2.56 | 2.04 | 2.59 |
+| Random jitter, 1 to 156 MHz, worst ratio, an estimate (ps rms) | at most 5 | 6.32, not met | 6.89, not met | 6.47, not met | not run |
+| Static phase error over 16 mismatch seeds, vd = -0.2 to 0.2 V (ps) | -40 to 40 | -57.0 to +167.7, not met | | | not run |
+| Output duty cycle over 16 mismatch seeds, stretch (%) | 48 to 52 | 47.18 to 52.57, not met | | | not run |
+| Failed checks of the logic bench, 49 cases | 0 | 0 | | | 0 |
+| Outputs unknown after reset | 0 | 0 | | | 0 |
+| Setup slack of the routed logic, slow and fast (ns) | at least 0 | 1.094, 1.304 | | | same |
+| Hold slack of the routed logic, slow and fast (ns) | at least 0 | 0.072, 0.009 | | | same |
+| Router violations | 0 | 0 | | | 0 |
 
 At every corner the transistor runs counted exactly 15 ring cycles in each fb period, and the
-control moved further up with fb 50 ps late than with fb 50 ps early, which is the right sign. The
-random jitter and mismatch rows are not measured, because the ISF and .noise estimate and the
-mismatch bench are not built yet. They stand in `signoff/pending` with every other open item.
+control moved further up with fb 50 ps late than with fb 50 ps early, which is the right sign.
+Random jitter misses at every corner, mostly from the regulator and V0 (see "Random jitter"), and
+the mismatch bench finds four seeds outside ±40 ps (see "Mismatch"). Both stand in
+`signoff/pending` with every other open item.
 
-Each of the three planted faults is caught by the sign-off run (CI-7): the band search keeping the
+Each of the four planted faults is caught by the sign-off run (CI-8): the band search keeping the
 farther band fails 52 checks of the logic bench, the filter's zero resistors at a tenth of their
-value drop the phase margin to 7.0° at tt, 11.5° at ss_cold and 9.2° at ff_hot, and a hold
-uncertainty written in ns in the flow's own constraints leaves the routed logic with -0.024 and
--0.040 ns of hold slack at the slow and fast corners.
+value drop the phase margin to 6.95° to 11.5° over the corners, the detector's reset delay built
+from the plain inverter in place of the long-channel one brings the reset delay down to 10.3 to
+16.5 ps against 25, and a hold uncertainty written in ns in the flow's own constraints leaves the
+routed logic with -0.024 and -0.040 ns of hold slack at the slow and fast corners.
 
-The project's own rows hold the fixes of the design review (see `doc/design_review.rst`):
-
-| Row | Limit | tt | ss_cold | ff_hot |
-|---|---|---|---|---|
-| Headroom, smaller of vdd - VP and VN at vd = ±0.2 V, -40 and 125 °C (mV) | at least 80 | 113.2 | 116.3 | 111.9 |
-| Ripple at ss, 125 °C and vd = +0.2 V, VDD, DC and 10 MHz (%) | at most 0.2 | | 0.183 | |
-| Ripple at ss, 125 °C and vd = +0.2 V, ground, DC and 10 MHz (%) | at most 0.2 | | 0.218, not met | |
-| Band hold from one end of -40 to 125 °C to the other, share of a band's span | at least 0 | 0.231 | 0.350 | 0.307 |
-| Three sigma of ring frequency from VP-VN mismatch (%) | at most 11 | 101, not met | | |
-| Start-up of V0 and ring from discharged nodes | 1 | 1 | 1 | 1 |
-| V0 settling after enable (ns) | at most 100 | 43.7 | 58.7 | 22.9 |
-| V0 coupling from either rail, DC to 10 MHz (V/V) | at most 0.05 | 0.0008 | 0.0007 | 0.0021 |
-| Detector reset delay, -40 and 125 °C (ps) | at least 25 | 33.2 | 41.4 | 27.6 |
-| Narrower detector pulse, -40 and 125 °C (ps) | at least 25 | 43.9 | 54.6 | 36.5 |
-| Static phase error from detector and pump charge, vd = -0.2 to 0.2 V, codes 0 and 15 (ps) | -16 to 16 | ±3.39 | ±3.31 | ±3.87 |
-| Largest pump trim step (%) | at most 6 | 5.97 | 5.98 | 5.96 |
-| Pump current, code 15 over code 0 | at least 2.4 | 2.385, not met | 2.389, not met | 2.378, not met |
-| Pump output common mode error (mV) | at most 10 | 3.5 | 4.2 | 1.5 |
-| Pump common-mode step overshoot, code 15 (%) | at most 10 | 1.8 | 1.6 | 1.2 |
-| Divider recovery from the slowest state, each ratio, 12.5 GHz (clocks) | at most 16 | 10 | 10 | 10 |
-| Divider period error (clocks) | at most 0.05 | 0.006 | 0.006 | 0.005 |
-| Buffer duty cycle at 4.375 and 5.0 GHz, -40 and 125 °C (%) | 49 to 51 | 49.6 to 50.2 | 49.2 to 50.4 | 49.6 to 50.2 |
-| Buffer slowest 20 to 80% edge (ps) | at most 15 | 11.0 | 13.3 | 9.3 |
-| Counter errors, reset and unsettled bits | 0 | 0 | 0 | 0 |
-| Filter preset settling (ns) | at most 50 | 26.3 | 41.1 | 16.7 |
+The project's own rows hold the fixes of the design review (see `doc/design_review.rst`). Their
+figures, with the wire-2 column, are in the datasheet (`doc/datasheet.md`).
 
 Band hold chooses its band as the band search will: it counts clk/2 over 32 reference cycles at
 preset taps 3 and 4 (vd = -28.6 and +28.6 mV), keeps the band whose two counts sum nearest 32 N,
@@ -146,51 +131,7 @@ that close the logic around the loop model, with the typical corner's figures ty
 `tests/cases/logic_tt.json` from recorded runs. The model bench runs the three cold-start cases
 again at each corner with figures that it measures there.
 
-Addresses not listed read as 0 and ignore writes.
-
-| Address | Name | Bits | Access | Reset | Meaning |
-|---|---|---|---|---|---|
-| 0x0 | control | 0 | RW | 1 | enable the sequence (0 returns to idle with `en` low) |
-| | | 1 | W | | recalibrate: restart at the band search, clear `lol` (self-clearing, reads 0) |
-| | | 2 | RW | 0 | auto recalibrate on loss of lock |
-| | | 3 | W | | clear `lol` (self-clearing, reads 0) |
-| 0x1 | ratio | 1:0 | RW | 1 | `nsel`, 0 for ÷14, 1 for ÷15, 2 for ÷16 (a write of 3 is kept as 2) |
-| 0x2 | band override | 7 | RW | 0 | drive `band` from bits 2:0 and skip the band search |
-| | | 2:0 | RW | 0 | band |
-| 0x3 | icp override | 7 | RW | 0 | drive `icp` from bits 3:0 and skip the trim |
-| | | 3:0 | RW | 8 | pump code |
-| 0x4 | preset override | 7 | RW | 0 | after calibration, hold the preset at the tap in bits 2:0 instead of releasing |
-| | | 2:0 | RW | 0 | tap |
-| 0x5 | status | 0 | R | 0 | `locked` |
-| | | 1 | R | 0 | `lol` |
-| | | 2 | R | 0 | `cal_fail` |
-| | | 3 | R | 0 | `trim_limit` |
-| | | 7:4 | R | 0 | sequencer state |
-| 0x6 | trim | 6:4 | R | 0 | band in use |
-| | | 3:0 | R | 8 | pump code in use |
-| 0x7 | gain | 7:0 | R | 0 | D, bits 7:0 |
-| 0x8 | gain high | 1:0 | R | 0 | D, bits 9:8 |
-| | | 7:5 | R | 0 | release tap |
-| 0x9 | fb count | 7:0 | R | 0 | fb edges in the last lock window |
-
-The sequencer states in the status register are:
-
-| Code | State | Outputs |
-|---|---|---|
-| 0 | idle | `en`, `preset` and `rstb` low |
-| 1 | bias | `en` high, preset at tap 3 |
-| 2 | band search | count windows at taps 3 and 4 |
-| 3, 4 | Kvco | count windows at taps 0 and 7 |
-| 5 | trim | preset at tap 7 |
-| 6 | place | preset at the release tap |
-| 7 | run | `preset` low, `rstb` high, lock detector on |
-| 8 | hold | preset override tap, `rstb` high, lock detector off |
-| 9 | fail | `cal_fail`, preset at the end tap (or the override tap), `rstb` low |
-
-The band and icp overrides act on the outputs at once. The preset override only takes over once
-calibration has finished, so that the counts are still taken at the sequencer's own taps. Setting
-it in run moves to hold, and clearing it in hold releases the loop again. A ratio change takes
-effect at the next calibration, so it should be followed by a recalibrate.
+The pins, modes and register map are in the datasheet (`doc/datasheet.md`).
 
 ### Loop model
 
@@ -214,62 +155,112 @@ Nothing analog is drawn, so the layout's effect is bounded by a second configura
 `wire2/mallard-wire2.toml`, which runs every bench and row of `signoff/mallard.toml` with every wire
 load of the netlists doubled (`analog/wire2.toml` in place of `analog/wire1.toml`). The vco bench
 prints the wire scale it ran with. CI does not run it, because both configurations together would
-take about twice CI-7's time (see below), past the time that CI allows. It runs whole as
-`make wire2`, and `make margins` then writes `doc/wire_margins.md` from the two runs' reports, each
-row's figure and margin at both wire loads at every corner. It has not been run whole yet, so the
-margin report and the wire-2 column of the results are still open (`signoff/pending`).
+take about twice CI's time, past the 80 minutes that CI allows. It runs whole as `make wire2` at
+each landing that changes a circuit, and `make margins` then writes `doc/wire_margins.md` from the
+two runs' reports, each row's figure and margin at both wire loads at every corner.
+
+Run W2-1 (`make wire2` on commit 0c09382, 2026-12-21, 68 minutes on a shared machine) holds the
+circuits of CI-8. Every row met at wire 1 is met at wire 2. The largest moves are the top of band
+7, down by 0.16 GHz (5.697 GHz at ss_cold against 5.2), the reference spur at ff_hot, up by 3.6 dB
+to -110.9 dBc, and the detector's reset delay, up by 5 to 11 ps. The ground ripple at the
+headroom's worst point goes from 0.218 to 0.224%. W2-1 was made before the model bench printed
+rj_ps and before the mismatch bench was built, so those rows stand open under `mallard-wire2`
+with the rows that miss at both wire loads. Its verdict reads FAIL, because no row of the open
+list named `mallard-wire2` when it ran. Its five failures are exactly the five rows listed under
+that name since.
+
+### Random jitter
+
+The model bench estimates random jitter at every corner and ratio (`rj_ps`). ngspice's devices
+are silent in transient, so the estimate comes from simulated sensitivities and device noise.
+The ring's impulse sensitivity function is read from 24 alternating charge kicks of 1 fC on each
+ring node in one transient (`mallard/isf.py`), and its device noise from `.noise` on one stage
+biased at 16 points of its cycle. The regulator and V0, the filter resistors, the pump (weighted
+by its on-time in the reset overlap), the reference path with detector and divider, and the
+output buffer each run `.noise` at their own bias points (`mallard/noise.py`). Each source is
+shaped by the loop model's transfer at the band and pump code that the logic chose, and integrated
+from 1 to 156 MHz (`mallard/jitter.py`). `make budget RUN=name` writes `doc/jitter_budget.md` and
+the plot of phase noise by source from a whole run's model bench folders.
+
+In CI-8 the estimate is 6.14 to 6.89 ps over the corners and ratios, against 5 ps, worst at
+ss_cold and ÷16. The regulator and V0 give 6.47 ps of that worst case, the ring's own devices 2.26 ps
+(thermal) and 0.36 ps (flicker), the filter resistors 0.63 ps, and the pump, the reference path with
+detector and divider, and the buffer 0.13, 0.11 and 0.08 ps (`doc/jitter_budget.md`). The regulator
+and V0 put 8 to 21 nV/rtHz on VP-VN from 1 to 10 MHz, where the plan allows 4 nV/rtHz, and the ring
+takes VP-VN at its raw gain of about 25 GHz/V, twelve times the loop's Kvco from vd. The loop's
+crossover near 4.6 MHz corrects little of it above 3 MHz. The note on random jitter and the
+regulator's noise gives the cause and the fixes measured on copies of the noise deck (a larger
+Cnb in mr_bias, a quieter sense divider in mr_reg). They change circuits and are not made yet.
+
+The ring's impulse sensitivity is linear in the kick's size: kicks of 0.5 fC gave the same rms ISF
+as kicks of 1 fC within 0.3% (runs isf-tt4 and isf-lin-tt, schematic). The estimate leaves out the
+ring's own noise reaching VP-VN through the regulator and the gate-current noise of the next stage.
+
+### Mismatch
+
+The mismatch bench (`python3 -m mallard.mismatch`) gives every transistor of mr_pfd, mr_cp, mr_lf
+and mr_buf its own threshold offset of 15 mV sigma, seeds 1 to 16, at tt. It reads the static phase
+error from the charge bench's circuit at code 0 (the least current against the same offsets) and
+vd of -0.2, 0 and +0.2 V, and the duty cycle of the buffer at the ÷15 lock point.
+
+In CI-8 twelve of the sixteen seeds stay within -27.6 and +24.7 ps, about 10 ps rms at each vd,
+and seeds 4, 5, 8 and 16 fall outside ±40 ps, up to +167.7 ps (seed 4, vd = +0.2 V). At seeds 5
+and 16 a dump follower of mr_cp loses its dump, because its tail carries half the pump current
+against the difference between the p and n sources of its side. Seeds 4 and 8 start from an
+operating point with up and dn both low, so the pump's common-mode loop is open and its p sources
+nearly off, and the pump has not settled within the 10 ns run. Three attempts at the followers
+are recorded in the note on the pump's dump followers under mismatch. The chosen one (tails at
+twice the source current in four units) brings every seed within -12.3 and +31.8 ps on a copy of
+the project at 57 uW more pump power at code 15, but it is not in mr_cp yet, and the bench must
+start each case with the detector in reset before seeds 4 and 8 can be trusted. The duty cycle
+spreads 1.0% rms, and seeds 6 and 16 fall outside the stretch row's 48 to 52% (note on the
+buffer's duty cycle under mismatch).
 
 ### CI time
 
-CI-7, the final whole run, took 66 minutes of wall time on 8 cores, against the 35 minutes
-aimed at and the 80 allowed with both configurations. The table gives the CPU minutes of every
-bench and corner in CI-7, generated by `python3 -m mallard.cputable` from the run's logs: ngspice's
-own CPU for the analog benches, the flow's CPU as its bench notes it, and the logic bench's whole
-CPU. The three planted faults then took 6.7 more minutes of wall time and 28.5 CPU
-minutes (the model bench again at each corner, the flow and the logic bench). CPU per run moves
-between whole runs, by up to about twice for the same runs (note on CI time), so the table reads
-high against a quiet machine.
+CI-8, the final whole run, took 54 minutes (3233 s) of wall time on 8 cores, against the 35
+minutes aimed at and the 80 allowed. CI-7, with less to run, took 66 minutes on the same kind of
+machine, so wall time moves with the machine by about as much as the new benches added. The table
+gives the CPU minutes of every bench and corner in CI-8, generated by `python3 -m mallard.cputable`
+from the run's logs: ngspice's own CPU for the analog benches (a command bench's own total where it
+notes one), the flow's CPU as its bench notes it, and the logic bench's whole CPU. The four
+planted faults then took 8.1 more minutes of wall time (the model bench again at each corner, the
+detector bench, the flow and the logic bench). Two helper jobs of one or two cores ran on the
+machine during CI-8, and CPU per run moves between whole runs by up to about twice for the same
+runs (note on CI time).
 
 | Bench | tt | ss_cold | ff_hot | All |
 |---|---|---|---|---|
-| loop | 65.5 | 68.2 | 62.5 | 196.3 |
-| ripple | 28.5 | 35.8 | 29.6 | 93.9 |
-| vco | 10.9 | 10.4 | 11.5 | 32.9 |
-| band_hold | 9.8 | 9.2 | 9.6 | 28.5 |
-| model | 7.1 | 7.5 | 7.1 | 21.7 |
-| startup | 6.6 | 6.1 | 4.2 | 16.9 |
-| flow | 10.9 |  |  | 10.9 |
-| lf | 3.3 | 3.5 | 3.4 | 10.2 |
-| buf | 1.9 | 1.7 | 2.0 | 5.6 |
-| cnt | 1.8 | 1.6 | 1.5 | 5.0 |
-| spread | 4.6 |  |  | 4.6 |
-| pfd | 1.0 | 1.0 | 0.9 | 2.9 |
-| charge | 0.9 | 0.8 | 0.8 | 2.6 |
-| pump | 0.6 | 1.1 | 0.8 | 2.5 |
-| div | 0.4 | 0.5 | 0.5 | 1.4 |
-| bias | 0.5 | 0.4 | 0.3 | 1.2 |
-| logic | 0.9 |  |  | 0.9 |
-| all | 155.3 | 148.0 | 134.7 | 438.0 |
+| loop | 38.2 | 39.4 | 36.2 | 113.8 |
+| ripple | 15.5 | 19.8 | 16.1 | 51.4 |
+| mismatch | 29.6 |  |  | 29.6 |
+| model | 8.8 | 9.6 | 8.5 | 26.9 |
+| vco | 7.3 | 6.8 | 7.4 | 21.4 |
+| band_hold | 5.8 | 5.5 | 5.8 | 17.1 |
+| startup | 3.5 | 3.4 | 2.9 | 9.8 |
+| flow | 7.1 |  |  | 7.1 |
+| lf | 1.7 | 1.7 | 1.6 | 5.0 |
+| buf | 1.2 | 1.3 | 1.2 | 3.7 |
+| pfd | 1.0 | 0.8 | 0.9 | 2.7 |
+| cnt | 0.9 | 0.9 | 0.9 | 2.7 |
+| spread | 2.5 |  |  | 2.5 |
+| pump | 0.6 | 0.7 | 0.5 | 1.8 |
+| charge | 0.5 | 0.5 | 0.7 | 1.7 |
+| div | 0.3 | 0.3 | 0.3 | 0.8 |
+| bias | 0.2 | 0.3 | 0.3 | 0.8 |
+| logic | 0.5 |  |  | 0.5 |
+| all | 125.2 | 91.1 | 83.2 | 299.4 |
 
-The longest single ngspice runs are the ripple bench's 1 MHz cases (up to 11.0 minutes a rail)
-and the loop bench's settling and transistor runs (up to 10.3 minutes). Within the loop bench, the
-settling runs take 28 to 32 minutes of CPU a corner, the transistor runs 23 to 24, the vco fit
-about 8.3 and the block measurements for the model 3 to 4.
+The longest single runs are the loop bench's settling and transistor runs and the ripple bench's
+1 MHz cases. The mismatch bench, new in CI-8, takes 29.6 minutes of CPU at tt, three times what was
+projected. Its 48 detector and pump cases take 25.4 minutes of that and its 16 buffer runs 4.2, and
+it runs its seeds two at a time beside the loop bench. The ISF and `.noise`
+runs add about 4 minutes a corner to the model bench.
 
-The projection below adds what is still to come, at CI-7's rates. The figures for parts that do
-not exist yet are estimates from their planned runs, not measurements.
-
-| Part still to come | Runs | CPU minutes, estimated |
-|---|---|---|
-| ISF of the ring and .noise of regulator, references and pump, in the model bench | 3 corners | 30 |
-| Mismatch bench of detector, pump and buffer over 16 seeds | 16 at tt | 30 |
-| Second circuit fault, on a short bench | 3 corners | 5 |
-| One configuration in all, with its faults | | about 530 |
-| Doubled-wire configuration, everything but the faults again | | about 500 |
-
-One configuration then needs about 73 minutes of wall time on 8 cores, and both together about
-twice that, past the 80 minutes allowed. The doubled-wire configuration therefore
-stays outside CI as `make wire2`. The 35 minutes aimed at stay open in `signoff/pending`.
+Everything of the specification now runs in CI. The doubled-wire configuration needs about as
+much again (run W2-1 took 68 minutes on a shared machine), so both together would take about twice
+CI-8's time, past the 80 minutes allowed. It therefore stays outside CI as `make wire2`, run at each
+landing that changes a circuit. The 35 minutes aimed at stay open in `signoff/pending`.
 
 ## Tools
 
@@ -298,7 +289,8 @@ Other targets: `make bench BENCH=vco CORNER=ss_cold` runs one bench at one corne
 | `analog/` | one subcircuit a block (`mr_pfd` ... `mr_cnt`), `mr_pll` that connects them, wire scale |
 | `rtl/` | the control logic in SystemVerilog, its make fragment and the generator of its trim table |
 | `bench/` | block and closed-loop benches; `bench/behav/` holds the behavioural models, `bench/logic/` the reset test and the cocotb cases |
-| `mallard/` | the loop, model, logic, ripple, band-hold and spread benches, the loop model and the block measurements behind it, the oscillator fit, the waveform measurements, the CPU table and the plots |
+| `mallard/` | the loop, model, logic, ripple, band-hold, spread and mismatch benches, the loop model and the block measurements behind it, the ring's ISF, the blocks' noise and the jitter estimate, the oscillator fit, the waveform measurements, the CPU table, the margin report and the plots |
 | `signoff/` | the sign-off configuration, the locked limits and the open list |
-| `doc/` | design review table, design notes and plots |
+| `wire2/` | the doubled-wire configuration, run by `make wire2` |
+| `doc/` | datasheet, jitter budget, margins at doubled wire load, crossings, design review table, design notes and plots |
 | `tests/` | pytest tests of the measurement code and the model, the logic's sequence testbench (`tests/logic/`), case figures (`tests/cases/`) and planted faults (`tests/faults/`) |

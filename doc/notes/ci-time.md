@@ -93,3 +93,12 @@ CI-7 added the model bench at each corner, the block measurements inside the loo
 logic bench, the flow and three planted faults. It took 66 minutes (3970 s), 438 CPU minutes for
 the configuration and 28.5 for the faults, which ran after it in 6.7 minutes of wall time. The
 whole run is within the 80 minutes allowed for CI, not within the 35 aimed at.
+
+## With jitter, mismatch and the fourth fault
+
+CI-8 added the ring's kicks and the blocks' `.noise` to the model bench at each corner, the
+mismatch bench at tt and the detector fault. It took 54 minutes (3233 s), 299 CPU minutes for the
+configuration, and 8.1 minutes of wall time for the four faults. The same runs that CI-7 made took
+about a third less CPU on this machine (the loop bench 114 minutes against 196), so the host's
+speed again moved the wall time more than the new benches did. The mismatch bench took 29.6 CPU
+minutes against the 10 projected, and is the third largest after the loop and ripple benches.

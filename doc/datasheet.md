@@ -1,0 +1,189 @@
+# mallard-ring datasheet
+
+Mallard-ring is an integer-N ring PLL that makes the half-rate transmit clock of a forwarded-clock
+die-to-die PHY, 4.375, 4.6875 or 5.0 GHz from a 312.5 MHz reference, on ASAP7 at 0.7 V. Its ring
+is tuned through its supply: the loop filter's differential output sets both virtual rails of a
+three-stage inverter ring, VP through a PMOS pass device and VN through an NMOS pass device, so
+ground bounce is rejected as well as supply noise. A 3-bit bank of switched capacitors picks the
+band, and control logic on the reference clock calibrates band and pump current after reset and
+watches lock.
+
+The IP is pre-layout. Every analog block is a hand-written SPICE subcircuit simulated in ngspice,
+the control logic is synthesisable SystemVerilog, and the loop model is Python. Nothing analog is
+drawn, so the doubled-wire configuration stands in for layout parasitics. The logic alone has been
+placed and routed, by the stock ASAP7 flow.
+
+```
+ ref ─► PFD ─► CP (4b trim, CMFB) ─► split diff RC filter ─► vcp/vcn ─► regulator ─► VP/VN
+         ▲                            ▲ preset taps psel[2:0]                        │
+         │ fb                         │                                              ▼
+         └── TSPC divider ÷14/15/16 ◄── buffer ◄─────────── ring (3 stages, 3b cap bands)
+                        ▲                 │
+  control logic ◄── cal counter (clk/2) ◄─┘    logic sets band, icp, psel, preset, nsel, win
+```
+
+## Pins
+
+The analog macro is `mr_pll` (`analog/mr_pll.sp`) and the logic is `mr_ctrl` (`rtl/`). They
+connect by name, except the logic's `cnt` bus, which takes the counter's `cnt0` to `cnt9`.
+
+| Pin | Block | Direction | Function |
+|---|---|---|---|
+| vdd, vss | mr_pll | supply | 0.7 V ±5% and ground |
+| ref | mr_pll | in | 312.5 MHz reference, full swing |
+| clkp, clkn | mr_pll | out | differential output clock at N × 312.5 MHz, full swing |
+| fb | mr_pll | out | divided clock, to the logic |
+| en | mr_pll | in | enables references, pump and regulator |
+| rstb | mr_pll | in | low holds the divider and counter in reset |
+| band0 to band2 | mr_pll | in | ring band, 0 lowest |
+| icp0 to icp3 | mr_pll | in | pump trim code, steps of about 6% |
+| preset, psel0 to psel2 | mr_pll | in | drives the filter to one of eight ladder taps while high |
+| nsel0, nsel1 | mr_pll | in | ratio, 0 for ÷14, 1 for ÷15, 2 for ÷16 |
+| win, cnt0 to cnt9 | mr_pll | in, out | calibration counter of clk/2, counting while win is high |
+| ref_clk, rst_n | mr_ctrl | in | the reference and an asynchronous active-low reset |
+| reg_we, reg_addr[3:0], reg_wdata[7:0], reg_rdata[7:0] | mr_ctrl | in, out | register port on ref_clk |
+| locked, lol, cal_fail, trim_limit | mr_ctrl | out | status, also in the status register |
+
+## Operation
+
+After reset the logic raises `en`, waits 0.10 µs for V0, and then calibrates. It searches the
+band from clk/2 counts of 32 reference cycles at preset taps 3 and 4 and keeps the band whose two
+counts sum nearest 32 N. It measures that band's gain from 64-cycle counts at taps 0 and 7 and sets
+the pump code so that Icp × Kvco / N stays near its design value, which holds the bandwidth as the
+ring's gain spreads. It then presets the filter to the tap nearest the lock point and releases the
+loop. Lock is an exact count of 64 fb edges in each of four windows, and one count off sets the
+sticky loss-of-lock flag `lol`. When no band holds the target, `cal_fail` is raised and the loop
+stays open. The band, pump code and preset can each be overridden from the registers.
+
+| Code | State | Outputs |
+|---|---|---|
+| 0 | idle | `en`, `preset` and `rstb` low |
+| 1 | bias | `en` high, preset at tap 3 |
+| 2 | band search | count windows at taps 3 and 4 |
+| 3, 4 | Kvco | count windows at taps 0 and 7 |
+| 5 | trim | preset at tap 7 |
+| 6 | place | preset at the release tap |
+| 7 | run | `preset` low, `rstb` high, lock detector on |
+| 8 | hold | preset override tap, `rstb` high, lock detector off |
+| 9 | fail | `cal_fail`, preset at the end tap (or the override tap), `rstb` low |
+
+## Registers
+
+Addresses not listed read as 0 and ignore writes. A ratio change takes effect at the next
+calibration, so it should be followed by a recalibrate.
+
+| Address | Name | Bits | Access | Reset | Meaning |
+|---|---|---|---|---|---|
+| 0x0 | control | 0 | RW | 1 | enable the sequence (0 returns to idle with `en` low) |
+| | | 1 | W | | recalibrate: restart at the band search, clear `lol` (self-clearing, reads 0) |
+| | | 2 | RW | 0 | auto recalibrate on loss of lock |
+| | | 3 | W | | clear `lol` (self-clearing, reads 0) |
+| 0x1 | ratio | 1:0 | RW | 1 | `nsel`, 0 for ÷14, 1 for ÷15, 2 for ÷16 (a write of 3 is kept as 2) |
+| 0x2 | band override | 7 | RW | 0 | drive `band` from bits 2:0 and skip the band search |
+| | | 2:0 | RW | 0 | band |
+| 0x3 | icp override | 7 | RW | 0 | drive `icp` from bits 3:0 and skip the trim |
+| | | 3:0 | RW | 8 | pump code |
+| 0x4 | preset override | 7 | RW | 0 | after calibration, hold the preset at the tap in bits 2:0 instead of releasing |
+| | | 2:0 | RW | 0 | tap |
+| 0x5 | status | 0 | R | 0 | `locked` |
+| | | 1 | R | 0 | `lol` |
+| | | 2 | R | 0 | `cal_fail` |
+| | | 3 | R | 0 | `trim_limit` |
+| | | 7:4 | R | 0 | sequencer state |
+| 0x6 | trim | 6:4 | R | 0 | band in use |
+| | | 3:0 | R | 8 | pump code in use |
+| 0x7 | gain | 7:0 | R | 0 | D, bits 7:0 |
+| 0x8 | gain high | 1:0 | R | 0 | D, bits 9:8 |
+| | | 7:5 | R | 0 | release tap |
+| 0x9 | fb count | 7:0 | R | 0 | fb edges in the last lock window |
+
+## Performance
+
+Corners are tt (0.70 V, 25 °C, R and C nominal), ss_cold (0.665 V, −40 °C, R and C +20%) and
+ff_hot (0.735 V, 125 °C, R and C −20%). The range rows also run at −40 and 125 °C at every
+corner, and the table gives the worse. The source column says where each figure comes from:
+"schematic" is the transistor netlist with estimated wire loads, "model" is the loop model with
+blocks measured on the schematic at that corner, and "logic" is the RTL or the routed logic. Every
+figure is from whole run CI-8 (commit bee1bb6), and the wire-2 column from run W2-1 of the
+doubled-wire configuration (commit 0c09382, the same circuits), worst over its corners.
+
+| Parameter | Limit | tt | ss_cold | ff_hot | Wire 2 | Source |
+|---|---|---|---|---|---|---|
+| Lowest frequency of band 0 (GHz) | at most 4.3 | 3.532 | 3.251 | 3.820 | 3.800 | schematic |
+| Highest frequency of band 7 (GHz) | at least 5.2 | 6.385 | 5.859 | 6.919 | 5.697 | schematic |
+| Overlap of adjacent bands (%) | at least 3 | 10.2 | 11.7 | 8.4 | 8.8 | schematic |
+| Frequency change for 1% VDD ripple, DC to 10 MHz (%) | at most 0.2 | 0.075 | 0.098 | 0.060 | 0.108 | schematic |
+| Frequency change for 1% ground ripple, DC to 10 MHz (%) | at most 0.2 | 0.123 | 0.100 | 0.084 | 0.128 | schematic |
+| Lock at ÷14, ÷15 and ÷16 | locks | yes | yes | yes | yes | schematic |
+| Static phase error, worst ratio (ps) | −40 to 40 | −2.72 | −3.28 | −1.78 | −3.05 | schematic |
+| Reference spur, worst ratio (dBc) | at most −32 | −104.5 | −105.5 | −114.5 | −103.8 | schematic |
+| Supply power in lock (mW) | at most 12 | 0.766 | | | 0.780 | schematic |
+| Loop bandwidth after trim (MHz) | 6 to 12 | 7.16 to 7.69 | 7.80 to 7.85 | 8.60 to 8.80 | 7.51 to 8.78 | model |
+| Phase margin after trim (°) | at least 50 | 62.7 | 61.0 | 60.4 | 60.4 | model |
+| Cold start to under 10 ps (µs) | at most 3 | 2.13 | 2.56 | 2.04 | 2.59 | model |
+| Random jitter, 1 to 156 MHz (ps rms), an estimate | at most 5 | 6.32, not met | 6.89, not met | 6.47, not met | not run | model |
+| Model against the settling run on a 50 ps step (%) | at most 20 | 5.6 | 6.5 | 3.8 | 5.7 | model, schematic |
+| Static phase error over 16 mismatch seeds (ps) | −40 to 40 | −57.0 to +167.7, not met | | | not run | schematic |
+| Output duty cycle over 16 mismatch seeds (%), stretch | 48 to 52 | 47.18 to 52.57, not met | | | not run | schematic |
+| Setup and hold slack of the routed logic, slow and fast (ns) | at least 0 | setup 1.094, 1.304; hold 0.072, 0.009 | | | same | logic |
+
+The project's own rows hold each block to the figure that its design review finding names. The
+same runs made them (CI-8 and W2-1, schematic).
+
+| Row | Limit | tt | ss_cold | ff_hot | Wire 2 |
+|---|---|---|---|---|---|
+| Headroom, smaller of vdd - VP and VN at vd = ±0.2 V, -40 and 125 °C (mV) | at least 80 | 113.2 | 116.3 | 111.9 | 111.9 |
+| Ripple at ss, 125 °C and vd = +0.2 V, VDD, DC and 10 MHz (%) | at most 0.2 | | 0.183 | | 0.174 |
+| Ripple at ss, 125 °C and vd = +0.2 V, ground, DC and 10 MHz (%) | at most 0.2 | | 0.218, not met | | 0.224, not met |
+| Band hold from one end of -40 to 125 °C to the other, share of a band's span | at least 0 | 0.231 | 0.350 | 0.307 | 0.224 |
+| Three sigma of ring frequency from VP-VN mismatch (%) | at most 11 | 101, not met | | | 102, not met |
+| Start-up of V0 and ring from discharged nodes | 1 | 1 | 1 | 1 | 1 |
+| V0 settling after enable (ns) | at most 100 | 43.7 | 58.7 | 22.9 | 58.9 |
+| V0 coupling from either rail, DC to 10 MHz (V/V) | at most 0.05 | 0.0008 | 0.0007 | 0.0021 | 0.0021 |
+| Detector reset delay, -40 and 125 °C (ps) | at least 25 | 33.2 | 41.4 | 27.6 | 32.9 |
+| Narrower detector pulse, -40 and 125 °C (ps) | at least 25 | 43.9 | 54.6 | 36.5 | 42.9 |
+| Static phase error from detector and pump charge, vd = -0.2 to 0.2 V, codes 0 and 15 (ps) | -16 to 16 | ±3.39 | ±3.31 | ±3.87 | ±4.60 |
+| Largest pump trim step (%) | at most 6 | 5.97 | 5.98 | 5.96 | 5.98 |
+| Pump current, code 15 over code 0 | at least 2.4 | 2.385, not met | 2.389, not met | 2.378, not met | 2.378, not met |
+| Pump output common mode error (mV) | at most 10 | 3.5 | 4.2 | 1.5 | 4.2 |
+| Pump common-mode step overshoot, code 15 (%) | at most 10 | 1.8 | 1.6 | 1.2 | 1.8 |
+| Divider recovery from the slowest state, each ratio, 12.5 GHz (clocks) | at most 16 | 10 | 10 | 10 | 10 |
+| Divider period error (clocks) | at most 0.05 | 0.006 | 0.006 | 0.005 | 0.006 |
+| Buffer duty cycle at 4.375 and 5.0 GHz, -40 and 125 °C (%) | 49 to 51 | 49.6 to 50.2 | 49.2 to 50.4 | 49.6 to 50.2 | 49.0 to 50.4 |
+| Buffer slowest 20 to 80% edge (ps) | at most 15 | 11.0 | 13.3 | 9.3 | 14.0 |
+| Counter errors, reset and unsettled bits | 0 | 0 | 0 | 0 | 0 |
+| Filter preset settling (ns) | at most 50 | 26.3 | 41.1 | 16.7 | 41.2 |
+
+Rows not met stand in the list of open items (`signoff/pending`) with their best figure:
+random jitter, the static phase error over mismatch, the spread of VP−VN over mismatch, the
+pump's trim span and the ground ripple at the headroom's worst point. The notes in `doc/notes/`
+give each cause and the attempts made. The spur and static phase error come from the loop bench's settling runs, and lock also
+from ten reference cycles on transistors at ÷15 (see the README's section on the loop bench).
+
+## Jitter
+
+Random jitter is an estimate, because ngspice's devices are silent in transient. Each block's
+noise is taken from `.noise` at its bias points and the ring's from its impulse sensitivity
+function (charge kicks on each ring node in one transient), shaped by the loop model at the corner
+and integrated from 1 to 156 MHz. In run CI-8 the estimate is 6.14 to 6.89 ps over the
+corners and ratios, worst at ss_cold and ÷16, against the specification's 5 ps. The regulator and
+V0 give 6.47 ps of the worst case: they put 8 to 21 nV/√Hz on VP−VN from 1 to 10 MHz, against the
+4 nV/√Hz that the plan allows, and the ring takes VP−VN at its raw gain of about 25 GHz/V. The
+ring's own devices give 2.26 ps and every other block less than 0.7 ps. The jitter budget by block
+at the worst corner is in `doc/jitter_budget.md`.
+
+![Phase noise by source](plots/phase_noise.png)
+
+## Plots
+
+Tuning at tt, every band, at −40 and 125 °C (run CI-8, schematic):
+
+![Tuning curves](plots/tuning.png)
+
+Lock transient of the settling run at ÷15, tt, from a 50 ps step (run CI-8, schematic blocks with the fitted ring and divider):
+
+![Lock transient](plots/lock.png)
+
+The routed control logic, drawn by `flow/plot_layout.py` from a run of the stock ASAP7 flow on the same RTL and flow script as CI-8:
+
+![Logic layout](plots/logic_layout.png)
