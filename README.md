@@ -209,17 +209,18 @@ error from the charge bench's circuit at code 0 (the least current against the s
 vd of -0.2, 0 and +0.2 V, and the duty cycle of the buffer at the ÷15 lock point.
 
 In CI-8 twelve of the sixteen seeds stay within -27.6 and +24.7 ps, about 10 ps rms at each vd,
-and seeds 4, 5, 8 and 16 fall outside ±40 ps, up to +167.7 ps (seed 4, vd = +0.2 V). At seeds 5
-and 16 a dump follower of mr_cp loses its dump, because its tail carries half the pump current
-against the difference between the p and n sources of its side. Seeds 4 and 8 start from an
-operating point with up and dn both low, so the pump's common-mode loop is open and its p sources
-nearly off, and the pump has not settled within the 10 ns run. Three attempts at the followers
-are recorded in the note on the pump's dump followers under mismatch. The chosen one (tails at
-twice the source current in four units) brings every seed within -12.3 and +31.8 ps on a copy of
-the project at 57 uW more pump power at code 15, but it is not in mr_cp yet, and the bench must
-start each case with the detector in reset before seeds 4 and 8 can be trusted. The duty cycle
-spreads 1.0% rms, and seeds 6 and 16 fall outside the stretch row's 48 to 52% (note on the
-buffer's duty cycle under mismatch).
+and seeds 4, 5, 8 and 16 fall outside ±40 ps, up to +167.7 ps (seed 4, vd = +0.2 V). Seeds 4, 8
+and 16 start from an operating point with up and dn low, so the pump's common-mode loop is open and
+the pump has not settled within the run. A version of the bench that starts every case with the
+detector just past both edges, so that the loop is closed from the start, was run on a copy
+(note on the mismatch bench's start). It leaves only seed 5 out, at +97.3 ps, where a dump follower
+of mr_cp loses its dump, because its tail carries half the pump current against the difference
+between the p and n sources of its side. Three attempts at the followers are recorded in the note
+on the pump's dump followers under mismatch. With the chosen one (tails at twice the source current
+in four units, 57 uW more pump power at code 15) and the locked start, every seed lies within -12.3
+and +31.8 ps on the copy. Neither change is in the project yet, because each needs a whole run
+(and the pump's, a doubled-wire run too). The duty cycle spreads 1.0% rms, and seeds 6 and 16 fall
+outside the stretch row's 48 to 52% (note on the buffer's duty cycle under mismatch).
 
 ### CI time
 
