@@ -108,7 +108,7 @@ echo ladder_ua = $&ladder
 echo tap_settle_ns = $&tset
 
 * run time, for the README's table of CPU minutes
-rusage time
+shell sh $ROOT/bench/cputime.sh
 .endc
 
 .end

@@ -140,6 +140,6 @@ foreach sw 0.34 0.45
 end
 
 * run time, for the README's table of CPU minutes
-rusage time
+shell sh $ROOT/bench/cputime.sh
 .endc
 .end

@@ -115,7 +115,7 @@ if $failed = 0
 end
 
 * run time, for the README's table of CPU minutes
-rusage time
+shell sh $ROOT/bench/cputime.sh
 .endc
 
 .end

@@ -126,6 +126,6 @@ foreach run 1 2
 end
 
 * run time, for the README's table of CPU minutes
-rusage time
+shell sh $ROOT/bench/cputime.sh
 .endc
 .end

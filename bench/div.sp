@@ -201,6 +201,6 @@ foreach r 14 15 16
 end
 
 * run time, for the README's table of CPU minutes
-rusage time
+shell sh $ROOT/bench/cputime.sh
 .endc
 .end

@@ -110,7 +110,7 @@ echo "leak_pa = $&leak_pa"
 echo "leak_ps = $&leak_ps"
 
 * run time, for the README's table of CPU minutes
-rusage time
+shell sh $ROOT/bench/cputime.sh
 .endc
 
 .end

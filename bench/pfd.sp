@@ -84,7 +84,7 @@ echo "delay_ps = $delay_s"
 echo "power_uw = $power_s"
 
 * run time, for the README's table of CPU minutes
-rusage time
+shell sh $ROOT/bench/cputime.sh
 .endc
 
 .end

@@ -245,7 +245,7 @@ echo "off_ua = $ioff_s"
 echo "off_power_uw = $poff_s"
 
 * run time, for the README's table of CPU minutes
-rusage time
+shell sh $ROOT/bench/cputime.sh
 .endc
 
 .end

@@ -73,7 +73,7 @@ echo v0_settle_ns = $&settle
 echo v0_capture_mv = $&capture
 
 * run time, for the README's table of CPU minutes
-rusage time
+shell sh $ROOT/bench/cputime.sh
 .endc
 
 .end

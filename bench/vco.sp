@@ -164,6 +164,6 @@ echo "fmax_ghz = $&fmax"
 echo "overlap_pct = $&overlap"
 
 * run time, for the README's table of CPU minutes
-rusage time
+shell sh $ROOT/bench/cputime.sh
 .endc
 .end

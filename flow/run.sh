@@ -125,3 +125,6 @@ for corner in slow fast; do
 done
 
 echo "route_violations = $violations"
+
+# CPU of this script and of every tool it has waited for
+awk -v tick="$(getconf CLK_TCK)" '{ printf "note: CPU of the bench %.1f s\n", ($14 + $15 + $16 + $17) / tick }' /proc/$$/stat

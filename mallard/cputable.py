@@ -1,19 +1,20 @@
-"""CPU minutes per bench and corner of a sign-off run, from the logs its runs left (ngspice CPU, or a bench's own)."""
+"""CPU minutes per bench and corner of a sign-off run and its planted faults, from the processes' own rusage."""
 
 import argparse
 import re
 import sys
+import tomllib
 from collections import defaultdict
 from pathlib import Path
 
 CORNERS = ("tt", "ss_cold", "ff_hot")
-DECK = re.compile(r"^Total analysis time \(seconds\) = ([0-9.eE+-]+)\s*$", re.M)
-COMMAND = re.compile(r"([0-9.]+) s of ngspice CPU")
-# A bench's own total, where it notes one, holds runs that it notes no time for.
-TOTAL = re.compile(r"^note: ngspice CPU(?: of the bench:)? ([0-9.]+) min", re.M)
-# A bench that runs no ngspice prints its whole CPU as a figure (the logic bench) or notes the
-# flow's (the flow bench, whose timing runs after it are not counted).
-OWN = re.compile(r"^(?:cpu_seconds = |note: flow wall [0-9.]+ s, CPU )([0-9.]+)", re.M)
+BENCHES = Path(__file__).resolve().parent.parent / "bench" / "benches.toml"
+# signoff's time-out of a run whose bench gives no minutes
+DEFAULT_MINUTES = 30
+# A deck notes its ngspice process's CPU (bench/cputime.sh), and a command bench notes its own
+# and that of every child it waited for.
+DECK = re.compile(r"^note: ngspice CPU ([0-9.]+) s\s*$", re.M)
+COMMAND = re.compile(r"^note: CPU of the bench ([0-9.]+) s\b", re.M)
 
 
 class TableError(ValueError):
@@ -21,26 +22,43 @@ class TableError(ValueError):
 
 
 def run_seconds(folder):
-    """ngspice CPU seconds of one run: a deck's own analysis time, or the sum a command bench noted."""
+    """CPU seconds of one run, from its deck's note or its command's."""
     folder = Path(folder)
-    deck, command = folder / "run.log", folder / "command.log"
-    if deck.exists():
-        found = DECK.findall(deck.read_text(errors="replace"))
-        if len(found) != 1:
-            raise TableError(f"{deck} holds {len(found)} analysis times, not one")
-        return float(found[0])
-    if command.exists():
-        text = command.read_text(errors="replace")
-        total = TOTAL.findall(text)
-        if len(total) > 1:
-            raise TableError(f"{command} notes {len(total)} totals of ngspice CPU, not one")
-        if total:
-            return 60 * float(total[0])
-        found = COMMAND.findall(text) or OWN.findall(text)
-        if not found:
-            raise TableError(f"{command} notes no ngspice CPU and prints no cpu_seconds")
-        return sum(float(seconds) for seconds in found)
+    for log, pattern in ((folder / "run.log", DECK), (folder / "command.log", COMMAND)):
+        if log.exists():
+            found = pattern.findall(log.read_text(errors="replace"))
+            if len(found) != 1:
+                raise TableError(f"{log} notes {len(found)} CPU times, not one")
+            return float(found[0])
     raise TableError(f"{folder} holds neither run.log nor command.log")
+
+
+def wall_minutes(folder):
+    """Wall time of one run, from the command line signoff writes as it starts it to the log's last line."""
+    folder = Path(folder)
+    for log in (folder / "run.log", folder / "command.log"):
+        started = log.with_name(log.name + ".cmd")
+        if log.exists() and started.exists():
+            return (log.stat().st_mtime - started.stat().st_mtime) / 60
+    raise TableError(f"{folder} holds no log with the command line that started it")
+
+
+def allowances(path=BENCHES):
+    """Each bench's time-out in minutes."""
+    return {bench["name"]: bench.get("minutes", DEFAULT_MINUTES) for bench in tomllib.loads(Path(path).read_text())["bench"]}
+
+
+def longest(spec, given):
+    """The longest wall time of one run of each bench, with its allowance and their ratio."""
+    lines = ["| Bench | Longest run (min) | Allowance (min) | Ratio |", "|---|---|---|---|"]
+    worst = {}
+    for bench in sorted(path for path in Path(spec).iterdir() if path.is_dir()):
+        worst[bench.name] = max(wall_minutes(run) for run in bench.iterdir() if run.is_dir())
+    for name in sorted(worst, key=lambda name: -worst[name]):
+        if name not in given:
+            raise TableError(f"bench {name} is not in {BENCHES.name}")
+        lines.append(f"| {name} | {worst[name]:.1f} | {given[name]} | {given[name] / worst[name]:.1f} |")
+    return "\n".join(lines)
 
 
 def corner_of(run):
@@ -51,19 +69,37 @@ def corner_of(run):
     raise TableError(f"run folder {run} names no corner")
 
 
+def runs(folder):
+    """Every run folder under folder, as (bench, run folder)."""
+    found = sorted({log.parent for name in ("run.log", "command.log") for log in Path(folder).rglob(name)})
+    return [(run.parent.name, run) for run in found]
+
+
 def table(spec):
     """Minutes by bench and corner, from build/signoff/NAME/spec."""
     spec = Path(spec)
-    benches = sorted(path for path in spec.iterdir() if path.is_dir())
+    benches = sorted(path for path in spec.iterdir() if path.is_dir()) if spec.is_dir() else []
     if not benches:
         raise TableError(f"{spec} holds no bench folders")
     minutes = defaultdict(lambda: defaultdict(float))
     for bench in benches:
-        runs = [path for path in bench.iterdir() if path.is_dir()]
-        if not runs:
+        found = [path for path in bench.iterdir() if path.is_dir()]
+        if not found:
             raise TableError(f"{bench} holds no runs")
-        for run in runs:
+        for run in found:
             minutes[bench.name][corner_of(run.name)] += run_seconds(run) / 60
+    return minutes
+
+
+def fault_table(faults):
+    """Minutes by planted fault and corner, from build/signoff/NAME/faults."""
+    minutes = defaultdict(lambda: defaultdict(float))
+    for fault in sorted(path for path in Path(faults).iterdir() if path.is_dir()):
+        found = runs(fault)
+        if not found:
+            raise TableError(f"{fault} holds no runs")
+        for _, run in found:
+            minutes[f"fault {fault.name}"][corner_of(run.name)] += run_seconds(run) / 60
     return minutes
 
 
@@ -82,9 +118,15 @@ def markdown(minutes):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("spec", help="the spec folder of a run, such as build/signoff/mallard/spec")
+    parser.add_argument("run", help="the folder of a whole run, such as build/signoff/mallard")
     args = parser.parse_args(argv)
-    print(markdown(table(args.spec)))
+    run = Path(args.run)
+    print(markdown(table(run / "spec")))
+    if (run / "faults").is_dir():
+        print()
+        print(markdown(fault_table(run / "faults")))
+    print()
+    print(longest(run / "spec", allowances()))
     return 0
 
 

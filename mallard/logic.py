@@ -5,11 +5,12 @@ import importlib.util
 import json
 import os
 import re
-import resource
 import subprocess
 import sys
 import xml.etree.ElementTree as ElementTree
 from pathlib import Path
+
+from mallard import spice
 
 ROOT = Path(__file__).resolve().parents[1]
 RTL = ROOT / "rtl"
@@ -126,12 +127,11 @@ def main(argv=None):
             failures += count
             failing.append(f"{name} failed {count} of {record['checks']} checks: " + "; ".join(record["failed"]))
 
-    cpu = resource.getrusage(resource.RUSAGE_SELF).ru_utime + resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     print(f"cases = {len(selection)}")
     print(f"failures = {failures}")
     for text in failing + broken:
         print(f"note: {text}")
-    print(f"cpu_seconds = {cpu:.1f}")
+    spice.note_bench_cpu()
 
     # A failed check is a figure; a test that could not run is a failed bench.
     return 1 if broken else 0

@@ -22,7 +22,7 @@ TRANSISTOR_RATIO = 15
 # The model's blocks are measured with the ring in its middle band, since the fit is not known yet.
 BLOCKS_BAND = 4
 # ngspice runs that go on at once, unless --jobs says otherwise
-JOBS = 4
+JOBS = 5
 
 
 @dataclass
@@ -448,7 +448,7 @@ def main(argv=None):
 
     header, netlist, folder = spice.environment()
     setup = Setup(header, netlist, folder, float(os.environ["SIGNOFF_VDD"]), os.environ.get("SIGNOFF_CORNER", "?"))
-    spice.share(args.jobs)
+    spice.share(args.jobs, "loop")
     settle_ratios = () if args.skip_settle or args.full else args.settle_ratios
     needed = sorted(set(settle_ratios) | {args.ratio})
 

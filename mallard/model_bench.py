@@ -80,7 +80,7 @@ def cold_starts(setup, path):
 def main():
     header, netlist, folder = spice.environment()
     setup = Setup(header, netlist, folder, float(os.environ["SIGNOFF_VDD"]), os.environ.get("SIGNOFF_CORNER", "?"))
-    spice.share(JOBS)
+    spice.share(JOBS, "model")
     os.environ["OPENBLAS_NUM_THREADS"] = "1"
 
     # blocks and oscillator at this corner

@@ -59,6 +59,7 @@ def state_body(band, vdctl, pins, nodeset):
 
 def main():
     header, netlist, folder = spice.environment()
+    spice.share(len(RAILS), "ripple")
     ripple_hz = setting("ripple_hz")
     band = setting("band", BAND)
     vdctl = setting("vdctl", VDCTL)

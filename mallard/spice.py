@@ -1,13 +1,16 @@
 """Running ngspice decks from the project's command benches and reading back what they wrote."""
 
-import contextlib
+import atexit
 import os
 import re
+import resource
 import subprocess
 import threading
 from pathlib import Path
 
 import numpy as np
+
+from mallard import cores
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -34,7 +37,7 @@ class StartError(SimulationError):
     """A transient that failed before its initial solution was found."""
 
 
-_slots = None
+_share = None
 _tally = {"seconds": 0.0}
 _tally_lock = threading.Lock()
 
@@ -45,20 +48,35 @@ def spent():
         return _tally["seconds"]
 
 
-def share(count):
-    """Let at most count ngspice runs of this process go on at once, whatever threads start them."""
-    global _slots
-    if count < 1:
-        raise ValueError("at least one run must be allowed")
-    _slots = threading.BoundedSemaphore(count)
+def share(count, bench=None):
+    """Let at most count ngspice runs of this process go on at once, whatever threads start them,
+    each once the machine has a core free; bench names the bench for the urgency of its runs."""
+    global _share
+    _share = cores.Share(count, cores.URGENCY.get(bench, cores.DEFAULT_URGENCY))
+
+
+def bench_cpu():
+    """CPU seconds of this process and of every child it has waited for."""
+    own, children = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
+def note_bench_cpu():
+    print(f"note: CPU of the bench {bench_cpu():.1f} s, {spent():.1f} s of it in ngspice runs", flush=True)
+
+
+_noted = threading.Lock()
 
 
 def environment():
-    """Header and cell netlist given by signoff to a command bench."""
+    """Header and cell netlist given by signoff to a command bench, whose CPU is noted when it ends."""
     try:
-        return Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"]), Path(os.environ["SIGNOFF_DIR"])
+        found = Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"]), Path(os.environ["SIGNOFF_DIR"])
     except KeyError as missing:
         raise SimulationError(f"{missing} is not set: run this through signoff") from None
+    if _noted.acquire(blocking=False):
+        atexit.register(note_bench_cpu)
+    return found
 
 
 def run(body, folder, name, header, netlist, includes=()):
@@ -70,8 +88,12 @@ def run(body, folder, name, header, netlist, includes=()):
     deck = folder / f"{name}.sp"
     deck.write_text("\n".join(lines) + "\n" + body.strip() + "\n.end\n")
     # The run's own CPU time is read from its exit status, since runs go on side by side.
-    with _slots or contextlib.nullcontext(), (folder / f"{name}.log").open("w+") as output:
-        child = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=output, stderr=subprocess.STDOUT)
+    with _tally_lock:
+        if _share is None:
+            share(cores.machine_cores())
+    with _share.slot() as start, (folder / f"{name}.log").open("w+") as output:
+        child = start(lambda: subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=output,
+                                               stderr=subprocess.STDOUT))
         _, status, usage = os.wait4(child.pid, 0)
         child.returncode = os.waitstatus_to_exitcode(status)
         output.seek(0)

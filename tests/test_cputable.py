@@ -1,6 +1,6 @@
 import pytest
 
-from mallard.cputable import TableError, corner_of, markdown, run_seconds, table
+from mallard.cputable import TableError, corner_of, fault_table, markdown, run_seconds, table
 
 
 def write(folder, name, text):
@@ -10,10 +10,10 @@ def write(folder, name, text):
 
 def test_deck_and_command_runs_add_up_by_bench_and_corner(tmp_path):
     spec = tmp_path / "spec"
-    write(spec / "vco" / "tt_temp_-40", "run.log", "f = 1\nTotal analysis time (seconds) = 120\n")
-    write(spec / "vco" / "tt_temp_125", "run.log", "Total analysis time (seconds) = 60.0\n")
-    write(spec / "vco" / "ff_hot_temp_-40", "run.log", "Total analysis time (seconds) = 30\n")
-    write(spec / "loop" / "ss_cold", "command.log", "note: run a in 90 s of ngspice CPU\nnote: run b in 30 s of ngspice CPU\n")
+    write(spec / "vco" / "tt_temp_-40", "run.log", "f = 1\nTotal analysis time (seconds) = 999\nnote: ngspice CPU 120.00 s\n")
+    write(spec / "vco" / "tt_temp_125", "run.log", "note: ngspice CPU 60.0 s\n")
+    write(spec / "vco" / "ff_hot_temp_-40", "run.log", "note: ngspice CPU 30 s\n")
+    write(spec / "loop" / "ss_cold", "command.log", "note: run a: 90 s of ngspice CPU\nnote: CPU of the bench 120.0 s, 110.0 s of it in ngspice runs\n")
     minutes = table(spec)
     assert minutes["vco"]["tt"] == pytest.approx(3.0)
     assert minutes["vco"]["ff_hot"] == pytest.approx(0.5)
@@ -30,36 +30,53 @@ def test_corner_comes_from_the_folder_name_whatever_follows():
         corner_of("slow_hot")
 
 
-def test_a_run_without_its_time_fails(tmp_path):
-    write(tmp_path / "a", "run.log", "f = 1\n")
+def test_a_run_without_its_own_cpu_fails(tmp_path):
+    write(tmp_path / "a", "run.log", "f = 1\nTotal analysis time (seconds) = 12\n")
     with pytest.raises(TableError):
         run_seconds(tmp_path / "a")
-    write(tmp_path / "b", "command.log", "note: nothing\n")
+    write(tmp_path / "b", "command.log", "note: run a: 90 s of ngspice CPU\ncpu_seconds = 45.0\n")
     with pytest.raises(TableError):
         run_seconds(tmp_path / "b")
     (tmp_path / "c").mkdir()
     with pytest.raises(TableError):
         run_seconds(tmp_path / "c")
-    write(tmp_path / "d", "run.log", "Total analysis time (seconds) = 1\nTotal analysis time (seconds) = 2\n")
+    write(tmp_path / "d", "run.log", "note: ngspice CPU 1 s\nnote: ngspice CPU 2 s\n")
     with pytest.raises(TableError):
         run_seconds(tmp_path / "d")
 
 
-def test_a_bench_without_ngspice_counts_its_own_cpu(tmp_path):
-    write(tmp_path / "tt", "command.log", "reset_unknown = 0\nfailures = 0\ncpu_seconds = 45.0\n")
-    assert run_seconds(tmp_path / "tt") == pytest.approx(45.0)
-
-
-def test_the_flow_bench_counts_the_flow_cpu_that_it_notes(tmp_path):
-    write(tmp_path / "tt", "command.log", "note: flow wall 408 s, CPU 633 s, 2 threads\nroute_violations = 0\n")
-    assert run_seconds(tmp_path / "tt") == pytest.approx(633.0)
-
-
-def test_a_bench_total_stands_for_its_runs(tmp_path):
-    write(tmp_path / "tt", "command.log", "note: run a in 90 s of ngspice CPU\nnote: ngspice CPU of the bench: 2.5 minutes\n")
-    assert run_seconds(tmp_path / "tt") == pytest.approx(150.0)
-    write(tmp_path / "ss_cold", "command.log", "note: ngspice CPU 29.6 min, 4.2 min of it in the buffer runs\n")
-    assert run_seconds(tmp_path / "ss_cold") == pytest.approx(1776.0)
-    write(tmp_path / "ff_hot", "command.log", "note: ngspice CPU of the bench: 1 minutes\nnote: ngspice CPU 2 min\n")
+def test_faults_add_up_from_runs_at_any_depth(tmp_path):
+    faults = tmp_path / "faults"
+    write(faults / "filter" / "spec" / "model" / "tt", "command.log", "note: CPU of the bench 300 s, 250 s of it in ngspice runs\n")
+    write(faults / "filter" / "spec" / "model" / "ff_hot", "command.log", "note: CPU of the bench 60 s\n")
+    write(faults / "detector" / "spec" / "pfd" / "tt_temp_125", "run.log", "note: ngspice CPU 30 s\n")
+    write(faults / "detector" / "spec" / "pfd" / "tt_temp_-40", "run.log", "note: ngspice CPU 90 s\n")
+    minutes = fault_table(faults)
+    assert minutes["fault filter"]["tt"] == pytest.approx(5.0)
+    assert minutes["fault filter"]["ff_hot"] == pytest.approx(1.0)
+    assert minutes["fault detector"]["tt"] == pytest.approx(2.0)
+    (faults / "empty").mkdir()
     with pytest.raises(TableError):
-        run_seconds(tmp_path / "ff_hot")
+        fault_table(faults)
+
+
+def test_wall_time_runs_from_the_command_line_to_the_last_line_of_the_log(tmp_path):
+    import os
+
+    from mallard.cputable import allowances, longest, wall_minutes
+
+    spec = tmp_path / "spec"
+    for run, seconds in (("tt", 600), ("ss_cold", 1200)):
+        write(spec / "loop" / run, "command.log.cmd", "cd . && python3 -m mallard.loop\n")
+        write(spec / "loop" / run, "command.log", "note: CPU of the bench 1 s\n")
+        os.utime(spec / "loop" / run / "command.log.cmd", (1000, 1000))
+        os.utime(spec / "loop" / run / "command.log", (1000 + seconds, 1000 + seconds))
+    assert wall_minutes(spec / "loop" / "ss_cold") == pytest.approx(20.0)
+    text = longest(spec, {"loop": 100})
+    assert text.splitlines()[2] == "| loop | 20.0 | 100 | 5.0 |"
+    with pytest.raises(TableError):
+        longest(spec, {"vco": 60})
+    (spec / "loop" / "tt" / "command.log.cmd").unlink()
+    with pytest.raises(TableError):
+        wall_minutes(spec / "loop" / "tt")
+    assert allowances()["loop"] >= 1
