@@ -89,8 +89,9 @@ class Stepping:
         return () if self.trtol is None else (f"set xtrtol={self.trtol}",)
 
     def describe(self):
+        solver = " with KLU" if any("klu" in option.split() for option in self.options) else ""
         if self.step == self.ceiling:
-            return f"a fixed {self.step}s step"
+            return f"a fixed {self.step}s step{solver}"
         return (f"steps of at most {self.ceiling}s set by truncation error (trtol {self.trtol or 1}), "
                 "fine at every edge")
 
@@ -104,11 +105,17 @@ class Stepping:
 EDGES = Stepping("10p", "200p", (".option chgtol=1e-18 abstol=1e-10",), trtol=7, pacing=True,
                  fallback=Stepping("10p", "200p", (".option chgtol=1e-18 abstol=1e-10",), pacing=True))
 RING_RATE = Stepping("3p", "3p")
-TRANSISTORS = Stepping("2p", "2p", (".option abstol=1e-10",))
+# The transistor runs keep a fixed 2 ps step. At 2.5 and 3 ps they abort, and where truncation
+# error picked the steps it needed as many Newton iterations, because the ring never rests. KLU
+# halves the factor time at the same time points; a run that aborts is made again without it.
+TRANSISTORS = Stepping("2p", "2p", (".option abstol=1e-10 klu",),
+                       fallback=Stepping("2p", "2p", (".option abstol=1e-10",)))
 # Breakpoints through the start, while the detector leaves its operating point, and this far
 # ahead of each reference edge
 START_PACING = 0.5e-9
 HERALD = 30e-12
+# The transistor runs release the divider's reset once the ring has started from its held state.
+RESET_RELEASE = 3e-9
 
 
 @dataclass
@@ -404,16 +411,39 @@ def transistor_state(setup, lock, stimulus):
     return state
 
 
+def feedback_and_drivers(setup, run, after, source_edge):
+    """First fb edge after a given time, and how late the reference drivers deliver an edge of the
+    reference source, from one run whose only source edge comes after that fb edge."""
+    feedback = run.edges("fb", setup.vdd)
+    feedback = feedback[feedback > after]
+    if feedback.size == 0 or feedback[0] >= source_edge:
+        raise spice.SimulationError(f"{run.name}: no fb edge between {after * 1e9:.2f} and {source_edge * 1e9:.2f} ns")
+    arrived = run.edges("ref", setup.vdd)
+    arrived = arrived[arrived > source_edge]
+    if arrived.size == 0:
+        raise spice.SimulationError(f"{run.name}: the reference edge did not reach the detector")
+    return float(feedback[0]), float(arrived[0] - source_edge)
+
+
 def transistor_runs(setup, args, lock, stop_cycles, steps=(PHASE_STEP,)):
-    """Every block as transistors, started at the lock voltage with each phase step, side by side."""
-    stimulus = Stimulus(band=lock.band, ratio=args.ratio, reset_release=3e-9)
+    """Every block as transistors, started at the lock voltage with each phase step, side by side.
+
+    One run finds the first fb edge after the divider's reset, which comes a few clocks after it,
+    and then times the reference drivers on a source edge half a reference period after the reset.
+    The drivers' delay does not depend on the detector's state, so each run with a phase step only
+    moves the source edge."""
+    stimulus = Stimulus(band=lock.band, ratio=args.ratio, reset_release=RESET_RELEASE)
     blocks = Blocks(stepping=TRANSISTORS, clock=True, state=transistor_state(setup, lock, stimulus))
     initial = lock.filter_conditions()
-    edge = first_feedback_edge(setup, "cycles_feedback", blocks, stimulus, initial, 9e-9, after=3e-9)
+    timing = RESET_RELEASE + PERIOD / 2
+    probe = Stimulus(**{**stimulus.__dict__, "reference_delay": timing})
+    run = simulate(setup, "cycles_feedback", blocks, probe, initial, timing + 0.1e-9)
+    edge, lateness = feedback_and_drivers(setup, run, RESET_RELEASE, timing)
+    setup.note(f"run cycles_feedback: first fb edge at {edge * 1e9:.4f} ns, reference drivers {lateness * 1e12:.2f} ps late")
 
     def one(step):
         tag = "lag" if step > 0 else "lead"
-        delay = reference_delay(setup, f"cycles_{tag}_reference", blocks, stimulus, initial, edge, step)
+        delay = edge - step - lateness
         timed = Stimulus(**{**stimulus.__dict__, "reference_delay": delay})
         return simulate(setup, f"cycles_{tag}", blocks, timed, initial, delay + stop_cycles * PERIOD + 0.2e-9)
 

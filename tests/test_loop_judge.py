@@ -170,7 +170,8 @@ def test_edge_stepping_sets_its_tolerance_and_its_fallback_keeps_ngspice_own():
     assert loop.EDGES.controls == ("set xtrtol=7",)
     assert loop.EDGES.fallback.controls == ()
     assert "trtol 7" in loop.EDGES.describe() and "trtol 1" in loop.EDGES.fallback.describe()
-    assert loop.TRANSISTORS.describe() == "a fixed 2ps step"
+    assert loop.TRANSISTORS.describe() == "a fixed 2ps step with KLU"
+    assert loop.TRANSISTORS.fallback.describe() == "a fixed 2ps step"
 
 
 def test_step_error_is_the_largest_difference_as_a_share_of_the_step():
