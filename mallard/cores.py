@@ -35,24 +35,24 @@ def busy(proc=Path("/proc")):
     return count
 
 
-def alive(pid):
+def started(pid, proc=Path("/proc")):
+    """Start time of a process in clock ticks since boot, or None if it has ended."""
     try:
-        os.kill(pid, 0)
-    except ProcessLookupError:
-        return False
-    except PermissionError:
-        return True
-    return True
+        text = (proc / str(pid) / "stat").read_text()
+    except OSError:
+        return None
+    return int(text[text.rindex(")") + 2:].split()[19])
 
 
 def waiting_ahead(urgency, place=PLACE):
-    """Whether a live run of a more urgent bench is waiting."""
+    """Whether a run of a more urgent bench is waiting. A ticket left by a process that was killed
+    is ignored, even once its number has gone to another process, since the start times differ."""
     for ticket in place.glob("wait-*"):
         try:
-            level, pid = (int(word) for word in ticket.name.split("-")[1:3])
+            level, pid, start = (int(word) for word in ticket.name.split("-")[1:4])
         except ValueError:
             continue
-        if level < urgency and alive(pid):
+        if level < urgency and started(pid) == start:
             return True
     return False
 
@@ -73,7 +73,7 @@ class Share:
     def ticket(self):
         with self.counting:
             self.counter += 1
-            return self.place / f"wait-{self.urgency}-{os.getpid()}-{self.counter}"
+            return self.place / f"wait-{self.urgency}-{os.getpid()}-{started(os.getpid())}-{self.counter}"
 
     @contextlib.contextmanager
     def machine(self):

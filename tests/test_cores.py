@@ -21,7 +21,7 @@ def test_busy_counts_the_simulators_and_tools_only(tmp_path):
 
 
 def test_a_waiting_run_of_a_more_urgent_bench_goes_first(tmp_path):
-    (tmp_path / f"wait-2-{os.getpid()}-1").touch()
+    (tmp_path / f"wait-2-{os.getpid()}-{cores.started(os.getpid())}-1").touch()
     assert cores.waiting_ahead(3, tmp_path)
     assert not cores.waiting_ahead(2, tmp_path)
     assert not cores.waiting_ahead(1, tmp_path)
@@ -30,8 +30,14 @@ def test_a_waiting_run_of_a_more_urgent_bench_goes_first(tmp_path):
 def test_a_ticket_of_an_ended_process_is_ignored(tmp_path):
     ended = subprocess.Popen(["true"])
     ended.wait()
-    (tmp_path / f"wait-0-{ended.pid}-1").touch()
+    (tmp_path / f"wait-0-{ended.pid}-1-1").touch()
     assert not cores.waiting_ahead(3, tmp_path)
+
+
+def test_a_ticket_whose_number_went_to_another_process_is_ignored(tmp_path):
+    (tmp_path / f"wait-0-{os.getpid()}-{cores.started(os.getpid()) - 1}-1").touch()
+    assert not cores.waiting_ahead(3, tmp_path)
+    assert cores.started(os.getpid()) > 0
 
 
 def test_a_run_waits_while_the_machine_is_full(tmp_path, monkeypatch):
