@@ -25,20 +25,30 @@ CONTROLS = (-0.2, 0.0, 0.2)
 CODE = 0
 BITS = 0
 LAG = 20e-12
+FIRST_WINDOW = (0.4e-9, 3.6e-9)
 EQUAL_WINDOW = (3.6e-9, 6.8e-9)
 LAG_WINDOW = (6.8e-9, 10.0e-9)
+CHARGE_STEP = 1e-12
 CHARGE_STOP = 10.1e-9
 # A run shorter than this stopped early, even if ngspice said nothing.
 CHARGE_END = 10.09e-9
 # The same floor as the charge bench, a gain under it means the lagged edge did not act.
 LEAST_GAIN = 1e-6
-# Some seeds find no operating point at one end of the control from the deck's own guess, with the
-# outputs on either side of vcm. A case that fails is therefore run again from outputs and dumps
-# guessed at mid-supply, where those seeds converge.
+# With ref and fb both low the detector has no defined state at DC, and a seed whose solution has
+# up and dn low leaves the pump's common-mode loop open. Every case therefore solves its operating
+# point in the reset overlap, with both latches and the NANDs that take the reset held low, and is
+# released at time zero. Held at 0 V rather than vdd, since an .ic does not follow the supply down
+# in source stepping.
+LOCKED_START = ".ic v(xpfd.ub)=0 v(xpfd.db)=0 v(xpfd.a3)=0 v(xpfd.b3)=0"
+# A case that finds no operating point from the deck's own guess is run again from outputs and
+# dumps guessed at mid-supply, and then with no guess at all.
 CENTRED_GUESS = (".nodeset v(vcp)={vdd/2} v(vcn)={vdd/2} v(xcp.pbias)={vdd-0.3} v(xcp.dumpp)={vdd/2} "
                  "v(xcp.dumpn)={vdd/2}")
+NO_GUESS = ""
 
 # buffer
+# The duty cycle row is judged at tt alone, so the buffer runs are made only there.
+DUTY_CORNERS = ("tt",)
 RATIO = 15
 # The loop bench's lock point at ratio 15 at tt has VP-VN at 364.5 mV, with VN at 0.27 VP.
 SWING = 0.3645
@@ -51,18 +61,19 @@ MEASURED_PERIODS = 4
 PERIOD_TOLERANCE = 0.05
 
 CASE_LINE = re.compile(r"^case:.*$", re.MULTILINE)
-CASE = re.compile(r"case: vd (\S+) V, end (\S+) s, equal (\S+) C, lag (\S+) C")
+CASE = re.compile(r"case: vd (\S+) V, end (\S+) s, first (\S+) C, equal (\S+) C, lag (\S+) C")
 
 CHARGE_CONTROL = """
 .control
 foreach vdiff {controls}
   alterparam vdiff = $vdiff
   reset
-  tran 1p {stop}
+  tran {step} {stop}
   let tend = time[length(time)-1]
+  meas tran qfirst integ i(vd) from={first_from} to={first_to}
   meas tran qequal integ i(vd) from={equal_from} to={equal_to}
   meas tran qlag integ i(vd) from={lag_from} to={lag_to}
-  echo "case: vd $vdiff V, end $&tend s, equal $&qequal C, lag $&qlag C"
+  echo "case: vd $vdiff V, end $&tend s, first $&qfirst C, equal $&qequal C, lag $&qlag C"
   destroy all
 end
 rusage time
@@ -96,13 +107,17 @@ def circuit(path, values):
     return text
 
 
-def charge_body(controls=CONTROLS, guess=None):
+def charge_body(controls=CONTROLS, guess=None, step=CHARGE_STEP):
     deck = circuit(CHARGE_DECK, {"tref": f"{1 / REFERENCE_HZ:.6g}", "lag": f"{LAG:.6g}", "bits": BITS})
     if guess is not None:
         deck, found = re.subn(r"(?m)^\.nodeset\b.*(\n\+.*)*", guess, deck)
         if found != 1:
             raise spice.SimulationError(f"{CHARGE_DECK.name} holds {found} .nodeset lines, not one")
-    control = CHARGE_CONTROL.format(controls=" ".join(f"{control:g}" for control in controls), stop=f"{CHARGE_STOP:.6g}",
+    if re.search(r"(?m)^\.ic\b", deck):
+        raise spice.SimulationError(f"{CHARGE_DECK.name} holds an .ic line of its own")
+    deck = deck.rstrip() + "\n\n" + LOCKED_START + "\n"
+    control = CHARGE_CONTROL.format(controls=" ".join(f"{control:g}" for control in controls), step=f"{step:.6g}",
+                                    stop=f"{CHARGE_STOP:.6g}", first_from=f"{FIRST_WINDOW[0]:.6g}", first_to=f"{FIRST_WINDOW[1]:.6g}",
                                     equal_from=f"{EQUAL_WINDOW[0]:.6g}", equal_to=f"{EQUAL_WINDOW[1]:.6g}",
                                     lag_from=f"{LAG_WINDOW[0]:.6g}", lag_to=f"{LAG_WINDOW[1]:.6g}")
     return deck + control
@@ -124,18 +139,21 @@ def spread_periods(total):
     return [total // 4 + (1 if segment < total % 4 else 0) for segment in range(4)]
 
 
-def static_phase_error(equal, lagged, lag=LAG):
+def static_phase_error(equal, lagged, lag=LAG, first=None):
     """Feedback delay at which the net charge per reference cycle is zero, positive when fb lags.
 
-    equal is the charge at equal edges and lagged that with fb late by lag."""
+    equal is the charge at equal edges and lagged that with fb late by lag. Given the charge of the
+    first equal cycle as well, the phase error that cycle alone gives follows with the same gain."""
     gain = (lagged - equal) / lag
     if not gain >= LEAST_GAIN:
         raise ValueError(f"the charge moves by {gain * 1e6:.4g} uA for a lagging fb, under {LEAST_GAIN * 1e6:g} uA")
-    return -equal / gain
+    if first is None:
+        return -equal / gain
+    return -equal / gain, -first / gain
 
 
 def charge_cases(log, controls=CONTROLS, end=CHARGE_END, complete=True):
-    """Charges at equal and lagged edges for each control, from the log of one seed.
+    """Charges of the first and second equal cycles and the lagged one for each control, from the log of one seed.
 
     With complete false, a case that is missing, short, garbled or preceded by an error is left out
     rather than failing, so that it can be run again."""
@@ -150,11 +168,11 @@ def charge_cases(log, controls=CONTROLS, end=CHARGE_END, complete=True):
             if complete:
                 raise spice.SimulationError(reason)
             continue
-        control, _, equal, lagged = (float(value) for value in CASE.fullmatch(text).groups())
+        control, _, first, equal, lagged = (float(value) for value in CASE.fullmatch(text).groups())
         key = round(control, 6)
         if key in cases:
             raise spice.SimulationError(f"the charge run printed vd {control:g} V twice")
-        cases[key] = (equal, lagged)
+        cases[key] = (first, equal, lagged)
     missing = [control for control in controls if round(control, 6) not in cases]
     if missing and complete:
         raise spice.SimulationError(f"the charge run printed no case at vd {', '.join(f'{value:g}' for value in missing)} V")
@@ -167,10 +185,10 @@ def case_fault(text, failure, end):
         return f"the charge run failed before {text}: {failure}"
     found = CASE.fullmatch(text)
     try:
-        control, stopped, equal, lagged = (float(value) for value in found.groups())
+        control, stopped, first, equal, lagged = (float(value) for value in found.groups())
     except (AttributeError, ValueError):
         return f"a case line of the charge run is garbled: {text}"
-    if not all(np.isfinite((control, stopped, equal, lagged))):
+    if not all(np.isfinite((control, stopped, first, equal, lagged))):
         return f"the charge run at vd {control:g} V printed a value that is not finite"
     if stopped < end:
         return f"the charge run at vd {control:g} V stopped at {stopped * 1e9:.3f} ns"
@@ -204,13 +222,14 @@ def phase_sample(setup, base, netlist, seed):
     header = setup.folder / f"charge{seed}.header.spice"
     header.write_text(seeded(base, seed))
     cases, reasons = {}, []
-    for name, guess in ((f"charge{seed}", None), (f"charge{seed}_centred", CENTRED_GUESS)):
+    tries = ((f"charge{seed}", None, None), (f"charge{seed}_centred", CENTRED_GUESS, "outputs guessed at mid-supply"),
+             (f"charge{seed}_unguessed", NO_GUESS, "no node set"))
+    for name, guess, way in tries:
         missing = [control for control in CONTROLS if control not in cases]
         if not missing:
             break
         if guess is not None:
-            setup.note(f"seed {seed}: vd {', '.join(f'{control:+g}' for control in missing)} V run again from "
-                       f"outputs guessed at mid-supply")
+            setup.note(f"seed {seed}: vd {', '.join(f'{control:+g}' for control in missing)} V run again from {way}")
         try:
             log = spice.run(charge_body(missing, guess), setup.folder, name, header, netlist)
         except spice.SimulationError as error:
@@ -221,7 +240,7 @@ def phase_sample(setup, base, netlist, seed):
         cases = {control: cases[control] for control in CONTROLS}
     except KeyError as missing:
         raise spice.SimulationError(f"seed {seed} has no charge case at vd {missing} V: " + "; ".join(reasons)) from None
-    return {control: static_phase_error(*charges) for control, charges in cases.items()}
+    return {control: static_phase_error(equal, lagged, first=first) for control, (first, equal, lagged) in cases.items()}
 
 
 def duty_sample(setup, base, netlist, seed):
@@ -237,7 +256,11 @@ def duty_sample(setup, base, netlist, seed):
 
 def main():
     header, netlist, folder = spice.environment()
-    setup = Setup(header, netlist, folder, float(os.environ["SIGNOFF_VDD"]), os.environ.get("SIGNOFF_CORNER", "?"))
+    corner = os.environ.get("SIGNOFF_CORNER")
+    if not corner:
+        raise spice.SimulationError("SIGNOFF_CORNER is not set: run this through signoff")
+    setup = Setup(header, netlist, folder, float(os.environ["SIGNOFF_VDD"]), corner)
+    with_duty = corner in DUTY_CORNERS
     base = header.read_text()
     mismatched, devices = with_mismatch(netlist.read_text(), blocks=BLOCKS)
     netlist_copy = folder / "mismatch.cells.spice"
@@ -245,12 +268,16 @@ def main():
     setup.note(f"every one of {devices} transistor lines of {', '.join(BLOCKS)} draws its own threshold offset, "
                f"{SIGMA_VT * 1e3:.0f} mV sigma, in each of seeds {SEEDS[0]} to {SEEDS[-1]}")
     setup.note(f"phase error from the net charge per reference cycle at pump code {CODE}, vd "
-               f"{', '.join(f'{control:+g}' for control in CONTROLS)} V; duty cycle of clkp and clkn at "
-               f"{RATIO * REFERENCE_HZ / 1e9:.4f} GHz, {SWING * 1e3:.1f} mV swing about {MIDDLE * 1e3:.1f} mV")
+               f"{', '.join(f'{control:+g}' for control in CONTROLS)} V, each case started in the detector's reset overlap")
+    if with_duty:
+        setup.note(f"duty cycle of clkp and clkn at {RATIO * REFERENCE_HZ / 1e9:.4f} GHz, {SWING * 1e3:.1f} mV swing "
+                   f"about {MIDDLE * 1e3:.1f} mV")
+    else:
+        setup.note(f"no buffer runs at {corner}, since the duty cycle row is judged at {', '.join(DUTY_CORNERS)} alone")
 
     with ThreadPoolExecutor(WORKERS) as pool:
         phases = [pool.submit(phase_sample, setup, base, netlist_copy, seed) for seed in SEEDS]
-        duties = [pool.submit(duty_sample, setup, base, netlist_copy, seed) for seed in SEEDS]
+        duties = [pool.submit(duty_sample, setup, base, netlist_copy, seed) for seed in SEEDS] if with_duty else []
         # The first failure ends the bench, so the runs still queued are dropped.
         try:
             phases = [job.result() for job in phases]
@@ -259,21 +286,25 @@ def main():
             pool.shutdown(cancel_futures=True)
             raise
 
-    duty_cpu = sum(cpu for _, cpu in duties)
     for seed, errors in zip(SEEDS, phases):
         setup.note(f"seed {seed}: phase error " + ", ".join(f"{error * 1e12:+.2f} ps at vd {control:+g} V"
-                                                             for control, error in errors.items()))
+                                                             for control, (error, _) in errors.items())
+                   + f", first cycle within {max(abs(first - error) for error, first in errors.values()) * 1e12:.2f} ps")
     for seed, ((clkp, clkn), _) in zip(SEEDS, duties):
         setup.note(f"seed {seed}: clkp {min(clkp):.2f} to {max(clkp):.2f}%, clkn {min(clkn):.2f} to {max(clkn):.2f}% "
                    f"over the last {MEASURED_PERIODS} periods")
-    every_error = [error for errors in phases for error in errors.values()]
-    every_duty = [duty for pair, _ in duties for output in pair for duty in output]
-    setup.note(f"phase error {min(every_error) * 1e12:+.2f} to {max(every_error) * 1e12:+.2f} ps, duty cycle "
-               f"{min(every_duty):.2f} to {max(every_duty):.2f}%")
-    setup.note(f"ngspice CPU {spice.spent() / 60:.1f} min, {duty_cpu / 60:.1f} min of it in the buffer runs")
+    every_error = [error for errors in phases for error, _ in errors.values()]
+    setup.note(f"phase error {min(every_error) * 1e12:+.2f} to {max(every_error) * 1e12:+.2f} ps")
+    if with_duty:
+        every_duty = [duty for pair, _ in duties for output in pair for duty in output]
+        setup.note(f"duty cycle {min(every_duty):.2f} to {max(every_duty):.2f}%")
+    spent = f"ngspice CPU {spice.spent() / 60:.1f} min"
+    if with_duty:
+        spent += f", {sum(cpu for _, cpu in duties) / 60:.1f} min of it in the buffer runs"
+    setup.note(spent)
 
     for errors in phases:
-        for error in errors.values():
+        for error, _ in errors.values():
             print(f"spe_ps = {error * 1e12:.4f}")
     for (clkp, clkn), _ in duties:
         print(f"duty_pct = {farther(clkp + clkn):.4f}")

@@ -2,8 +2,8 @@ import numpy as np
 import pytest
 
 from mallard import measure, spice
-from mallard.mismatch import (BUFFER_DECK, CHARGE_DECK, charge_body, buffer_body, charge_cases, circuit, duty_cycles,
-                              farther, spread_periods, static_phase_error)
+from mallard.mismatch import (BUFFER_DECK, CENTRED_GUESS, CHARGE_DECK, DUTY_CORNERS, NO_GUESS, buffer_body, charge_body,
+                              charge_cases, circuit, duty_cycles, farther, main, spread_periods, static_phase_error)
 
 FREQUENCY = 4.6875e9
 PERIOD = 1 / FREQUENCY
@@ -21,12 +21,13 @@ def square(duty, periods=10, points=200, delay=20e-12):
 
 def log_of(cases):
     lines = ["Circuit: charge1", "Doing analysis at TEMP = 25.000000"]
-    lines += [f"case: vd {control} V, end {end} s, equal {equal} C, lag {lagged} C" for control, end, equal, lagged in cases]
+    lines += [f"case: vd {control} V, end {end} s, first {first} C, equal {equal} C, lag {lagged} C"
+              for control, end, first, equal, lagged in cases]
     return "\n".join(lines) + "\n"
 
 
-GOOD = [("-0.2", "1.01e-08", "4.0e-17", "3.0e-16"), ("0", "1.01e-08", "1.3e-18", "2.6e-16"),
-        ("0.2", "1.01e-08", "-4.0e-17", "2.2e-16")]
+GOOD = [("-0.2", "1.01e-08", "4.5e-17", "4.0e-17", "3.0e-16"), ("0", "1.01e-08", "1.1e-18", "1.3e-18", "2.6e-16"),
+        ("0.2", "1.01e-08", "-3.0e-17", "-4.0e-17", "2.2e-16")]
 
 
 def test_phase_error_from_a_known_charge():
@@ -34,6 +35,15 @@ def test_phase_error_from_a_known_charge():
     assert static_phase_error(0.039e-15, 0.299e-15) == pytest.approx(-3e-12, rel=1e-9)
     assert static_phase_error(-0.039e-15, 0.221e-15) == pytest.approx(3e-12, rel=1e-9)
     assert static_phase_error(0.0, 0.26e-15) == 0.0
+
+
+def test_first_cycle_takes_the_gain_of_the_measured_ones():
+    # 13 uA of gain, a first cycle 0.013 fC above the second reads 1 ps further ahead
+    error, first = static_phase_error(0.039e-15, 0.299e-15, first=0.052e-15)
+    assert error == pytest.approx(-3e-12, rel=1e-9)
+    assert first == pytest.approx(-4e-12, rel=1e-9)
+    with pytest.raises(ValueError):
+        static_phase_error(0.299e-15, 0.039e-15, first=0.0)
 
 
 def test_phase_error_tells_the_lag_and_a_factor_of_two():
@@ -53,16 +63,17 @@ def test_a_lag_that_does_not_move_the_charge_up_fails():
 def test_cases_are_read_for_every_control():
     cases = charge_cases(log_of(GOOD))
     assert list(cases) == [-0.2, 0.0, 0.2]
-    assert cases[-0.2] == (4.0e-17, 3.0e-16)
-    assert cases[0.2] == (-4.0e-17, 2.2e-16)
+    assert cases[-0.2] == (4.5e-17, 4.0e-17, 3.0e-16)
+    assert cases[0.2] == (-3.0e-17, -4.0e-17, 2.2e-16)
 
 
 @pytest.mark.parametrize("cases", [
     GOOD[:2],
     GOOD + [GOOD[1]],
-    [GOOD[0], ("0", "6.2e-09", "1.3e-18", "2.6e-16"), GOOD[2]],
-    [GOOD[0], ("0", "1.01e-08", "nan", "2.6e-16"), GOOD[2]],
-    [GOOD[0], ("0", "1.01e-08", "1.3e-1.8", "2.6e-16"), GOOD[2]],
+    [GOOD[0], ("0", "6.2e-09", "1.1e-18", "1.3e-18", "2.6e-16"), GOOD[2]],
+    [GOOD[0], ("0", "1.01e-08", "1.1e-18", "nan", "2.6e-16"), GOOD[2]],
+    [GOOD[0], ("0", "1.01e-08", "nan", "1.3e-18", "2.6e-16"), GOOD[2]],
+    [GOOD[0], ("0", "1.01e-08", "1.1e-18", "1.3e-1.8", "2.6e-16"), GOOD[2]],
 ])
 def test_a_missing_short_or_garbled_case_fails(cases):
     with pytest.raises(spice.SimulationError):
@@ -81,7 +92,7 @@ def test_a_case_after_an_error_is_left_out_for_another_run():
 
 def test_an_empty_case_line_after_an_error_taints_only_its_own_case():
     lines = log_of(GOOD).split("\n")
-    lines[2:3] = ["Error: Transient op failed, timestep too small", "case: vd -0.2 V, end  s, equal  C, lag  C"]
+    lines[2:3] = ["Error: Transient op failed, timestep too small", "case: vd -0.2 V, end  s, first  C, equal  C, lag  C"]
     log = "\n".join(lines)
     assert list(charge_cases(log, complete=False)) == [0.0, 0.2]
     with pytest.raises(spice.SimulationError):
@@ -158,6 +169,7 @@ def test_decks_keep_their_circuits_and_take_their_own_control():
     assert charge.count(".control") == 1 and "spe_ps" not in charge
     assert "\n.param bits=0\n" in charge and "\n.param lag=2e-11\n" in charge
     assert "Xcp vdd 0 up upb dn dnb" in charge and "foreach vdiff -0.2 0 0.2" in charge
+    assert "tran 1e-12 1.01e-08" in charge and "from=4e-10 to=3.6e-09" in charge
     buffer = buffer_body("buffer1.txt")
     assert buffer.count(".control") == 1 and "duty_pct" not in buffer
     assert ".param f1=4.6875e+09 f2=4.6875e+09 f3=4.6875e+09 f4=4.6875e+09" in buffer
@@ -174,3 +186,32 @@ def test_a_parameter_the_deck_does_not_set_once_fails(tmp_path):
         circuit(deck, {"c": 5})
     assert circuit(deck, {"b": 7}) == ".param a=1\n.param b=7 a=3\n"
     assert CHARGE_DECK.exists() and BUFFER_DECK.exists()
+
+
+def test_every_charge_deck_starts_in_the_reset_overlap():
+    for guess in (None, CENTRED_GUESS, NO_GUESS):
+        charge = charge_body(guess=guess)
+        held = [line for line in charge.split("\n") if line.startswith(".ic")]
+        assert held == [".ic v(xpfd.ub)=0 v(xpfd.db)=0 v(xpfd.a3)=0 v(xpfd.b3)=0"]
+        assert charge.index(".ic") < charge.index(".control")
+    assert ".nodeset" not in charge_body(guess=NO_GUESS)
+    assert "v(xcp.pbias)={vdd-0.3}" in charge_body(guess=CENTRED_GUESS)
+
+
+def test_a_charge_deck_with_its_own_start_fails(tmp_path, monkeypatch):
+    deck = tmp_path / "charge.sp"
+    deck.write_text(CHARGE_DECK.read_text().replace(".control", ".ic v(up)=0\n.control", 1))
+    monkeypatch.setattr("mallard.mismatch.CHARGE_DECK", deck)
+    with pytest.raises(spice.SimulationError):
+        charge_body()
+
+
+def test_a_bench_without_its_corner_fails(tmp_path, monkeypatch):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        monkeypatch.setenv(name, str(tmp_path / name.lower()))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "0.7")
+    monkeypatch.delenv("SIGNOFF_CORNER", raising=False)
+    with pytest.raises(spice.SimulationError):
+        main()
+    assert "tt" in DUTY_CORNERS and "ss_cold" not in DUTY_CORNERS and "ff_hot" not in DUTY_CORNERS
