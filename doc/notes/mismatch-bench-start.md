@@ -1,89 +1,191 @@
 # Mismatch bench start
 
+The mismatch bench reads the static phase error from the charge bench's circuit over three
+reference cycles, the first two with equal edges and the third with fb 20 ps late. The phase error
+is minus the net charge of the second cycle over the gain, the change of net charge from the second
+cycle to the lagged one divided by 20 ps. Each case is one transient of 10.1 ns at 1 ps steps, at
+code 0 and vd = -0.2, 0 and +0.2 V, over seeds 1 to 16.
+
 ## Failure
 
-The mismatch bench reads the static phase error from the charge bench's circuit over three
-reference cycles, the first two with equal edges and the third with fb 20 ps late. In run CI-8
-seed 4 gave +141 and +168 ps at vd = 0 and +0.2 V, and seed 8 gave +96 to +142 ps, at tt. With the
-pump fix of the note on the pump's dump followers under mismatch, seed 4 had a gain of only 2.8 to
-3.0 uA against 5.6 to 23 uA for most seeds, and seed 1 at vd = +0.2 V found no operating point
-from either of the bench's guesses, so the bench stopped.
+In run CI-8 seed 4 gave +141 and +168 ps at vd = 0 and +0.2 V, and seed 8 gave +96 to +142 ps, at
+tt. With the pump fix of the note on the pump's dump followers under mismatch, seed 4 had a gain of
+only 2.8 to 3.0 uA against 5.6 to 23 uA for most seeds, and seed 1 at vd = +0.2 V found no
+operating point from either of the bench's guesses, so the bench stopped. On a slower machine the
+bench also timed out at its 40 minutes.
 
 ## Cause
 
 Each case started from the detector's own operating point. With ref and fb both low, the detector
-has no defined state at DC, and the solver found either up and dn both high or both low
-depending on the seed. With both low every source runs into its dump, so the pump's
-common-mode loop is open and pbias sits wherever the loop's offset puts it (0.60 to 0.66 V in
-seeds 4 and 8, see the note on the pump's dump followers under mismatch). The output common mode
-then moves through the filter's 48 pF, which takes microseconds, and the 10 ns run measures a
-pump far from lock.
+has no defined state at DC, and the solver found up and dn both high, both low, one of them high,
+or a latch near mid-rail, depending on the seed and vd. With both low every source runs into its
+dump, so the pump's common-mode loop is open and pbias sits wherever the loop's offset puts it
+(0.60 to 0.68 V in seeds 4 and 8). The output common mode then moves through the filter's 48 pF,
+which takes microseconds, and the 10 ns run measures a pump far from lock. With only one side set,
+a dump often starts near a rail, up to 0.45 V from its output, and some cases also start with
+pbias up to 90 mV off.
 
-The same detector state also made the operating point hard to solve. Of the 49 operating points
-that CI-8 solved, 9 converged in gmin stepping, 39 needed source stepping, and one failed and was
-run again from the centred guess.
+The same detector state made the operating point hard to solve. Of the 49 operating points that
+CI-8 solved, 9 converged in gmin stepping, 39 needed source stepping, and one failed and was run
+again from the centred guess.
 
-## Fix, not yet in the bench
-
-The change below was made and run on a copy of the project. It is not in mallard/mismatch.py yet,
-because a changed bench must run in a whole CI run before it lands, which did not fit after CI-8.
+## Fix
 
 Every case now starts with the detector held in its reset overlap while the operating point is
-solved. The bench adds an `.ic` line that holds the latch outputs ub and db of mr_pfd and the
-NANDs a3 and b3, which take the reset, at 0 V. This is the state just after both edges have arrived, so up and
-dn are high, every source drives its output, and the common-mode loop is closed at DC. pbias
-then solves to 0.44 to 0.50 V in seeds 1, 3, 4 and 8 (run mmstart-q1348b). At time zero the `.ic`
-is released, the delayed reset clears both sides together, and the first equal edges follow at
-0.5 ns.
+solved. The bench adds this line to the charge bench's circuit:
+
+```
+.ic v(xpfd.ub)=0 v(xpfd.db)=0 v(xpfd.a3)=0 v(xpfd.b3)=0
+```
+
+It holds the latch outputs ub and db of mr_pfd and the NANDs a3 and b3, which take the reset, at
+0 V. This is the state just after both edges have arrived, so up and dn are high, every source
+drives its output, and the common-mode loop is closed at DC. At time zero the `.ic` is released,
+the delayed reset clears both sides together, and the first equal edges follow at 0.5 ns. The
+figure itself is read as before.
 
 We hold nodes at 0 V on purpose. A first try held up and dn at vdd and upb and dnb at 0 V. It
-gave seeds 4 and 8 (run mmstart-q48), but ngspice keeps an `.ic` value fixed while source
+brought in seeds 4 and 8 (run mmstart-q48), but ngspice keeps an `.ic` value fixed while source
 stepping lowers the supply, and seeds 1 and 3 failed their operating point in the first full run
-at tt, whose folder run mmstart-tt later reused. Holding only ub and db left seed 4 with its fb
-latch set, which gave a lone dn pulse before the first edge (run mmstart-q1348). With all four
-nodes held, every one of the 48 cases converges in gmin stepping.
+at tt. Holding only ub and db left seed 4 with its fb latch set, which gave a lone dn pulse before
+the first edge (run mmstart-q1348). With all four nodes held, every case at every corner below
+converged in gmin stepping.
 
-A third try without any node set follows the two guesses, since with the pump fix that deck
-converged where the guesses did not. With the overlap held it was not needed in either run
-below.
+A case that still finds no operating point from the deck's own guess is run again from outputs
+and dumps guessed at mid-supply, and then with no node set. Neither was needed in any run below.
 
-The bench also reads the charge of the first equal cycle. In a settled case it matches the
-second, so the bench notes how far the first cycle's phase error lies from the measured one.
+The bench also reads the net charge of the first equal cycle (0.4 to 3.6 ns) and notes, for each
+seed, how far the phase error of that cycle alone lies from the measured one. In a settled case the
+two agree within about a picosecond.
 
-## Results
+The duty cycle row is judged at tt alone, so the 16 buffer runs are made only there. At ss_cold and
+ff_hot the bench makes the 16 charge runs alone, with every seed and vd of `spe_ps`.
 
-All figures come from the schematic at tt, code 0. The gain is the change in net charge per
-reference cycle for a lagging fb. The last column gives the largest difference between the
-first and second equal cycles over the three vd.
+## Results at tt
 
-With mr_cp as it stands (run mmstart-tt):
+All figures come from the schematic at tt, code 0, in ps. Run mm-lock-tt is the bench as it now
+stands. Run mm-base-tt is the bench with the old start, on the same machine, started eight minutes
+earlier. It timed out at 40 minutes after seeds 1 to 9 and two cases of seed 10, so its figures are
+read from the charge logs it left, and seeds 11 to 16 have no old figure. The first-cycle column
+gives the largest difference between the first and second equal cycles over the three vd.
 
-| Seed | vd = -0.2 V (ps) | vd = 0 (ps) | vd = +0.2 V (ps) | Gain (uA) | First cycle (ps) |
-|---|---|---|---|---|---|
-| 1 | -8.97 | -5.00 | -1.65 | 7.07, 7.09, 7.00 | 0.82 |
-| 2 | +10.42 | +12.30 | +16.21 | 11.46, 11.61, 11.28 | 1.38 |
-| 3 | -7.76 | -5.02 | -2.11 | 16.06, 15.73, 15.50 | 0.35 |
-| 4 | -5.15 | +0.00 | +5.13 | 5.50, 5.60, 5.04 | 1.51 |
-| 5 | +55.98 | +80.43 | +97.34 | 4.52, 3.26, 2.97 | 22.42 |
-| 6 | -4.28 | -0.52 | +3.26 | 23.33, 22.91, 22.37 | 0.20 |
-| 7 | -12.34 | -10.48 | -8.15 | 15.23, 14.87, 14.56 | 0.77 |
-| 8 | +1.69 | +5.21 | +10.02 | 7.72, 7.76, 7.47 | 0.47 |
-| 9 | +0.77 | +4.23 | +8.14 | 13.82, 13.71, 13.49 | 0.50 |
-| 10 | -8.41 | -5.46 | -2.93 | 10.80, 10.92, 10.66 | 0.47 |
-| 11 | -2.98 | +2.19 | +7.00 | 5.62, 5.41, 5.16 | 0.97 |
-| 12 | -11.20 | -8.09 | -5.63 | 19.21, 19.03, 18.32 | 0.25 |
-| 13 | +0.78 | +4.73 | +8.92 | 16.74, 16.44, 16.07 | 0.31 |
-| 14 | +7.93 | +12.99 | +18.50 | 9.39, 9.00, 8.74 | 1.42 |
-| 15 | +2.10 | +4.62 | +7.08 | 13.51, 13.30, 12.95 | 0.44 |
-| 16 | -15.85 | -9.40 | -5.89 | 9.40, 9.26, 8.98 | 2.28 |
+| Seed | mm-lock-tt, vd = -0.2 V | vd = 0 | vd = +0.2 V | First cycle | mm-base-tt, vd = -0.2 V | vd = 0 | vd = +0.2 V | Largest move |
+|---|---|---|---|---|---|---|---|---|
+| 1 | -8.97 | -5.00 | -1.65 | 0.82 | -3.62 | +1.36 | +8.03 | 9.68 |
+| 2 | +10.42 | +12.30 | +16.21 | 1.38 | +13.92 | +15.04 | +20.01 | 3.80 |
+| 3 | -7.76 | -5.02 | -2.11 | 0.35 | -7.76 | -5.02 | -2.11 | 0.00 |
+| 4 | -5.15 | +0.00 | +5.13 | 1.51 | -8.45 | +141.46 | +167.75 | 162.62 |
+| 5 | +55.98 | +80.43 | +97.34 | 22.42 | +56.19 | +80.31 | +96.66 | 0.68 |
+| 6 | -4.28 | -0.52 | +3.26 | 0.20 | -4.29 | -0.51 | +3.37 | 0.11 |
+| 7 | -12.34 | -10.48 | -8.15 | 0.77 | -12.29 | -14.91 | -9.77 | 4.43 |
+| 8 | +1.69 | +5.21 | +10.02 | 0.47 | +95.75 | +123.90 | +142.20 | 132.18 |
+| 9 | +0.77 | +4.23 | +8.14 | 0.50 | +9.52 | +5.49 | +7.85 | 8.75 |
+| 10 | -8.41 | -5.46 | -2.93 | 0.47 | -27.64 | -6.40 | | 19.23 |
+| 11 | -2.98 | +2.19 | +7.00 | 0.97 | | | | |
+| 12 | -11.20 | -8.09 | -5.63 | 0.25 | | | | |
+| 13 | +0.78 | +4.73 | +8.92 | 0.31 | | | | |
+| 14 | +7.93 | +12.99 | +18.50 | 1.42 | | | | |
+| 15 | +2.10 | +4.62 | +7.08 | 0.44 | | | | |
+| 16 | -15.85 | -9.40 | -5.89 | 2.28 | | | | |
 
-Seed 5 still fails. Its gain falls to 3.0 to 4.5 uA and its first cycle lies 16 to 22 ps from the
-second, because its vcp dump follower cannot carry the difference between its p and n sources
-(see the note on the pump's dump followers under mismatch). Seeds 4, 8 and 16, which CI-8 also
-had outside the row, now come in at -15.9 to +10.0 ps with gains like those of the other seeds.
-The bench's ngspice CPU was 25.7 min, 4.2 min of it in the buffer runs.
+Run mm-lock-tt repeats run mmstart-tt, made earlier on a copy of the bench, to the two decimals
+given in every seed. Every one of its 48 cases converged in gmin stepping. The row misses at seed
+5 alone.
 
-With the pump fix of that note applied to a copy (run mmstart-fix-tt):
+Seeds 3 and 5 started in the reset overlap before as well, and agree within 0.7 ps. Seed 6
+started with up set and its vcp dump at a rail, yet agrees within 0.11 ps. Its gain is the
+highest of all, 22 to 23 uA.
+
+The other seeds move, and the old operating points show why (mm-base-tt against mm-lock-tt):
+
+| Seed | Old start | Old pbias (V) | New pbias (V) | Move (ps) |
+|---|---|---|---|---|
+| 1 | up set, vcn dump at 0.666 V | 0.463 | 0.478 | 5.4 to 9.7 |
+| 2 | up half set (ub at 0.34 V), vcp dump at 0.01 to 0.03 V | 0.455 | 0.445 | 2.7 to 3.8 |
+| 4 | up and dn low | 0.411 to 0.679 | 0.498 to 0.501 | 3.3 to 162.6 |
+| 7 | dn half set (db at 0.32 V), at vd = 0 and +0.2 V also up low and dumps at 0.59 and 0.02 V | 0.443 | 0.442 | 0.05 to 4.4 |
+| 8 | up and dn low | 0.636 to 0.657 | 0.465 | 94.1 to 132.2 |
+| 9 | up partly set (ub at 0.34 V), one dump at a rail | 0.439 to 0.535 | 0.444 | 0.3 to 8.8 |
+| 10 | dn half set (db at 0.33 V), vcn dump at 0.02 V | 0.454 to 0.503 | 0.474 | 0.9 to 19.2 |
+
+With the overlap held every dump starts within 61 mV of its output, and the first cycle lies within
+2.3 ps of the second in every seed but 5. With the old start, a dump near a rail or pbias off its
+locked value had not settled by the measured cycle. The size of a move does not follow the start
+in every case (seed 9 at vd = +0.2 V moves 0.3 ps with its vcn dump at 0.65 V), but every case that
+moves by more than 1 ps started outside the overlap, and every case that started inside it agrees
+within 0.7 ps. Seed 16 had no old figure in mm-base-tt. In CI-8 it lay outside ±40 ps, and it
+now gives -15.85 to -5.89 ps.
+
+Seed 5 stays out because its vcp dump follower cannot carry the difference between its p and n
+sources (see the note on the pump's dump followers under mismatch). Its first cycle lies 22 ps
+from the second for the same reason.
+
+## Results at ss_cold and ff_hot
+
+Runs mm-lock-ss_cold and mm-lock-ff_hot are the bench as it now stands, from the schematic at code
+0, in ps. Every case converged in gmin stepping, from the deck's own guess.
+
+| Seed | ss_cold, vd = -0.2 V | vd = 0 | vd = +0.2 V | First cycle | ff_hot, vd = -0.2 V | vd = 0 | vd = +0.2 V | First cycle |
+|---|---|---|---|---|---|---|---|---|
+| 1 | -10.73 | -5.65 | -1.74 | 1.20 | -8.24 | -4.29 | -0.69 | 0.56 |
+| 2 | +16.55 | +15.71 | +21.19 | 3.88 | +6.13 | +9.29 | +13.47 | 0.27 |
+| 3 | -8.86 | -5.94 | -3.23 | 0.33 | -7.28 | -3.84 | -0.55 | 0.21 |
+| 4 | -5.20 | -1.11 | +5.01 | 0.95 | -4.35 | -0.29 | +5.16 | 0.80 |
+| 5 | +103.69 | +199.26 | +226.50 | 52.99 | +26.45 | +33.47 | +43.20 | 8.43 |
+| 6 | -4.51 | -0.52 | +3.18 | 0.12 | -4.72 | -0.38 | +4.14 | 0.37 |
+| 7 | -14.37 | -11.56 | -10.36 | 1.29 | -10.96 | -7.80 | -5.41 | 0.20 |
+| 8 | +2.16 | +6.18 | +12.04 | 1.05 | -0.67 | +4.22 | +9.74 | 0.43 |
+| 9 | +1.99 | +5.55 | +9.14 | 0.62 | -0.50 | +3.02 | +7.19 | 0.25 |
+| 10 | -9.30 | -7.21 | -4.77 | 1.54 | -7.48 | -4.51 | -1.58 | 0.42 |
+| 11 | -2.97 | +2.42 | +6.96 | 0.83 | -4.42 | +1.89 | +6.81 | 0.83 |
+| 12 | -13.10 | -9.98 | -7.67 | 0.88 | -10.39 | -7.24 | -3.90 | 0.29 |
+| 13 | +2.06 | +6.20 | +10.60 | 0.32 | -0.69 | +3.27 | +7.69 | 0.21 |
+| 14 | +11.14 | +16.91 | +23.36 | 2.39 | +4.80 | +9.52 | +15.90 | 1.00 |
+| 15 | +2.77 | +5.35 | +8.14 | 0.85 | +0.42 | +3.81 | +6.81 | 0.20 |
+| 16 | -17.77 | -11.89 | -8.42 | 2.66 | -17.58 | -6.78 | -2.70 | 1.45 |
+
+Seed 5 misses the row at both corners, at +103.7 to +226.5 ps at ss_cold and at +43.2 ps (vd = +0.2
+V) at ff_hot, and its first cycle lies 53 and 8.4 ps from the second, for the same reason as at tt.
+Every other seed lies within -17.77 and +23.36 ps at ss_cold and within -17.58 and +15.90 ps at
+ff_hot, with its first cycle within 3.9 ps (seed 2 at ss_cold) and 1.5 ps of the second. Note that
+`signoff sim` at ss_cold and ff_hot lists the duty cycle row as not measured, since the bench
+prints no `duty_pct` there. The row is a stretch row, set to tt alone in the locked limits.
+
+## Run time
+
+Wall time is that of `signoff sim` on this machine, 8 cores with other benches running beside it
+(load average 8 to 12), and the CPU is the bench's own ngspice total.
+
+| Run | Corner | Wall (min) | ngspice CPU (min) | Of it in buffer runs (min) |
+|---|---|---|---|---|
+| mm-lock-tt | tt | 39.6 | 74.3 | 10.3 |
+| mm-lock-ss_cold | ss_cold | 28.0 | 55.2 | none made |
+| mm-lock-ff_hot | ff_hot | 22.8 | 45.5 | none made |
+| mm-base-tt | tt | 40.0, timed out | not noted | not reached |
+
+The charge runs alone took 64.0 CPU minutes at tt, against 25.4 in CI-8 for the same 48 cases, so
+this machine ran about 2.5 times slower than CI's.
+
+## A 2 ps step in the charge runs
+
+To cut the charge runs' CPU, the bench's decks were also run at 2 ps steps with the same held
+start, for seeds 4, 8 and 16 (runs mm-lock-2ps-q8 and mm-lock-2ps-q416, schematic, tt). A coarser
+step was to be kept only if every case lay within 0.5 ps of the 1 ps figure.
+
+| Seed | 1 ps, vd = -0.2 V | vd = 0 | vd = +0.2 V | 2 ps, vd = -0.2 V | vd = 0 | vd = +0.2 V |
+|---|---|---|---|---|---|---|
+| 4 | -5.15 | +0.00 | +5.13 | -5.06 | -0.86 | +4.70 |
+| 8 | +1.69 | +5.21 | +10.02 | +1.08 | +4.85 | +10.64 |
+| 16 | -15.85 | -9.40 | -5.89 | -15.34 | -8.61 | -4.86 |
+
+The 2 ps step moves the figure by up to 1.03 ps (seed 16, vd = +0.2 V), and by more than 0.5 ps in
+six of the nine cases, so the bench keeps 1 ps. It would have halved the charge runs' CPU, to 125
+to 138 s a seed against about 240 s at 1 ps in run mm-lock-tt.
+
+## With the pump fix
+
+The pump fix of the note on the pump's dump followers under mismatch was applied to a copy and run
+with the held start (run mmstart-fix-tt, schematic, tt). It is not in mr_cp.
 
 | Seed | vd = -0.2 V (ps) | vd = 0 (ps) | vd = +0.2 V (ps) | Gain (uA) | First cycle (ps) |
 |---|---|---|---|---|---|
@@ -104,13 +206,11 @@ With the pump fix of that note applied to a copy (run mmstart-fix-tt):
 | 15 | +1.61 | +4.54 | +7.54 | 13.58, 13.31, 13.10 | 0.35 |
 | 16 | -9.60 | -6.81 | -3.60 | 9.09, 8.96, 8.84 | 0.38 |
 
-Every seed now lies within -12.3 and +31.8 ps, every first cycle within 1.2 ps of the second, and
-the gains within 5.3 and 22.7 uA. Against runs pumpfix-a2-quick and pumpfix-a2-rest, which
-started from the detector's own operating point, seeds 3, 5, 6, 7, 14 and 15 agree within 0.1 ps
-and seeds 11, 12, 13 and 16 within 0.6 ps. Seeds 1, 2, 9 and 10 move by 1.0 to 4.4 ps, and seeds
-4 and 8 by up to 12.7 and 19.0 ps (from +15.0 to -6.3 ps and -11.3 to +21.6 ps, to +1.5 to +2.3
-ps and +0.3 to +5.1 ps). Seed 1 at vd = +0.2 V converges from the deck's own guess. The bench's
-ngspice CPU was 25.8 min, 4.0 min of it in the buffer runs, against 28.6 min in CI-8.
+Every seed then lies within -12.3 and +31.8 ps, every first cycle within 1.2 ps of the second, and
+the gains within 5.3 and 22.7 uA. Against runs pumpfix-a2-quick and pumpfix-a2-rest, which started
+from the detector's own operating point, seeds 3, 5, 6, 7, 14 and 15 agree within 0.1 ps and seeds
+11, 12, 13 and 16 within 0.6 ps. Seeds 1, 2, 9 and 10 move by 1.0 to 4.4 ps, and seeds 4 and 8 by
+up to 12.7 and 19.0 ps.
 
 ## How far the start is from lock
 
@@ -148,6 +248,8 @@ figures to about a picosecond.
 
 ## What is left
 
-Seed 5 misses the row with mr_cp as it stands, and the pump fix brings it in at +31.8 ps. The
-charge bench's 1 uS sources load the common mode in a way the loop does not, which matters only
-in runs far longer than this bench's.
+Seed 5 misses the row at every corner with mr_cp as it stands, up to +226.5 ps at ss_cold. The pump
+fix brings it in at +31.8 ps at tt, and was not run at the other corners with the held start. The
+charge bench's 1 uS sources load the common mode in a way the loop does not, which matters only in
+runs far longer than this bench's. The bench's allowance of 40 minutes (bench/benches.toml) leaves
+no margin on a machine like this one, where run mm-lock-tt took 39.6 minutes at tt.
