@@ -13,7 +13,7 @@ from mallard.loop import Setup
 from mallard.spread import SEEDS, SIGMA_VT, seeded, with_mismatch
 
 BLOCKS = ("mr_pfd", "mr_cp", "mr_lf", "mr_buf")
-WORKERS = 2
+WORKERS = 4
 CHARGE_DECK = spice.ROOT / "bench" / "charge.sp"
 BUFFER_DECK = spice.ROOT / "bench" / "buf.sp"
 
@@ -256,6 +256,7 @@ def duty_sample(setup, base, netlist, seed):
 
 def main():
     header, netlist, folder = spice.environment()
+    spice.share(WORKERS, "mismatch")
     corner = os.environ.get("SIGNOFF_CORNER")
     if not corner:
         raise spice.SimulationError("SIGNOFF_CORNER is not set: run this through signoff")
