@@ -70,8 +70,10 @@ def corner_of(run):
 
 
 def runs(folder):
-    """Every run folder under folder, as (bench, run folder)."""
-    found = sorted({log.parent for name in ("run.log", "command.log") for log in Path(folder).rglob(name)})
+    """Every run folder of a spec check under folder, as (bench, run folder). A fault's own
+    run.log, signoff's log of the check in its copy, is not a run."""
+    found = sorted({log.parent for name in ("run.log", "command.log") for log in Path(folder).rglob(name)
+                    if log.parent.parent.parent.name == "spec"})
     return [(run.parent.name, run) for run in found]
 
 

@@ -51,6 +51,7 @@ def test_faults_add_up_from_runs_at_any_depth(tmp_path):
     write(faults / "filter" / "spec" / "model" / "ff_hot", "command.log", "note: CPU of the bench 60 s\n")
     write(faults / "detector" / "spec" / "pfd" / "tt_temp_125", "run.log", "note: ngspice CPU 30 s\n")
     write(faults / "detector" / "spec" / "pfd" / "tt_temp_-40", "run.log", "note: ngspice CPU 90 s\n")
+    write(faults / "detector", "run.log", "signoff's log of the check in the copy\n")
     minutes = fault_table(faults)
     assert minutes["fault filter"]["tt"] == pytest.approx(5.0)
     assert minutes["fault filter"]["ff_hot"] == pytest.approx(1.0)

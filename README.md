@@ -48,7 +48,7 @@ the logic figures from the logic bench and the flow, which have no process corne
 | Phase margin after trim, worst ratio (deg) | at least 50 | 62.7 | 61.0 | 60.4 | 60.4 |
 | Cold start to under 10 ps, worst ratio (us) | at most 3 | 2.13 | 2.56 | 2.04 | 2.59 |
 | Random jitter, 1 to 156 MHz, worst ratio, an estimate (ps rms) | at most 5 | 6.32, not met | 6.89, not met | 6.47, not met | not run |
-| Static phase error over 16 mismatch seeds, vd = -0.2 to 0.2 V (ps) | -40 to 40 | -57.0 to +167.7, not met | | | not run |
+| Static phase error over 16 mismatch seeds, vd = -0.2 to 0.2 V (ps) | -40 to 40 | -15.9 to +97.3, not met (CI-10) | -17.8 to +226.5, not met (CI-10) | -17.6 to +43.2, not met (CI-10) | not run |
 | Output duty cycle over 16 mismatch seeds, stretch (%) | 48 to 52 | 47.18 to 52.57, not met | | | not run |
 | Failed checks of the logic bench, 49 cases | 0 | 0 | | | 0 |
 | Outputs unknown after reset | 0 | 0 | | | 0 |
@@ -59,7 +59,7 @@ the logic figures from the logic bench and the flow, which have no process corne
 At every corner the transistor runs counted exactly 15 ring cycles in each fb period, and the
 control moved further up with fb 50 ps late than with fb 50 ps early, which is the right sign.
 Random jitter misses at every corner, mostly from the regulator and V0 (see "Random jitter"), and
-the mismatch bench finds four seeds outside ±40 ps (see "Mismatch"). Both stand in
+the mismatch bench finds seed 5 outside ±40 ps at every corner (see "Mismatch"). Both stand in
 `signoff/pending` with every other open item.
 
 Each of the four planted faults is caught by the sign-off run (CI-8): the band search keeping the
@@ -110,9 +110,12 @@ model of ring and divider over that band. The settling runs then start at the lo
 each ratio with a 50 ps phase step and run 0.45 us, and the loop counts as settled when the phase
 error of the last 24 reference cycles spreads by less than 2 ps. The model runs at the fb rate,
 so the settling run steps by its own edges rather than at the ring's rate. The two transistor
-runs start at ÷15 from the same lock voltage with fb 50 ps late and 50 ps early. Up to four
-ngspice runs go on side by side. The run that made each printed figure is named in the bench's
-log.
+runs start at ÷15 from the same lock voltage with fb 50 ps late and 50 ps early. One run with
+the reference held low finds the first fb edge after the divider's reset and the delay of the
+reference drivers, which places the reference edge of both runs. The transistor runs step at a
+fixed 2 ps with KLU as the solver (note on the transistor runs' time). Up to five ngspice runs of
+the bench go on side by side, each once the machine has a core free (see "CI time"). The run that
+made each printed figure is named in the bench's log.
 
 ### Control logic
 
@@ -204,70 +207,101 @@ ring's own noise reaching VP-VN through the regulator and the gate-current noise
 ### Mismatch
 
 The mismatch bench (`python3 -m mallard.mismatch`) gives every transistor of mr_pfd, mr_cp, mr_lf
-and mr_buf its own threshold offset of 15 mV sigma, seeds 1 to 16, at tt. It reads the static phase
-error from the charge bench's circuit at code 0 (the least current against the same offsets) and
-vd of -0.2, 0 and +0.2 V, and the duty cycle of the buffer at the ÷15 lock point.
+and mr_buf its own threshold offset of 15 mV sigma, seeds 1 to 16. At every corner it reads the
+static phase error from the charge bench's circuit at code 0 (the least current against the same
+offsets) and vd of -0.2, 0 and +0.2 V, and at tt the duty cycle of the buffer at the ÷15 lock
+point, which only the typical corner's stretch row reads. Every case starts with the detector held
+in its reset overlap while the operating point is solved, so up and dn are high and the pump's
+common-mode loop is closed from the start (note on the mismatch bench's start).
 
-In CI-8 twelve of the sixteen seeds stay within -27.6 and +24.7 ps, about 10 ps rms at each vd,
-and seeds 4, 5, 8 and 16 fall outside ±40 ps, up to +167.7 ps (seed 4, vd = +0.2 V). Seeds 4, 8
-and 16 start from an operating point with up and dn low, so the pump's common-mode loop is open and
-the pump has not settled within the run. A version of the bench that starts every case with the
-detector just past both edges, so that the loop is closed from the start, was run on a copy
-(note on the mismatch bench's start). It leaves only seed 5 out, at +97.3 ps, where a dump follower
-of mr_cp loses its dump, because its tail carries half the pump current against the difference
-between the p and n sources of its side. Three attempts at the followers are recorded in the note
-on the pump's dump followers under mismatch. With the chosen one (tails at twice the source current
-in four units, 57 uW more pump power at code 15) and the locked start, every seed lies within -12.3
-and +31.8 ps on the copy. Neither change is in the project yet, because each needs a whole run
-(and the pump's, a doubled-wire run too). The duty cycle spreads 1.0% rms, and seeds 6 and 16 fall
-outside the stretch row's 48 to 52% (note on the buffer's duty cycle under mismatch).
+Fifteen of the sixteen seeds stay within -17.8 and +23.4 ps at every corner. Seed 5 falls outside
+±40 ps at each, at +97.3 ps at tt, +226.5 ps at ss_cold and +43.2 ps at ff_hot (runs mm-lock-tt,
+mm-lock-ss_cold and mm-lock-ff_hot, schematic), where a dump follower of mr_cp loses its dump,
+because its tail carries half the pump current against the difference between the p and n sources
+of its side. Three attempts at the followers are recorded in the note on the pump's dump followers
+under mismatch. With the chosen one (tails at twice the source current in four units, 57 uW more
+pump power at code 15) every seed lies within -12.3 and +31.8 ps at tt on a copy. It is not in
+mr_cp yet, because it needs whole runs at both wire loads. Before the start was held, seeds 4, 8
+and 16 also fell outside, since they started with up and dn low and the common-mode loop open. The
+duty cycle spreads 1.0% rms, and seeds 6 and 16 fall outside the stretch row's 48 to 52% (note on
+the buffer's duty cycle under mismatch).
 
 ### CI time
 
-CI-9, the final whole run (`bash .ci/run` on a clean clone of commit 63c5b7f with an empty HOME),
-took 44 minutes (2654 s) of wall time on 8 cores, against the 35 minutes aimed at and the 80
-allowed, and ended SIGNOFF OPEN. Its worst figure of every row at every corner matches CI-8's to four digits (doc/wire_margins.md), so the figures above name CI-8.
-CI-8 took 54 minutes and CI-7, with less to run, 66 minutes on the same kind of machine, so wall
-time moves with the machine by about as much as the new benches added. The table gives the CPU
-minutes of every bench and corner in CI-9, generated by `python3 -m mallard.cputable` from the
-run's logs: ngspice's own CPU for the analog benches (a command bench's own total where it notes
-one), the flow's CPU as its bench notes it, and the logic bench's whole CPU, 269.6 minutes in all.
-The four planted faults then took 8.2 more minutes of wall time (the model bench again at each
-corner, the detector bench, the flow and the logic bench). CPU per run moves between whole runs by
-up to about twice for the same runs (note on CI time).
+CI-10, the final whole run (`bash .ci/run` on a clean clone of commit 175a54f with an empty HOME),
+took 117 minutes (7021 s) of wall time on 8 cores and ended SIGNOFF OPEN with the faults 4 of 4
+caught. The machine's yardstick, the bias bench at tt alone, took 19.2 s there, against 12 s on
+the machine of CI-9, so CI-10 stands for about 73 minutes at 12 s, against the 35 aimed at. The
+spec check took 99 minutes and the faults 17. Every row gave the figures of CI-9 but the mismatch
+row, whose start changed, and five rows stay open as before.
+
+Every command bench's ngspice runs now take only cores that no other run holds, the loop bench's
+first (`mallard/cores.py`), so the machine stayed full at about 8 runs where it used to hold 21.
+The CPU below is each process's own, from the kernel's accounting, generated by `python3 -m
+mallard.cputable` from CI-10's folders: the configuration, the faults, and the longest wall time of
+one run of each bench against its allowance. CPU per run on this machine under full load is about
+2.5 times that of CI-9's machine, far more than the yardstick's 1.6, so the table is a share of the
+work more than a time.
 
 | Bench | tt | ss_cold | ff_hot | All |
 |---|---|---|---|---|
-| loop | 34.3 | 35.5 | 32.5 | 102.3 |
-| ripple | 14.4 | 18.8 | 15.2 | 48.3 |
-| mismatch | 27.6 |  |  | 27.6 |
-| model | 7.9 | 8.7 | 7.7 | 24.3 |
-| vco | 5.4 | 5.3 | 5.6 | 16.2 |
-| band_hold | 5.3 | 5.1 | 5.5 | 15.9 |
-| startup | 2.9 | 2.8 | 2.7 | 8.4 |
-| flow | 6.6 |  |  | 6.6 |
-| lf | 1.6 | 1.6 | 1.5 | 4.7 |
-| buf | 1.0 | 1.1 | 1.0 | 3.1 |
-| cnt | 0.8 | 0.8 | 0.8 | 2.4 |
-| spread | 2.4 |  |  | 2.4 |
-| pfd | 0.7 | 0.8 | 0.8 | 2.3 |
-| pump | 0.5 | 0.6 | 0.4 | 1.5 |
-| charge | 0.5 | 0.5 | 0.5 | 1.5 |
-| div | 0.3 | 0.3 | 0.2 | 0.8 |
-| bias | 0.2 | 0.3 | 0.2 | 0.8 |
-| logic | 0.5 |  |  | 0.5 |
-| all | 113.0 | 82.1 | 74.5 | 269.6 |
+| loop | 83.1 | 84.9 | 77.3 | 245.2 |
+| mismatch | 67.3 | 58.5 | 56.2 | 181.9 |
+| ripple | 32.0 | 43.7 | 38.1 | 113.8 |
+| model | 24.8 | 24.3 | 21.4 | 70.4 |
+| band_hold | 11.2 | 11.3 | 10.4 | 32.9 |
+| vco | 9.6 | 10.2 | 11.1 | 30.8 |
+| flow | 17.0 |  |  | 17.0 |
+| startup | 5.7 | 6.0 | 4.5 | 16.2 |
+| charge | 5.0 | 5.1 | 5.8 | 16.0 |
+| buf | 4.0 | 3.8 | 3.8 | 11.7 |
+| div | 3.6 | 3.6 | 3.6 | 10.8 |
+| lf | 3.0 | 3.1 | 2.8 | 9.0 |
+| cnt | 2.7 | 2.5 | 2.6 | 7.9 |
+| spread | 5.1 |  |  | 5.1 |
+| pfd | 1.7 | 1.5 | 1.4 | 4.5 |
+| pump | 0.7 | 0.9 | 0.7 | 2.4 |
+| logic | 1.3 |  |  | 1.3 |
+| bias | 0.5 | 0.3 | 0.4 | 1.3 |
+| all | 278.3 | 259.9 | 240.0 | 778.2 |
 
-The longest single runs are the loop bench's settling and transistor runs and the ripple bench's
-1 MHz cases. The mismatch bench, new in CI-8, took 29.6 minutes of CPU at tt there, three times what was
-projected. Its 48 detector and pump cases took 25.4 minutes of that and its 16 buffer runs 4.2, and
-it runs its seeds two at a time beside the loop bench. The ISF and `.noise`
-runs add about 4 minutes a corner to the model bench.
+| Bench | tt | ss_cold | ff_hot | All |
+|---|---|---|---|---|
+| fault filter_zero_resistor | 15.9 | 17.6 | 16.4 | 49.9 |
+| fault flow_hold_uncertainty_unit | 14.0 |  |  | 14.0 |
+| fault pfd_reset_delay_cell | 1.4 | 1.4 | 1.6 | 4.4 |
+| fault band_search_farther | 1.1 |  |  | 1.1 |
+| all | 32.4 | 19.0 | 18.0 | 69.4 |
 
-Everything of the specification now runs in CI. The doubled-wire configuration needs about as
-much again (run W2-1 took 68 minutes on a shared machine), so both together would take about twice
-CI-8's time, past the 80 minutes allowed. It therefore stays outside CI as `make wire2`, run at each
-landing that changes a circuit. The 35 minutes aimed at stay open in `signoff/pending`.
+| Bench | Longest run (min) | Allowance (min) | Ratio |
+|---|---|---|---|
+| model | 74.8 | 240 | 3.2 |
+| loop | 47.8 | 150 | 3.1 |
+| ripple | 42.4 | 180 | 4.2 |
+| mismatch | 29.4 | 120 | 4.1 |
+| band_hold | 16.1 | 60 | 3.7 |
+| flow | 14.8 | 45 | 3.0 |
+| startup | 6.1 | 45 | 7.3 |
+| charge | 6.1 | 30 | 4.9 |
+| vco | 5.8 | 60 | 10.4 |
+| spread | 4.6 | 60 | 13.0 |
+| div | 3.9 | 30 | 7.7 |
+| lf | 3.2 | 30 | 9.5 |
+| cnt | 2.7 | 30 | 11.0 |
+| buf | 2.4 | 30 | 12.8 |
+| logic | 1.6 | 30 | 18.5 |
+| pfd | 1.0 | 30 | 29.9 |
+| pump | 0.9 | 30 | 31.8 |
+| bias | 0.5 | 30 | 54.9 |
+
+The loop, mismatch and ripple benches hold 70% of the CPU. The transistor runs now cost 23% less
+(note on the transistor runs' time), the mismatch bench makes its buffer runs only at tt, where
+their row is read, and runs at every corner for its locked row. The ripple bench's 1 MHz case over
+half a period and a 2 ps step in the mismatch bench were tried and not kept, because each moved
+figures (note on CI time). The 35 minutes stay open in `signoff/pending`. At CI-10's rate the next
+benches, each run at three corners, add their CPU over 8 cores to the 117 minutes on this machine,
+which leaves no room under CI's 120, so the doubled-wire configuration stays outside CI as
+`make wire2`.
 
 ## Tools
 
@@ -295,6 +329,7 @@ Other targets: `make bench BENCH=vco CORNER=ss_cold` runs one bench at one corne
 |---|---|
 | `analog/` | one subcircuit a block (`mr_pfd` ... `mr_cnt`), `mr_pll` that connects them, wire scale |
 | `rtl/` | the control logic in SystemVerilog, its make fragment and the generator of its trim table |
+| `dev/` | development decks that no configuration runs (the ring alone on ideal rails) |
 | `bench/` | block and closed-loop benches; `bench/behav/` holds the behavioural models, `bench/logic/` the reset test and the cocotb cases |
 | `mallard/` | the loop, model, logic, ripple, band-hold, spread and mismatch benches, the loop model and the block measurements behind it, the ring's ISF, the blocks' noise and the jitter estimate, the oscillator fit, the waveform measurements, the CPU table, the margin report and the plots |
 | `signoff/` | the sign-off configuration, the locked limits and the open list |

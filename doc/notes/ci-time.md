@@ -102,3 +102,50 @@ configuration, and 8.1 minutes of wall time for the four faults. The same runs t
 about a third less CPU on this machine (the loop bench 114 minutes against 196), so the host's
 speed again moved the wall time more than the new benches did. The mismatch bench took 29.6 CPU
 minutes against the 10 projected, and is the third largest after the loop and ripple benches.
+
+## On a slower machine
+
+A clean-clone run of CI-9's commit on another machine of the same kind took 112 minutes, 8 under
+CI's cut-off, where CI-9 took 44. That machine ran the bias bench at tt alone in 29 s against 12 s,
+so machines of this kind differ in speed by about 2.4 times, and the mismatch bench timed out at
+its 40 minutes there. The load average stood near 21 on 8 cores. signoff runs corners and benches
+side by side, one core each by its own count, and every command bench started a pool of its own
+on top, so each of the longest runs got about 0.38 of a core. The CPU table did not show it,
+because it read ngspice's "Total analysis time", which follows elapsed time on a loaded machine.
+
+### Measurement
+
+Every run now notes its own CPU from the kernel's accounting. A deck calls `bench/cputime.sh` at
+the end of its control section, which reads the user and system time of its ngspice process from
+/proc. A command bench notes at exit the CPU of its own process and of every child it waited for
+(`getrusage`), and the flow script does the same from /proc. `python3 -m mallard.cputable` reads
+only these notes, fails on a run without one, and also gives the faults' runs and the longest wall
+time of one run of each bench against its allowance. `.ci/run` runs the bias bench at tt alone
+before the sign-off and prints its time as the machine's yardstick.
+
+### Cores
+
+A command bench's ngspice runs now start only while fewer ngspice runs (and flow and logic tools)
+run on the machine than it has cores, whoever started them, signoff's own decks included
+(`mallard/cores.py`). The count and the start happen under one file lock, so two benches never
+take the same core. A run of a more urgent bench that is waiting goes first: the loop bench, then
+the mismatch and ripple benches, then the model bench, then the rest. Each bench keeps its own
+limit on runs at once (five for the loop bench, four for the mismatch bench, two for the ripple
+bench). The machine then holds about as many runs as it has cores, and every run that goes gets a
+whole core. A waiting run leaves a ticket named with its process's start time, so a ticket left by
+a bench that was killed never holds the others back.
+
+### Cut by method
+
+Each change was checked against the old method at tt, with both figures in its note.
+
+| Bench | Change | Check at tt | CPU |
+|---|---|---|---|
+| loop, transistor runs | one run times the first fb edge and the reference drivers for both runs in place of three, and KLU (note on the transistor runs' time) | every figure the same to 0.002 ps and 0.1 uV | 23% less, 1869 to 1439 s |
+| mismatch | every case starts in the detector's reset overlap, and the buffer runs are made only at tt, where their row is read (note on the mismatch bench's start) | seeds that started in the overlap before within 0.7 ps; seeds 4, 8 and 16 moved by up to 162.6 ps, since they started with the common-mode loop open | the same at tt, and no buffer runs at ss_cold and ff_hot |
+| ripple, 1 MHz | half a period against a run without ripple (note on the ripple bench's start tail) | moved by up to 0.044 points, because the old figure holds a start tail of the regulator | not kept |
+| mismatch | a 2 ps step in the charge runs (note on the mismatch bench's start) | moved by up to 1.03 ps against the 0.5 ps allowed | not kept |
+| loop, transistor runs | steps set by truncation error, or a fixed 2.5 or 3 ps (note on the transistor runs' time) | aborted, or took more Newton iterations than the fixed 2 ps | not kept |
+
+Nothing was dropped. Every corner, ratio, seed, case and cycle that a row needs still runs, and the
+mismatch bench now also runs at ss_cold and ff_hot for its locked row.

@@ -113,8 +113,10 @@ With the overlap held every dump starts within 61 mV of its output, and the firs
 locked value had not settled by the measured cycle. The size of a move does not follow the start
 in every case (seed 9 at vd = +0.2 V moves 0.3 ps with its vcn dump at 0.65 V), but every case that
 moves by more than 1 ps started outside the overlap, and every case that started inside it agrees
-within 0.7 ps. Seed 16 had no old figure in mm-base-tt. In CI-8 it lay outside ±40 ps, and it
-now gives -15.85 to -5.89 ps.
+within 0.7 ps. Seed 16 had no old figure in mm-base-tt. In run mismatch-tt, the bench with the old
+start as it ran in CI-8 (note on the pump's dump followers under mismatch), it gave -57.00, -32.40
+and -14.71 ps, with both of its dumps 190 to 290 mV from their outputs at 4 ns at vd = -0.2 V. It
+now gives -15.85, -9.40 and -5.89 ps, with its first cycle within 2.3 ps of the second.
 
 Seed 5 stays out because its vcp dump follower cannot carry the difference between its p and n
 sources (see the note on the pump's dump followers under mismatch). Its first cycle lies 22 ps
