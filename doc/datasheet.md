@@ -123,7 +123,7 @@ doubled-wire configuration (commit 0c09382, the same circuits), worst over its c
 | Cold start to under 10 ps (µs) | at most 3 | 2.13 | 2.56 | 2.04 | 2.59 | model |
 | Random jitter, 1 to 156 MHz (ps rms), an estimate | at most 5 | 6.32, not met | 6.89, not met | 6.47, not met | not run | model |
 | Model against the settling run on a 50 ps step (%) | at most 20 | 5.6 | 6.5 | 3.8 | 5.7 | model, schematic |
-| Static phase error over 16 mismatch seeds (ps) | −40 to 40 | −57.0 to +167.7, not met | | | not run | schematic |
+| Static phase error over 16 mismatch seeds (ps) | −40 to 40 | −15.9 to +97.3, not met (CI-10) | −17.8 to +226.5, not met (CI-10) | −17.6 to +43.2, not met (CI-10) | not run | schematic |
 | Output duty cycle over 16 mismatch seeds (%), stretch | 48 to 52 | 47.18 to 52.57, not met | | | not run | schematic |
 | Setup and hold slack of the routed logic, slow and fast (ns) | at least 0 | setup 1.094, 1.304; hold 0.072, 0.009 | | | same | logic |
 
