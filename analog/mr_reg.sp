@@ -5,20 +5,31 @@ Np y a vdd vdd pmos_slvt l=21n nfin=2 ; static enable
 Nn y a vss vss nmos_slvt l=21n nfin=2 ; static enable
 .ends mr_reg_inv
 
-.subckt mr_reg vdd vss vcp vcn vref0 vcm nbias en vp vn
+.subckt mr_reg vdd vss vcp vcn vref0 vcm nbias en vp vn params: vosp=0 vosn=0
 * vcm is not used. Both rails are set from V0 by the divider below, so the vdd/2 ripple that vcm
 * carries stays off the rails. VP - VN is 0.79 V0 (0.36 V at tt), where the ring's frequency does
 * not move with temperature, and VN is 0.27 VP, so each pass device keeps 80 mV at 0.665 V.
+* vosp and vosn are offsets in series with the two references, zero in the product. They move VP
+* and VN by their own value, so a bench can set a part whose rails sit off by a stated allowance.
 Xen en enb vdd vss mr_reg_inv
 
 * sense divider
 * The divider is capacitively compensated, so the loops see a flat ratio and its resistor noise is filtered.
-Rd1 vp k {8.77k*rscale} ; k = 0.9217 vp, so vp = vref0/0.9217
-Rd2 k m {73.0k*rscale} ; m = 0.27 vp, the vn target, so vp - vn = 0.792 vref0
-Rd3 m vss {30.2k*rscale} ; 4.5 uA from vp
-Cd1 vp k {11.4p*cscale} ; equal time constants on every section
-Cd2 k m {1.37p*cscale} ; equal time constants on every section
-Cd3 m vss {3.31p*cscale} ; equal time constants on every section
+Rd1 vp k {17.54k*rscale} ; k = 0.9217 vp, so vp = vref0/0.9217
+Rd2 k m {146k*rscale} ; m = 0.27 vp, the vn target, so vp - vn = 0.792 vref0
+Rd3 m vss {60.4k*rscale} ; 2.2 uA from vp, its noise above the corner falls as 1/(R C^2)
+Cd1 vp k {22.8p*cscale} ; equal time constants on every section, corner near 0.4 MHz
+Cd2 k m {2.74p*cscale} ; equal time constants on every section
+Cd3 m vss {6.62p*cscale} ; equal time constants on every section
+
+* reference offsets
+Vosp vrefp vref0 {vosp*0.9217} ; scaled by the divider's k/vp, so VP moves by vosp
+Vosn mref m {vosn} ; VN follows mref one to one
+
+* nbias of the vd tails
+* The tails carry the V0 core's noise into the control gain, so their gate is filtered.
+Rnbf nbias nbf {100k*rscale} ; 3 MHz corner with Cnbf
+Cnbf nbf vss {0.5p*cscale} ; filter
 
 * pair currents from V0
 * The input pairs run in weak inversion on a current set by V0 over a resistor, so their gm falls
@@ -36,17 +47,18 @@ Nvic nv vig vdd vdd pmos_slvt l=84n nfin=8 ; 10 uA copy into the NMOS reference
 Nvnd nv nv vss vss nmos_slvt l=84n nfin=8 ; NMOS reference for the tails
 
 * positive rail amplifier
-Npa1 pd1 k pta vss nmos_slvt l=42n nfin=16 nf=12 ; weak inversion, gm sets the control gain and the noise
-Npa2 po vref0 pta vss nmos_slvt l=42n nfin=16 nf=12 ; matched to Npa1
-Npta pta nv vss vss nmos_slvt l=84n nfin=16 nf=3 ; 60 uA, six times the V0 reference, for noise
-Npb1 pd1 vcn pbs1 vss nmos_slvt l=42n nfin=8 ; vd pair, drains summed into the same load
-Npb2 po vcp pbs2 vss nmos_slvt l=42n nfin=8 ; vd pair
-Rpb pbs1 pbs2 {41k*rscale} ; degeneration sets the control gain, G near 0.08 at tt
-Npt1 pbs1 nbias vss vss nmos_lvt l=42n nfin=8 ; 10 uA, above the 6 uA swing at vd = 0.2 V
-Npt2 pbs2 nbias vss vss nmos_lvt l=42n nfin=8 ; 10 uA
-Npl1 pd1 pd1 vdd vdd pmos_slvt l=84n nfin=16 nf=3 ; load, referred to vdd, long for gain
-Npl2 po pd1 vdd vdd pmos_slvt l=84n nfin=16 nf=3 ; load, referred to vdd, long for gain
-Cpc po vdd {1.2p*cscale} ; dominant pole, tied to vdd so po follows vdd ripple
+* Every device of this amplifier is twice its first size, which halves its noise power at the same G.
+Npa1 pd1 k pta vss nmos_slvt l=42n nfin=16 nf=24 ; weak inversion, gm sets the control gain and the noise
+Npa2 po vrefp pta vss nmos_slvt l=42n nfin=16 nf=24 ; matched to Npa1
+Npta pta nv vss vss nmos_slvt l=84n nfin=16 nf=6 ; 120 uA, twelve times the V0 reference, for noise
+Npb1 pd1 vcn pbs1 vss nmos_slvt l=42n nfin=8 nf=2 ; vd pair, drains summed into the same load
+Npb2 po vcp pbs2 vss nmos_slvt l=42n nfin=8 nf=2 ; vd pair
+Rpb pbs1 pbs2 {20.5k*rscale} ; degeneration sets the control gain, G near 0.08 at tt
+Npt1 pbs1 nbf vss vss nmos_lvt l=42n nfin=8 nf=2 ; 20 uA, above the 12 uA swing at vd = 0.2 V
+Npt2 pbs2 nbf vss vss nmos_lvt l=42n nfin=8 nf=2 ; 20 uA
+Npl1 pd1 pd1 vdd vdd pmos_slvt l=84n nfin=16 nf=6 ; load, referred to vdd, long for gain
+Npl2 po pd1 vdd vdd pmos_slvt l=84n nfin=16 nf=6 ; load, referred to vdd, long for gain
+Cpc po vdd {2.4p*cscale} ; dominant pole, tied to vdd so po follows vdd ripple
 
 * positive pass device drive
 Npcs pm po vdd vdd pmos_slvt l=84n nfin=16 nf=7 ; 2.3 times the 40 uA load, so po stays clear of the pair at ss_cold
@@ -56,23 +68,25 @@ Npgd gp gp vdd vdd pmos_slvt l=21n nfin=30 ; gp is a diode to vdd, so the pass g
 Npass vp gp vdd vdd pmos_slvt l=21n nfin=10 nf=40 ; 13 times the diode, weak inversion at 90 mV headroom
 
 * negative rail amplifier
-Nna1 nd1 vn nta vdd pmos_slvt l=42n nfin=16 nf=6 ; inputs near 0.1 V need a PMOS pair, near weak inversion
-Nna2 no m nta vdd pmos_slvt l=42n nfin=16 nf=6 ; matched to Nna1
-Nnta nta vig vdd vdd pmos_slvt l=84n nfin=16 nf=3 ; 60 uA, six times the V0 reference, for noise
-Nnl1 nd1 nd1 vss vss nmos_slvt l=42n nfin=16 nf=6 ; load, referred to vss, wide to leave the PMOS pair its headroom
-Nnl2 no nd1 vss vss nmos_slvt l=42n nfin=16 nf=6 ; load, referred to vss
-Cnc no vss {1.2p*cscale} ; dominant pole, tied to vss so no follows ground ripple
+* Every device of this amplifier is three times its first size. Its PMOS pair and NMOS loads gave
+* most of the regulator's noise near 10 MHz.
+Nna1 nd1 vn nta vdd pmos_slvt l=42n nfin=16 nf=18 ; inputs near 0.1 V need a PMOS pair, near weak inversion
+Nna2 no mref nta vdd pmos_slvt l=42n nfin=16 nf=18 ; matched to Nna1
+Nnta nta vig vdd vdd pmos_slvt l=84n nfin=16 nf=9 ; 180 uA, eighteen times the V0 reference, for noise
+Nnl1 nd1 nd1 vss vss nmos_slvt l=42n nfin=16 nf=18 ; load, referred to vss, wide to leave the PMOS pair its headroom
+Nnl2 no nd1 vss vss nmos_slvt l=42n nfin=16 nf=18 ; load, referred to vss
+Cnc no vss {3.6p*cscale} ; dominant pole, tied to vss so no follows ground ripple
 
 * The vd pair cannot share the NMOS load, its sources sit too high, so it is folded in through PMOS mirrors.
-Nnb1 nf1 vcn nbs1 vss nmos_slvt l=42n nfin=8 ; vd pair
-Nnb2 nf2 vcp nbs2 vss nmos_slvt l=42n nfin=8 ; vd pair
-Rnb nbs1 nbs2 {41k*rscale} ; degeneration sets the control gain, as on the vp side
-Nnt1 nbs1 nbias vss vss nmos_lvt l=42n nfin=8 ; 10 uA
-Nnt2 nbs2 nbias vss vss nmos_lvt l=42n nfin=8 ; 10 uA
-Nnf1 nf1 nf1 vdd vdd pmos_slvt l=84n nfin=8 ; fold
-Nnf2 nf2 nf2 vdd vdd pmos_slvt l=84n nfin=8 ; fold
-Nnc1 nd1 nf1 vdd vdd pmos_slvt l=84n nfin=8 ; folded vd current into the diode side
-Nnc2 no nf2 vdd vdd pmos_slvt l=84n nfin=8 ; folded vd current into the output side
+Nnb1 nf1 vcn nbs1 vss nmos_slvt l=42n nfin=8 nf=3 ; vd pair
+Nnb2 nf2 vcp nbs2 vss nmos_slvt l=42n nfin=8 nf=3 ; vd pair
+Rnb nbs1 nbs2 {13.67k*rscale} ; degeneration sets the control gain, as on the vp side
+Nnt1 nbs1 nbf vss vss nmos_lvt l=42n nfin=8 nf=3 ; 30 uA
+Nnt2 nbs2 nbf vss vss nmos_lvt l=42n nfin=8 nf=3 ; 30 uA
+Nnf1 nf1 nf1 vdd vdd pmos_slvt l=84n nfin=8 nf=3 ; fold
+Nnf2 nf2 nf2 vdd vdd pmos_slvt l=84n nfin=8 nf=3 ; fold
+Nnc1 nd1 nf1 vdd vdd pmos_slvt l=84n nfin=8 nf=3 ; folded vd current into the diode side
+Nnc2 no nf2 vdd vdd pmos_slvt l=84n nfin=8 nf=3 ; folded vd current into the output side
 
 * negative pass device drive
 Nncs nm no vss vss nmos_slvt l=42n nfin=16 nf=10 ; 1.7 times the 40 uA load, balanced between ss_cold and ff_hot
@@ -115,4 +129,5 @@ Cw19 vig vss {0.15f*wire}
 Cw20 vis vss {0.15f*wire}
 Cw21 vit vss {0.15f*wire}
 Cw23 nv vss {0.15f*wire}
+Cw26 nbf vss {0.15f*wire}
 .ends mr_reg

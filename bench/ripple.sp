@@ -2,7 +2,7 @@ mr_reg with mr_ring and mr_bias under 1% ripple on one rail
 
 * python3 -m mallard.ripple writes this deck twice, once for each rail, and sets the line below.
 * It starts both from the operating point (tramp=0, .ic on every node) with a shorter lead.
-.param rail=0 ripple_hz=1e7 band=4 vdctl=0.03 tramp=1n tup=60n
+.param rail=0 ripple_hz=1e7 band=4 vdctl=0.03 vosp=0 vosn=0 tramp=1n tup=60n
 
 * Against a 2.5 ps step, a 5 ps step moved the 10 MHz result by 1% and a 10 ps step by 7%,
 * far inside the margin, so the 1 MHz run, one microsecond long, takes 10 ps.
@@ -31,7 +31,7 @@ Ecp vcp half vcm vssc 1
 Ecn vcn vssc vcm half 1
 
 Xbias vddc vssc vddc preset vcm vref0 nbias t0 t1 t2 t3 t4 t5 t6 t7 mr_bias
-Xreg vddc vssc vcp vcn vref0 vcm nbias vddc vp vn mr_reg
+Xreg vddc vssc vcp vcn vref0 vcm nbias vddc vp vn mr_reg vosp={vosp} vosn={vosn}
 Xring vddc vssc vp vn band0 band1 band2 ph1 ph2 ph3 mr_ring
 
 * buffer input stand-in

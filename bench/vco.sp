@@ -9,6 +9,9 @@ mr_reg with mr_ring and mr_bias, frequency of every band at the ends and middle 
 * against 2.5 ps, and takes about half the time.
 .param lead=62n seg=7.5n settle=4n ramp=0.1n
 
+* offsets of the regulator's references, zero unless a row sets a part off by its allowance
+.param vosp=0 vosn=0
+
 * supplies, the core on its own source for its current
 Vcore vddc 0 pwl(0 0 1n {vdd})
 Vaux vdda 0 pwl(0 0 1n {vdd})
@@ -28,7 +31,7 @@ Vb1 band1 0 pulse(0 {vdd} {lead+6*seg} {ramp} {ramp} {6*seg-ramp} {12*seg})
 Vb2 band2 0 pulse(0 {vdd} {lead+12*seg} {ramp} {ramp} {12*seg-ramp} {24*seg})
 
 Xbias vdda 0 en preset vcm vref0 nbias t0 t1 t2 t3 t4 t5 t6 t7 mr_bias
-Xreg vddc 0 vcp vcn vref0 vcm nbias en vp vn mr_reg
+Xreg vddc 0 vcp vcn vref0 vcm nbias en vp vn mr_reg vosp={vosp} vosn={vosn}
 Xring vddc 0 vp vn band0 band1 band2 ph1 ph2 ph3 mr_ring
 
 * buffer input stand-in
@@ -43,8 +46,12 @@ Vlead tlead 0 {lead}
 Vseg tseg 0 {seg}
 Vsettle tsettle 0 {settle}
 
-* wire load scale of the configuration, printed to show which one ran
+* wire load and passive scales, printed to show which ran
 Vwire wirescale 0 {wire}
+Vrscale rscaleval 0 {rscale}
+Vcscale cscaleval 0 {cscale}
+Vvosp vospval 0 {vosp}
+Vvosn vosnval 0 {vosn}
 
 * one ring node apart at the start, so the noiseless ring leaves its metastable point
 .ic v(ph2)=0.1
@@ -124,7 +131,15 @@ foreach b 0 1 2 3 4 5 6 7
 end
 
 let wirescale = v(wirescale)[0]
+let rscaleval = v(rscaleval)[0]
+let cscaleval = v(cscaleval)[0]
+let vospval = v(vospval)[0]
+let vosnval = v(vosnval)[0]
 echo "wire = $&wirescale"
+echo "rscale = $&rscaleval"
+echo "cscale = $&cscaleval"
+echo "vosp = $&vospval"
+echo "vosn = $&vosnval"
 
 foreach b 0 1 2 3 4 5 6 7
   let fm = low[$b]

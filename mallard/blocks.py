@@ -515,9 +515,9 @@ def divider(header, netlist, folder, vdd):
 # vd steps to +STEP and then to -STEP, a tenth of the control's range of +-0.2 V, where VP-VN is
 # still linear in vd.
 STEP = 0.02
-# VP-VN rings and still moves by about 0.5 mV 6 ns after a step at tt, so each step is held 10 ns.
+# The regulator's pole reaches about 2 ns at ss_cold, so each step is held 15 ns to settle to 1%.
 # vd = 0 is held for the lead-in and settling time of the vco bench, in which the buffer charges.
-HOLD = 10e-9
+HOLD = 15e-9
 # VP-VN is averaged over whole ring periods in the last AVERAGE of each level.
 AVERAGE = 1.5e-9
 REGULATOR_STEP = "3p"

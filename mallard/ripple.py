@@ -30,12 +30,12 @@ def setting(name, default=None):
         raise spice.SimulationError(f"SIGNOFF_{name.upper()} is not a number: {text!r}") from None
 
 
-def body(rail, ripple_hz, band, vdctl, state):
+def body(rail, ripple_hz, band, vdctl, state, offsets=(0.0, 0.0)):
     """bench/ripple.sp for one rail, started from state, without its title line and .end."""
     lines = DECK.read_text().split("\n")[1:]
     text = "\n".join(lines)
     parameters = (f".param rail={RAILS[rail]} ripple_hz={ripple_hz:.6g} band={band} vdctl={vdctl:.6g} "
-                  f"tramp=0 tup={LEAD:.6g}")
+                  f"vosp={offsets[0]:.6g} vosn={offsets[1]:.6g} tramp=0 tup={LEAD:.6g}")
     text, count = re.subn(r"(?m)^\.param rail=.*$", parameters, text)
     if count != 1:
         raise spice.SimulationError(f"{DECK.name} holds {count} lines that set rail, not one")
@@ -49,9 +49,9 @@ def body(rail, ripple_hz, band, vdctl, state):
     return text
 
 
-def state_body(band, vdctl, pins, nodeset):
+def state_body(band, vdctl, offsets, pins, nodeset):
     """The deck with its supply up from the start, solved once with the ring held at pins."""
-    text = body("vdd", 0, band, vdctl, {})
+    text = body("vdd", 0, band, vdctl, {}, offsets)
     text = re.sub(r"(?m)^\.ic\s*$", "", text)
     text = re.sub(r"(?m)^\.tran .*$", f"{nodeset}\n.ic {pins}\n.tran 1p 1p 0 1p", text)
     return re.sub(r"(?s)\.control.*\.endc", ".control\nset filetype=ascii\nrun\nwrite state.raw\n.endc", text)
@@ -63,19 +63,21 @@ def main():
     ripple_hz = setting("ripple_hz")
     band = setting("band", BAND)
     vdctl = setting("vdctl", VDCTL)
+    offsets = (setting("vosp", 0.0), setting("vosn", 0.0))
     if ripple_hz < 0 or band != int(band) or not 0 <= band <= 7:
         raise spice.SimulationError(f"ripple_hz {ripple_hz:g} must be 0 or more and band {band:g} a code from 0 to 7")
     band = int(band)
     print(f"note: band {band}, vd {vdctl * 1e3:+.0f} mV, ripple at {ripple_hz:g} Hz "
-          f"({'1% step' if ripple_hz == 0 else '1% sine'}), one run for each rail", flush=True)
+          f"({'1% step' if ripple_hz == 0 else '1% sine'}), reference offsets {offsets[0] * 1e3:+.1f} mV on VP and "
+          f"{offsets[1] * 1e3:+.1f} mV on VN, one run for each rail", flush=True)
 
-    state, pins = spice.operating_state(lambda pins, nodeset: state_body(band, vdctl, pins, nodeset), folder,
+    state, pins = spice.operating_state(lambda pins, nodeset: state_body(band, vdctl, offsets, pins, nodeset), folder,
                                         "ripple_state", header, netlist, nodesets=(vco.GUESSES, ""),
                                         band=band)
     print(f"note: both runs start from the operating point with the ring held at {pins}", flush=True)
 
     def one(rail):
-        log = spice.run(body(rail, ripple_hz, band, vdctl, state), folder, f"ripple_{rail}", header, netlist)
+        log = spice.run(body(rail, ripple_hz, band, vdctl, state, offsets), folder, f"ripple_{rail}", header, netlist)
         print(f"note: run ripple_{rail} took {log.cpu:.0f} s of ngspice CPU", flush=True)
         return spice.values(log, ["pct", "f_ghz"])
 

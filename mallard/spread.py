@@ -3,6 +3,7 @@
 import os
 import re
 import sys
+import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -12,6 +13,7 @@ from mallard import spice
 from mallard.sweep import sweep
 from mallard.loop import Setup
 
+ALLOWANCES = Path(__file__).resolve().parent.parent / "bench" / "allowances.toml"
 SEEDS = range(1, 17)
 SIGMA_VT = 0.015
 BLOCKS = ("mr_bias", "mr_reg")
@@ -44,7 +46,7 @@ meas tran reference avg v(vref0) from=130n to=150n
 meas tran top avg v(vp) from=130n to=150n
 meas tran bottom avg v(vn) from=130n to=150n
 let swing = top - bottom
-print reference swing
+print reference top bottom swing
 .endc
 """
 
@@ -110,8 +112,8 @@ def sample(folder, header, netlist, seed):
     name = f"seed{seed}"
     (folder / f"{name}.header.spice").write_text(header)
     log = spice.run(SAMPLE.format(load=RING_LOAD), folder, name, folder / f"{name}.header.spice", netlist)
-    found = spice.values(log, ["reference", "swing"])
-    return found["reference"], found["swing"], log.cpu
+    found = spice.values(log, ["reference", "top", "bottom", "swing"])
+    return found["reference"], found["top"], found["bottom"], found["swing"], log.cpu
 
 
 def gain_at(header, netlist, folder, end, point):
@@ -142,14 +144,23 @@ def main():
     with ThreadPoolExecutor(WORKERS) as pool:
         samples = list(pool.map(lambda seed: sample(folder, seeded(base, seed), netlist_copy, seed), SEEDS))
         gains = dict(zip(ENDS, pool.map(lambda end: gain_at(base, netlist, folder, end, ENDS[end]), ENDS)))
-    references, swings, seconds = zip(*samples)
+    allowances = tomllib.loads(ALLOWANCES.read_text())
+    references, tops, bottoms, swings, seconds = zip(*samples)
     print(f"note: {len(SEEDS)} mismatch samples in {sum(seconds):.0f} s of ngspice CPU")
     reference_mean, reference_sigma = spread(references)
     swing_mean, swing_sigma = spread(swings)
+    top_mean, top_sigma = spread(tops)
+    bottom_mean, bottom_sigma = spread(bottoms)
+    print(f"note: VP {top_mean * 1e3:.1f} mV mean, {top_sigma * 1e3:.2f} mV sigma; VN {bottom_mean * 1e3:.1f} mV mean, "
+          f"{bottom_sigma * 1e3:.2f} mV sigma; allowances {allowances['vp_mv']} and {allowances['vn_mv']} mV")
     print(f"note: V0 {reference_mean * 1e3:.1f} mV mean, {reference_sigma * 1e3:.2f} mV sigma; VP-VN {swing_mean * 1e3:.1f} mV "
           f"mean, {swing_sigma * 1e3:.2f} mV sigma, over seeds {SEEDS[0]} to {SEEDS[-1]}")
     print(f"v0_sigma_mv = {reference_sigma * 1e3:.3f}")
     print(f"swing_sigma_mv = {swing_sigma * 1e3:.3f}")
+    print(f"vp_sigma_mv = {top_sigma * 1e3:.3f}")
+    print(f"vn_sigma_mv = {bottom_sigma * 1e3:.3f}")
+    print(f"vp_3sigma_mv = {3 * top_sigma * 1e3:.3f}")
+    print(f"vn_3sigma_mv = {3 * bottom_sigma * 1e3:.3f}")
     for end, gain in gains.items():
         print(f"freq_3sigma_{end}_pct = {300 * gain * swing_sigma:.3f}")
     print(f"freq_3sigma_pct = {300 * max(gains.values()) * swing_sigma:.3f}")

@@ -16,9 +16,9 @@ STATE = {"v(vp)": 0.52, "v(vn)": 0.13}
 def test_body_sets_the_rail_and_the_case():
     lead = {"tramp": "0", "tup": "2e-08"}
     assert parameters(ripple.body("vdd", 1e6, 4, 0.03, STATE)) == {
-        "rail": "0", "ripple_hz": "1e+06", "band": "4", "vdctl": "0.03", **lead}
-    assert parameters(ripple.body("gnd", 0, 6, 0.2, STATE)) == {
-        "rail": "1", "ripple_hz": "0", "band": "6", "vdctl": "0.2", **lead}
+        "rail": "0", "ripple_hz": "1e+06", "band": "4", "vdctl": "0.03", "vosp": "0", "vosn": "0", **lead}
+    assert parameters(ripple.body("gnd", 0, 6, 0.2, STATE, (0.03, -0.015))) == {
+        "rail": "1", "ripple_hz": "0", "band": "6", "vdctl": "0.2", "vosp": "0.03", "vosn": "-0.015", **lead}
 
 
 def test_body_starts_from_the_state_and_drops_the_title_and_end():
@@ -30,7 +30,7 @@ def test_body_starts_from_the_state_and_drops_the_title_and_end():
 
 
 def test_state_body_solves_one_point_and_writes_it():
-    text = ripple.state_body(4, 0.03, "v(ph1)=0.3", ".nodeset v(vp)=0.55")
+    text = ripple.state_body(4, 0.03, (0.0, 0.0), "v(ph1)=0.3", ".nodeset v(vp)=0.55")
     assert re.search(r"(?m)^\.nodeset v\(vp\)=0.55\n\.ic v\(ph1\)=0.3\n\.tran 1p 1p 0 1p$", text)
     assert "write state.raw" in text and "uic" not in text and "meas " not in text
 

@@ -24,7 +24,7 @@ so VP-VN still moves slowly at the end of a 10 ns level.
 
 ## Fix
 
-Not in the project. With each level held 15 ns (`HOLD` in the block measurement) the fit settles
+Each level is now held 15 ns (`HOLD` in the block measurement). The fit then settles,
 and the regulator of attempt 3 gives 1.94 ns (82 MHz) at ss_cold and G = 0.077 (run rn-a3c-ss,
 schematic). The CI-8 circuit with 15 ns levels gives 1.69 ns (94 MHz) and G = 0.073 at ss_cold,
 and its jitter estimate stays at 6.88 ps against 6.89 ps in CI-8. Attempts 2 and 3 were measured
