@@ -22,3 +22,11 @@ window, counted from the first period, with a tenth of the window kept spare; a 
 than 8 cycles, or whose edges are not found, stops the run with an error. The transient starts
 with one ring node 0.1 V apart. The bench now runs 24 segments of 6 ns after a 62 ns lead, 206 ns
 in all against 272 ns, and also prints the pass devices' headroom.
+
+## Slow bands on offset parts
+
+With VP 30 mV low and VN 15 mV high at ss and -40 C (run vco-off-top, schematic), band 0 at
+vd = -0.2 V runs at 2.69 GHz, and its 3.5 ns window held only 7 whole cycles after the first, so
+the run stopped before it gave any figure. Each segment is now 8.5 ns, a 4.5 ns window after the
+4 ns of settling, which holds 8 cycles down to about 2.1 GHz. The run is about 8% longer.
+
