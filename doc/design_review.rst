@@ -238,3 +238,46 @@ in ``signoff/pending``.
        times the routed logic against constraints it holds itself.
      - The circuit and layout faults, caught by ``signoff run``.
      - built
+   * - SR1
+     - The swing was right only on nominal parts. Over 16 seeds at tt V0 spread 57 mV sigma and
+       VP-VN 60 mV, about 31% of frequency a sigma, against a range spare of 11 to 13% and a loop
+       that commands about 16 mV of VP-VN. A part one sigma off misses the range and loses 60 to
+       80 mV of the pass devices' headroom.
+     - high
+     - Allowances for VP and VN (``bench/allowances.toml``) of at least three sigma of each rail,
+       checked by the spread bench, and rows on parts whose rails sit off by them. The reference core
+       and the regulator are split where the offset enters, and the bands widened for the
+       allowances.
+     - vp_spread, vn_spread and v0_spread on the spread bench; range_high_offset,
+       band_overlap_offset_low, range_low_offset and band_overlap_offset_high on the vco bench.
+     - built, not met
+   * - SR2
+     - Random jitter was 6.1 to 6.9 ps against 5 ps, most of it from the regulator's 8 to
+       21 nV/rtHz on VP-VN at a raw ring gain near 25 GHz/V.
+     - high
+     - The regulator's amplifiers scaled as parallel copies, the sense divider doubled and the vd
+       tails' bias filtered (attempt 3 of the note on random jitter and the regulator's noise), with
+       the model bench's regulator steps held 15 ns.
+     - random_jitter and random_jitter_stretch at every corner and ratio on the model bench, and
+       ``doc/jitter_budget.md``.
+     - built
+   * - RP1
+     - The headroom budget did not close on offset parts. Its worst point is ss, 125 °C, 0.665 V with
+       R and C x0.8, and a source on vref0 moved VP-VN by only 0.792 of itself and could not reach
+       the vn amplifier's offsets.
+     - high
+     - Sources vosp and vosn in series with the references of the vp and vn amplifiers, which move VP
+       and VN by their own value, the vco deck's rscale and cscale, and VP and VN printed
+       separately by the spread bench.
+     - headroom_offset at that crossing with VP high and VN low by the allowances, and
+       ripple_headroom_gnd_offset there with VP high.
+     - built, not met
+   * - RP5
+     - The plan's CI budget was stale, and 64-unit splits multiply every deck that holds them.
+     - high
+     - Offset runs only where a row binds (one vco run at each of three points and the ground ripple
+       case), units only where the group runs show that the offset enters, and the CPU table in the
+       README from each whole run.
+     - The README's CPU table and CI wall time at every landing.
+     - built, not met
+

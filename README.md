@@ -192,13 +192,13 @@ detector and divider, and the buffer 0.13, 0.11 and 0.08 ps (`doc/jitter_budget.
 and V0 put 8 to 21 nV/rtHz on VP-VN from 1 to 10 MHz, where the plan allows 4 nV/rtHz, and the ring
 takes VP-VN at its raw gain of about 25 GHz/V, twelve times the loop's Kvco from vd. The loop's
 crossover near 4.6 MHz corrects little of it above 3 MHz. The note on random jitter and the
-regulator's noise gives the cause and three attempts made on a copy of the project. The chosen one
-scales the regulator's amplifiers as parallel copies (three times on the vn side, twice on the vp
-side), doubles the sense divider and filters the bias of the vd pairs' tails, for about 0.19 mW
-more at tt. It brings the estimate to 4.31 ps at ss_cold, 3.91 ps at tt and 3.56 ps at ff_hot
-(runs rn-a3c-ss, rn-a3c-tt and rn-a3c-ff, schematic) with the rows at risk still met, but it is not
-in mr_reg yet. It needs the model bench's regulator step held 15 ns in place of 10 (note on the
-regulator step window) and whole runs at both wire loads.
+regulator's noise gives the cause and three attempts. The third is now in mr_reg: its amplifiers
+are scaled as parallel copies (three times on the vn side, twice on the vp side), the sense divider
+is doubled and the bias of the vd pairs' tails is filtered, for about 0.28 mA more at tt, and the
+model bench holds each regulator step 15 ns (note on the regulator step window). On a copy it gave
+4.31 ps at ss_cold, 3.91 ps at tt and 3.56 ps at ff_hot (runs rn-a3c-ss, rn-a3c-tt and rn-a3c-ff,
+schematic), and as built 4.21 to 4.26 ps at ss_cold (run model-ss, schematic), met against 5 ps
+and not against the 4 ps stretch row.
 
 The ring's impulse sensitivity is linear in the kick's size: kicks of 0.5 fC gave the same rms ISF
 as kicks of 1 fC within 0.3% (runs isf-tt4 and isf-lin-tt, schematic). The estimate leaves out the
