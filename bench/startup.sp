@@ -6,6 +6,9 @@ Vss vss 0 0
 
 * enable through a kit inverter pair, 20 ps edge at 20 ns
 Ven enin 0 PWL(0 0 20n 0 20.02n {vdd})
+* The kit's inverters abort at a long step just past the enable edge at ff and -40 C, so a source
+* with no amplitude puts breakpoints every 0.5 ps from 20 ps ahead of the edge to 200 ps past it.
+Vpace pace 0 PULSE(0 0 19.98n 0.5p 0.5p 0.5p 2p 110)
 Xdrv1 vss vdd enin enn INVx1_ASAP7_75t_R
 Xdrv2 vss vdd enn en INVx1_ASAP7_75t_R
 

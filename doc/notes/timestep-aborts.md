@@ -72,3 +72,23 @@ A run that still aborts is made again once with the tolerance that ngspice sets 
 (trtol 1), and the bench's log says so. The vco fit and the transistor runs keep their fixed steps
 and take abstol of 100 pA as well. An error of 100 pA over a reference period is 0.3 aC, against
 the pump's 19 uA, so it moves the phase error by under 0.02 ps.
+
+## Start-up bench at ff and -40 C
+
+The startup bench stopped at 20.03 ns with "Timestep too small" at the kit inverter that drives
+en (`xdrv1.n_m0_d`) when run at ff_hot with the temperature moved to -40 C (run
+build/dev/base-startup-ffm40, schematic). It is the same abort as above, a long step just past the
+enable edge. The deck now holds a pulse source of zero amplitude whose corners put a breakpoint
+every 0.5 ps from 20 ps ahead of the edge to 200 ps past it, so the step stays short there and
+nowhere else. With it the run at ff and -40 C gives started = 1, V0 at 0.4535 V, VP - VN at
+0.361 V, the ring at 4.856 GHz and a settling time of 11.3 ns (run build/dev/pace-startup-ffm40).
+At tt the figures are those of the bench before (43.68 against 43.68 ns, V0 0.45717 V, ring
+4.418 GHz, run build/dev/pace-startup-tt against build/dev/base-startup-tt), in 157 s of ngspice
+CPU against 172 s. At ss_cold and ff_hot the settling times are unchanged too, 58.68 and 22.93 ns
+(runs build/dev/pace-startup-ss_cold and build/dev/pace-startup-ff_hot). A copy with breakpoints
+every 2 ps from a PWL source gave the same figures at ff and -40 C.
+
+Note that at tt and ss_cold the bench's `ten` falls in the first picosecond of the run, because en
+crosses 0.35 V once while the driver inverters leave their all-zero initial state. The settling
+time is then counted from the start of the run rather than from the enable edge at 20 ns, so at
+those corners `startup_v0_settle` is 20 ns longer than the time from enable.
