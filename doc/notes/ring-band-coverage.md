@@ -89,9 +89,27 @@ resistance rises when hot, so their capacitors count for less, and from -40 to 1
 bands 0 to 6 run 6.7 to 9.4% faster, band 7 (every switch open) 2.3% faster (r1-tt-m40-lead
 against r1-tt-125). The band_hold bench was not run. Choosing each ratio's band at one temperature
 from these vco figures and holding it at the other gives a margin of -0.15 of a span for N = 16
-chosen at 125 C, so band_hold would likely miss. A switch whose resistance does not move with
-temperature (a higher-threshold device near its own zero-temperature-coefficient bias) is the
-next thing to try. It was not tried.
+chosen at 125 C, so band_hold would likely miss.
+
+Higher-threshold switches were tried on the ring alone (196-fin load, 70-fin unit, tt rails of
+r1-tt-m40-lead and r1-tt-125, bands 0, 3 and 7 at vd = 0). The temperature coefficient follows
+how much the switches weaken their capacitors, whatever the device type, so the coverage and the
+temperature coefficient cannot be had together this way.
+
+| Switch unit | Band 0, -40 to 125 C | Band 3 | Band 7 | Bottom of band 0, ff, 125 C, high swing (GHz) | Overlap there (%) |
+|---|---|---|---|---|---|
+| 8 fins slvt (present) | +1.4% | +2.4% | +2.8% | 4.281 (280-fin load, 38-fin unit) | 6.38 |
+| 3 fins slvt (trial) | +7.3% | +9.0% | +2.5% | 4.067 | 6.09 |
+| 4 fins lvt | +5.7% | +7.2% | +2.5% | 3.939 | 4.54 |
+| 6 fins lvt | +2.9% | +4.1% | +2.6% | 3.734 | 1.31 |
+| 4 fins rvt | +8.0% | +9.4% | +2.5% | not run | not run |
+| 6 fins rvt | not run | not run | not run | 3.813 | 2.67 |
+| 10 fins rvt | +1.7% | +2.8% | +2.9% | 3.649 | -0.32 |
+
+Keeping the temperature coefficient, the present switches and a capacitor split such as the
+224-fin load with a 50-fin unit give about the rows' limits and no more (5.266 and 4.152 GHz,
+3.15%, ring alone). Holding the aimed margins needs more than three bits, a wider control span
+at ff and 125 C, or less spread between the offset corners.
 
 ## Control gain
 
