@@ -27,9 +27,14 @@ Vosp vrefp vref0 {vosp*0.9217} ; scaled by the divider's k/vp, so VP moves by vo
 Vosn mref m {vosn} ; VN follows mref one to one
 
 * nbias of the vd tails
-* The tails carry the V0 core's noise into the control gain, so their gate is filtered.
+* The tails carry the V0 core's noise into the control gain, so their gate is filtered. The filter
+* would hold G low for a few hundred ns after enable, so it is bypassed until a timer on en runs out.
 Rnbf nbias nbf {100k*rscale} ; 3 MHz corner with Cnbf
 Cnbf nbf vss {0.5p*cscale} ; filter
+Rtm en tm {2Meg*rscale} ; bypass held about 140 ns at tt, past nbias's own settling
+Ctm tm vss {0.1p*cscale} ; timer
+Xtm tm byp vdd vss mr_reg_inv
+Nbyp nbias byp nbf vss nmos_slvt l=21n nfin=4 ; about 10 kohm near nbias, 5 ns with Cnbf
 
 * pair currents from V0
 * The input pairs run in weak inversion on a current set by V0 over a resistor, so their gm falls
@@ -130,4 +135,6 @@ Cw20 vis vss {0.15f*wire}
 Cw21 vit vss {0.15f*wire}
 Cw23 nv vss {0.15f*wire}
 Cw26 nbf vss {0.15f*wire}
+Cw27 tm vss {0.15f*wire}
+Cw28 byp vss {0.15f*wire}
 .ends mr_reg

@@ -7,7 +7,7 @@ mr_reg with mr_ring and mr_bias, frequency of every band at the ends and middle 
 * since the regulator rings for about that long after a control step, and is then measured over
 * as many whole cycles as its window holds. A 5 ps step moved every frequency by at most 0.25%
 * against 2.5 ps, and takes about half the time.
-.param lead=62n seg=8.5n settle=4n ramp=0.1n
+.param lead=62n seg=10n settle=4n ramp=0.1n
 
 * offsets of the regulator's references, zero unless a row sets a part off by its allowance
 .param vosp=0 vosn=0

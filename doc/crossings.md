@@ -357,6 +357,13 @@ against 2.4 for the bench at the other crossings, so a finer step around the edg
 example breakpoints just ahead of it, as the loop bench places them) is worth trying before a finer
 step over the whole run. Its settling figure (11.3 ns) is not the bench's and is not entered above.
 
+The bench now puts breakpoints every 0.5 ps from 20 ps ahead of the enable edge to 200 ps past it
+(note on transient aborts). It then runs at ff and -40 C and gives started = 1 and V0 settled in
+11.3 ns (run pace-startup-ffm40, schematic), and the same figures as before at tt, ss_cold and
+ff_hot (43.68, 58.68 and 22.93 ns, runs pace-startup-tt, pace-startup-ss_cold and
+pace-startup-ff_hot). The case now stands as the rows startup_ff_cold and startup_v0_settle_ff_cold,
+at ff_hot with `at = {temp = -40}`.
+
 ## Keeping the cases
 
 The lf deck takes its supply from `{vdd}`, so the filter's case can stand as a row at ff_hot with

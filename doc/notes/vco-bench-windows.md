@@ -25,8 +25,7 @@ in all against 272 ns, and also prints the pass devices' headroom.
 
 ## Slow bands on offset parts
 
-With VP 30 mV low and VN 15 mV high at ss and -40 C (run vco-off-top, schematic), band 0 at
-vd = -0.2 V runs at 2.69 GHz, and its 3.5 ns window held only 7 whole cycles after the first, so
-the run stopped before it gave any figure. Each segment is now 8.5 ns, a 4.5 ns window after the
-4 ns of settling, which holds 8 cycles down to about 2.1 GHz. The run is about 8% longer.
-
+With VP 30 mV low and VN 15 mV high at ss and -40 C, band 0 at vd = -0.2 V runs at 1.88 GHz
+(run byp-top, schematic), and a 3.5 ns window holds only 7 whole cycles after the first, so the
+run stopped before it gave any figure. Each segment is now 10 ns, a 6 ns window after the 4 ns of
+settling, which holds 8 cycles down to about 1.65 GHz. The run is about 30% longer.

@@ -35,7 +35,7 @@ band 7 from 3.540 to 4.620 GHz.
 
 ## Fix
 
-This is not fixed in the ring. Either the vco bench waits for the tail filter (five time
-constants at ss is about 360 ns of lead, which lengthens every run by about 1.5 times) or the
-regulator bypasses Rnbf during start-up, as mr_bias does for its V0 filter. Until one of these
-is done, band_overlap and band_overlap_offset_low miss at ss_cold in the bench whatever the ring.
+The regulator bypasses Rnbf until a timer on en runs out (2 Mohm and 0.1 pF into an inverter,
+about 140 ns at tt), through an NMOS of about 10 kohm, as mr_bias bypasses its V0 filter. The
+filter still acts at the operating point of the noise runs. With the bypass the vco bench at ss_cold
+and -40 C gives 12.15% overlap on nominal parts (run byp-ss, schematic), against -1.05% without it.
