@@ -48,16 +48,26 @@ Nvnd nv nv vss vss nmos_slvt l=84n nfin=8 ; NMOS reference for the tails
 
 * positive rail amplifier
 * Every device of this amplifier is twice its first size, which halves its noise power at the same G.
-Npa1 pd1 k pta vss nmos_slvt l=42n nfin=16 nf=24 ; weak inversion, gm sets the control gain and the noise
-Npa2 po vrefp pta vss nmos_slvt l=42n nfin=16 nf=24 ; matched to Npa1
+* Each unit of a split device draws its own threshold offset, so the pair's four units halve its
+* offset on VP and the load's two units cut it by 1.4.
+Npa1a pd1 k pta vss nmos_slvt l=42n nfin=16 nf=6 ; weak inversion, gm sets the control gain and the noise
+Npa1b pd1 k pta vss nmos_slvt l=42n nfin=16 nf=6 ; unit of four
+Npa1c pd1 k pta vss nmos_slvt l=42n nfin=16 nf=6 ; unit of four
+Npa1d pd1 k pta vss nmos_slvt l=42n nfin=16 nf=6 ; unit of four
+Npa2a po vrefp pta vss nmos_slvt l=42n nfin=16 nf=6 ; matched to Npa1
+Npa2b po vrefp pta vss nmos_slvt l=42n nfin=16 nf=6 ; unit of four
+Npa2c po vrefp pta vss nmos_slvt l=42n nfin=16 nf=6 ; unit of four
+Npa2d po vrefp pta vss nmos_slvt l=42n nfin=16 nf=6 ; unit of four
 Npta pta nv vss vss nmos_slvt l=84n nfin=16 nf=6 ; 120 uA, twelve times the V0 reference, for noise
 Npb1 pd1 vcn pbs1 vss nmos_slvt l=42n nfin=8 nf=2 ; vd pair, drains summed into the same load
 Npb2 po vcp pbs2 vss nmos_slvt l=42n nfin=8 nf=2 ; vd pair
 Rpb pbs1 pbs2 {20.5k*rscale} ; degeneration sets the control gain, G near 0.08 at tt
 Npt1 pbs1 nbf vss vss nmos_lvt l=42n nfin=8 nf=2 ; 20 uA, above the 12 uA swing at vd = 0.2 V
 Npt2 pbs2 nbf vss vss nmos_lvt l=42n nfin=8 nf=2 ; 20 uA
-Npl1 pd1 pd1 vdd vdd pmos_slvt l=84n nfin=16 nf=6 ; load, referred to vdd, long for gain
-Npl2 po pd1 vdd vdd pmos_slvt l=84n nfin=16 nf=6 ; load, referred to vdd, long for gain
+Npl1a pd1 pd1 vdd vdd pmos_slvt l=84n nfin=16 nf=3 ; load, referred to vdd, long for gain
+Npl1b pd1 pd1 vdd vdd pmos_slvt l=84n nfin=16 nf=3 ; unit of two, no source resistor since ss at 125 C has no room for it
+Npl2a po pd1 vdd vdd pmos_slvt l=84n nfin=16 nf=3 ; load, referred to vdd, long for gain
+Npl2b po pd1 vdd vdd pmos_slvt l=84n nfin=16 nf=3 ; unit of two
 Cpc po vdd {2.4p*cscale} ; dominant pole, tied to vdd so po follows vdd ripple
 
 * positive pass device drive
@@ -69,12 +79,24 @@ Npass vp gp vdd vdd pmos_slvt l=21n nfin=10 nf=40 ; 13 times the diode, weak inv
 
 * negative rail amplifier
 * Every device of this amplifier is three times its first size. Its PMOS pair and NMOS loads gave
-* most of the regulator's noise near 10 MHz.
-Nna1 nd1 vn nta vdd pmos_slvt l=42n nfin=16 nf=18 ; inputs near 0.1 V need a PMOS pair, near weak inversion
-Nna2 no mref nta vdd pmos_slvt l=42n nfin=16 nf=18 ; matched to Nna1
+* most of the regulator's noise near 10 MHz. The pair and the loads are split into three units each
+* for offset, and the loads also carry source resistors, which turn their threshold offsets into
+* smaller current errors.
+Nna1a nd1 vn nta vdd pmos_slvt l=42n nfin=16 nf=6 ; inputs near 0.1 V need a PMOS pair, near weak inversion
+Nna1b nd1 vn nta vdd pmos_slvt l=42n nfin=16 nf=6 ; unit of three
+Nna1c nd1 vn nta vdd pmos_slvt l=42n nfin=16 nf=6 ; unit of three
+Nna2a no mref nta vdd pmos_slvt l=42n nfin=16 nf=6 ; matched to Nna1
+Nna2b no mref nta vdd pmos_slvt l=42n nfin=16 nf=6 ; unit of three
+Nna2c no mref nta vdd pmos_slvt l=42n nfin=16 nf=6 ; unit of three
 Nnta nta vig vdd vdd pmos_slvt l=84n nfin=16 nf=9 ; 180 uA, eighteen times the V0 reference, for noise
-Nnl1 nd1 nd1 vss vss nmos_slvt l=42n nfin=16 nf=18 ; load, referred to vss, wide to leave the PMOS pair its headroom
-Nnl2 no nd1 vss vss nmos_slvt l=42n nfin=16 nf=18 ; load, referred to vss
+Nnl1a nd1 nd1 nls1 vss nmos_slvt l=42n nfin=16 nf=12 ; load, referred to vss, twice as wide again so nd1 sits where it did without Rnl1
+Nnl1b nd1 nd1 nls1 vss nmos_slvt l=42n nfin=16 nf=12 ; unit of three
+Nnl1c nd1 nd1 nls1 vss nmos_slvt l=42n nfin=16 nf=12 ; unit of three
+Nnl2a no nd1 nls2 vss nmos_slvt l=42n nfin=16 nf=12 ; load, referred to vss
+Nnl2b no nd1 nls2 vss nmos_slvt l=42n nfin=16 nf=12 ; unit of three
+Nnl2c no nd1 nls2 vss nmos_slvt l=42n nfin=16 nf=12 ; unit of three
+Rnl1 nls1 vss {250*rscale} ; 30 mV at 120 uA, about as much as the PMOS pair can give up at ff_hot
+Rnl2 nls2 vss {250*rscale} ; matched to Rnl1
 Cnc no vss {3.6p*cscale} ; dominant pole, tied to vss so no follows ground ripple
 
 * The vd pair cannot share the NMOS load, its sources sit too high, so it is folded in through PMOS mirrors.
@@ -83,10 +105,14 @@ Nnb2 nf2 vcp nbs2 vss nmos_slvt l=42n nfin=8 nf=3 ; vd pair
 Rnb nbs1 nbs2 {13.67k*rscale} ; degeneration sets the control gain, as on the vp side
 Nnt1 nbs1 nbf vss vss nmos_lvt l=42n nfin=8 nf=3 ; 30 uA
 Nnt2 nbs2 nbf vss vss nmos_lvt l=42n nfin=8 nf=3 ; 30 uA
-Nnf1 nf1 nf1 vdd vdd pmos_slvt l=84n nfin=8 nf=3 ; fold
-Nnf2 nf2 nf2 vdd vdd pmos_slvt l=84n nfin=8 nf=3 ; fold
-Nnc1 nd1 nf1 vdd vdd pmos_slvt l=84n nfin=8 nf=3 ; folded vd current into the diode side
-Nnc2 no nf2 vdd vdd pmos_slvt l=84n nfin=8 nf=3 ; folded vd current into the output side
+Nnf1 nf1 nf1 fs1 vdd pmos_slvt l=84n nfin=8 nf=3 ; fold
+Nnf2 nf2 nf2 fs2 vdd pmos_slvt l=84n nfin=8 nf=3 ; fold
+Nnc1 nd1 nf1 fs3 vdd pmos_slvt l=84n nfin=8 nf=3 ; folded vd current into the diode side
+Nnc2 no nf2 fs4 vdd pmos_slvt l=84n nfin=8 nf=3 ; folded vd current into the output side
+Rnf1 vdd fs1 {2k*rscale} ; 60 mV at 30 uA, halves the folds' offset, the vd pair has the room
+Rnf2 vdd fs2 {2k*rscale} ; matched to Rnf1
+Rnf3 vdd fs3 {2k*rscale} ; matched to Rnf1
+Rnf4 vdd fs4 {2k*rscale} ; matched to Rnf1
 
 * negative pass device drive
 Nncs nm no vss vss nmos_slvt l=42n nfin=16 nf=10 ; 1.7 times the 40 uA load, balanced between ss_cold and ff_hot
@@ -130,4 +156,10 @@ Cw20 vis vss {0.15f*wire}
 Cw21 vit vss {0.15f*wire}
 Cw23 nv vss {0.15f*wire}
 Cw26 nbf vss {0.15f*wire}
+Cw27 nls1 vss {0.15f*wire}
+Cw28 nls2 vss {0.15f*wire}
+Cw29 fs1 vss {0.15f*wire}
+Cw30 fs2 vss {0.15f*wire}
+Cw31 fs3 vss {0.15f*wire}
+Cw32 fs4 vss {0.15f*wire}
 .ends mr_reg

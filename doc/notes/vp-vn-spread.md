@@ -62,5 +62,7 @@ amplifiers is one instance, so each carries the full 15 mV.
    until the core ran cured the latch but left a loop that settled too slowly or rang, with
    V0 still moving 100 ns after enable against the 100 ns row. Not kept.
 
-The regulator's share was not reduced, because splitting its amplifiers into enough units to
-matter adds more than a hundred instances to every transient bench of the loop.
+Splitting the regulator's amplifiers into enough units to reach the spread row would add more than
+a hundred instances to every transient bench of the loop. A first step with 16 more instances and
+source resistors in the vn loads and folds halved the regulator's own spread (note on regulator
+offset).
