@@ -15,27 +15,29 @@ ss_cold and ff_hot. The instance budget was used in full, and the aim was not re
 
 Each row draws offsets on the named instances of mr_reg only, none in mr_bias, over the spread
 bench's 16 seeds at tt (a private copy of the spread bench's sample deck, schematic). Figures are
-sigma in mV. Runs g0-* are the circuit before this work, g5-* the circuit as committed.
+sigma in mV. Runs g0-* are the circuit before this work. The after columns are the committed
+circuit (runs g4-all, g3-vppair, g3-vpload, g3a-vnload, g6-vnpair, g6-vnvd), except the rows marked
+with an asterisk, which come from the same devices with the centred divider that was not kept (g5-*).
 
 | Offsets in | VP before | VN before | VP-VN before | VP after | VN after | VP-VN after |
 |---|---|---|---|---|---|---|
-| all of mr_reg | 29.07 | 47.62 | 45.90 | 14.59 | 23.64 | 25.42 |
-| vp pair | 19.68 | 5.40 | 14.28 | 10.55 | 2.62 | 7.93 |
-| vp loads | 11.69 | 3.21 | 8.48 | 9.57 | 2.38 | 7.19 |
-| vp vd pair and tails, Npta | 3.65 | 1.00 | 2.65 | 3.51 | 0.87 | 2.64 |
-| vp second stage and pass drive, Noff1, Noff3 | 1.14 | 0.31 | 0.83 | 1.10 | 0.27 | 0.83 |
-| V-to-I amplifier and nv reference | 1.15 | 0.23 | 1.05 | 1.11 | 0.44 | 1.32 |
-| vn pair | 0.09 | 18.09 | 18.00 | 0.05 | 10.86 | 10.81 |
-| vn loads | 0.13 | 26.55 | 26.42 | 0.04 | 9.31 | 9.27 |
-| vn vd pair, tails, folds, Nnta | 0.04 | 8.15 | 8.11 | 0.03 | 5.39 | 5.37 |
-| vn second stage and pass drive, Noff2, Noff4 | 0.01 | 1.72 | 1.71 | 0.01 | 2.03 | 2.02 |
+| all of mr_reg | 29.07 | 47.62 | 45.90 | 15.18 | 23.39 | 24.95 |
+| vp pair | 19.68 | 5.40 | 14.28 | 10.97 | 3.02 | 7.95 |
+| vp loads | 11.69 | 3.21 | 8.48 | 9.95 | 2.74 | 7.21 |
+| vp vd pair and tails, Npta * | 3.65 | 1.00 | 2.65 | 3.51 | 0.87 | 2.64 |
+| vp second stage and pass drive, Noff1, Noff3 * | 1.14 | 0.31 | 0.83 | 1.10 | 0.27 | 0.83 |
+| V-to-I amplifier and nv reference * | 1.15 | 0.23 | 1.05 | 1.11 | 0.44 | 1.32 |
+| vn pair | 0.09 | 18.09 | 18.00 | 0.05 | 10.89 | 10.83 |
+| vn loads | 0.13 | 26.55 | 26.42 | 0.05 | 9.22 | 9.17 |
+| vn vd pair, tails, folds, Nnta | 0.04 | 8.15 | 8.11 | 0.03 | 5.36 | 5.33 |
+| vn second stage and pass drive, Noff2, Noff4 * | 0.01 | 1.72 | 1.71 | 0.01 | 2.03 | 2.02 |
 
 Before the change, the vn vd group split into 3.91 mV on VN from the folds (run g0-vnfold) and
 4.36 mV from tails, vd pair and Nnta (run g0-vntail). After it, the folds give 2.17 mV (run
 g3a-vnfold).
 
 With 16 seeds a sigma is known to about 18%, and the rows do not add in quadrature exactly. The
-VN of the whole regulator (23.6 mV) is above the quadrature sum of its groups (about 17 mV). A
+VN of the whole regulator (23.4 mV) is above the quadrature sum of its groups (about 17 mV). A
 run with offsets on every vn-side device and none elsewhere gave 16.9 mV (run g2-vnside, a
 version with the same vn side), so we take the difference to be the draw of these seeds.
 
@@ -120,9 +122,17 @@ The committed circuit has the new devices and the old divider. Schematic runs:
 
 | Bench, point | Run | Rows |
 |---|---|---|
+| vco, tt | vco-tt-dev | range_low 3.737 GHz, range_high 6.349 GHz, band_overlap 2.78% at -40 C (missed, 2.86% before in t40-base), headroom 114.19 mV, range_high_offset 5.008 GHz (missed, 5.019 GHz before in t40off-base), band_overlap_offset_low 5.83%, range_low_offset 4.036 GHz, band_overlap_offset_high 5.78%, headroom_offset 112.38 mV |
+| ripple, ss_cold at 125 C, vd = +0.2 V, DC | ripple-dev | ripple_vdd and ripple_headroom_vdd 0.1354%, ripple_gnd and ripple_headroom_gnd 0.1896%, ripple_headroom_gnd_offset 0.3113% (missed, against 0.2) |
+| startup, ss_cold | startup-ss-dev | startup 1, startup_v0_settle 60.95 ns |
+| spread, tt, both blocks | spread-dev | vp_spread 191.9 mV (missed, limit 30), vn_spread 66.1 mV (missed, limit 15), v0_spread 84.8% (missed, limit 11) |
 | vco, ss_cold at 125 C, passives 0.8 | vco-cross-dev | range_low 3.687 GHz, range_high 6.735 GHz, band_overlap 10.08%, headroom 85.24 mV, range_high_offset 5.956 GHz, band_overlap_offset_low 12.25%, range_low_offset 4.246 GHz, band_overlap_offset_high 3.23%, headroom_offset 52.09 mV (missed, as before) |
 
 At that point vdd - VP is 85.2 mV and VN 130.2 mV (85.5 and 128.1 mV before, run vco-cross-base).
+The ripple bench was not run on the old circuit at this point, so we cannot say whether
+ripple_headroom_gnd_offset was met before. The model bench's noise screen was not run on the new
+circuit. The source resistors lower the loads' noise current and the units leave every device's
+size and bias as it was, but the estimate of 4.31 ps at ss_cold has not been repeated.
 
 ## Where it stands
 
