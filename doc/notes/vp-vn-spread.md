@@ -114,5 +114,7 @@ amplifiers is one instance, so each carries the full 15 mV.
    startup bench counts the tt and ss_cold figures from the start of the run (note on transient
    aborts), so 96.2 and 130.4 ns there are 76 and 110 ns after the enable edge.
 
-The regulator's share was not reduced, because splitting its amplifiers into enough units to
-matter adds more than a hundred instances to every transient bench of the loop.
+Splitting the regulator's amplifiers into enough units to reach the spread row would add more than
+a hundred instances to every transient bench of the loop. A first step with 16 more instances and
+source resistors in the vn loads and folds halved the regulator's own spread (note on regulator
+offset).
