@@ -79,11 +79,35 @@ The ring's load is MOS gate capacitance throughout and it runs at the swing wher
 hardly follows temperature (about 0.36 V), so it now runs 0.8 to 2.5% faster at 125 °C than at
 -40 °C, where it ran 13.7% slower before.
 
-Three rows are not met. The pump's span needs 1.06^15 = 2.397 from 15 trim steps of at most 6%,
-just under 2.4. V0's mismatch moves the ring's frequency by about ten times what the range's
-spare allows, and three recorded attempts at a lower-offset reference were not kept (note on the
-spread of VP-VN). A 1% step on ground at ss, 125 °C and the top of the control moves the ring by
-0.218% (note on ripple at the headroom's worst point).
+The pump's span needs 1.06^15 = 2.397 from 15 trim steps of at most 6%, just under 2.4. V0's
+mismatch moves the ring's frequency by several times what the range's spare allows, and four
+recorded attempts at a lower-offset reference were not kept (note on the spread of VP-VN).
+
+### Offset parts
+
+A part's rails sit off by the offsets of mr_bias and mr_reg, which calibration cannot tell from
+process. `bench/allowances.toml` states an allowance for each rail (30 mV on VP, 15 mV on VN), the
+spread bench checks three sigma of each rail against it, and the range, overlap, headroom and
+ground-ripple rows also run on parts whose rails sit off by the allowances, where each binds
+(note on rows on offset parts). The regulator's sources vosp and vosn, zero in the product, set
+those parts. Before this landing's whole run (runs pre-spread, pre-vco-ss, pre-vco-ff, pre-rip
+and pre-rip10, schematic):
+
+| Row | Point | Limit | Figure |
+|---|---|---|---|
+| vp_spread (mV) | tt | at most 30 | 185.2, not met |
+| vn_spread (mV) | tt | at most 15 | 63.1, not met |
+| range_high_offset (GHz) | ss_cold, -40 °C, swing low | at least 5.2 | 4.622, not met |
+| band_overlap_offset_low (%) | the same | at least 3 | 18.8 |
+| range_low_offset (GHz) | ff_hot, 125 °C, swing high | at most 4.3 | 4.302, not met |
+| band_overlap_offset_high (%) | the same | at least 3 | 5.50 |
+| headroom_offset (mV) | ss_cold, 125 °C, R and C x0.8, VP high, VN low | at least 80 | 52.1, not met |
+| ripple_headroom_gnd_offset (%) | ss_cold, 125 °C, vd +0.2 V, VP high | at most 0.2 | 0.320, not met |
+
+The regulator's pairs and loads are now split into units where the group runs showed the offset
+entering, which halved its own spread (note on regulator offset), but V0's core still sets most
+of it. The rails are not re-centred and the bands are not widened yet, for the reasons in the
+notes on regulator offset and ring band coverage.
 
 ![Tuning of every band at tt, at -40 and 125 C](doc/plots/tuning.png)
 
