@@ -180,13 +180,19 @@ def transient(setup, name, blocks, stepping, stimulus, initial, stop):
     start.update({f"v({node})": value for node, value in initial.items()})
     conditions = " ".join(f"{node}={value:.6g}" for node, value in start.items())
     reasons = []
-    for nodeset in (blocks.guesses if blocks.state is None else ("",)):
+    ways = [(nodeset, "") for nodeset in (blocks.guesses if blocks.state is None else ("",))]
+    # Some operating points that Newton cannot start from each guess are found by gmin stepping
+    # from the first, so that is tried last.
+    if blocks.state is None:
+        ways.append((blocks.guesses[0], ".option noopiter"))
+    for nodeset, start_option in ways:
         body = "\n".join([
             decks.top(top_name, blocks.behavioural, blocks.oscillator, blocks.drop, blocks.model),
             stimulus.lines(top_name),
             *(pacing(stimulus) if stepping.pacing else []),
             f".ic {conditions}" if conditions else "",
             nodeset,
+            start_option,
             *stepping.options,
             f".tran {stepping.step} {stop:.6e} 0 {stepping.ceiling}" + (" uic" if blocks.state is not None else ""),
             ".control",
@@ -204,7 +210,8 @@ def transient(setup, name, blocks, stepping, stimulus, initial, stop):
             return log, spice.table(setup.folder / f"{name}.dat", ["time"] + columns)
         except spice.StartError as error:
             reasons.append(str(error))
-            setup.note(f"run {name} found no initial solution with {nodeset or 'no node set'}: {error}")
+            setup.note(f"run {name} found no initial solution with {nodeset or 'no node set'}"
+                       f"{' and ' + start_option if start_option else ''}: {error}")
     raise spice.StartError(f"{name}: no initial solution with any node set: " + "; ".join(reasons))
 
 

@@ -19,3 +19,18 @@ The oscillator fit already finds the operating point of bias, regulator and ring
 so it keeps V0, nbias, the common mode, VP and VN from it. Every closed-loop run that solves an
 operating point is steered by those values first, and by the tt values only if the first try
 finds no initial solution. A run whose transient fails after it has started is not retried.
+
+## With the regulator's pairs and loads in units
+
+In whole run CI-11 the loop bench stopped at tt and at ss_cold, before any settling figure,
+because run settle14_rails found no initial solution from either node set ("Transient op failed,
+timestep too small" after gmin and source stepping); settle15_rails and settle16_rails started.
+The regulator's pairs and loads had just been split into units, with source resistors on the vn
+loads and the fold mirrors. Copies of the tt deck with only mr_reg swapped (run op14, schematic)
+started with the regulator before the split and with the fold resistors taken out, and failed
+with the nbias filter or its bypass taken out, or with the vn loads' resistors taken out.
+
+The same deck, circuit unchanged, starts with `.option noopiter`, which skips the first Newton
+solve and begins with gmin stepping, at tt and at ss_cold (run op14). The loop bench now tries that
+last, from the first node set, after the node sets have failed, so every run that started before
+starts exactly as it did.
