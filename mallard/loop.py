@@ -181,10 +181,10 @@ def transient(setup, name, blocks, stepping, stimulus, initial, stop):
     conditions = " ".join(f"{node}={value:.6g}" for node, value in start.items())
     reasons = []
     ways = [(nodeset, "") for nodeset in (blocks.guesses if blocks.state is None else ("",))]
-    # Some operating points that Newton cannot start from each guess are found by gmin stepping
-    # from the first, so that is tried last.
+    # Some operating points that Newton cannot start from any guess are found by gmin stepping
+    # from one of them, so those are tried last.
     if blocks.state is None:
-        ways.append((blocks.guesses[0], ".option noopiter"))
+        ways += [(nodeset, ".option noopiter") for nodeset in blocks.guesses]
     for nodeset, start_option in ways:
         body = "\n".join([
             decks.top(top_name, blocks.behavioural, blocks.oscillator, blocks.drop, blocks.model),

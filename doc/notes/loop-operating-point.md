@@ -31,6 +31,7 @@ started with the regulator before the split and with the fold resistors taken ou
 with the nbias filter or its bypass taken out, or with the vn loads' resistors taken out.
 
 The same deck, circuit unchanged, starts with `.option noopiter`, which skips the first Newton
-solve and begins with gmin stepping, at tt and at ss_cold (run op14). The loop bench now tries that
-last, from the first node set, after the node sets have failed, so every run that started before
-starts exactly as it did.
+solve and begins with gmin stepping, at tt and at ss_cold from the tt node set (run op14). The loop
+bench now tries that last, from each node set in turn, after the node sets have failed, so every
+run that started before starts exactly as it did. A first version tried it from the corner's own
+node set only, and at tt that did not start (whole run CI-12, stopped).
