@@ -35,3 +35,10 @@ solve and begins with gmin stepping, at tt and at ss_cold from the tt node set (
 bench now tries that last, from each node set in turn, after the node sets have failed, so every
 run that started before starts exactly as it did. A first version tried it from the corner's own
 node set only, and at tt that did not start (whole run CI-12, stopped).
+
+Whole run CI-13 then found that the settling run's alignment at ÷14 (settle14_align_feedback) did
+not start at tt from any node set, with or without gmin stepping, nor with a 1 Tohm shunt on every
+node (run al14, copies of its deck). The same deck started at once with the fold mirrors' 2 kohm
+source resistors taken out of mr_reg, and with the regulator before the split (run al14). Those
+resistors were therefore taken out. They had halved the folds' share of VN's offset, from 3.91 to
+2.17 mV sigma (note on regulator offset), a small part of VN's 23.4 mV.

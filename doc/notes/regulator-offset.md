@@ -144,3 +144,11 @@ alone to about 30 units a side, far more than a hundred instances in every deck 
 The spread bench with both blocks (run spread-dev, tt, schematic) gives V0 55.77 mV sigma, VP
 63.97 mV, VN 22.04 mV and VP-VN 46.21 mV, against 55.76, 73.43, 36.29 and 58.69 mV before (run
 spread-base). The V0 core of today's mr_bias still dominates VP.
+
+## Fold resistors taken out
+
+The fold mirrors' source resistors left the loop bench with no operating point for its settling run
+at ÷14 at tt (note on the loop's operating point), so they were taken out again. The folds give
+3.91 mV sigma on VN without them (run g0-vnfold), against 2.17 mV with them. The figures above for
+the committed circuit include the resistors, and the spread bench was not run again without them.
+
