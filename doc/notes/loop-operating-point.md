@@ -42,3 +42,11 @@ node (run al14, copies of its deck). The same deck started at once with the fold
 source resistors taken out of mr_reg, and with the regulator before the split (run al14). Those
 resistors were therefore taken out. They had halved the folds' share of VN's offset, from 3.91 to
 2.17 mV sigma (note on regulator offset), a small part of VN's 23.4 mV.
+
+With the fold resistors out, whole run CI-14 (commit eda8fb4) started every run at ÷14, but at
+ss_cold run settle15_rails then found no initial solution from any node set, with or without gmin
+stepping, and the loop bench stopped there. The operating point of the whole loop with the split
+regulator is therefore fragile, and which ratio fails moves with small changes to the circuit. This
+is not mended yet. The next steps are to start the settling runs from the operating point that the
+oscillator fit has already solved at the corner (every node, not five), or to find which of the
+regulator's new nodes leaves Newton without a good start.
