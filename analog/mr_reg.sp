@@ -110,10 +110,14 @@ Nnb2 nf2 vcp nbs2 vss nmos_slvt l=42n nfin=8 nf=3 ; vd pair
 Rnb nbs1 nbs2 {13.67k*rscale} ; degeneration sets the control gain, as on the vp side
 Nnt1 nbs1 nbf vss vss nmos_lvt l=42n nfin=8 nf=3 ; 30 uA
 Nnt2 nbs2 nbf vss vss nmos_lvt l=42n nfin=8 nf=3 ; 30 uA
-Nnf1 nf1 nf1 vdd vdd pmos_slvt l=84n nfin=8 nf=3 ; fold
-Nnf2 nf2 nf2 vdd vdd pmos_slvt l=84n nfin=8 nf=3 ; fold
-Nnc1 nd1 nf1 vdd vdd pmos_slvt l=84n nfin=8 nf=3 ; folded vd current into the diode side
-Nnc2 no nf2 vdd vdd pmos_slvt l=84n nfin=8 nf=3 ; folded vd current into the output side
+Nnf1 nf1 nf1 fs1 vdd pmos_slvt l=84n nfin=8 nf=3 ; fold
+Nnf2 nf2 nf2 fs2 vdd pmos_slvt l=84n nfin=8 nf=3 ; fold
+Nnc1 nd1 nf1 fs3 vdd pmos_slvt l=84n nfin=8 nf=3 ; folded vd current into the diode side
+Nnc2 no nf2 fs4 vdd pmos_slvt l=84n nfin=8 nf=3 ; folded vd current into the output side
+Rnf1 vdd fs1 {2k*rscale} ; 60 mV at 30 uA, halves the folds' offset, the vd pair has the room
+Rnf2 vdd fs2 {2k*rscale} ; matched to Rnf1
+Rnf3 vdd fs3 {2k*rscale} ; matched to Rnf1
+Rnf4 vdd fs4 {2k*rscale} ; matched to Rnf1
 
 * negative pass device drive
 Nncs nm no vss vss nmos_slvt l=42n nfin=16 nf=10 ; 1.7 times the 40 uA load, balanced between ss_cold and ff_hot
@@ -161,4 +165,8 @@ Cw27 tm vss {0.15f*wire}
 Cw28 byp vss {0.15f*wire}
 Cw29 nls1 vss {0.15f*wire}
 Cw30 nls2 vss {0.15f*wire}
+Cw31 fs1 vss {0.15f*wire}
+Cw32 fs2 vss {0.15f*wire}
+Cw33 fs3 vss {0.15f*wire}
+Cw34 fs4 vss {0.15f*wire}
 .ends mr_reg

@@ -53,6 +53,8 @@ class Setup:
     vdd: float
     corner: str
     notes: list = field(default_factory=list)
+    # the last whole operating point found at this corner, by the kind of deck
+    known: dict = field(default_factory=dict)
 
     def note(self, text):
         self.notes.append(text)
@@ -150,12 +152,12 @@ def pacing(stimulus):
     ]
 
 
-def simulate(setup, name, blocks, stimulus, initial, stop):
+def simulate(setup, name, blocks, stimulus, initial, stop, capture=False):
     """One closed-loop transient, made again with the fallback stepping if it aborts after its start."""
     stepping = blocks.stepping
     while True:
         try:
-            log, data = transient(setup, name, blocks, stepping, stimulus, initial, stop)
+            log, data = transient(setup, name, blocks, stepping, stimulus, initial, stop, capture)
             break
         except spice.StartError:
             raise
@@ -170,8 +172,76 @@ def simulate(setup, name, blocks, stimulus, initial, stop):
                data["v(xpll.vp)"], data["v(xpll.vn)"], -data["i(vsupply)"], data.get("v(clkp)"), log.cpu)
 
 
-def transient(setup, name, blocks, stepping, stimulus, initial, stop):
-    """The deck of one closed-loop transient, tried with each node set in turn until one starts."""
+def whole_nodeset(state, held):
+    """A node set of every node of a state but those held by .ic."""
+    held = {node.lower() for node in held}
+    return ".nodeset " + " ".join(f"{node}={value:.6g}" for node, value in state.items() if node.lower() not in held)
+
+
+def topology(blocks):
+    """What decides which nodes a closed-loop deck has, so that a state is only reused on its own kind."""
+    return tuple(sorted(blocks.behavioural)), bool(blocks.oscillator), blocks.model, tuple(blocks.drop)
+
+
+def free_state(setup, name, blocks, stimulus, stepping):
+    """Every node voltage of the same deck with the filter left free, or None if it does not solve.
+
+    With the filter's nodes held a few tens of millivolts apart, Newton fails at some differences and
+    not at others on one deck, while from every node of a neighbouring operating point the held deck
+    solves at once (note on the loop's operating point). The free deck is tried from the last whole
+    state found at this corner, if any, then from each node set."""
+    top_name = f"pll_{name}"
+    known = setup.known.get(topology(blocks))
+    tries = ([whole_nodeset(known, ())] if known else []) + list(blocks.guesses)
+    for index, nodeset in enumerate(tries):
+        body = "\n".join([
+            decks.top(top_name, blocks.behavioural, blocks.oscillator, blocks.drop, blocks.model),
+            stimulus.lines(top_name),
+            *(pacing(stimulus) if stepping.pacing else []),
+            nodeset,
+            *stepping.options,
+            ".control", "set filetype=ascii", "op", f"write {name}_free.raw", ".endc",
+        ])
+        (setup.folder / f"{name}_free.raw").unlink(missing_ok=True)
+        try:
+            spice.run(body, setup.folder, f"{name}_free{index}", setup.header, setup.netlist,
+                      decks.behavioural_files(blocks.behavioural, blocks.oscillator, blocks.model))
+            state = spice.first_point(setup.folder / f"{name}_free.raw")
+        except spice.SimulationError as error:
+            described = "the last whole state" if known and index == 0 else nodeset
+            setup.note(f"run {name}: the deck with the filter free found no operating point from {described}: {error}")
+            continue
+        setup.known[topology(blocks)] = state
+        return state
+    return None
+
+
+def starts(setup, name, blocks, stimulus, stepping, held):
+    """Node sets and start options for a run that solves its operating point, in the order tried:
+    every node of the last whole state found at this corner, the references and rails alone, a whole
+    state that another run found meanwhile, every node of this deck with the filter free, then the
+    references and rails with gmin stepping."""
+    tried = setup.known.get(topology(blocks))
+    if tried:
+        yield whole_nodeset(tried, held), ""
+    yield from ((nodeset, "") for nodeset in blocks.guesses)
+    # Runs at the other ratios go on side by side, so one of them may have found a state meanwhile.
+    known = setup.known.get(topology(blocks))
+    if known and known is not tried:
+        tried = known
+        yield whole_nodeset(known, held), ""
+    state = free_state(setup, name, blocks, stimulus, stepping)
+    if state and state is not tried:
+        yield whole_nodeset(state, held), ""
+    # Some operating points that Newton cannot start from any guess are found by gmin stepping
+    # from one of them, so those are tried last.
+    yield from ((nodeset, ".option noopiter") for nodeset in blocks.guesses)
+
+
+def transient(setup, name, blocks, stepping, stimulus, initial, stop, capture=False):
+    """The deck of one closed-loop transient, tried with each way to start in turn until one starts.
+    With capture, the run also writes every node, and its first point becomes the whole state that
+    later runs of this corner start from; only a run of a few points should capture."""
     top_name = f"pll_{name}"
     columns = ["v(ref)", "v(fb)", "v(xpll.vcp)", "v(xpll.vcn)", "v(xpll.vp)", "v(xpll.vn)", "i(vsupply)"]
     if blocks.clock:
@@ -180,11 +250,7 @@ def transient(setup, name, blocks, stepping, stimulus, initial, stop):
     start.update({f"v({node})": value for node, value in initial.items()})
     conditions = " ".join(f"{node}={value:.6g}" for node, value in start.items())
     reasons = []
-    ways = [(nodeset, "") for nodeset in (blocks.guesses if blocks.state is None else ("",))]
-    # Some operating points that Newton cannot start from any guess are found by gmin stepping
-    # from one of them, so those are tried last.
-    if blocks.state is None:
-        ways += [(nodeset, ".option noopiter") for nodeset in blocks.guesses]
+    ways = [("", "")] if blocks.state is not None else starts(setup, name, blocks, stimulus, stepping, start)
     for nodeset, start_option in ways:
         body = "\n".join([
             decks.top(top_name, blocks.behavioural, blocks.oscillator, blocks.drop, blocks.model),
@@ -202,15 +268,20 @@ def transient(setup, name, blocks, stepping, stimulus, initial, stop):
             *stepping.controls,
             "run",
             f"wrdata {name}.dat {' '.join(columns)}",
+            *(("set filetype=ascii", f"write {name}_whole.raw") if capture else ()),
             ".endc",
         ])
         try:
             log = spice.run(body, setup.folder, name, setup.header, setup.netlist,
                             decks.behavioural_files(blocks.behavioural, blocks.oscillator, blocks.model))
-            return log, spice.table(setup.folder / f"{name}.dat", ["time"] + columns)
+            data = spice.table(setup.folder / f"{name}.dat", ["time"] + columns)
+            if capture:
+                setup.known[topology(blocks)] = spice.first_point(setup.folder / f"{name}_whole.raw")
+            return log, data
         except spice.StartError as error:
             reasons.append(str(error))
-            setup.note(f"run {name} found no initial solution with {nodeset or 'no node set'}"
+            described = "every node of a whole state" if nodeset.count("=") > 20 else nodeset or "no node set"
+            setup.note(f"run {name} found no initial solution with {described}"
                        f"{' and ' + start_option if start_option else ''}: {error}")
     raise spice.StartError(f"{name}: no initial solution with any node set: " + "; ".join(reasons))
 
@@ -375,7 +446,7 @@ def settling_run(setup, args, lock, ratio, figures):
     initial = lock.filter_conditions()
     if oscillator is not None:
         held = Stimulus(**{**stimulus.__dict__, "reference_delay": 1.0})
-        start = simulate(setup, f"{name}_rails", blocks, held, initial, 10e-12)
+        start = simulate(setup, f"{name}_rails", blocks, held, initial, 10e-12, capture=True)
         lock.swing_offset = lock.swing - float(start.vp[0] - start.vn[0])
         blocks.oscillator = lock.oscillator_parameters(ratio)
         setup.note(f"{name}: the regulator holds VP-VN {lock.swing_offset * 1e3:+.2f} mV off the vco sweep's value with "

@@ -101,7 +101,7 @@ def test_wrong_divide_count_fails(setup):
 # stepping and its fallback
 
 def fake_transient(outcomes, calls):
-    def transient(setup, name, blocks, stepping, stimulus, initial, stop):
+    def transient(setup, name, blocks, stepping, stimulus, initial, stop, capture=False):
         calls.append(stepping)
         outcome = outcomes.pop(0)
         if isinstance(outcome, Exception):

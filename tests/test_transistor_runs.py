@@ -86,7 +86,7 @@ def test_each_phase_step_moves_only_the_source_edge(setup, monkeypatch):
 def test_an_aborted_transistor_run_is_made_again_without_klu(setup, monkeypatch):
     calls = []
 
-    def transient(setup, name, blocks, stepping, stimulus, initial, stop):
+    def transient(setup, name, blocks, stepping, stimulus, initial, stop, capture=False):
         calls.append(stepping)
         if len(calls) == 1:
             raise spice.SimulationError(f"{name}: ngspice failed (doAnalyses: TRAN:  Timestep too small; time = 7.3e-09)")

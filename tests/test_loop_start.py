@@ -1,0 +1,57 @@
+"""The order in which the loop bench tries to start a closed-loop run's operating point."""
+
+from pathlib import Path
+
+from mallard import loop
+from mallard.loop import Blocks, Setup
+
+GUESSES = (".nodeset v(xpll.vp)=0.5", ".nodeset v(xpll.vp)=0.55")
+HELD = {"v(xpll.vcp)": 0.32, "v(xpll.vcn)": 0.34}
+
+
+def setup(tmp_path):
+    return Setup(Path("header.spice"), Path("cells.spice"), tmp_path, 0.7, "tt")
+
+
+def test_whole_nodeset_leaves_out_held_nodes():
+    line = loop.whole_nodeset({"v(xpll.vp)": 0.5, "v(XPLL.VCP)": 0.3, "v(ref)": 0.0}, HELD)
+    assert line == ".nodeset v(xpll.vp)=0.5 v(ref)=0"
+
+
+def test_without_a_state_the_node_sets_go_first_and_the_free_deck_is_solved_only_when_they_fail(tmp_path, monkeypatch):
+    solved = []
+    monkeypatch.setattr(loop, "free_state", lambda *args: solved.append(1) or {"v(xpll.vp)": 0.51})
+    ways = loop.starts(setup(tmp_path), "run", Blocks(guesses=GUESSES), None, loop.EDGES, HELD)
+    assert [next(ways), next(ways)] == [(GUESSES[0], ""), (GUESSES[1], "")]
+    assert not solved
+    assert next(ways) == (".nodeset v(xpll.vp)=0.51", "")
+    assert solved == [1]
+    assert list(ways) == [(nodeset, ".option noopiter") for nodeset in GUESSES]
+
+
+def test_a_known_state_goes_first_and_is_not_tried_twice(tmp_path, monkeypatch):
+    state = {"v(xpll.vp)": 0.52, "v(xpll.vcp)": 0.33}
+    run_setup = setup(tmp_path)
+    blocks = Blocks(guesses=GUESSES)
+    run_setup.known[loop.topology(blocks)] = state
+    monkeypatch.setattr(loop, "free_state", lambda *args: state)
+    ways = list(loop.starts(run_setup, "run", blocks, None, loop.EDGES, HELD))
+    assert ways[0] == (".nodeset v(xpll.vp)=0.52", "")
+    assert ways.count(ways[0]) == 1
+    assert ways[1:3] == [(nodeset, "") for nodeset in GUESSES]
+
+
+def test_a_state_found_meanwhile_by_another_run_is_tried_before_the_free_deck(tmp_path, monkeypatch):
+    run_setup = setup(tmp_path)
+    blocks = Blocks(guesses=GUESSES)
+    monkeypatch.setattr(loop, "free_state", lambda *args: None)
+    ways = loop.starts(run_setup, "run", blocks, None, loop.EDGES, HELD)
+    assert next(ways) == (GUESSES[0], "")
+    run_setup.known[loop.topology(blocks)] = {"v(xpll.vp)": 0.53}
+    assert next(ways) == (GUESSES[1], "")
+    assert next(ways) == (".nodeset v(xpll.vp)=0.53", "")
+    assert next(ways) == (GUESSES[0], ".option noopiter")
+
+
+def test_states_are_kept_apart_by_the_kind_of_deck():
+    assert loop.topology(Blocks(oscillator="x")) != loop.topology(Blocks(behavioural={"ring": ""}))

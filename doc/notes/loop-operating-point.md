@@ -46,7 +46,36 @@ resistors were therefore taken out. They had halved the folds' share of VN's off
 With the fold resistors out, whole run CI-14 (commit eda8fb4) started every run at ÷14, but at
 ss_cold run settle15_rails then found no initial solution from any node set, with or without gmin
 stepping, and the loop bench stopped there. The operating point of the whole loop with the split
-regulator is therefore fragile, and which ratio fails moves with small changes to the circuit. This
-is not mended yet. The next steps are to start the settling runs from the operating point that the
-oscillator fit has already solved at the corner (every node, not five), or to find which of the
-regulator's new nodes leaves Newton without a good start.
+regulator is therefore fragile, and which ratio fails moves with small changes to the circuit. The
+same commit on the project's CI machine stopped at ss_cold in settle16_align_feedback instead.
+
+## A whole state to start from
+
+Copies of the deck of settle15_rails at ss_cold (runs lop, schematic, the circuit of CI-14) show
+how fragile it is. With the filter's nodes held at vd = -5, -10, -15 or -21 mV Newton failed, and
+with them held at -30, 0, +10 or +21 mV it solved; with the filter left free it solved. Gmin
+stepping, source stepping, the transient operating point, KLU, 400 iterations and no node set at
+all did not help the failing cases. A node set of the five references and rails from the deck
+solved at vd = 0 failed as well. A node set of every node of that solution, the reference
+drivers' included, solved the held deck at -10 and at -21 mV at the first Newton solve, with no
+gmin stepping, and every node of another ratio's solution did the same (runs lop2). The detector's
+state at the start (up and dn both high) is the same from either start.
+
+The loop bench therefore keeps one whole state at each corner: the short run that reads the rails
+at each ratio also writes every node, and its first point is the operating point. Every later run
+of that kind of deck at the corner tries every node of that state first, then the references and
+rails alone as before, then every node of the same deck with the filter left free (an operating
+point with no .ic, itself tried from the whole state and from each node set), then gmin stepping.
+The free deck alone is not a sure start either: at tt it failed from both node sets in several
+runs (run lp-tt, first version).
+
+With this the fold mirrors' source resistors are back in mr_reg (note on regulator offset), since
+their removal had made the locked row ripple_gnd fail at ss_cold (0.268% with a DC step in CI-14,
+against 0.0875% with them, run rp-ss, `signoff sim` on the schematic).
+
+With the whole state and the fold resistors back, the loop bench ran at all three corners (runs
+lp-tt, lp-ss and lp-ff, `signoff sim` on the schematic). Every run started. Only settle14_rails at
+tt and at ss_cold failed from both node sets, since it began before another ratio had found a
+state, and started from the free deck or from the state found meanwhile. Every loop row was met:
+static phase error -2.73 ps at tt, -3.27 ps at ss_cold and -2.02 ps at ff_hot (worst ratio), model
+agreement at most 6.39%, reference spur at most -110.1 dBc, and lock at every corner.

@@ -145,10 +145,14 @@ The spread bench with both blocks (run spread-dev, tt, schematic) gives V0 55.77
 63.97 mV, VN 22.04 mV and VP-VN 46.21 mV, against 55.76, 73.43, 36.29 and 58.69 mV before (run
 spread-base). The V0 core of today's mr_bias still dominates VP.
 
-## Fold resistors taken out
+## Fold resistors taken out and put back
 
 The fold mirrors' source resistors left the loop bench with no operating point for its settling run
-at ÷14 at tt (note on the loop's operating point), so they were taken out again. The folds give
-3.91 mV sigma on VN without them (run g0-vnfold), against 2.17 mV with them. The figures above for
-the committed circuit include the resistors, and the spread bench was not run again without them.
-
+at ÷14 at tt (note on the loop's operating point), so they were taken out in one commit. The folds
+give 3.91 mV sigma on VN without them (run g0-vnfold), against 2.17 mV with them. Whole run CI-14
+on that commit then failed the locked row ripple_gnd at ss_cold with a DC step (0.268% against
+0.2), where CI-11 with the resistors gave at most 0.088%. The loop bench now starts its runs from a
+whole operating point (note on the loop's operating point), and the resistors are back: the ripple
+bench at ss_cold gives ripple_gnd 0.0875% with a DC step (run rp-ss, `signoff sim` on the
+schematic). Why the folds without degeneration move ground ripple at DC this much was not looked
+into. The figures above for the committed circuit include the resistors.
