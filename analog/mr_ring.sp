@@ -11,16 +11,19 @@ Nn out in vn vss nmos_slvt l=42n nfin=8 nf=11 ; matched to the PMOS so the trip 
 * frequency from -40 to 125 C in every band.
 .subckt mr_ring_node x vdd vss vp vn s0 s1 s2 t0 t1 t2
 * fixed load
-Nln vn x vn vss nmos_slvt l=42n nfin=56 nf=5 ; sets the fast band, 6 GHz at ss and 125 C at the top of the control
-Nlp vp x vp vdd pmos_slvt l=42n nfin=56 nf=5 ; pairs with the NMOS load to keep the node capacitance flat over the swing
+Nln vn x vn vss nmos_slvt l=42n nfin=56 nf=4 ; sets the fast band, 5.25 GHz at ss and -40 C on a part with its swing low
+Nlp vp x vp vdd pmos_slvt l=42n nfin=56 nf=4 ; pairs with the NMOS load to keep the node capacitance flat over the swing
 
 * band capacitors, an NMOS and a PMOS gate on the node, switched at their channel
-Ncn0 b0 x b0 vss nmos_slvt l=42n nfin=38 ; one band step, 4 to 8% of frequency
-Ncn1 b1 x b1 vss nmos_slvt l=42n nfin=38 nf=2 ; twice the unit
-Ncn2 b2 x b2 vss nmos_slvt l=42n nfin=38 nf=4 ; four times the unit
-Ncp0 c0 x c0 vdd pmos_slvt l=42n nfin=38 ; PMOS half of the unit
-Ncp1 c1 x c1 vdd pmos_slvt l=42n nfin=38 nf=2 ; twice the unit
-Ncp2 c2 x c2 vdd pmos_slvt l=42n nfin=38 nf=4 ; four times the unit
+* The weights are 45:94:196 rather than 1:2:4, so that the frequency steps, largest in the fast
+* bands with binary weights, come out nearer equal in ratio: more coverage for the same overlap
+* (note on ring band coverage).
+Ncn0 b0 x b0 vss nmos_slvt l=42n nfin=45 ; the step from band 6 to 7, the smallest in capacitance
+Ncn1 b1 x b1 vss nmos_slvt l=42n nfin=47 nf=2 ; 94 fins, 49 more than bit 0 at the step from band 5 to 6
+Ncn2 b2 x b2 vss nmos_slvt l=42n nfin=49 nf=4 ; 196 fins, 57 more than bits 0 and 1 at the step from band 3 to 4
+Ncp0 c0 x c0 vdd pmos_slvt l=42n nfin=45 ; PMOS half of bit 0
+Ncp1 c1 x c1 vdd pmos_slvt l=42n nfin=47 nf=2 ; PMOS half of bit 1
+Ncp2 c2 x c2 vdd pmos_slvt l=42n nfin=49 nf=4 ; PMOS half of bit 2
 Ns0 b0 s0 vn vss nmos_slvt l=21n nfin=8 ; on resistance well under the edge time
 Ns1 b1 s1 vn vss nmos_slvt l=21n nfin=8 nf=2 ; scaled with its capacitor
 Ns2 b2 s2 vn vss nmos_slvt l=21n nfin=8 nf=4 ; scaled with its capacitor

@@ -130,3 +130,48 @@ their settled values. At ff, 125 C and high swing Kvco near 4.69 GHz rises from 
 
 `signoff sim` was not run on the trial ring. Its figures come from scratch copies of the vco
 deck. The band_hold bench was not run on either ring, and the doubled wire load was not run.
+
+## Attempts 2 and 3, and what is kept
+
+Attempt 2 keeps the present switches and takes the capacitor split that the ring alone showed at
+about the rows' limits: a fixed load of 224 fins (nfin=56 nf=4) and a binary unit of 50 fins. The
+vco bench ran at ss_cold and ff_hot (runs rg-ss_cold and rg-ff_hot, `signoff sim` on the
+schematic):
+
+| Row | Point | Present ring | Attempt 2 | Attempt 3 |
+|---|---|---|---|---|
+| range_high_offset (at least 5.2 GHz) | ss_cold, -40 C, swing low | 4.633 | 5.251 | 5.253 |
+| range_low_offset (at most 4.3 GHz) | ff_hot, 125 C, swing high | 4.287 (without the fold resistors) | 4.173 | 4.258 |
+| band_overlap_offset_high (at least 3%) | ff_hot, 125 C, swing high | 6.36 | 2.29 | 2.75 |
+| band_overlap (at least 3%), ff_hot, 125 C | nominal | 8.33 | 3.98 | 4.45 |
+
+The present ring's column is from whole run CI-14. With binary weights every step adds the same
+capacitance, so the steps in frequency are largest in the fast bands, where the capacitance is
+least. In attempt 2 the overlaps from band 0 up were 6.31, 5.59, 5.35, 4.07, 4.02, 2.83 and 2.29%
+at ff_hot, 125 C and the swing high.
+
+A fit of the band tops to f = A (C_L + C)^-p, with C the closed band capacitance in fins, gives
+C_L = 556 fins and p = 1.27 (rms error 0.15% over 24 band tops of runs rg, rg2 and rg3). The bits'
+weights then set each step: bit 0 alone at the steps 0-1, 2-3, 4-5 and 6-7, bit 1 less bit 0 at
+1-2 and 5-6, bit 2 less bits 0 and 1 at 3-4. A search over the weights, with the bottom of band 0
+at most 4.28 GHz and the top of band 7 at least 5.22 GHz, finds at best about 3.05% for the
+smallest overlap, so three bits with these switches hold the rows' limits and no margin, as the
+coverage arithmetic above says. One step of that search was run first (weights 46:96:208, run
+rg2-ff_hot), which gave 1.39% at the step from band 3 to 4 and was dropped.
+
+Attempt 3 is the search's choice with the fixed load unchanged: weights 45:94:196 (nfin=45,
+nfin=47 nf=2, nfin=49 nf=4), the switches as before (runs rg3-ss_cold, rg3-ff_hot and rg3-tt,
+`signoff sim` on the schematic). Its overlaps from band 0 up at ff_hot, 125 C and the swing high
+are 6.92, 5.63, 6.08, 2.75, 4.78, 2.91 and 3.23%: the fit misjudged the step from band 3 to 4 by
+0.4%. At tt every offset row is met (5.734 GHz, 3.966 GHz, 3.92%). band_hold is met at every
+corner (runs rg3-bh-tt, rg3-bh-ss_cold and rg3-bh-ff_hot), its smallest margin 0.0999 of a span
+at ss_cold for the band chosen at -40 C held at 125 C, against 0.232 at tt in CI-14 for the
+present ring.
+
+Attempt 3 is kept. It reaches 5.2 GHz on a part with its swing low at ss and -40 C, which the
+present ring missed by 11%, and meets range_low_offset, at the cost of the overlap at ff_hot and
+125 C on a part with its swing high: 2.75% against 3, still an overlap and not a gap. That row
+stands open with its three attempts (the trial ring, attempts 2 and 3). Holding all three rows
+with margin needs more than three bits, a wider control span at ff and 125 C, or less spread
+between the offset corners. The band_hold margin of 0.0999 at ss_cold is thin; the temperature
+tracker of the next round works on the same margin.
