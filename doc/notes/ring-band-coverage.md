@@ -173,5 +173,5 @@ present ring missed by 11%, and meets range_low_offset, at the cost of the overl
 125 C on a part with its swing high: 2.75% against 3, still an overlap and not a gap. That row
 stands open with its three attempts (the trial ring, attempts 2 and 3). Holding all three rows
 with margin needs more than three bits, a wider control span at ff and 125 C, or less spread
-between the offset corners. The band_hold margin of 0.0999 at ss_cold is thin; the temperature
-tracker of the next round works on the same margin.
+between the offset corners. The band_hold margin of 0.0999 at ss_cold is thin, and the temperature
+tracker that the architecture plans for offset parts works within the same margin.
