@@ -552,7 +552,7 @@ def regulator_state(header, netlist, folder, band):
         return regulator_deck(vco.STAND_IN, f"{nodeset}\n.ic {pins}", analysis, band=band)
 
     before = spice.spent()
-    state, pins = spice.operating_state(body, folder, "regulator_state", header, netlist, nodesets=(vco.GUESSES,),
+    state, pins = spice.operating_state(body, folder, "regulator_state", header, netlist, nodesets=vco.STATE_NODESETS,
                                         band=band)
     print(f"note: regulator operating point found with the ring held at {pins}")
     return {node: value for node, value in state.items() if "opstand" not in node}, spice.spent() - before

@@ -72,7 +72,7 @@ def main():
           f"{offsets[1] * 1e3:+.1f} mV on VN, one run for each rail", flush=True)
 
     state, pins = spice.operating_state(lambda pins, nodeset: state_body(band, vdctl, offsets, pins, nodeset), folder,
-                                        "ripple_state", header, netlist, nodesets=(vco.GUESSES, ""),
+                                        "ripple_state", header, netlist, nodesets=vco.STATE_NODESETS,
                                         band=band)
     print(f"note: both runs start from the operating point with the ring held at {pins}", flush=True)
 

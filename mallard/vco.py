@@ -106,6 +106,10 @@ ropstandp clkp 0 1meg
 ropstandn clkn 0 1meg"""
 # Node sets steer the references past their start-up states for the operating point.
 GUESSES = ".nodeset v(vref0)=0.456 v(nbias)=0.29 v(vcm)=0.35 v(vp)=0.555 v(vn)=0.1"
+# With the ring held, which start solves moves with small changes to the circuit: with the band
+# weights of 45:94:196 the typical node set failed at ss_cold with every ring hold, and no node set,
+# or gmin stepping from the typical one, solved (note on the loop's operating point).
+STATE_NODESETS = (GUESSES, "", GUESSES + "\n.option noopiter")
 # A run starts from the operating point with the buffer discharged, which upsets the rails for a few
 # nanoseconds, so the first point is held through a lead-in that is not measured.
 LEAD = 6e-9
@@ -148,7 +152,7 @@ def operating_state(setup, band):
     def body(pins, nodeset):
         return deck(band_sources(band), 0.0, STAND_IN, f"{nodeset}\n.ic {pins}", analysis)
 
-    state, pins = spice.operating_state(body, setup.folder, "vco_state", setup.header, setup.netlist, nodesets=(GUESSES,),
+    state, pins = spice.operating_state(body, setup.folder, "vco_state", setup.header, setup.netlist, nodesets=STATE_NODESETS,
                                         band=band)
     setup.note(f"vco operating point found with the ring held at {pins}")
     return {node: value for node, value in state.items() if "opstand" not in node}

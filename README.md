@@ -137,7 +137,10 @@ so the settling run steps by its own edges rather than at the ring's rate. The t
 runs start at ÷15 from the same lock voltage with fb 50 ps late and 50 ps early. One run with
 the reference held low finds the first fb edge after the divider's reset and the delay of the
 reference drivers, which places the reference edge of both runs. The transistor runs step at a
-fixed 2 ps with KLU as the solver (note on the transistor runs' time). Up to five ngspice runs of
+fixed 2 ps with KLU as the solver (note on the transistor runs' time). With the filter's nodes
+held, Newton finds the closed loop's operating point at some control voltages and not at others,
+so the short run that reads the rails at each ratio also writes every node, and every later run at
+the corner starts from all of them (note on the loop's operating point). Up to five ngspice runs of
 the bench go on side by side, each once the machine has a core free (see "CI time"). The run that
 made each printed figure is named in the bench's log.
 

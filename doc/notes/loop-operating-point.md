@@ -79,3 +79,14 @@ tt and at ss_cold failed from both node sets, since it began before another rati
 state, and started from the free deck or from the state found meanwhile. Every loop row was met:
 static phase error -2.73 ps at tt, -3.27 ps at ss_cold and -2.02 ps at ff_hot (worst ratio), model
 agreement at most 6.39%, reference spur at most -110.1 dBc, and lock at every corner.
+
+## The oscillator fit's operating point
+
+With the ring's band weights at 45:94:196 (note on ring band coverage), whole run CI-15 stopped the
+loop bench at ss_cold before any settling run: the oscillator fit's own operating point (bias,
+regulator and ring held at one of four sets of ring nodes, band 0) found no initial solution with
+the typical node set at any of the four holds. A copy of its deck (run vst) solved with the ss_cold
+references as a node set, with no node set, and with gmin stepping from the typical node set. The
+fit and the other benches that hold the ring this way (the regulator's block measurement and the
+ripple bench) now try the typical node set, then none, then gmin stepping from the typical one,
+each with every ring hold; a start that solved before still solves first.

@@ -106,6 +106,32 @@ part (range_low_offset). We have not settled this. At tt the centred version gav
 rows at the headroom's worst point to 0.152% (VDD) and 0.170% (ground), and
 ripple_headroom_gnd_offset with vosp = +30 mV read 0.374% against 0.2 (run ripple-final).
 
+## Centring on the ring with the new band weights
+
+With the band weights of the note on ring band coverage, range_low_offset has 42 MHz to spare, so
+the centring was tried again (attempt 2 on headroom_offset), and once further (attempt 3). The vco
+bench ran at ss_cold and ff_hot (`signoff sim` on the schematic). The divider keeps its total and
+its time constants and the swing's 0.792 V0; vosp is scaled by each k/vp.
+
+| Run | k/vp | Crossing: vdd - VP, VN (mV) | headroom_offset (mV) | headroom, ss_cold and ff_hot (mV) | range_low_offset (GHz) | range_high_offset (GHz) |
+|---|---|---|---|---|---|---|
+| rg3-ss_cold, rg3-ff_hot (kept) | 0.9217 | 52.1, 124.9 | 52.1 | 117.5, 112.8 | 4.258 | 5.253 |
+| cen-ss_cold, cen-ff_hot | 0.959 (Rd1 9.182k, Rd2 160.9k, Rd3 53.85k) | 60.9, 102.8 | 60.9 | 94.5, 91.5 | 4.288 | 5.220 |
+| cen3-ss_cold, cen3-ff_hot | 0.975 (Rd1 5.598k, Rd2 167.32k, Rd3 51.01k, Cd1 71.4p) | 65.0, 93.0 | 65.0 | 84.4, 82.4 | 4.306 (missed) | 5.214 |
+
+At the crossing each step of the ratio buys VP about a third of what it takes from VN: from 0.9217
+to 0.975 VP gains 12.9 mV of room and VN loses 31.9 mV. With k/vp at 0.9217 the vp amplifier is
+out of room at the crossing with vd at +0.2 V, so VP sits where the pass device leaves it rather
+than where the divider asks, and lowering the divider's target first takes up that shortfall. The
+nominal headroom row, whose least room is now VN at 125 C, falls by 33 mV over the same steps, and
+at 0.975 range_low_offset misses. Reaching 80 mV at the crossing by centring alone would need about
+15 mV more on VP, at about three times that from VN, where VN has 13 mV left over its own 80 mV
+there and 4.4 mV in the nominal row. The rails' sum of room at the crossing is short, so
+headroom_offset stands open with its best kept figure, 52.1 mV, and three recorded attempts (the
+centring of the section above and these two). What would reach it: a smaller control gain at the
+crossing (R at 0.8 likely raises G there through the vd pairs' degeneration; not measured), or a smaller allowance on VP,
+which needs the lower-offset V0 core of the note on the spread of VP-VN.
+
 ## Attempts not kept
 
 | Version | Result | Run |
