@@ -218,24 +218,33 @@ def free_state(setup, name, blocks, stimulus, stepping):
 
 def starts(setup, name, blocks, stimulus, stepping, held):
     """Node sets and start options for a run that solves its operating point, in the order tried:
-    every node of the last whole state found at this corner, the references and rails alone, a whole
-    state that another run found meanwhile, every node of this deck with the filter free, then the
-    references and rails with gmin stepping."""
-    tried = setup.known.get(topology(blocks))
-    if tried:
-        yield whole_nodeset(tried, held), ""
-    yield from ((nodeset, "") for nodeset in blocks.guesses)
-    # Runs at the other ratios go on side by side, so one of them may have found a state meanwhile.
-    known = setup.known.get(topology(blocks))
-    if known and known is not tried:
-        tried = known
-        yield whole_nodeset(known, held), ""
+    every node of the last whole state found at this corner, the references and rails alone, every
+    node of this deck with the filter free, then the references and rails with gmin stepping. Runs
+    at the other ratios go on side by side, so before each way a whole state that one of them has
+    found meanwhile is tried first."""
+    tried = []
+
+    def fresh():
+        known = setup.known.get(topology(blocks))
+        if known is not None and not any(known is state for state in tried):
+            tried.append(known)
+            return [(whole_nodeset(known, held), "")]
+        return []
+
+    yield from fresh()
+    for nodeset in blocks.guesses:
+        yield from fresh()
+        yield nodeset, ""
+    yield from fresh()
     state = free_state(setup, name, blocks, stimulus, stepping)
-    if state and state is not tried:
+    if state is not None and not any(state is known for known in tried):
+        tried.append(state)
         yield whole_nodeset(state, held), ""
     # Some operating points that Newton cannot start from any guess are found by gmin stepping
     # from one of them, so those are tried last.
-    yield from ((nodeset, ".option noopiter") for nodeset in blocks.guesses)
+    for nodeset in blocks.guesses:
+        yield from fresh()
+        yield nodeset, ".option noopiter"
 
 
 def transient(setup, name, blocks, stepping, stimulus, initial, stop, capture=False):

@@ -41,16 +41,27 @@ def test_a_known_state_goes_first_and_is_not_tried_twice(tmp_path, monkeypatch):
     assert ways[1:3] == [(nodeset, "") for nodeset in GUESSES]
 
 
-def test_a_state_found_meanwhile_by_another_run_is_tried_before_the_free_deck(tmp_path, monkeypatch):
+def test_a_state_found_meanwhile_by_another_run_is_tried_next_and_once(tmp_path, monkeypatch):
     run_setup = setup(tmp_path)
     blocks = Blocks(guesses=GUESSES)
     monkeypatch.setattr(loop, "free_state", lambda *args: None)
     ways = loop.starts(run_setup, "run", blocks, None, loop.EDGES, HELD)
     assert next(ways) == (GUESSES[0], "")
     run_setup.known[loop.topology(blocks)] = {"v(xpll.vp)": 0.53}
-    assert next(ways) == (GUESSES[1], "")
     assert next(ways) == (".nodeset v(xpll.vp)=0.53", "")
-    assert next(ways) == (GUESSES[0], ".option noopiter")
+    assert list(ways) == [(GUESSES[1], "")] + [(nodeset, ".option noopiter") for nodeset in GUESSES]
+
+
+def test_a_state_found_while_the_free_deck_is_solved_comes_before_gmin_stepping(tmp_path, monkeypatch):
+    run_setup = setup(tmp_path)
+    blocks = Blocks(guesses=GUESSES)
+
+    def meanwhile(*args):
+        run_setup.known[loop.topology(blocks)] = {"v(xpll.vp)": 0.54}
+
+    monkeypatch.setattr(loop, "free_state", meanwhile)
+    ways = list(loop.starts(run_setup, "run", blocks, None, loop.EDGES, HELD))
+    assert ways[2:] == [(".nodeset v(xpll.vp)=0.54", ""), (GUESSES[0], ".option noopiter"), (GUESSES[1], ".option noopiter")]
 
 
 def test_states_are_kept_apart_by_the_kind_of_deck():

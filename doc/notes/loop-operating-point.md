@@ -67,7 +67,10 @@ of that kind of deck at the corner tries every node of that state first, then th
 rails alone as before, then every node of the same deck with the filter left free (an operating
 point with no .ic, itself tried from the whole state and from each node set), then gmin stepping.
 The free deck alone is not a sure start either: at tt it failed from both node sets in several
-runs (run lp-tt, first version).
+runs (run lp-tt, first version). Whole run CI-16, with the ring's new band weights, showed that the
+rails runs at the three ratios race each other: at tt settle15_rails failed from both node sets
+and from the free deck, while settle14_rails had already found a whole state. Before each way a run
+now tries a whole state that another run has found meanwhile.
 
 With this the fold mirrors' source resistors are back in mr_reg (note on regulator offset), since
 their removal had made the locked row ripple_gnd fail at ss_cold (0.268% with a DC step in CI-14,
