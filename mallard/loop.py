@@ -55,6 +55,8 @@ class Setup:
     notes: list = field(default_factory=list)
     # the last whole operating point found at this corner, by the kind of deck
     known: dict = field(default_factory=dict)
+    # nodes of the transistor runs' operating point that every closed-loop deck shares
+    seed: dict = None
 
     def note(self, text):
         self.notes.append(text)
@@ -183,6 +185,18 @@ def topology(blocks):
     return tuple(sorted(blocks.behavioural)), bool(blocks.oscillator), blocks.model, tuple(blocks.drop)
 
 
+# Blocks that are transistors in every closed-loop deck, and the nets between them
+SHARED_BLOCKS = ("xbias.", "xreg.", "xcp.", "xlf.", "xpfd.")
+SHARED_NETS = ("vcm", "vref0", "nbias", "up", "upb", "dn", "dnb", "vcp", "vcn", "vp", "vn") + tuple(f"vtap{tap}" for tap in range(8))
+
+
+def shared_nodes(state):
+    """The nodes of a whole-loop state that a deck with the clock chain as models also has."""
+    names = {f"v(xpll.{net})" for net in SHARED_NETS}
+    return {node: value for node, value in state.items()
+            if node.lower() in names or any(node.lower().startswith(f"v(xpll.{block}") for block in SHARED_BLOCKS)}
+
+
 def free_state(setup, name, blocks, stimulus, stepping):
     """Every node voltage of the same deck with the filter left free, or None if it does not solve.
 
@@ -218,8 +232,9 @@ def free_state(setup, name, blocks, stimulus, stepping):
 
 def starts(setup, name, blocks, stimulus, stepping, held):
     """Node sets and start options for a run that solves its operating point, in the order tried:
-    every node of the last whole state found at this corner, the references and rails alone, every
-    node of this deck with the filter free, then the references and rails with gmin stepping. Runs
+    every node of the last whole state found at this corner, the shared nodes of the transistor
+    runs' operating point, the references and rails alone, every node of this deck with the filter
+    free, then the references and rails with gmin stepping. Runs
     at the other ratios go on side by side, so before each way a whole state that one of them has
     found meanwhile is tried first."""
     tried = []
@@ -232,6 +247,9 @@ def starts(setup, name, blocks, stimulus, stepping, held):
         return []
 
     yield from fresh()
+    if setup.seed:
+        yield from fresh()
+        yield whole_nodeset(setup.seed, held), ""
     for nodeset in blocks.guesses:
         yield from fresh()
         yield nodeset, ""
@@ -512,7 +530,7 @@ def feedback_and_drivers(setup, run, after, source_edge):
     return float(feedback[0]), float(arrived[0] - source_edge)
 
 
-def transistor_runs(setup, args, lock, stop_cycles, steps=(PHASE_STEP,)):
+def transistor_runs(setup, args, lock, stop_cycles, steps=(PHASE_STEP,), state=None):
     """Every block as transistors, started at the lock voltage with each phase step, side by side.
 
     One run finds the first fb edge after the divider's reset, which comes a few clocks after it,
@@ -520,7 +538,7 @@ def transistor_runs(setup, args, lock, stop_cycles, steps=(PHASE_STEP,)):
     The drivers' delay does not depend on the detector's state, so each run with a phase step only
     moves the source edge."""
     stimulus = Stimulus(band=lock.band, ratio=args.ratio, reset_release=RESET_RELEASE)
-    blocks = Blocks(stepping=TRANSISTORS, clock=True, state=transistor_state(setup, lock, stimulus))
+    blocks = Blocks(stepping=TRANSISTORS, clock=True, state=state or transistor_state(setup, lock, stimulus))
     initial = lock.filter_conditions()
     timing = RESET_RELEASE + PERIOD / 2
     probe = Stimulus(**{**stimulus.__dict__, "reference_delay": timing})
@@ -598,11 +616,19 @@ def main(argv=None):
         print(f"cpu_minutes = {spice.spent() / 60:.1f}")
         return 0
 
+    # The transistor runs' operating point comes first: its nodes of bias, regulator, pump, filter and
+    # detector also start the settling runs (note on the loop's operating point).
+    state = None
+    if not args.skip_transistors:
+        lock = locks[args.ratio]
+        state = transistor_state(setup, lock, Stimulus(band=lock.band, ratio=args.ratio, reset_release=RESET_RELEASE))
+        setup.seed = shared_nodes(state)
+
     # The settling runs and the transistor runs all start from the fit, so they go on side by side.
     with ThreadPoolExecutor(len(settle_ratios) + 2) as pool:
         cycles = None
         if not args.skip_transistors:
-            cycles = pool.submit(transistor_runs, setup, args, locks[args.ratio], 10, (PHASE_STEP, -PHASE_STEP))
+            cycles = pool.submit(transistor_runs, setup, args, locks[args.ratio], 10, (PHASE_STEP, -PHASE_STEP), state)
         settles = {ratio: pool.submit(settling_run, setup, args, locks[ratio], ratio, figures) for ratio in settle_ratios}
         settles = {ratio: future.result() for ratio, future in settles.items()}
         transistors_ok = False

@@ -66,3 +66,20 @@ def test_a_state_found_while_the_free_deck_is_solved_comes_before_gmin_stepping(
 
 def test_states_are_kept_apart_by_the_kind_of_deck():
     assert loop.topology(Blocks(oscillator="x")) != loop.topology(Blocks(behavioural={"ring": ""}))
+
+
+def test_the_transistor_runs_state_comes_after_a_known_state_and_before_the_node_sets(tmp_path, monkeypatch):
+    run_setup = setup(tmp_path)
+    run_setup.seed = {"v(xpll.xreg.po)": 0.4}
+    blocks = Blocks(guesses=GUESSES)
+    monkeypatch.setattr(loop, "free_state", lambda *args: None)
+    ways = loop.starts(run_setup, "run", blocks, None, loop.EDGES, HELD)
+    assert next(ways) == (".nodeset v(xpll.xreg.po)=0.4", "")
+    assert next(ways) == (GUESSES[0], "")
+
+
+def test_shared_nodes_leave_out_the_clock_chain():
+    state = {"v(xpll.xreg.po)": 0.4, "v(xpll.xring.xs1.x)": 0.3, "v(xpll.vp)": 0.5, "v(fb)": 0.0,
+             "v(xpll.vtap3)": 0.33, "v(xpll.xdiv.q)": 0.7, "v(XPLL.XPFD.UT)": 0.1}
+    assert loop.shared_nodes(state) == {"v(xpll.xreg.po)": 0.4, "v(xpll.vp)": 0.5, "v(xpll.vtap3)": 0.33,
+                                        "v(XPLL.XPFD.UT)": 0.1}

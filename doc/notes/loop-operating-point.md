@@ -93,3 +93,11 @@ references as a node set, with no node set, and with gmin stepping from the typi
 fit and the other benches that hold the ring this way (the regulator's block measurement and the
 ripple bench) now try the typical node set, then none, then gmin stepping from the typical one,
 each with every ring hold; a start that solved before still solves first.
+
+In the same run the three rails runs at tt could all have failed together, with no state found
+yet. A copy of settle15_rails at tt (run t15) started at once from the nodes of bias, regulator,
+pump, filter and detector in the transistor runs' operating point (every block as transistors,
+the ring held, the filter at the ÷15 lock voltage), and reached the same operating point as from
+settle14's whole state (VP 500.700 mV, VN 130.319 mV, both ways). The loop bench therefore finds
+that operating point first, before the settling runs, and every closed-loop run tries those nodes
+after any whole state of its own kind and before the node sets.
