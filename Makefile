@@ -46,9 +46,10 @@ margins: $(DEPS)
 		--name1 "$(RUN)" --name2 "$(WIRE2)" > build/wire_margins.md && mv build/wire_margins.md doc/wire_margins.md
 
 # doc/jitter_budget.md and the phase-noise plot from the model bench folders of a whole run:
-# make budget RUN="name of the whole run"
+# make budget RUN="name of the whole run", and for a section on an offset part
+# OFFSET=its model bench jitter.json OFFSET_NAME="its run" OFFSET_PART="what its rails are"
 budget: $(DEPS)
-	$(PYTHON) -m mallard.jitter build/signoff/mallard --name "$(RUN)"
+	$(PYTHON) -m mallard.jitter build/signoff/mallard --name "$(RUN)" $(if $(OFFSET),--offset "$(OFFSET)" --offset-name "$(OFFSET_NAME)" --offset-part "$(OFFSET_PART)")
 
 # README plots from the last whole run and the last make loop-full:
 # make plots RUN="name of the whole run" FULL="name of the loop-full run"

@@ -246,8 +246,8 @@ in ``signoff/pending``.
      - high
      - Allowances for VP and VN (``bench/allowances.toml``) of at least three sigma of each rail,
        checked by the spread bench, and rows on parts whose rails sit off by them. The reference core
-       and the regulator are split where the offset enters, and the bands widened for the
-       allowances.
+       and the regulator are split where the offset enters, and the band capacitors re-weighted
+       (45:94:196 over a 224-fin load) so that the bands cover the range on offset parts.
      - vp_spread, vn_spread and v0_spread on the spread bench; range_high_offset,
        band_overlap_offset_low, range_low_offset and band_overlap_offset_high on the vco bench.
      - built, not met

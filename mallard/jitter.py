@@ -174,6 +174,24 @@ def budget_text(corners, run):
     return "\n".join(lines)
 
 
+def offset_text(data, run, part):
+    """A section on one model bench run of an offset part: every ratio, and the sources at the worst."""
+    ratio, worst = max(data["ratios"].items(), key=lambda item: item[1]["total_ps"])
+    lines = ["## On an offset part", ""]
+    lines += [textwrap.fill(
+        f"Run {run} is the model bench at {data['corner']} on a part with {part}. "
+        f"It is worst at ratio {ratio} ({worst['f_out_hz'] / 1e9:.4f} GHz), with "
+        f"{worst['total_ps']:.3f} ps rms against the specification's 5 ps, which the random jitter row judges "
+        "on nominal parts only.", 99), ""]
+    lines += ["| Ratio | Output, GHz | rj_ps |", "|---|---|---|"]
+    for key, entry in data["ratios"].items():
+        lines.append(f"| {key} | {entry['f_out_hz'] / 1e9:.4f} | {entry['total_ps']:.3f} |")
+    lines += ["", "| Source at the worst ratio | Jitter, ps rms |", "|---|---|"]
+    for name, share in sorted(worst["shares"].items(), key=lambda item: -item[1]):
+        lines.append(f"| {name} | {share:.3f} |")
+    return "\n".join(lines + [""])
+
+
 def plot(corners, run, output):
     import matplotlib
 
@@ -206,9 +224,20 @@ def main(argv=None):
     parser.add_argument("--name", required=True, help="name of the run, for the text")
     parser.add_argument("--doc", default="doc/jitter_budget.md")
     parser.add_argument("--plot", default="doc/plots/phase_noise.png")
+    parser.add_argument("--offset", help="jitter.json of a model bench run on an offset part, for a section of its own")
+    parser.add_argument("--offset-name", help="name of that run, for the text")
+    parser.add_argument("--offset-part", help="what the part's rails are, for the text")
     args = parser.parse_args(argv)
     corners = load_corners(args.run)
-    Path(args.doc).write_text(budget_text(corners, args.name))
+    text = budget_text(corners, args.name)
+    if args.offset:
+        if not (args.offset_name and args.offset_part):
+            raise ValueError("--offset needs --offset-name and --offset-part")
+        data = json.loads(Path(args.offset).read_text())
+        if not data.get("ratios"):
+            raise ValueError(f"{args.offset} holds no ratio")
+        text += "\n" + offset_text(data, args.offset_name, args.offset_part)
+    Path(args.doc).write_text(text)
     plot(corners, args.name, args.plot)
     return 0
 

@@ -122,3 +122,14 @@ def test_budget_needs_every_corner(tmp_path):
     write_run(tmp_path, {"tt": 1.0, "ss_cold": 2.0})
     with pytest.raises(ValueError):
         jitter.load_corners(tmp_path)
+
+
+def test_the_offset_section_names_the_worst_ratio_and_its_sources():
+    from mallard import jitter
+    data = {"corner": "ss_cold", "ratios": {
+        "14": {"f_out_hz": 4.375e9, "total_ps": 6.0, "shares": {"ring, thermal": 2.0, "regulator and V0": 5.5}},
+        "15": {"f_out_hz": 4.6875e9, "total_ps": 5.0, "shares": {"ring, thermal": 2.0, "regulator and V0": 4.5}}}}
+    text = jitter.offset_text(data, "run-x", "VP 30 mV low")
+    assert "worst at ratio 14 (4.3750 GHz), with 6.000 ps" in text.replace("\n", " ")
+    assert text.index("| regulator and V0 | 5.500 |") < text.index("| ring, thermal | 2.000 |")
+    assert "| 15 | 4.6875 | 5.000 |" in text

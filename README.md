@@ -20,11 +20,13 @@ model bench gives the model its parameters from block benches at each corner.
 ## Results
 
 Every figure below comes from the schematic (no layout is drawn yet) or from the loop model with
-blocks measured on the schematic. They were made by one whole sign-off run, `bash .ci/run` on a
-clean clone on 2026-12-21 (run "CI-8", commit bee1bb6), except where a row names another run.
-Every figure that CI-7 also gave came out exactly as in CI-7. The wire-2 column is the worst corner
-of run W2-1 of the doubled-wire configuration (see "Doubled wire loads"), and
-`doc/wire_margins.md` gives every row at every corner at both wire loads. The range rows run at
+blocks measured on the schematic. The tt, ss_cold and ff_hot columns come from one whole sign-off
+run, `bash .ci/run` on a clean clone with an empty HOME on 2026-12-23 (run "CI-17", commit
+dd67a5a), which ended SIGNOFF OPEN with the four faults caught. The wire-2 column is the worst
+corner of run W2-1 of the doubled-wire configuration (see "Doubled wire loads"), made on the
+circuits of CI-8, before the regulator's noise fix, its split pairs and loads and the ring's new
+band weights, so it describes the earlier circuits and was not run again; `doc/wire_margins.md`
+gives every row at every corner at both wire loads from those earlier runs. The range rows run at
 -40 and 125 °C at every corner, and the table gives the worse of the two. The loop figures come
 from the loop bench at each corner: a settling run at each of the ratios 14, 15 and 16, whose ring,
 buffer, divider and counter are one model fitted at that corner, and two transistor runs at ÷15
@@ -34,21 +36,21 @@ the logic figures from the logic bench and the flow, which have no process corne
 
 | Row | Limit | tt | ss_cold | ff_hot | Wire 2 |
 |---|---|---|---|---|---|
-| Lowest band, lowest frequency (GHz) | at most 4.3 | 3.532 | 3.251 | 3.820 | 3.800 |
-| Highest band, highest frequency (GHz) | at least 5.2 | 6.385 | 5.859 | 6.919 | 5.697 |
-| Overlap of adjacent bands (%) | at least 3 | 10.2 | 11.7 | 8.4 | 8.8 |
-| Ring frequency change, 1% ripple on VDD, worst of DC, 1 and 10 MHz (%) | at most 0.2 | 0.075 | 0.098 | 0.060 | 0.108 |
-| Ring frequency change, 1% ripple on ground, worst of DC, 1 and 10 MHz (%) | at most 0.2 | 0.123 | 0.100 | 0.084 | 0.128 |
+| Lowest band, lowest frequency (GHz) | at most 4.3 | 3.517 | 3.243 | 3.804 | 3.800 |
+| Highest band, highest frequency (GHz) | at least 5.2 | 7.277 | 6.666 | 7.901 | 5.697 |
+| Overlap of adjacent bands (%) | at least 3 | 5.8 | 7.4 | 4.5 | 8.8 |
+| Ring frequency change, 1% ripple on VDD, worst of DC, 1 and 10 MHz (%) | at most 0.2 | 0.112 | 0.169 | 0.063 | 0.108 |
+| Ring frequency change, 1% ripple on ground, worst of DC, 1 and 10 MHz (%) | at most 0.2 | 0.047 | 0.090 | 0.045 | 0.128 |
 | Lock, ratios 14, 15 and 16 | 1 | 1 | 1 | 1 | 1 |
-| Static phase error, worst ratio (ps) | -40 to 40 | -2.72 | -3.28 | -1.78 | -3.05 |
-| Reference spur, worst ratio (dBc) | at most -32 | -104.5 | -105.5 | -114.5 | -103.8 |
-| Supply power in lock (mW) | at most 12 | 0.766 | | | 0.780 |
-| Model against the settling run on a 50 ps step, worst ratio (%) | at most 20 | 5.6 | 6.5 | 3.8 | 5.7 |
-| Loop bandwidth after trim, ratios 14 to 16 (MHz) | 6 to 12 | 7.16 to 7.69 | 7.80 to 7.85 | 8.60 to 8.80 | 7.51 to 8.78 |
-| Phase margin after trim, worst ratio (deg) | at least 50 | 62.7 | 61.0 | 60.4 | 60.4 |
-| Cold start to under 10 ps, worst ratio (us) | at most 3 | 2.13 | 2.56 | 2.04 | 2.59 |
-| Random jitter, 1 to 156 MHz, worst ratio, an estimate (ps rms) | at most 5 | 6.32, not met | 6.89, not met | 6.47, not met | not run |
-| Static phase error over 16 mismatch seeds, vd = -0.2 to 0.2 V (ps) | -40 to 40 | -15.9 to +97.3, not met (CI-10) | -17.8 to +226.5, not met (CI-10) | -17.6 to +43.2, not met (CI-10) | not run |
+| Static phase error, worst ratio (ps) | -40 to 40 | -2.60 | -3.49 | -2.54 | -3.05 |
+| Reference spur, worst ratio (dBc) | at most -32 | -113.3 | -109.3 | -113.2 | -103.8 |
+| Supply power in lock (mW) | at most 12 | 0.985 | | | 0.780 |
+| Model against the settling run on a 50 ps step, worst ratio (%) | at most 20 | 6.0 | 6.5 | 5.7 | 5.7 |
+| Loop bandwidth after trim, ratios 14 to 16 (MHz) | 6 to 12 | 7.66 to 8.26 | 6.93 to 7.82 | 8.91 to 9.17 | 7.51 to 8.78 |
+| Phase margin after trim, worst ratio (deg) | at least 50 | 62.2 | 61.5 | 60.6 | 60.4 |
+| Cold start to under 10 ps, worst ratio (us) | at most 3 | 2.24 | 2.44 | 2.27 | 2.59 |
+| Random jitter, 1 to 156 MHz, worst ratio, an estimate (ps rms) | at most 5 | 3.98 | 4.23 | 3.54 | not run |
+| Static phase error over 16 mismatch seeds, vd = -0.2 to 0.2 V (ps) | -40 to 40 | -15.9 to +97.3, not met | -17.8 to +226.5, not met | -17.6 to +43.2, not met | not run |
 | Output duty cycle over 16 mismatch seeds, stretch (%) | 48 to 52 | 47.18 to 52.57, not met | | | not run |
 | Failed checks of the logic bench, 49 cases | 0 | 0 | | | 0 |
 | Outputs unknown after reset | 0 | 0 | | | 0 |
@@ -58,11 +60,12 @@ the logic figures from the logic bench and the flow, which have no process corne
 
 At every corner the transistor runs counted exactly 15 ring cycles in each fb period, and the
 control moved further up with fb 50 ps late than with fb 50 ps early, which is the right sign.
-Random jitter misses at every corner, mostly from the regulator and V0 (see "Random jitter"), and
-the mismatch bench finds seed 5 outside ±40 ps at every corner (see "Mismatch"). Both stand in
-`signoff/pending` with every other open item.
+Random jitter is met at every corner and ratio (see "Random jitter"). The mismatch bench finds
+seed 5 outside ±40 ps at every corner (see "Mismatch"), and with the other open items it stands in
+`signoff/pending`.
 
-Each of the four planted faults is caught by the sign-off run (CI-8): the band search keeping the
+Each of the four planted faults is caught by the sign-off run (caught again in CI-17; the figures
+that follow are CI-8's): the band search keeping the
 farther band fails 52 checks of the logic bench, the filter's zero resistors at a tenth of their
 value drop the phase margin to 6.95° to 11.5° over the corners, the detector's reset delay built
 from the plain inverter in place of the long-channel one brings the reset delay down to 10.3 to
@@ -76,8 +79,9 @@ Band hold chooses its band as the band search will: it counts clk/2 over 32 refe
 preset taps 3 and 4 (vd = -28.6 and +28.6 mV), keeps the band whose two counts sum nearest 32 N,
 and measures that band at both ends of the control at the other end of the temperature range.
 The ring's load is MOS gate capacitance throughout and it runs at the swing where its frequency
-hardly follows temperature (about 0.36 V), so it now runs 0.8 to 2.5% faster at 125 °C than at
--40 °C, where it ran 13.7% slower before.
+hardly follows temperature (about 0.36 V), so it ran 0.8 to 2.5% faster at 125 °C than at
+-40 °C in CI-8, where it ran 13.7% slower before. With the new band weights band_hold is met at
+every corner in CI-17, with its smallest margin 0.10 of a band's span at ss_cold.
 
 The pump's span needs 1.06^15 = 2.397 from 15 trim steps of at most 6%, just under 2.4. V0's
 mismatch moves the ring's frequency by several times what the range's spare allows, and four
@@ -90,24 +94,29 @@ process. `bench/allowances.toml` states an allowance for each rail (30 mV on VP,
 spread bench checks three sigma of each rail against it, and the range, overlap, headroom and
 ground-ripple rows also run on parts whose rails sit off by the allowances, where each binds
 (note on rows on offset parts). The regulator's sources vosp and vosn, zero in the product, set
-those parts. Before this landing's whole run (runs pre-spread, pre-vco-ss, pre-vco-ff, pre-rip
-and pre-rip10, schematic):
+those parts. From whole run CI-17 (schematic):
 
 | Row | Point | Limit | Figure |
 |---|---|---|---|
 | vp_spread (mV) | tt | at most 30 | 185.2, not met |
 | vn_spread (mV) | tt | at most 15 | 63.1, not met |
-| range_high_offset (GHz) | ss_cold, -40 °C, swing low | at least 5.2 | 4.622, not met |
-| band_overlap_offset_low (%) | the same | at least 3 | 18.8 |
-| range_low_offset (GHz) | ff_hot, 125 °C, swing high | at most 4.3 | 4.302, not met |
-| band_overlap_offset_high (%) | the same | at least 3 | 5.50 |
+| v0_spread (%) | tt | at most 11 | 81.3, not met |
+| range_high_offset (GHz) | ss_cold, -40 °C, swing low | at least 5.2 | 5.253 |
+| band_overlap_offset_low (%) | the same | at least 3 | 14.86 |
+| range_low_offset (GHz) | ff_hot, 125 °C, swing high | at most 4.3 | 4.258 |
+| band_overlap_offset_high (%) | the same | at least 3 | 2.75, not met |
 | headroom_offset (mV) | ss_cold, 125 °C, R and C x0.8, VP high, VN low | at least 80 | 52.1, not met |
-| ripple_headroom_gnd_offset (%) | ss_cold, 125 °C, vd +0.2 V, VP high | at most 0.2 | 0.320, not met |
+| ripple_headroom_gnd_offset (%) | ss_cold, 125 °C, vd +0.2 V, VP high | at most 0.2 | 0.329, not met |
 
-The regulator's pairs and loads are now split into units where the group runs showed the offset
-entering, which halved its own spread (note on regulator offset), but V0's core still sets most
-of it. The rails are not re-centred and the bands are not widened yet, for the reasons in the
-notes on regulator offset and ring band coverage.
+The ring's band capacitors are now weighted 45:94:196 over a 224-fin fixed load, so that an offset
+part with its swing low reaches 5.2 GHz at ss and -40 °C; three bits then hold the offset range
+rows with no margin, and the overlap at ff and 125 °C with the swing high falls short by a quarter
+of a percent (note on ring band coverage, three attempts). The regulator's pairs and loads are
+split into units where the group runs showed the offset entering, which halved its own spread
+(note on regulator offset), but V0's core still sets most of the spread, and the arithmetic of the
+note on rows on offset parts shows that the core and both amplifiers would have to fall by about
+three together to meet the spread rows. Centring the rails was tried three times and not kept: it
+buys VP a third of what it takes from VN at the crossing (note on regulator offset).
 
 ![Tuning of every band at tt, at -40 and 125 C](doc/plots/tuning.png)
 
@@ -122,9 +131,10 @@ settled from a 50 ps step in 0.45 us with a static phase error of -4.46 ps, a re
 -83.0 dBc, 15 clkp cycles in every one of its 141 fb periods and 0.767 mW. It took 130 minutes of
 CPU, so it stays outside CI (see the note on the whole loop).
 
-The plots are generated by `python3 -m mallard.plots` (the `make plots` target) from the vco and
-loop folders of CI-4 and from run loop-full-tt, and the layout by `flow/plot_layout.py` from the
-flow's final GDS in run flow-1.
+The tuning and settling plots are generated by `python3 -m mallard.plots` (the `make plots`
+target) from the vco and loop folders of CI-17, the whole loop on transistors from run
+loop-full-tt (the ring before its new band weights), and the layout by `flow/plot_layout.py` from
+the flow's final GDS in run flow-1.
 
 ### Loop bench
 
@@ -212,20 +222,18 @@ shaped by the loop model's transfer at the band and pump code that the logic cho
 from 1 to 156 MHz (`mallard/jitter.py`). `make budget RUN=name` writes `doc/jitter_budget.md` and
 the plot of phase noise by source from a whole run's model bench folders.
 
-In CI-8 the estimate is 6.14 to 6.89 ps over the corners and ratios, against 5 ps, worst at
-ss_cold and ÷16. The regulator and V0 give 6.47 ps of that worst case, the ring's own devices 2.26 ps
-(thermal) and 0.36 ps (flicker), the filter resistors 0.63 ps, and the pump, the reference path with
-detector and divider, and the buffer 0.13, 0.11 and 0.08 ps (`doc/jitter_budget.md`). The regulator
-and V0 put 8 to 21 nV/rtHz on VP-VN from 1 to 10 MHz, where the plan allows 4 nV/rtHz, and the ring
-takes VP-VN at its raw gain of about 25 GHz/V, twelve times the loop's Kvco from vd. The loop's
-crossover near 4.6 MHz corrects little of it above 3 MHz. The note on random jitter and the
-regulator's noise gives the cause and three attempts. The third is now in mr_reg: its amplifiers
-are scaled as parallel copies (three times on the vn side, twice on the vp side), the sense divider
-is doubled and the bias of the vd pairs' tails is filtered, for about 0.28 mA more at tt, and the
-model bench holds each regulator step 15 ns (note on the regulator step window). On a copy it gave
-4.31 ps at ss_cold, 3.91 ps at tt and 3.56 ps at ff_hot (runs rn-a3c-ss, rn-a3c-tt and rn-a3c-ff,
-schematic), and as built 4.21 to 4.26 ps at ss_cold (run model-ss, schematic), met against 5 ps
-and not against the 4 ps stretch row.
+In CI-17 the estimate is 3.52 to 4.23 ps over the corners and ratios, met against 5 ps
+everywhere and against the 4 ps stretch row everywhere but ss_cold (4.12 to 4.23 ps), worst at
+ss_cold and ÷15. The regulator and V0 give 3.51 ps of that worst case, the ring's own devices
+2.24 ps (thermal) and 0.37 ps (flicker), and the filter resistors 0.61 ps (`doc/jitter_budget.md`).
+In CI-8, before the regulator's noise fix (attempt 3 of the note on random jitter and the
+regulator's noise: amplifiers scaled as parallel copies, the sense divider doubled and the vd
+tails' bias filtered, with the model bench's regulator steps held 15 ns), it was 6.14 to 6.89 ps.
+
+On a part with VP 30 mV low and VN 15 mV high the estimate at ss_cold is 6.14 to 6.37 ps (run
+rjo-ss, the model bench on a copy with vosp and vosn set in mr_reg, schematic), of which the
+regulator and V0 give 5.69 ps. The random jitter row judges nominal parts, and this stands in
+`signoff/pending` as an open item, with no mend tried yet.
 
 The ring's impulse sensitivity is linear in the kick's size: kicks of 0.5 fC gave the same rms ISF
 as kicks of 1 fC within 0.3% (runs isf-tt4 and isf-lin-tt, schematic). The estimate leaves out the
@@ -255,80 +263,74 @@ the buffer's duty cycle under mismatch).
 
 ### CI time
 
-CI-10, the final whole run (`bash .ci/run` on a clean clone of commit 175a54f with an empty HOME),
-took 117 minutes (7021 s) of wall time on 8 cores and ended SIGNOFF OPEN with the faults 4 of 4
-caught. The machine's yardstick, the bias bench at tt alone, took 19.2 s there, against 12 s on
-the machine of CI-9, so CI-10 stands for about 73 minutes at 12 s, against the 35 aimed at. The
-spec check took 99 minutes and the faults 17. Every row gave the figures of CI-9 but the mismatch
-row, whose start changed, and five rows stay open as before.
+CI-17, the last whole run (`bash .ci/run` on a clean clone of commit dd67a5a with an empty HOME),
+took 68 minutes (4075 s) of wall time on 8 cores and ended SIGNOFF OPEN with the faults 4 of 4
+caught. The machine's yardstick, the bias bench at tt alone, took 12.7 s there, so CI-17 stands
+for about 64 minutes at 12 s, against the 45 allowed. The spec check took 58 minutes and the
+faults 10. Two benches on scratch copies (the spread bench and the model bench on an offset part)
+shared the machine in its first hour, at a lower urgency than every bench of the run, so they took
+cores only as the run left them free.
 
-Every command bench's ngspice runs now take only cores that no other run holds, the loop bench's
-first (`mallard/cores.py`), so the machine stayed full at about 8 runs where it used to hold 21.
-The CPU below is each process's own, from the kernel's accounting, generated by `python3 -m
-mallard.cputable` from CI-10's folders: the configuration, the faults, and the longest wall time of
-one run of each bench against its allowance. CPU per run on this machine under full load is about
-2.5 times that of CI-9's machine, far more than the yardstick's 1.6, so the table is a share of the
-work more than a time.
+Every command bench's ngspice runs take only cores that no other run holds, the loop bench's first
+(`mallard/cores.py`). The CPU below is each process's own, from the kernel's accounting, generated
+by `python3 -m mallard.cputable` from CI-17's folders: the configuration, the faults, and the
+longest wall time of one run of each bench against its allowance.
 
 | Bench | tt | ss_cold | ff_hot | All |
 |---|---|---|---|---|
-| loop | 83.1 | 84.9 | 77.3 | 245.2 |
-| mismatch | 67.3 | 58.5 | 56.2 | 181.9 |
-| ripple | 32.0 | 43.7 | 38.1 | 113.8 |
-| model | 24.8 | 24.3 | 21.4 | 70.4 |
-| band_hold | 11.2 | 11.3 | 10.4 | 32.9 |
-| vco | 9.6 | 10.2 | 11.1 | 30.8 |
-| flow | 17.0 |  |  | 17.0 |
-| startup | 5.7 | 6.0 | 4.5 | 16.2 |
-| charge | 5.0 | 5.1 | 5.8 | 16.0 |
-| buf | 4.0 | 3.8 | 3.8 | 11.7 |
-| div | 3.6 | 3.6 | 3.6 | 10.8 |
-| lf | 3.0 | 3.1 | 2.8 | 9.0 |
-| cnt | 2.7 | 2.5 | 2.6 | 7.9 |
-| spread | 5.1 |  |  | 5.1 |
-| pfd | 1.7 | 1.5 | 1.4 | 4.5 |
-| pump | 0.7 | 0.9 | 0.7 | 2.4 |
-| logic | 1.3 |  |  | 1.3 |
-| bias | 0.5 | 0.3 | 0.4 | 1.3 |
-| all | 278.3 | 259.9 | 240.0 | 778.2 |
+| loop | 42.4 | 38.7 | 37.6 | 118.7 |
+| mismatch | 32.9 | 28.8 | 30.1 | 91.8 |
+| ripple | 19.7 | 30.2 | 20.2 | 70.2 |
+| model | 13.4 | 14.2 | 12.3 | 39.9 |
+| vco | 7.1 | 14.8 | 11.5 | 33.4 |
+| band_hold | 7.6 | 6.7 | 7.3 | 21.5 |
+| startup | 3.1 | 3.0 | 6.1 | 12.1 |
+| charge | 2.9 | 2.9 | 2.8 | 8.6 |
+| flow | 8.2 |  |  | 8.2 |
+| buf | 2.2 | 2.1 | 2.0 | 6.4 |
+| div | 1.9 | 2.1 | 2.0 | 6.0 |
+| lf | 1.8 | 1.8 | 1.7 | 5.3 |
+| cnt | 1.4 | 1.4 | 1.3 | 4.0 |
+| spread | 3.0 |  |  | 3.0 |
+| pfd | 0.7 | 0.8 | 0.7 | 2.2 |
+| pump | 0.5 | 0.6 | 0.4 | 1.5 |
+| bias | 0.2 | 0.3 | 0.2 | 0.6 |
+| logic | 0.5 |  |  | 0.5 |
+| all | 149.4 | 148.2 | 136.4 | 433.9 |
 
 | Bench | tt | ss_cold | ff_hot | All |
 |---|---|---|---|---|
-| fault filter_zero_resistor | 15.9 | 17.6 | 16.4 | 49.9 |
-| fault flow_hold_uncertainty_unit | 14.0 |  |  | 14.0 |
-| fault pfd_reset_delay_cell | 1.4 | 1.4 | 1.6 | 4.4 |
-| fault band_search_farther | 1.1 |  |  | 1.1 |
-| all | 32.4 | 19.0 | 18.0 | 69.4 |
+| fault filter_zero_resistor | 9.3 | 10.2 | 9.0 | 28.4 |
+| fault flow_hold_uncertainty_unit | 7.2 |  |  | 7.2 |
+| fault pfd_reset_delay_cell | 0.7 | 0.7 | 0.7 | 2.1 |
+| fault band_search_farther | 0.5 |  |  | 0.5 |
+| all | 17.6 | 10.9 | 9.7 | 38.2 |
 
 | Bench | Longest run (min) | Allowance (min) | Ratio |
 |---|---|---|---|
-| model | 74.8 | 240 | 3.2 |
-| loop | 47.8 | 150 | 3.1 |
-| ripple | 42.4 | 180 | 4.2 |
-| mismatch | 29.4 | 120 | 4.1 |
-| band_hold | 16.1 | 60 | 3.7 |
-| flow | 14.8 | 45 | 3.0 |
-| startup | 6.1 | 45 | 7.3 |
-| charge | 6.1 | 30 | 4.9 |
-| vco | 5.8 | 60 | 10.4 |
-| spread | 4.6 | 60 | 13.0 |
-| div | 3.9 | 30 | 7.7 |
-| lf | 3.2 | 30 | 9.5 |
-| cnt | 2.7 | 30 | 11.0 |
-| buf | 2.4 | 30 | 12.8 |
-| logic | 1.6 | 30 | 18.5 |
-| pfd | 1.0 | 30 | 29.9 |
-| pump | 0.9 | 30 | 31.8 |
-| bias | 0.5 | 30 | 54.9 |
+| model | 40.1 | 240 | 6.0 |
+| ripple | 28.2 | 180 | 6.4 |
+| loop | 21.6 | 150 | 6.9 |
+| mismatch | 16.8 | 120 | 7.2 |
+| band_hold | 9.8 | 60 | 6.1 |
+| flow | 7.5 | 45 | 6.0 |
+| vco | 4.4 | 60 | 13.6 |
+| spread | 3.9 | 60 | 15.3 |
+| startup | 3.1 | 45 | 14.5 |
+| charge | 2.9 | 30 | 10.3 |
+| div | 2.1 | 30 | 14.3 |
+| lf | 1.8 | 30 | 16.6 |
+| cnt | 1.4 | 30 | 22.0 |
+| buf | 1.1 | 30 | 27.4 |
+| logic | 0.6 | 30 | 48.6 |
+| pump | 0.6 | 30 | 52.0 |
+| pfd | 0.4 | 30 | 74.8 |
+| bias | 0.3 | 30 | 118.3 |
 
-The loop, mismatch and ripple benches hold 70% of the CPU. The transistor runs now cost 23% less
-(note on the transistor runs' time), the mismatch bench makes its buffer runs only at tt, where
-their row is read, and runs at every corner for its locked row. The ripple bench's 1 MHz case over
-half a period and a 2 ps step in the mismatch bench were tried and not kept, because each moved
-figures (note on CI time). The 35 minutes stay open in `signoff/pending`. At CI-10's rate the next
-benches, each run at three corners, add their CPU over 8 cores to the 117 minutes on this machine,
-which leaves no room under CI's 120, so the doubled-wire configuration stays outside CI as
-`make wire2`.
+The loop, mismatch and ripple benches hold 65% of the CPU. The model bench's longest run took 40.1
+minutes, over the 18 aimed at for one run. The 45 minutes and the single run's 18 stay open in
+`signoff/pending`, with the attempts of the note on CI time. The doubled-wire configuration stays
+outside CI as `make wire2`, since both configurations together would take about twice CI's time.
 
 ## Tools
 
