@@ -22,6 +22,11 @@ converts three sigma of VP-VN to frequency with the ring's own gain at the two e
 from two nominal transistor runs of regulator and ring at ss and -40 C (band 7, vd of 0.17 and
 0.2 V) and at ff and 125 C (band 0, vd of -0.2 and -0.17 V).
 
+With the band weights of the note on ring band coverage, whole run CI-17 gives F_top = 6.666 GHz
+at ss and -40 C and F_bottom = 3.804 GHz at ff and 125 C, so e may reach 22% at the top and
+13.0% at the bottom, and the row's limit would become 13%. It is still typed at 11%, from the
+bands before, and the figure of 81.3% misses either.
+
 ## Where it stands
 
 Run CI-4 (tt, schematic) gives V0 with 56.7 mV sigma and VP-VN with 59.9 mV sigma. At the
