@@ -197,6 +197,12 @@ def shared_nodes(state):
             if node.lower() in names or any(node.lower().startswith(f"v(xpll.{block}") for block in SHARED_BLOCKS)}
 
 
+def head(top_name, blocks, stimulus, stepping):
+    """The lines that every closed-loop deck of a run starts with: top level, stimulus, breakpoints."""
+    return [decks.top(top_name, blocks.behavioural, blocks.oscillator, blocks.drop, blocks.model),
+            stimulus.lines(top_name), *(pacing(stimulus) if stepping.pacing else [])]
+
+
 def free_state(setup, name, blocks, stimulus, stepping):
     """Every node voltage of the same deck with the filter left free, or None if it does not solve.
 
@@ -209,9 +215,7 @@ def free_state(setup, name, blocks, stimulus, stepping):
     tries = ([whole_nodeset(known, ())] if known else []) + list(blocks.guesses)
     for index, nodeset in enumerate(tries):
         body = "\n".join([
-            decks.top(top_name, blocks.behavioural, blocks.oscillator, blocks.drop, blocks.model),
-            stimulus.lines(top_name),
-            *(pacing(stimulus) if stepping.pacing else []),
+            *head(top_name, blocks, stimulus, stepping),
             nodeset,
             *stepping.options,
             ".control", "set filetype=ascii", "op", f"write {name}_free.raw", ".endc",
@@ -231,38 +235,28 @@ def free_state(setup, name, blocks, stimulus, stepping):
 
 
 def starts(setup, name, blocks, stimulus, stepping, held):
-    """Node sets and start options for a run that solves its operating point, in the order tried:
-    every node of the last whole state found at this corner, the shared nodes of the transistor
-    runs' operating point, the references and rails alone, every node of this deck with the filter
-    free, then the references and rails with gmin stepping. Runs
-    at the other ratios go on side by side, so before each way a whole state that one of them has
-    found meanwhile is tried first."""
+    """Node sets, start options and what each is, for a run that solves its operating point, in
+    the order tried: the shared nodes of the transistor runs' operating point, the references and
+    rails alone, every node of this deck with the filter free, then the references and rails with
+    gmin stepping. Runs at the other ratios go on side by side, and the free deck's state is kept
+    as the corner's whole state, so before each way a whole state not tried yet goes first."""
     tried = []
 
-    def fresh():
+    def ways():
+        if setup.seed:
+            yield whole_nodeset(setup.seed, held), "", "the transistor runs' operating point"
+        yield from ((nodeset, "", nodeset) for nodeset in blocks.guesses)
+        free_state(setup, name, blocks, stimulus, stepping)
+        # Some operating points that Newton cannot start from any guess are found by gmin stepping
+        # from one of them, so those are tried last.
+        yield from ((nodeset, ".option noopiter", f"{nodeset} and .option noopiter") for nodeset in blocks.guesses)
+
+    for way in ways():
         known = setup.known.get(topology(blocks))
         if known is not None and not any(known is state for state in tried):
             tried.append(known)
-            return [(whole_nodeset(known, held), "")]
-        return []
-
-    yield from fresh()
-    if setup.seed:
-        yield from fresh()
-        yield whole_nodeset(setup.seed, held), ""
-    for nodeset in blocks.guesses:
-        yield from fresh()
-        yield nodeset, ""
-    yield from fresh()
-    state = free_state(setup, name, blocks, stimulus, stepping)
-    if state is not None and not any(state is known for known in tried):
-        tried.append(state)
-        yield whole_nodeset(state, held), ""
-    # Some operating points that Newton cannot start from any guess are found by gmin stepping
-    # from one of them, so those are tried last.
-    for nodeset in blocks.guesses:
-        yield from fresh()
-        yield nodeset, ".option noopiter"
+            yield whole_nodeset(known, held), "", "every node of a whole state"
+        yield way
 
 
 def transient(setup, name, blocks, stepping, stimulus, initial, stop, capture=False):
@@ -277,12 +271,10 @@ def transient(setup, name, blocks, stepping, stimulus, initial, stop, capture=Fa
     start.update({f"v({node})": value for node, value in initial.items()})
     conditions = " ".join(f"{node}={value:.6g}" for node, value in start.items())
     reasons = []
-    ways = [("", "")] if blocks.state is not None else starts(setup, name, blocks, stimulus, stepping, start)
-    for nodeset, start_option in ways:
+    ways = [("", "", "")] if blocks.state is not None else starts(setup, name, blocks, stimulus, stepping, start)
+    for nodeset, start_option, described in ways:
         body = "\n".join([
-            decks.top(top_name, blocks.behavioural, blocks.oscillator, blocks.drop, blocks.model),
-            stimulus.lines(top_name),
-            *(pacing(stimulus) if stepping.pacing else []),
+            *head(top_name, blocks, stimulus, stepping),
             f".ic {conditions}" if conditions else "",
             nodeset,
             start_option,
@@ -307,9 +299,7 @@ def transient(setup, name, blocks, stepping, stimulus, initial, stop, capture=Fa
             return log, data
         except spice.StartError as error:
             reasons.append(str(error))
-            described = "every node of a whole state" if nodeset.count("=") > 20 else nodeset or "no node set"
-            setup.note(f"run {name} found no initial solution with {described}"
-                       f"{' and ' + start_option if start_option else ''}: {error}")
+            setup.note(f"run {name} found no initial solution with {described or 'no node set'}: {error}")
     raise spice.StartError(f"{name}: no initial solution with any node set: " + "; ".join(reasons))
 
 

@@ -9,6 +9,11 @@ GUESSES = (".nodeset v(xpll.vp)=0.5", ".nodeset v(xpll.vp)=0.55")
 HELD = {"v(xpll.vcp)": 0.32, "v(xpll.vcn)": 0.34}
 
 
+def starts(*args):
+    """The node sets and start options that loop.starts yields, without their descriptions."""
+    return (way[:2] for way in loop.starts(*args))
+
+
 def setup(tmp_path):
     return Setup(Path("header.spice"), Path("cells.spice"), tmp_path, 0.7, "tt")
 
@@ -20,8 +25,16 @@ def test_whole_nodeset_leaves_out_held_nodes():
 
 def test_without_a_state_the_node_sets_go_first_and_the_free_deck_is_solved_only_when_they_fail(tmp_path, monkeypatch):
     solved = []
-    monkeypatch.setattr(loop, "free_state", lambda *args: solved.append(1) or {"v(xpll.vp)": 0.51})
-    ways = loop.starts(setup(tmp_path), "run", Blocks(guesses=GUESSES), None, loop.EDGES, HELD)
+    run_setup = setup(tmp_path)
+    blocks = Blocks(guesses=GUESSES)
+
+    def free(*args):
+        # as free_state does, the state found becomes the corner's whole state
+        solved.append(1)
+        run_setup.known[loop.topology(blocks)] = {"v(xpll.vp)": 0.51}
+
+    monkeypatch.setattr(loop, "free_state", free)
+    ways = starts(run_setup, "run", blocks, None, loop.EDGES, HELD)
     assert [next(ways), next(ways)] == [(GUESSES[0], ""), (GUESSES[1], "")]
     assert not solved
     assert next(ways) == (".nodeset v(xpll.vp)=0.51", "")
@@ -35,7 +48,7 @@ def test_a_known_state_goes_first_and_is_not_tried_twice(tmp_path, monkeypatch):
     blocks = Blocks(guesses=GUESSES)
     run_setup.known[loop.topology(blocks)] = state
     monkeypatch.setattr(loop, "free_state", lambda *args: state)
-    ways = list(loop.starts(run_setup, "run", blocks, None, loop.EDGES, HELD))
+    ways = list(starts(run_setup, "run", blocks, None, loop.EDGES, HELD))
     assert ways[0] == (".nodeset v(xpll.vp)=0.52", "")
     assert ways.count(ways[0]) == 1
     assert ways[1:3] == [(nodeset, "") for nodeset in GUESSES]
@@ -45,7 +58,7 @@ def test_a_state_found_meanwhile_by_another_run_is_tried_next_and_once(tmp_path,
     run_setup = setup(tmp_path)
     blocks = Blocks(guesses=GUESSES)
     monkeypatch.setattr(loop, "free_state", lambda *args: None)
-    ways = loop.starts(run_setup, "run", blocks, None, loop.EDGES, HELD)
+    ways = starts(run_setup, "run", blocks, None, loop.EDGES, HELD)
     assert next(ways) == (GUESSES[0], "")
     run_setup.known[loop.topology(blocks)] = {"v(xpll.vp)": 0.53}
     assert next(ways) == (".nodeset v(xpll.vp)=0.53", "")
@@ -60,7 +73,7 @@ def test_a_state_found_while_the_free_deck_is_solved_comes_before_gmin_stepping(
         run_setup.known[loop.topology(blocks)] = {"v(xpll.vp)": 0.54}
 
     monkeypatch.setattr(loop, "free_state", meanwhile)
-    ways = list(loop.starts(run_setup, "run", blocks, None, loop.EDGES, HELD))
+    ways = list(starts(run_setup, "run", blocks, None, loop.EDGES, HELD))
     assert ways[2:] == [(".nodeset v(xpll.vp)=0.54", ""), (GUESSES[0], ".option noopiter"), (GUESSES[1], ".option noopiter")]
 
 
@@ -73,7 +86,7 @@ def test_the_transistor_runs_state_comes_after_a_known_state_and_before_the_node
     run_setup.seed = {"v(xpll.xreg.po)": 0.4}
     blocks = Blocks(guesses=GUESSES)
     monkeypatch.setattr(loop, "free_state", lambda *args: None)
-    ways = loop.starts(run_setup, "run", blocks, None, loop.EDGES, HELD)
+    ways = starts(run_setup, "run", blocks, None, loop.EDGES, HELD)
     assert next(ways) == (".nodeset v(xpll.xreg.po)=0.4", "")
     assert next(ways) == (GUESSES[0], "")
 
@@ -83,3 +96,14 @@ def test_shared_nodes_leave_out_the_clock_chain():
              "v(xpll.vtap3)": 0.33, "v(xpll.xdiv.q)": 0.7, "v(XPLL.XPFD.UT)": 0.1}
     assert loop.shared_nodes(state) == {"v(xpll.xreg.po)": 0.4, "v(xpll.vp)": 0.5, "v(xpll.vtap3)": 0.33,
                                         "v(XPLL.XPFD.UT)": 0.1}
+
+
+def test_each_way_says_what_it_is(tmp_path, monkeypatch):
+    run_setup = setup(tmp_path)
+    run_setup.seed = {"v(xpll.xreg.po)": 0.4}
+    blocks = Blocks(guesses=GUESSES[:1])
+    run_setup.known[loop.topology(blocks)] = {"v(xpll.vp)": 0.52}
+    monkeypatch.setattr(loop, "free_state", lambda *args: None)
+    described = [way[2] for way in loop.starts(run_setup, "run", blocks, None, loop.EDGES, HELD)]
+    assert described == ["every node of a whole state", "the transistor runs' operating point", GUESSES[0],
+                         f"{GUESSES[0]} and .option noopiter"]
