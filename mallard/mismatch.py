@@ -28,7 +28,15 @@ LAG = 20e-12
 FIRST_WINDOW = (0.4e-9, 3.6e-9)
 EQUAL_WINDOW = (3.6e-9, 6.8e-9)
 LAG_WINDOW = (6.8e-9, 10.0e-9)
+# Steps are set by truncation error, at most 10 ps, with a charge tolerance that fits femtofarad
+# nodes (the default of 10 fC never acts on them, so the step sat at its ceiling). Against 0.5 ps
+# fixed steps this lies closer than 1 ps fixed steps did, on a third of the CPU (note on the
+# mismatch bench's start, section on truncation-error steps). A case that aborts is made again at
+# the fixed 1 ps step.
 CHARGE_STEP = 1e-12
+CHARGE_CEILING = 10e-12
+CHARGE_OPTIONS = ".option chgtol=1e-18 trtol=3"
+FIXED_STEP = 1e-12
 CHARGE_STOP = 10.1e-9
 # A run shorter than this stopped early, even if ngspice said nothing.
 CHARGE_END = 10.09e-9
@@ -68,7 +76,7 @@ CHARGE_CONTROL = """
 foreach vdiff {controls}
   alterparam vdiff = $vdiff
   reset
-  tran {step} {stop}
+  tran {step} {stop} 0 {ceiling}
   let tend = time[length(time)-1]
   meas tran qfirst integ i(vd) from={first_from} to={first_to}
   meas tran qequal integ i(vd) from={equal_from} to={equal_to}
@@ -107,7 +115,9 @@ def circuit(path, values):
     return text
 
 
-def charge_body(controls=CONTROLS, guess=None, step=CHARGE_STEP):
+def charge_body(controls=CONTROLS, guess=None, step=CHARGE_STEP, ceiling=CHARGE_CEILING, options=CHARGE_OPTIONS):
+    """The charge deck for the given controls. With ceiling equal to step and no options, every step
+    is the fixed step."""
     deck = circuit(CHARGE_DECK, {"tref": f"{1 / REFERENCE_HZ:.6g}", "lag": f"{LAG:.6g}", "bits": BITS})
     if guess is not None:
         deck, found = re.subn(r"(?m)^\.nodeset\b.*(\n\+.*)*", guess, deck)
@@ -115,9 +125,9 @@ def charge_body(controls=CONTROLS, guess=None, step=CHARGE_STEP):
             raise spice.SimulationError(f"{CHARGE_DECK.name} holds {found} .nodeset lines, not one")
     if re.search(r"(?m)^\.ic\b", deck):
         raise spice.SimulationError(f"{CHARGE_DECK.name} holds an .ic line of its own")
-    deck = deck.rstrip() + "\n\n" + LOCKED_START + "\n"
+    deck = deck.rstrip() + "\n\n" + LOCKED_START + "\n" + (options + "\n" if options else "")
     control = CHARGE_CONTROL.format(controls=" ".join(f"{control:g}" for control in controls), step=f"{step:.6g}",
-                                    stop=f"{CHARGE_STOP:.6g}", first_from=f"{FIRST_WINDOW[0]:.6g}", first_to=f"{FIRST_WINDOW[1]:.6g}",
+                                    stop=f"{CHARGE_STOP:.6g}", ceiling=f"{ceiling:.6g}", first_from=f"{FIRST_WINDOW[0]:.6g}", first_to=f"{FIRST_WINDOW[1]:.6g}",
                                     equal_from=f"{EQUAL_WINDOW[0]:.6g}", equal_to=f"{EQUAL_WINDOW[1]:.6g}",
                                     lag_from=f"{LAG_WINDOW[0]:.6g}", lag_to=f"{LAG_WINDOW[1]:.6g}")
     return deck + control
@@ -222,16 +232,19 @@ def phase_sample(setup, base, netlist, seed):
     header = setup.folder / f"charge{seed}.header.spice"
     header.write_text(seeded(base, seed))
     cases, reasons = {}, []
-    tries = ((f"charge{seed}", None, None), (f"charge{seed}_centred", CENTRED_GUESS, "outputs guessed at mid-supply"),
-             (f"charge{seed}_unguessed", NO_GUESS, "no node set"))
-    for name, guess, way in tries:
+    fixed = {"step": FIXED_STEP, "ceiling": FIXED_STEP, "options": ""}
+    tries = ((f"charge{seed}", None, {}, None),
+             (f"charge{seed}_centred", CENTRED_GUESS, {}, "outputs guessed at mid-supply"),
+             (f"charge{seed}_unguessed", NO_GUESS, {}, "no node set"),
+             (f"charge{seed}_fixed", None, fixed, f"the deck's own guess at fixed {FIXED_STEP * 1e12:g} ps steps"))
+    for name, guess, stepping, way in tries:
         missing = [control for control in CONTROLS if control not in cases]
         if not missing:
             break
-        if guess is not None:
+        if way is not None:
             setup.note(f"seed {seed}: vd {', '.join(f'{control:+g}' for control in missing)} V run again from {way}")
         try:
-            log = spice.run(charge_body(missing, guess), setup.folder, name, header, netlist)
+            log = spice.run(charge_body(missing, guess, **stepping), setup.folder, name, header, netlist)
         except spice.SimulationError as error:
             reasons.append(str(error))
             log = (setup.folder / f"{name}.log").read_text()

@@ -3,7 +3,8 @@ import pytest
 
 from mallard import measure, spice
 from mallard.mismatch import (BUFFER_DECK, CENTRED_GUESS, CHARGE_DECK, DUTY_CORNERS, NO_GUESS, buffer_body, charge_body,
-                              charge_cases, circuit, duty_cycles, farther, main, spread_periods, static_phase_error)
+                              charge_cases, circuit, duty_cycles, farther, main, phase_sample, spread_periods,
+                              static_phase_error)
 
 FREQUENCY = 4.6875e9
 PERIOD = 1 / FREQUENCY
@@ -169,7 +170,8 @@ def test_decks_keep_their_circuits_and_take_their_own_control():
     assert charge.count(".control") == 1 and "spe_ps" not in charge
     assert "\n.param bits=0\n" in charge and "\n.param lag=2e-11\n" in charge
     assert "Xcp vdd 0 up upb dn dnb" in charge and "foreach vdiff -0.2 0 0.2" in charge
-    assert "tran 1e-12 1.01e-08" in charge and "from=4e-10 to=3.6e-09" in charge
+    assert "tran 1e-12 1.01e-08 0 1e-11" in charge and "from=4e-10 to=3.6e-09" in charge
+    assert "\n.option chgtol=1e-18 trtol=3\n" in charge and charge.index(".option") < charge.index(".control")
     buffer = buffer_body("buffer1.txt")
     assert buffer.count(".control") == 1 and "duty_pct" not in buffer
     assert ".param f1=4.6875e+09 f2=4.6875e+09 f3=4.6875e+09 f4=4.6875e+09" in buffer
@@ -215,3 +217,46 @@ def test_a_bench_without_its_corner_fails(tmp_path, monkeypatch):
     with pytest.raises(spice.SimulationError):
         main()
     assert "tt" in DUTY_CORNERS and "ss_cold" not in DUTY_CORNERS and "ff_hot" not in DUTY_CORNERS
+
+
+def test_fixed_steps_take_no_truncation_options():
+    fixed = charge_body(step=1e-12, ceiling=1e-12, options="")
+    assert "tran 1e-12 1.01e-08 0 1e-12" in fixed and ".option" not in fixed
+
+
+class Setup:
+    def __init__(self, folder):
+        self.folder = folder
+        self.notes = []
+
+    def note(self, text):
+        self.notes.append(text)
+
+
+def test_a_case_that_aborts_at_every_guess_is_made_again_at_fixed_steps(tmp_path, monkeypatch):
+    decks = []
+
+    def run(body, folder, name, header, netlist):
+        decks.append((name, body))
+        if "chgtol" in body:
+            (folder / f"{name}.log").write_text("doAnalyses: TRAN:  Timestep too small\n")
+            raise spice.SimulationError("Timestep too small")
+        return log_of(GOOD)
+
+    monkeypatch.setattr(spice, "run", run)
+    errors = phase_sample(Setup(tmp_path), ".option seed=1\n", tmp_path / "cells.spice", 3)
+    assert [name for name, _ in decks] == ["charge3", "charge3_centred", "charge3_unguessed", "charge3_fixed"]
+    assert "tran 1e-12 1.01e-08 0 1e-12" in decks[-1][1] and ".option" not in decks[-1][1]
+    assert sorted(errors) == [-0.2, 0.0, 0.2]
+
+
+def test_a_case_that_runs_is_not_made_again(tmp_path, monkeypatch):
+    decks = []
+
+    def run(body, folder, name, header, netlist):
+        decks.append(name)
+        return log_of(GOOD)
+
+    monkeypatch.setattr(spice, "run", run)
+    phase_sample(Setup(tmp_path), ".option seed=1\n", tmp_path / "cells.spice", 3)
+    assert decks == ["charge3"]

@@ -255,3 +255,46 @@ fix brings it in at +31.8 ps at tt, and was not run at the other corners with th
 charge bench's 1 uS sources load the common mode in a way the loop does not, which matters only in
 runs far longer than this bench's. The bench's allowance of 40 minutes (bench/benches.toml) leaves
 no margin on a machine like this one, where run mm-lock-tt took 39.6 minutes at tt.
+
+## Truncation-error steps
+
+The charge runs took about three quarters of the bench's CPU at every corner. Each case stepped at
+1 ps throughout its 10.1 ns, since ngspice's default charge tolerance (10 fC) never acts on the
+femtofarad nodes of detector and pump, so truncation error never lengthened a step between edges.
+With a charge tolerance of 1e-18 C, trtol 3 and a 10 ps ceiling, truncation error sets the steps:
+short at every edge and long between them.
+
+Accuracy was judged against fixed 0.5 ps steps (runs ref-tt, ref-ss_cold and ref-ff_hot, the
+bench's own decks for the seeds below with only the step changed, schematic). In ps, the 0.5 ps
+figure and how far each method lies from it:
+
+| Corner, seed | vd (V) | 0.5 ps | 1 ps fixed | Truncation error |
+|---|---|---|---|---|
+| tt, 4 | -0.2 / 0 / +0.2 | -4.678 / -0.298 / +5.067 | -0.470 / +0.300 / +0.064 | +0.016 / +0.035 / +0.005 |
+| tt, 7 | -0.2 / 0 / +0.2 | -12.237 / -9.904 / -7.945 | -0.103 / -0.581 / -0.208 | -0.038 / -0.013 / -0.034 |
+| tt, 16 | -0.2 / 0 / +0.2 | -15.510 / -9.307 / -5.925 | -0.342 / -0.092 / +0.037 | +0.080 / +0.029 / -0.014 |
+| ss_cold, 1 | -0.2 / 0 / +0.2 | -10.334 / -6.168 / -1.334 | -0.400 / +0.519 / -0.403 | +0.123 / +0.052 / -0.008 |
+| ff_hot, 11 | -0.2 / 0 / +0.2 | -4.694 / +1.908 / +7.254 | +0.279 / -0.015 / -0.442 | -0.052 / -0.040 / -0.000 |
+| tt, 5 | -0.2 / 0 / +0.2 | +56.611 / +80.096 / +97.174 | -0.631 / +0.331 / +0.163 | -0.019 / -1.424 / -0.074 |
+| ff_hot, 5 | -0.2 / 0 / +0.2 | +26.053 / +32.598 / +42.079 | +0.394 / +0.867 / +1.124 | +0.080 / +0.000 / +0.021 |
+| ss_cold, 5 | -0.2 / 0 / +0.2 | +109.461 / +211.476 / +209.816 | -5.770 / -12.217 / +16.681 | +3.512 / -12.391 / -8.618 |
+
+In every case of the seeds that meet the row, truncation-error steps lie within 0.13 ps of the
+0.5 ps figure, where 1 ps fixed steps lay up to 0.58 ps from it. Seed 5, whose dump follower loses
+its dump (note on the pump's dump followers under mismatch), moves by several ps with any change
+of step at ss_cold, since its charge there depends on when the follower drops out.
+
+Over all 48 cases at each corner (runs mm-lte-tt, mm-lte-ss_cold and mm-lte-ff_hot against the
+1 ps figures of runs prof-mismatch and CI-18's charge runs, schematic), the seeds other than 5
+moved by at most 0.57, 0.61 and 0.46 ps, by a median of about 0.1 ps, and the row's worst figure
+moved from +97.34 to +97.10 ps at tt, from +226.50 to +201.20 ps at ss_cold and from +43.20 to
++42.10 ps at ff_hot, all of it seed 5. The other seeds lie within -17.95 and +23.32 ps. The charge
+runs' CPU fell from 1380 to 543 s at tt, from 1693 to 580 s at ss_cold and from 1636 to 466 s at
+ff_hot (this machine, quiet). No case aborted. A case that aborts at every guess is now made once
+more at the fixed 1 ps step.
+
+The same stepping in the charge bench's own deck aborted with "Timestep too small" at the
+reference driver within 90 ps of the start, in most cases at code 15 and some at code 0 (runs
+ch-lte-tt, ch-lte-ss_cold and ch-lte-ff_hot, also with abstol 1e-10), since that deck starts from
+its operating point without the held detector. The charge bench keeps its fixed 1 ps step; it
+costs about 3 CPU minutes a corner.
