@@ -149,3 +149,22 @@ Each change was checked against the old method at tt, with both figures in its n
 
 Nothing was dropped. Every corner, ratio, seed, case and cycle that a row needs still runs, and the
 mismatch bench now also runs at ss_cold and ff_hot for its locked row.
+
+## Truncation-error steps where the circuit rests
+
+A profile of the loop, mismatch, ripple and model benches at tt (run prof, schematic, this
+machine quiet, each ngspice run timed by the kernel) found four fifths of ngspice's time in the
+kit's BSIM-CMG evaluation, so a run costs in proportion to its time points and Newton iterations.
+KLU cut a charge run by 7% only, and the bypass option changed nothing.
+
+| Run | Change | Check | CPU | Kept |
+|---|---|---|---|---|
+| mismatch, charge runs | steps set by truncation error with a 1e-18 C charge tolerance, trtol 3 and a 10 ps ceiling, in place of fixed 1 ps steps (note on the mismatch bench's start) | every seed that meets the row within 0.13 ps of fixed 0.5 ps steps, where 1 ps steps lay up to 0.58 ps from them | 1380 to 543 s at tt, 1693 to 580 s at ss_cold, 1636 to 466 s at ff_hot | yes |
+| charge bench | the same stepping | aborted at the reference driver within 90 ps of the start at every corner, also with abstol 1e-10 (runs ch-lte) | 178 to about 40 s where it ran | no |
+| loop, settling runs | a charge tolerance of 1e-17 in place of 1e-18, falling back to 1e-18 on an abort | tt: static phase error within 0.02 ps, spur within 0.8 dB and model agreement within 0.1 points; ss_cold: all three settling runs aborted within 15 ns, and with the alignment runs at 1e-17 the ÷16 run's phase error rose from +53 to +169 ps before it settled, so the model agreement read 265.6% (run lp17) | 18% less at tt, none at ss_cold | no |
+| loop, settling runs | the reference's and fb's falling edges at 60, 120 or 400 ps in place of 20 ps (a 40 ns piece at tt) | 400 ps aborted at the first falling edge | 8% less at 60 and 120 ps | no |
+
+The ÷16 settling run at ss_cold thus leaves its lock when its reference edge moves by a few ps
+from where the alignment runs at the bench's own stepping put it. With the bench's own stepping
+the run is the same from one whole run to the next (CI-17 and CI-18 gave the same figures), and
+its model agreement is 6.54%.
