@@ -21,8 +21,12 @@ model bench gives the model its parameters from block benches at each corner.
 
 Every figure below comes from the schematic (no layout is drawn yet) or from the loop model with
 blocks measured on the schematic. The tt, ss_cold and ff_hot columns come from one whole sign-off
-run, `bash .ci/run` on a clean clone with an empty HOME on 2026-12-23 (run "CI-17", commit
-dd67a5a), which ended SIGNOFF OPEN with the four faults caught. The wire-2 column is the worst
+run, `bash .ci/run` on a clean clone with an empty HOME on 2026-12-23 (run "CI-19", commit
+f1f7087), which ended SIGNOFF OPEN with the four faults caught. CI-19 holds the circuits of CI-17;
+its figures are CI-17's but for the mismatch bench, whose charge runs now step by truncation error
+(see "Mismatch"), and for the loop bench's spur and model agreement, which moved in the tables' last digit (0.1 dB
+and 0.1 points), since a settling run's start state can come from whichever ratio's run found one
+first. The wire-2 column is the worst
 corner of run W2-1 of the doubled-wire configuration (see "Doubled wire loads"), made on the
 circuits of CI-8, before the regulator's noise fix, its split pairs and loads and the ring's new
 band weights, so it describes the earlier circuits and was not run again; `doc/wire_margins.md`
@@ -43,14 +47,14 @@ the logic figures from the logic bench and the flow, which have no process corne
 | Ring frequency change, 1% ripple on ground, worst of DC, 1 and 10 MHz (%) | at most 0.2 | 0.047 | 0.090 | 0.045 | 0.128 |
 | Lock, ratios 14, 15 and 16 | 1 | 1 | 1 | 1 | 1 |
 | Static phase error, worst ratio (ps) | -40 to 40 | -2.60 | -3.49 | -2.54 | -3.05 |
-| Reference spur, worst ratio (dBc) | at most -32 | -113.3 | -109.3 | -113.2 | -103.8 |
+| Reference spur, worst ratio (dBc) | at most -32 | -113.3 | -109.3 | -113.1 | -103.8 |
 | Supply power in lock (mW) | at most 12 | 0.985 | | | 0.780 |
-| Model against the settling run on a 50 ps step, worst ratio (%) | at most 20 | 6.0 | 6.5 | 5.7 | 5.7 |
+| Model against the settling run on a 50 ps step, worst ratio (%) | at most 20 | 5.9 | 6.5 | 5.8 | 5.7 |
 | Loop bandwidth after trim, ratios 14 to 16 (MHz) | 6 to 12 | 7.66 to 8.26 | 6.93 to 7.82 | 8.91 to 9.17 | 7.51 to 8.78 |
 | Phase margin after trim, worst ratio (deg) | at least 50 | 62.2 | 61.5 | 60.6 | 60.4 |
 | Cold start to under 10 ps, worst ratio (us) | at most 3 | 2.24 | 2.44 | 2.27 | 2.59 |
 | Random jitter, 1 to 156 MHz, worst ratio, an estimate (ps rms) | at most 5 | 3.98 | 4.23 | 3.54 | not run |
-| Static phase error over 16 mismatch seeds, vd = -0.2 to 0.2 V (ps) | -40 to 40 | -15.9 to +97.3, not met | -17.8 to +226.5, not met | -17.6 to +43.2, not met | not run |
+| Static phase error over 16 mismatch seeds, vd = -0.2 to 0.2 V (ps) | -40 to 40 | -15.4 to +97.1, not met | -18.0 to +201.2, not met | -17.5 to +42.1, not met | not run |
 | Output duty cycle over 16 mismatch seeds, stretch (%) | 48 to 52 | 47.18 to 52.57, not met | | | not run |
 | Failed checks of the logic bench, 49 cases | 0 | 0 | | | 0 |
 | Outputs unknown after reset | 0 | 0 | | | 0 |
@@ -64,7 +68,7 @@ Random jitter is met at every corner and ratio (see "Random jitter"). The mismat
 seed 5 outside ±40 ps at every corner (see "Mismatch"), and with the other open items it stands in
 `signoff/pending`.
 
-Each of the four planted faults is caught by the sign-off run (caught again in CI-17; the figures
+Each of the four planted faults is caught by the sign-off run (caught again in CI-19; the figures
 that follow are CI-8's): the band search keeping the
 farther band fails 52 checks of the logic bench, the filter's zero resistors at a tenth of their
 value drop the phase margin to 6.95° to 11.5° over the corners, the detector's reset delay built
@@ -81,7 +85,7 @@ and measures that band at both ends of the control at the other end of the tempe
 The ring's load is MOS gate capacitance throughout and it runs at the swing where its frequency
 hardly follows temperature (about 0.36 V), so it ran 0.8 to 2.5% faster at 125 °C than at
 -40 °C in CI-8, where it ran 13.7% slower before. With the new band weights band_hold is met at
-every corner in CI-17, with its smallest margin 0.10 of a band's span at ss_cold.
+every corner in CI-17 and CI-19, with its smallest margin 0.10 of a band's span at ss_cold.
 
 The pump's span needs 1.06^15 = 2.397 from 15 trim steps of at most 6%, just under 2.4. V0's
 mismatch moves the ring's frequency by several times what the range's spare allows, and four
@@ -94,7 +98,7 @@ process. `bench/allowances.toml` states an allowance for each rail (30 mV on VP,
 spread bench checks three sigma of each rail against it, and the range, overlap, headroom and
 ground-ripple rows also run on parts whose rails sit off by the allowances, where each binds
 (note on rows on offset parts). The regulator's sources vosp and vosn, zero in the product, set
-those parts. From whole run CI-17 (schematic):
+those parts. From whole run CI-19 (schematic; CI-17 gave the same figures):
 
 | Row | Point | Limit | Figure |
 |---|---|---|---|
@@ -222,7 +226,7 @@ shaped by the loop model's transfer at the band and pump code that the logic cho
 from 1 to 156 MHz (`mallard/jitter.py`). `make budget RUN=name` writes `doc/jitter_budget.md` and
 the plot of phase noise by source from a whole run's model bench folders.
 
-In CI-17 the estimate is 3.52 to 4.23 ps over the corners and ratios, met against 5 ps
+In CI-17 and CI-19 the estimate is 3.52 to 4.23 ps over the corners and ratios, met against 5 ps
 everywhere and against the 4 ps stretch row everywhere but ss_cold (4.12 to 4.23 ps), worst at
 ss_cold and ÷15. The regulator and V0 give 3.51 ps of that worst case, the ring's own devices
 2.24 ps (thermal) and 0.37 ps (flicker), and the filter resistors 0.61 ps (`doc/jitter_budget.md`).
@@ -247,11 +251,14 @@ static phase error from the charge bench's circuit at code 0 (the least current 
 offsets) and vd of -0.2, 0 and +0.2 V, and at tt the duty cycle of the buffer at the ÷15 lock
 point, which only the typical corner's stretch row reads. Every case starts with the detector held
 in its reset overlap while the operating point is solved, so up and dn are high and the pump's
-common-mode loop is closed from the start (note on the mismatch bench's start).
+common-mode loop is closed from the start (note on the mismatch bench's start). Truncation error
+sets the charge runs' steps, at most 10 ps with a charge tolerance of 1e-18 C; against fixed 0.5 ps
+steps this lies within 0.13 ps for every seed that meets the row, where the fixed 1 ps steps used
+before lay up to 0.58 ps off, and the bench's CPU fell from 91.8 minutes in CI-17 to 42.8 in CI-19.
 
-Fifteen of the sixteen seeds stay within -17.8 and +23.4 ps at every corner. Seed 5 falls outside
-±40 ps at each, at +97.3 ps at tt, +226.5 ps at ss_cold and +43.2 ps at ff_hot (runs mm-lock-tt,
-mm-lock-ss_cold and mm-lock-ff_hot, schematic), where a dump follower of mr_cp loses its dump,
+Fifteen of the sixteen seeds stay within -18.0 and +23.3 ps at every corner in CI-19. Seed 5 falls
+outside ±40 ps at each, at +97.1 ps at tt, +201.2 ps at ss_cold and +42.1 ps at ff_hot (CI-19,
+schematic; +97.3, +226.5 and +43.2 ps at 1 ps steps), where a dump follower of mr_cp loses its dump,
 because its tail carries half the pump current against the difference between the p and n sources
 of its side. Three attempts at the followers are recorded in the note on the pump's dump followers
 under mismatch. With the chosen one (tails at twice the source current in four units, 57 uW more
@@ -263,72 +270,75 @@ the buffer's duty cycle under mismatch).
 
 ### CI time
 
-CI-17, the last whole run (`bash .ci/run` on a clean clone of commit dd67a5a with an empty HOME),
-took 68 minutes (4075 s) of wall time on 8 cores and ended SIGNOFF OPEN with the faults 4 of 4
-caught. The machine's yardstick, the bias bench at tt alone, took 12.7 s there, so CI-17 stands
-for about 64 minutes at 12 s, against the 45 allowed. The spec check took 58 minutes and the
-faults 10. Two benches on scratch copies (the spread bench and the model bench on an offset part)
-shared the machine in its first hour, at a lower urgency than every bench of the run, so they took
-cores only as the run left them free.
+CI-19, the last whole run (`bash .ci/run` on a clean clone of commit f1f7087 with an empty HOME),
+took 68 minutes (4056 s) of wall time on 8 cores and ended SIGNOFF OPEN with the faults 4 of 4
+caught. The machine's yardstick, the bias bench at tt alone, took 14.1 s there, so CI-19 stands
+for about 58 minutes at 12 s, against the 45 allowed (CI-17 stood for about 64). The spec check took
+56 minutes and the faults 11. Nothing else ran on the machine.
 
 Every command bench's ngspice runs take only cores that no other run holds, the loop bench's first
 (`mallard/cores.py`). The CPU below is each process's own, from the kernel's accounting, generated
-by `python3 -m mallard.cputable` from CI-17's folders: the configuration, the faults, and the
+by `python3 -m mallard.cputable` from CI-19's folders: the configuration, the faults, and the
 longest wall time of one run of each bench against its allowance.
 
 | Bench | tt | ss_cold | ff_hot | All |
 |---|---|---|---|---|
-| loop | 42.4 | 38.7 | 37.6 | 118.7 |
-| mismatch | 32.9 | 28.8 | 30.1 | 91.8 |
-| ripple | 19.7 | 30.2 | 20.2 | 70.2 |
-| model | 13.4 | 14.2 | 12.3 | 39.9 |
-| vco | 7.1 | 14.8 | 11.5 | 33.4 |
-| band_hold | 7.6 | 6.7 | 7.3 | 21.5 |
-| startup | 3.1 | 3.0 | 6.1 | 12.1 |
-| charge | 2.9 | 2.9 | 2.8 | 8.6 |
-| flow | 8.2 |  |  | 8.2 |
-| buf | 2.2 | 2.1 | 2.0 | 6.4 |
-| div | 1.9 | 2.1 | 2.0 | 6.0 |
-| lf | 1.8 | 1.8 | 1.7 | 5.3 |
-| cnt | 1.4 | 1.4 | 1.3 | 4.0 |
-| spread | 3.0 |  |  | 3.0 |
-| pfd | 0.7 | 0.8 | 0.7 | 2.2 |
-| pump | 0.5 | 0.6 | 0.4 | 1.5 |
-| bias | 0.2 | 0.3 | 0.2 | 0.6 |
-| logic | 0.5 |  |  | 0.5 |
-| all | 149.4 | 148.2 | 136.4 | 433.9 |
+| loop | 44.4 | 45.7 | 43.9 | 134.1 |
+| ripple | 22.0 | 32.4 | 23.7 | 78.1 |
+| mismatch | 18.2 | 13.8 | 10.8 | 42.8 |
+| model | 14.4 | 15.1 | 13.1 | 42.5 |
+| vco | 8.4 | 17.1 | 13.3 | 38.8 |
+| band_hold | 8.2 | 7.6 | 8.3 | 24.1 |
+| startup | 3.9 | 3.8 | 8.1 | 15.8 |
+| charge | 3.9 | 3.9 | 4.2 | 12.0 |
+| buf | 3.6 | 3.2 | 3.0 | 9.8 |
+| flow | 9.1 |  |  | 9.1 |
+| div | 2.7 | 3.3 | 3.0 | 9.0 |
+| lf | 2.1 | 2.1 | 2.0 | 6.2 |
+| cnt | 1.7 | 1.7 | 1.7 | 5.1 |
+| spread | 3.5 |  |  | 3.5 |
+| pfd | 0.9 | 0.9 | 0.9 | 2.8 |
+| pump | 0.7 | 0.8 | 0.5 | 2.0 |
+| bias | 0.2 | 0.3 | 0.2 | 0.7 |
+| logic | 0.7 |  |  | 0.7 |
+| all | 148.7 | 151.6 | 136.7 | 437.0 |
 
 | Bench | tt | ss_cold | ff_hot | All |
 |---|---|---|---|---|
-| fault filter_zero_resistor | 9.3 | 10.2 | 9.0 | 28.4 |
-| fault flow_hold_uncertainty_unit | 7.2 |  |  | 7.2 |
-| fault pfd_reset_delay_cell | 0.7 | 0.7 | 0.7 | 2.1 |
-| fault band_search_farther | 0.5 |  |  | 0.5 |
-| all | 17.6 | 10.9 | 9.7 | 38.2 |
+| fault filter_zero_resistor | 11.4 | 12.3 | 9.5 | 33.2 |
+| fault flow_hold_uncertainty_unit | 8.4 |  |  | 8.4 |
+| fault pfd_reset_delay_cell | 0.9 | 1.0 | 0.9 | 2.9 |
+| fault band_search_farther | 0.6 |  |  | 0.6 |
+| all | 21.4 | 13.3 | 10.4 | 45.1 |
 
 | Bench | Longest run (min) | Allowance (min) | Ratio |
 |---|---|---|---|
-| model | 40.1 | 240 | 6.0 |
-| ripple | 28.2 | 180 | 6.4 |
-| loop | 21.6 | 150 | 6.9 |
-| mismatch | 16.8 | 120 | 7.2 |
-| band_hold | 9.8 | 60 | 6.1 |
-| flow | 7.5 | 45 | 6.0 |
-| vco | 4.4 | 60 | 13.6 |
-| spread | 3.9 | 60 | 15.3 |
-| startup | 3.1 | 45 | 14.5 |
-| charge | 2.9 | 30 | 10.3 |
-| div | 2.1 | 30 | 14.3 |
-| lf | 1.8 | 30 | 16.6 |
-| cnt | 1.4 | 30 | 22.0 |
-| buf | 1.1 | 30 | 27.4 |
-| logic | 0.6 | 30 | 48.6 |
-| pump | 0.6 | 30 | 52.0 |
-| pfd | 0.4 | 30 | 74.8 |
-| bias | 0.3 | 30 | 118.3 |
+| model | 36.9 | 240 | 6.5 |
+| ripple | 29.4 | 180 | 6.1 |
+| loop | 25.6 | 150 | 5.9 |
+| mismatch | 9.1 | 120 | 13.1 |
+| flow | 7.6 | 45 | 5.9 |
+| band_hold | 6.3 | 60 | 9.5 |
+| vco | 5.4 | 60 | 11.0 |
+| charge | 4.2 | 30 | 7.1 |
+| startup | 4.2 | 45 | 10.7 |
+| spread | 3.4 | 60 | 17.9 |
+| div | 3.3 | 30 | 9.2 |
+| lf | 2.1 | 30 | 14.0 |
+| buf | 1.9 | 30 | 15.8 |
+| cnt | 1.7 | 30 | 17.2 |
+| pump | 0.8 | 30 | 36.5 |
+| logic | 0.7 | 30 | 40.8 |
+| pfd | 0.5 | 30 | 61.3 |
+| bias | 0.3 | 30 | 116.6 |
 
-The loop, mismatch and ripple benches hold 65% of the CPU. The model bench's longest run took 40.1
-minutes, over the 18 aimed at for one run. The 45 minutes and the single run's 18 stay open in
+The loop, ripple and mismatch benches hold 58% of the CPU. The mismatch bench fell from 91.8 to
+42.8 CPU minutes with its charge runs' new stepping. On the same circuits the loop, ripple, model,
+vco and band_hold benches took 6 to 16% more CPU than in CI-17, about as much more as the yardstick
+(14.1 s against 12.7 s), and some small block benches up to 53% more (buf 6.4 to 9.8 minutes). The
+model bench's longest run took 36.9 minutes, over the 18 aimed at for one run, more than half of it
+waiting for cores behind the more urgent benches, since the bench spent at most 15.1 CPU minutes at
+one corner. The 45 minutes and the single run's 18 stay open in
 `signoff/pending`, with the attempts of the note on CI time. The doubled-wire configuration stays
 outside CI as `make wire2`, since both configurations together would take about twice CI's time.
 

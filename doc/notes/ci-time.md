@@ -166,5 +166,7 @@ KLU cut a charge run by 7% only, and the bypass option changed nothing.
 
 The ÷16 settling run at ss_cold thus leaves its lock when its reference edge moves by a few ps
 from where the alignment runs at the bench's own stepping put it. With the bench's own stepping
-the run is the same from one whole run to the next (CI-17 and CI-18 gave the same figures), and
-its model agreement is 6.54%.
+its model agreement is 6.54% in CI-17, CI-18 and CI-19. The loop bench's figures still move a
+little from one whole run to the next (by up to 0.04 ps of static phase error and 0.04 points of
+model agreement at tt between run prof and CI-19), since a settling run's start state can come from
+whichever ratio's run found one first.
