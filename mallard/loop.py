@@ -120,6 +120,13 @@ START_PACING = 0.5e-9
 HERALD = 30e-12
 # The transistor runs release the divider's reset once the ring has started from its held state.
 RESET_RELEASE = 3e-9
+# With ref and fb both low the detector's operating point is its metastable reset, up and dn high
+# with the reset NAND at mid-rail, and a settling run resolved it either way from one run to the
+# next: into both latches clear, or into one that stayed set and pumped vd 37 mV off before the
+# first reference edge (note on the loop's operating point, section on the detector's start). The
+# settling runs therefore hold both latches and the NANDs that take the reset low while the
+# operating point is solved, as the mismatch bench does, and release them at time zero.
+DETECTOR_HOLD = {"xpll.xpfd.ub": 0.0, "xpll.xpfd.db": 0.0, "xpll.xpfd.a3": 0.0, "xpll.xpfd.b3": 0.0}
 
 
 @dataclass
@@ -460,7 +467,7 @@ def settling_run(setup, args, lock, ratio, figures):
     blocks = Blocks(behavioural, oscillator, stepping, model, guesses=tuple(guesses(lock)))
     # The models drive no transistor clock chain, so the kit loads would only slow the run.
     stimulus = Stimulus(band=lock.band, ratio=ratio, loads=False)
-    initial = lock.filter_conditions()
+    initial = {**lock.filter_conditions(), **DETECTOR_HOLD}
     if oscillator is not None:
         held = Stimulus(**{**stimulus.__dict__, "reference_delay": 1.0})
         start = simulate(setup, f"{name}_rails", blocks, held, initial, 10e-12, capture=True)

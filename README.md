@@ -154,7 +154,10 @@ reference drivers, which places the reference edge of both runs. The transistor 
 fixed 2 ps with KLU as the solver (note on the transistor runs' time). With the filter's nodes
 held, Newton finds the closed loop's operating point at some control voltages and not at others,
 so the short run that reads the rails at each ratio also writes every node, and every later run at
-the corner starts from all of them (note on the loop's operating point). Up to five ngspice runs of
+the corner starts from all of them (note on the loop's operating point). The settling runs also
+hold the detector in its reset overlap while their operating point is solved, since with ref and fb
+low it otherwise sits at a metastable reset that a run resolved either way (same note, section on
+the detector's start). Up to five ngspice runs of
 the bench go on side by side, each once the machine has a core free (see "CI time"). The run that
 made each printed figure is named in the bench's log.
 

@@ -101,3 +101,46 @@ the ring held, the filter at the ÷15 lock voltage), and reached the same operat
 settle14's whole state (VP 500.700 mV, VN 130.319 mV, both ways). The loop bench therefore finds
 that operating point first, before the settling runs, and every closed-loop run tries those nodes
 after any whole state of its own kind and before the node sets.
+
+## The detector's start
+
+### Failure
+
+In a copy of the loop bench at ss_cold (run lp17, made to try a coarser charge tolerance), the
+settling run at ÷16 gave a model agreement of 265.6% against 6.54% in CI-17 to CI-19. Its phase
+error rose from +53 to +169 ps over the first five cycles before it settled, where CI-19's fell
+from +50 ps at once. The two decks differed only by 0.1 ps in the reference's delay and by the node
+set, which came from another ratio's whole state (a settling run tries the corner's last whole
+state first, and which ratio's run found it depends on the order the runs end in).
+
+### Cause
+
+With ref and fb both low, the detector's operating point is its metastable reset: up and dn high,
+the reset NAND and the second stage of each latch at mid-rail (rst 0.32 V, a2 and b2 0.34 V at
+ss_cold). Both decks solved the same point to within 0.2 mV (pbias), and the transient resolved it
+differently: in CI-19's deck into both latches clear, in run lp17's into one that stayed set, so
+the pump drove vd from -49.8 to -86.8 mV before the first reference edge at 1.56 ns. Rerunning run
+lp17's deck alone gave the same excursion (run s16b), and shifting CI-19's reference edge by -10,
+-3, +3 and +10 ps gave none (run s16), so the resolution, not the edge, decides.
+
+### Fix
+
+The settling runs (their rails and alignment runs too) hold ub, db, a3 and b3 of mr_pfd at 0 V while
+the operating point is solved, as the mismatch bench does, and release them at time zero; the reset
+then clears both latches together. Both decks of run s16b then give the same first errors, +50.4
+and +50.5 ps, and the same response to within 0.1 ps over 70 ns. The transistor runs start from
+their own state with uic and keep it. In the product the same start needs a hold input on mr_pfd
+while the filter is preset (design review, finding SR4), which mr_pfd does not have yet; until then
+only the bench defines it.
+
+With the hold, the loop bench at every corner (runs lh-tt, lh-ss_cold and lh-ff_hot, schematic)
+gives against CI-19, which started from the metastable reset:
+
+| Corner | Static phase error ÷14, ÷15, ÷16 (ps) | CI-19 | Model agreement (%) | CI-19 |
+|---|---|---|---|---|
+| tt | -1.548, -1.538, -2.598 | -1.548, -1.538, -2.599 | 2.726, 2.729, 5.912 | 2.730, 2.731, 5.930 |
+| ss_cold | -1.748, -2.993, -3.489 | -1.753, -3.023, -3.489 | 5.208, 5.410, 6.558 | 5.248, 5.417, 6.538 |
+| ff_hot | -2.016, -2.279, -2.543 | -2.015, -2.280, -2.539 | 4.200, 5.053, 5.840 | 4.268, 4.990, 5.825 |
+
+The spur moved by at most 0.38 dB (÷16 at tt, -119.45 against -119.07 dBc), and every run's first
+phase error is now +50.0 to +50.2 ps, the step that the alignment sets.
