@@ -107,3 +107,10 @@ def test_each_way_says_what_it_is(tmp_path, monkeypatch):
     described = [way[2] for way in loop.starts(run_setup, "run", blocks, None, loop.EDGES, HELD)]
     assert described == ["every node of a whole state", "the transistor runs' operating point", GUESSES[0],
                          f"{GUESSES[0]} and .option noopiter"]
+
+
+def test_the_settling_runs_hold_the_detector_as_the_mismatch_bench_does():
+    from mallard import mismatch
+    held = dict(item.split("=") for item in mismatch.LOCKED_START.split()[1:])
+    assert {f"v({node})": value for node, value in loop.DETECTOR_HOLD.items()} == \
+        {node.replace("v(", "v(xpll."): float(value) for node, value in held.items()}
