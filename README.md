@@ -21,11 +21,12 @@ model bench gives the model its parameters from block benches at each corner.
 
 Every figure below comes from the schematic (no layout is drawn yet) or from the loop model with
 blocks measured on the schematic. The tt, ss_cold and ff_hot columns come from one whole sign-off
-run, `bash .ci/run` on a clean clone with an empty HOME on 2026-12-23 (run "CI-19", commit
-f1f7087), which ended SIGNOFF OPEN with the four faults caught. CI-19 holds the circuits of CI-17;
+run, `bash .ci/run` on a clean clone with an empty HOME on 2026-12-23 (run "CI-20", commit
+78f891b), which ended SIGNOFF OPEN with the four faults caught. CI-20 holds the circuits of CI-17;
 its figures are CI-17's but for the mismatch bench, whose charge runs now step by truncation error
-(see "Mismatch"), and for the loop bench's spur and model agreement, which moved in the tables' last digit (0.1 dB
-and 0.1 points), since a settling run's start state can come from whichever ratio's run found one
+(see "Mismatch"), and for the loop bench, whose settling runs now hold the detector in its reset
+overlap at their start: its spur and model agreement moved in the tables' last digit (0.1 dB and
+0.1 points), and a settling run's start state can still come from whichever ratio's run found one
 first. The wire-2 column is the worst
 corner of run W2-1 of the doubled-wire configuration (see "Doubled wire loads"), made on the
 circuits of CI-8, before the regulator's noise fix, its split pairs and loads and the ring's new
@@ -47,9 +48,9 @@ the logic figures from the logic bench and the flow, which have no process corne
 | Ring frequency change, 1% ripple on ground, worst of DC, 1 and 10 MHz (%) | at most 0.2 | 0.047 | 0.090 | 0.045 | 0.128 |
 | Lock, ratios 14, 15 and 16 | 1 | 1 | 1 | 1 | 1 |
 | Static phase error, worst ratio (ps) | -40 to 40 | -2.60 | -3.49 | -2.54 | -3.05 |
-| Reference spur, worst ratio (dBc) | at most -32 | -113.3 | -109.3 | -113.1 | -103.8 |
+| Reference spur, worst ratio (dBc) | at most -32 | -113.3 | -109.4 | -113.0 | -103.8 |
 | Supply power in lock (mW) | at most 12 | 0.985 | | | 0.780 |
-| Model against the settling run on a 50 ps step, worst ratio (%) | at most 20 | 5.9 | 6.5 | 5.8 | 5.7 |
+| Model against the settling run on a 50 ps step, worst ratio (%) | at most 20 | 5.9 | 6.6 | 5.8 | 5.7 |
 | Loop bandwidth after trim, ratios 14 to 16 (MHz) | 6 to 12 | 7.66 to 8.26 | 6.93 to 7.82 | 8.91 to 9.17 | 7.51 to 8.78 |
 | Phase margin after trim, worst ratio (deg) | at least 50 | 62.2 | 61.5 | 60.6 | 60.4 |
 | Cold start to under 10 ps, worst ratio (us) | at most 3 | 2.24 | 2.44 | 2.27 | 2.59 |
@@ -68,7 +69,7 @@ Random jitter is met at every corner and ratio (see "Random jitter"). The mismat
 seed 5 outside ±40 ps at every corner (see "Mismatch"), and with the other open items it stands in
 `signoff/pending`.
 
-Each of the four planted faults is caught by the sign-off run (caught again in CI-19; the figures
+Each of the four planted faults is caught by the sign-off run (caught again in CI-20; the figures
 that follow are CI-8's): the band search keeping the
 farther band fails 52 checks of the logic bench, the filter's zero resistors at a tenth of their
 value drop the phase margin to 6.95° to 11.5° over the corners, the detector's reset delay built
@@ -85,7 +86,7 @@ and measures that band at both ends of the control at the other end of the tempe
 The ring's load is MOS gate capacitance throughout and it runs at the swing where its frequency
 hardly follows temperature (about 0.36 V), so it ran 0.8 to 2.5% faster at 125 °C than at
 -40 °C in CI-8, where it ran 13.7% slower before. With the new band weights band_hold is met at
-every corner in CI-17 and CI-19, with its smallest margin 0.10 of a band's span at ss_cold.
+every corner in CI-17, CI-19 and CI-20, with its smallest margin 0.10 of a band's span at ss_cold.
 
 The pump's span needs 1.06^15 = 2.397 from 15 trim steps of at most 6%, just under 2.4. V0's
 mismatch moves the ring's frequency by several times what the range's spare allows, and four
@@ -98,7 +99,7 @@ process. `bench/allowances.toml` states an allowance for each rail (30 mV on VP,
 spread bench checks three sigma of each rail against it, and the range, overlap, headroom and
 ground-ripple rows also run on parts whose rails sit off by the allowances, where each binds
 (note on rows on offset parts). The regulator's sources vosp and vosn, zero in the product, set
-those parts. From whole run CI-19 (schematic; CI-17 gave the same figures):
+those parts. From whole run CI-20 (schematic; CI-17 and CI-19 gave the same figures):
 
 | Row | Point | Limit | Figure |
 |---|---|---|---|
@@ -229,7 +230,7 @@ shaped by the loop model's transfer at the band and pump code that the logic cho
 from 1 to 156 MHz (`mallard/jitter.py`). `make budget RUN=name` writes `doc/jitter_budget.md` and
 the plot of phase noise by source from a whole run's model bench folders.
 
-In CI-17 and CI-19 the estimate is 3.52 to 4.23 ps over the corners and ratios, met against 5 ps
+In CI-17, CI-19 and CI-20 the estimate is 3.52 to 4.23 ps over the corners and ratios, met against 5 ps
 everywhere and against the 4 ps stretch row everywhere but ss_cold (4.12 to 4.23 ps), worst at
 ss_cold and ÷15. The regulator and V0 give 3.51 ps of that worst case, the ring's own devices
 2.24 ps (thermal) and 0.37 ps (flicker), and the filter resistors 0.61 ps (`doc/jitter_budget.md`).
@@ -259,9 +260,9 @@ sets the charge runs' steps, at most 10 ps with a charge tolerance of 1e-18 C; a
 steps this lies within 0.13 ps for every seed that meets the row, where the fixed 1 ps steps used
 before lay up to 0.58 ps off, and the bench's CPU fell from 91.8 minutes in CI-17 to 42.8 in CI-19.
 
-Fifteen of the sixteen seeds stay within -18.0 and +23.3 ps at every corner in CI-19. Seed 5 falls
-outside ±40 ps at each, at +97.1 ps at tt, +201.2 ps at ss_cold and +42.1 ps at ff_hot (CI-19,
-schematic; +97.3, +226.5 and +43.2 ps at 1 ps steps), where a dump follower of mr_cp loses its dump,
+Fifteen of the sixteen seeds stay within -18.0 and +23.3 ps at every corner in CI-19 and CI-20.
+Seed 5 falls outside ±40 ps at each, at +97.1 ps at tt, +201.2 ps at ss_cold and +42.1 ps at ff_hot
+(CI-19 and CI-20, schematic; +97.3, +226.5 and +43.2 ps at 1 ps steps), where a dump follower of mr_cp loses its dump,
 because its tail carries half the pump current against the difference between the p and n sources
 of its side. Three attempts at the followers are recorded in the note on the pump's dump followers
 under mismatch. With the chosen one (tails at twice the source current in four units, 57 uW more
@@ -273,77 +274,79 @@ the buffer's duty cycle under mismatch).
 
 ### CI time
 
-CI-19, the last whole run (`bash .ci/run` on a clean clone of commit f1f7087 with an empty HOME),
-took 68 minutes (4056 s) of wall time on 8 cores and ended SIGNOFF OPEN with the faults 4 of 4
-caught. The machine's yardstick, the bias bench at tt alone, took 14.1 s there, so CI-19 stands
-for about 58 minutes at 12 s, against the 45 allowed (CI-17 stood for about 64). The spec check took
-56 minutes and the faults 11. Nothing else ran on the machine.
+CI-20, the last whole run (`bash .ci/run` on a clean clone of commit 78f891b with an empty HOME),
+took 52 minutes (3128 s) of wall time on 8 cores and ended SIGNOFF OPEN with the faults 4 of 4
+caught. The machine's yardstick, the bias bench at tt alone, took 13.1 s there, so CI-20 stands
+for about 48 minutes at 12 s, against the 45 allowed. The spec check took 42 minutes and the
+faults 10. Nothing else ran on the machine.
 
 Every command bench's ngspice runs take only cores that no other run holds, the loop bench's first
 (`mallard/cores.py`). The CPU below is each process's own, from the kernel's accounting, generated
-by `python3 -m mallard.cputable` from CI-19's folders: the configuration, the faults, and the
+by `python3 -m mallard.cputable` from CI-20's folders: the configuration, the faults, and the
 longest wall time of one run of each bench against its allowance.
 
 | Bench | tt | ss_cold | ff_hot | All |
 |---|---|---|---|---|
-| loop | 44.4 | 45.7 | 43.9 | 134.1 |
-| ripple | 22.0 | 32.4 | 23.7 | 78.1 |
-| mismatch | 18.2 | 13.8 | 10.8 | 42.8 |
-| model | 14.4 | 15.1 | 13.1 | 42.5 |
-| vco | 8.4 | 17.1 | 13.3 | 38.8 |
-| band_hold | 8.2 | 7.6 | 8.3 | 24.1 |
-| startup | 3.9 | 3.8 | 8.1 | 15.8 |
-| charge | 3.9 | 3.9 | 4.2 | 12.0 |
-| buf | 3.6 | 3.2 | 3.0 | 9.8 |
-| flow | 9.1 |  |  | 9.1 |
-| div | 2.7 | 3.3 | 3.0 | 9.0 |
-| lf | 2.1 | 2.1 | 2.0 | 6.2 |
-| cnt | 1.7 | 1.7 | 1.7 | 5.1 |
-| spread | 3.5 |  |  | 3.5 |
-| pfd | 0.9 | 0.9 | 0.9 | 2.8 |
-| pump | 0.7 | 0.8 | 0.5 | 2.0 |
-| bias | 0.2 | 0.3 | 0.2 | 0.7 |
-| logic | 0.7 |  |  | 0.7 |
-| all | 148.7 | 151.6 | 136.7 | 437.0 |
+| loop | 34.4 | 35.1 | 32.6 | 102.1 |
+| ripple | 19.3 | 26.7 | 18.6 | 64.5 |
+| vco | 7.3 | 13.4 | 10.9 | 31.6 |
+| model | 10.2 | 10.9 | 9.2 | 30.3 |
+| mismatch | 12.7 | 8.7 | 7.4 | 28.7 |
+| band_hold | 6.2 | 5.6 | 6.2 | 18.1 |
+| startup | 2.8 | 2.7 | 5.8 | 11.4 |
+| charge | 2.8 | 2.8 | 2.8 | 8.5 |
+| flow | 6.8 |  |  | 6.8 |
+| div | 1.9 | 2.2 | 2.0 | 6.1 |
+| buf | 2.2 | 2.0 | 1.9 | 6.0 |
+| lf | 1.6 | 1.7 | 1.6 | 4.9 |
+| cnt | 1.3 | 1.3 | 1.3 | 3.9 |
+| spread | 2.7 |  |  | 2.7 |
+| pfd | 0.6 | 0.7 | 0.7 | 2.0 |
+| pump | 0.5 | 0.6 | 0.4 | 1.4 |
+| bias | 0.2 | 0.2 | 0.2 | 0.7 |
+| logic | 0.5 |  |  | 0.5 |
+| all | 114.0 | 114.6 | 101.5 | 330.1 |
 
 | Bench | tt | ss_cold | ff_hot | All |
 |---|---|---|---|---|
-| fault filter_zero_resistor | 11.4 | 12.3 | 9.5 | 33.2 |
-| fault flow_hold_uncertainty_unit | 8.4 |  |  | 8.4 |
-| fault pfd_reset_delay_cell | 0.9 | 1.0 | 0.9 | 2.9 |
-| fault band_search_farther | 0.6 |  |  | 0.6 |
-| all | 21.4 | 13.3 | 10.4 | 45.1 |
+| fault filter_zero_resistor | 8.9 | 9.7 | 8.0 | 26.6 |
+| fault flow_hold_uncertainty_unit | 6.8 |  |  | 6.8 |
+| fault pfd_reset_delay_cell | 0.6 | 0.7 | 0.7 | 2.0 |
+| fault band_search_farther | 0.4 |  |  | 0.4 |
+| all | 16.8 | 10.4 | 8.7 | 35.9 |
 
 | Bench | Longest run (min) | Allowance (min) | Ratio |
 |---|---|---|---|
-| model | 36.9 | 240 | 6.5 |
-| ripple | 29.4 | 180 | 6.1 |
-| loop | 25.6 | 150 | 5.9 |
-| mismatch | 9.1 | 120 | 13.1 |
-| flow | 7.6 | 45 | 5.9 |
-| band_hold | 6.3 | 60 | 9.5 |
-| vco | 5.4 | 60 | 11.0 |
-| charge | 4.2 | 30 | 7.1 |
-| startup | 4.2 | 45 | 10.7 |
-| spread | 3.4 | 60 | 17.9 |
-| div | 3.3 | 30 | 9.2 |
-| lf | 2.1 | 30 | 14.0 |
-| buf | 1.9 | 30 | 15.8 |
-| cnt | 1.7 | 30 | 17.2 |
-| pump | 0.8 | 30 | 36.5 |
-| logic | 0.7 | 30 | 40.8 |
-| pfd | 0.5 | 30 | 61.3 |
-| bias | 0.3 | 30 | 116.6 |
+| model | 27.4 | 240 | 8.7 |
+| ripple | 24.5 | 180 | 7.3 |
+| loop | 19.6 | 150 | 7.6 |
+| mismatch | 7.2 | 120 | 16.7 |
+| flow | 5.8 | 45 | 7.8 |
+| band_hold | 5.2 | 60 | 11.6 |
+| vco | 4.1 | 60 | 14.8 |
+| startup | 3.0 | 45 | 15.1 |
+| charge | 2.8 | 30 | 10.6 |
+| spread | 2.2 | 60 | 26.7 |
+| div | 2.2 | 30 | 13.6 |
+| lf | 1.7 | 30 | 17.8 |
+| cnt | 1.3 | 30 | 22.6 |
+| buf | 1.1 | 30 | 27.3 |
+| pump | 0.6 | 30 | 51.8 |
+| logic | 0.5 | 30 | 62.5 |
+| pfd | 0.4 | 30 | 82.3 |
+| bias | 0.2 | 30 | 121.7 |
 
-The loop, ripple and mismatch benches hold 58% of the CPU. The mismatch bench fell from 91.8 to
-42.8 CPU minutes with its charge runs' new stepping. On the same circuits the loop, ripple, model,
-vco and band_hold benches took 6 to 16% more CPU than in CI-17, about as much more as the yardstick
-(14.1 s against 12.7 s), and some small block benches up to 53% more (buf 6.4 to 9.8 minutes). The
-model bench's longest run took 36.9 minutes, over the 18 aimed at for one run, more than half of it
-waiting for cores behind the more urgent benches, since the bench spent at most 15.1 CPU minutes at
-one corner. The 45 minutes and the single run's 18 stay open in
-`signoff/pending`, with the attempts of the note on CI time. The doubled-wire configuration stays
-outside CI as `make wire2`, since both configurations together would take about twice CI's time.
+The mismatch bench's charge runs now step by truncation error, which took the bench from 91.8 CPU
+minutes in CI-17 to 42.8 in CI-19 (note on the mismatch bench's start). The rest of the fall from
+CI-19 (437 minutes for the configuration) to CI-20 (330) is the host's: on the same circuits every
+bench took 17 to 39% less CPU in CI-20, while the yardstick was only 7% faster (13.1 s against
+14.1 s), so the proportion to 12 s moves with the hour as well as with the design. CI-19 stood for
+about 58 minutes at 12 s and CI-17 for about 64. The model bench's longest run took 27.4 minutes,
+over the 18 aimed at for one run, more than half of it waiting for cores behind the more urgent
+benches, since the bench spent at most 10.9 CPU minutes at one corner. The 45 minutes and the single
+run's 18 stay open in `signoff/pending`, with the attempts of the note on CI time. The doubled-wire
+configuration stays outside CI as `make wire2`, since both configurations together would take about
+twice CI's time.
 
 ## Tools
 

@@ -104,9 +104,10 @@ ff_hot (0.735 V, 125 °C, R and C −20%). The range rows also run at −40 and 
 corner, and the table gives the worse. The source column says where each figure comes from:
 "schematic" is the transistor netlist with estimated wire loads, "model" is the loop model with
 blocks measured on the schematic at that corner, and "logic" is the RTL or the routed logic. Every
-figure in the tt, ss_cold and ff_hot columns is from whole run CI-19 (commit f1f7087), on the
+figure in the tt, ss_cold and ff_hot columns is from whole run CI-20 (commit 78f891b), on the
 circuits of CI-17 (commit dd67a5a), whose figures it repeats but for the mismatch bench's new
-stepping and the loop bench's spur and model agreement (in the last digit, 0.1 dB and 0.1 points). The wire-2
+stepping and the loop bench's spur and model agreement (in the last digit, 0.1 dB and 0.1 points),
+whose settling runs now start with the detector held in its reset overlap. The wire-2
 column is from run W2-1 of the doubled-wire configuration (commit 0c09382), worst over its
 corners, made on the circuits of CI-8, before the regulator's noise fix, its split pairs and loads
 and the ring's new band weights, so it describes the earlier circuits and was not run again.
@@ -120,19 +121,19 @@ and the ring's new band weights, so it describes the earlier circuits and was no
 | Frequency change for 1% ground ripple, DC to 10 MHz (%) | at most 0.2 | 0.047 | 0.090 | 0.045 | 0.128 | schematic |
 | Lock at ÷14, ÷15 and ÷16 | locks | yes | yes | yes | yes | schematic |
 | Static phase error, worst ratio (ps) | −40 to 40 | −2.60 | −3.49 | −2.54 | −3.05 | schematic |
-| Reference spur, worst ratio (dBc) | at most −32 | −113.3 | −109.3 | −113.1 | −103.8 | schematic |
+| Reference spur, worst ratio (dBc) | at most −32 | −113.3 | −109.4 | −113.0 | −103.8 | schematic |
 | Supply power in lock (mW) | at most 12 | 0.985 | | | 0.780 | schematic |
 | Loop bandwidth after trim (MHz) | 6 to 12 | 7.66 to 8.26 | 6.93 to 7.82 | 8.91 to 9.17 | 7.51 to 8.78 | model |
 | Phase margin after trim (°) | at least 50 | 62.2 | 61.5 | 60.6 | 60.4 | model |
 | Cold start to under 10 ps (µs) | at most 3 | 2.24 | 2.44 | 2.27 | 2.59 | model |
 | Random jitter, 1 to 156 MHz (ps rms), an estimate | at most 5 | 3.98 | 4.23 | 3.54 | not run | model |
-| Model against the settling run on a 50 ps step (%) | at most 20 | 5.9 | 6.5 | 5.8 | 5.7 | model, schematic |
+| Model against the settling run on a 50 ps step (%) | at most 20 | 5.9 | 6.6 | 5.8 | 5.7 | model, schematic |
 | Static phase error over 16 mismatch seeds (ps) | −40 to 40 | −15.4 to +97.1, not met | −18.0 to +201.2, not met | −17.5 to +42.1, not met | not run | schematic |
 | Output duty cycle over 16 mismatch seeds (%), stretch | 48 to 52 | 47.18 to 52.57, not met | | | not run | schematic |
 | Setup and hold slack of the routed logic, slow and fast (ns) | at least 0 | setup 1.094, 1.304; hold 0.072, 0.009 | | | same | logic |
 
 The project's own rows hold each block to the figure that its design review finding names. The
-same runs made them (CI-19 and W2-1, schematic).
+same runs made them (CI-20 and W2-1, schematic).
 
 | Row | Limit | tt | ss_cold | ff_hot | Wire 2 |
 |---|---|---|---|---|---|
@@ -159,7 +160,7 @@ same runs made them (CI-19 and W2-1, schematic).
 | Filter preset settling (ns) | at most 50 | 26.3 | 41.1 | 16.7 | 41.2 |
 
 Offset parts, whose rails sit off by the allowances of `bench/allowances.toml` (30 mV on VP,
-15 mV on VN), from the same run CI-19 (schematic; CI-17 gave the same figures):
+15 mV on VN), from the same run CI-20 (schematic; CI-17 and CI-19 gave the same figures):
 
 | Row | Point | Limit | Figure |
 |---|---|---|---|

@@ -170,3 +170,10 @@ its model agreement is 6.54% in CI-17, CI-18 and CI-19. The loop bench's figures
 little from one whole run to the next (by up to 0.04 ps of static phase error and 0.04 points of
 model agreement at tt between run prof and CI-19), since a settling run's start state can come from
 whichever ratio's run found one first.
+
+Whole runs CI-19 (commit f1f7087, the new stepping) and CI-20 (commit 78f891b, also the settling
+runs' detector hold of the note on the loop's operating point) took 4056 s with the yardstick at
+14.1 s and 3128 s with it at 13.1 s: about 58 and 48 minutes at 12 s. On the same circuits CI-20
+spent 330 CPU minutes on the configuration against CI-19's 437, every bench 17 to 39% less, while
+the yardstick moved by 7%. The bias bench at tt is a short run on a quiet machine and does not
+follow the host's speed under a full load, so the proportion to 12 s carries that spread too.
