@@ -8,6 +8,11 @@ from mallard.spice import ROOT
 BLOCKS = ("bias", "pfd", "cp", "lf", "reg", "ring", "buf", "div", "cnt")
 REFERENCE_HZ = 312.5e6
 RATIOS = {14: 0, 15: 1, 16: 2}
+# mr_pfd's reset overlap: both latches and the NANDs that take the reset low. A bench that holds
+# these at 0 V while its operating point is solved, and releases them at time zero, starts the
+# detector clearing both latches together rather than at its metastable reset (note on the mismatch
+# bench's start, and note on the loop's operating point, section on the detector's start).
+DETECTOR_HOLD = ("xpfd.ub", "xpfd.db", "xpfd.a3", "xpfd.b3")
 
 
 OSCILLATOR = ("ring", "buf", "div", "cnt")

@@ -124,9 +124,9 @@ RESET_RELEASE = 3e-9
 # with the reset NAND at mid-rail, and a settling run resolved it either way from one run to the
 # next: into both latches clear, or into one that stayed set and pumped vd 37 mV off before the
 # first reference edge (note on the loop's operating point, section on the detector's start). The
-# settling runs therefore hold both latches and the NANDs that take the reset low while the
-# operating point is solved, as the mismatch bench does, and release them at time zero.
-DETECTOR_HOLD = {"xpll.xpfd.ub": 0.0, "xpll.xpfd.db": 0.0, "xpll.xpfd.a3": 0.0, "xpll.xpfd.b3": 0.0}
+# settling runs therefore hold the detector in its reset overlap while the operating point is
+# solved, as the mismatch bench does, and release it at time zero.
+DETECTOR_HOLD = {f"xpll.{node}": 0.0 for node in decks.DETECTOR_HOLD}
 
 
 @dataclass

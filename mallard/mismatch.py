@@ -8,7 +8,7 @@ from concurrent.futures import ThreadPoolExecutor
 import numpy as np
 
 from mallard import measure, spice
-from mallard.decks import REFERENCE_HZ
+from mallard.decks import DETECTOR_HOLD, REFERENCE_HZ
 from mallard.loop import Setup
 from mallard.spread import SEEDS, SIGMA_VT, seeded, with_mismatch
 
@@ -31,12 +31,11 @@ LAG_WINDOW = (6.8e-9, 10.0e-9)
 # Steps are set by truncation error, at most 10 ps, with a charge tolerance that fits femtofarad
 # nodes (the default of 10 fC never acts on them, so the step sat at its ceiling). Against 0.5 ps
 # fixed steps this lies closer than 1 ps fixed steps did, on a third of the CPU (note on the
-# mismatch bench's start, section on truncation-error steps). A case that aborts is made again at
-# the fixed 1 ps step.
+# mismatch bench's start, section on truncation-error steps). A case that aborts is made again with
+# every step at CHARGE_STEP.
 CHARGE_STEP = 1e-12
 CHARGE_CEILING = 10e-12
 CHARGE_OPTIONS = ".option chgtol=1e-18 trtol=3"
-FIXED_STEP = 1e-12
 CHARGE_STOP = 10.1e-9
 # A run shorter than this stopped early, even if ngspice said nothing.
 CHARGE_END = 10.09e-9
@@ -47,7 +46,7 @@ LEAST_GAIN = 1e-6
 # point in the reset overlap, with both latches and the NANDs that take the reset held low, and is
 # released at time zero. Held at 0 V rather than vdd, since an .ic does not follow the supply down
 # in source stepping.
-LOCKED_START = ".ic v(xpfd.ub)=0 v(xpfd.db)=0 v(xpfd.a3)=0 v(xpfd.b3)=0"
+LOCKED_START = ".ic " + " ".join(f"v({node})=0" for node in DETECTOR_HOLD)
 # A case that finds no operating point from the deck's own guess is run again from outputs and
 # dumps guessed at mid-supply, and then with no guess at all.
 CENTRED_GUESS = (".nodeset v(vcp)={vdd/2} v(vcn)={vdd/2} v(xcp.pbias)={vdd-0.3} v(xcp.dumpp)={vdd/2} "
@@ -232,11 +231,11 @@ def phase_sample(setup, base, netlist, seed):
     header = setup.folder / f"charge{seed}.header.spice"
     header.write_text(seeded(base, seed))
     cases, reasons = {}, []
-    fixed = {"step": FIXED_STEP, "ceiling": FIXED_STEP, "options": ""}
+    fixed = {"ceiling": CHARGE_STEP, "options": ""}
     tries = ((f"charge{seed}", None, {}, None),
              (f"charge{seed}_centred", CENTRED_GUESS, {}, "outputs guessed at mid-supply"),
              (f"charge{seed}_unguessed", NO_GUESS, {}, "no node set"),
-             (f"charge{seed}_fixed", None, fixed, f"the deck's own guess at fixed {FIXED_STEP * 1e12:g} ps steps"))
+             (f"charge{seed}_fixed", None, fixed, f"the deck's own guess at fixed {CHARGE_STEP * 1e12:g} ps steps"))
     for name, guess, stepping, way in tries:
         missing = [control for control in CONTROLS if control not in cases]
         if not missing:

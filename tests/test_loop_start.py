@@ -111,6 +111,5 @@ def test_each_way_says_what_it_is(tmp_path, monkeypatch):
 
 def test_the_settling_runs_hold_the_detector_as_the_mismatch_bench_does():
     from mallard import mismatch
-    held = dict(item.split("=") for item in mismatch.LOCKED_START.split()[1:])
-    assert {f"v({node})": value for node, value in loop.DETECTOR_HOLD.items()} == \
-        {node.replace("v(", "v(xpll."): float(value) for node, value in held.items()}
+    assert mismatch.LOCKED_START == ".ic v(xpfd.ub)=0 v(xpfd.db)=0 v(xpfd.a3)=0 v(xpfd.b3)=0"
+    assert loop.DETECTOR_HOLD == {"xpll.xpfd.ub": 0.0, "xpll.xpfd.db": 0.0, "xpll.xpfd.a3": 0.0, "xpll.xpfd.b3": 0.0}
