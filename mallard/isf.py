@@ -64,7 +64,8 @@ NMOS = {"nn", "nln", "ncn0", "ncn1", "ncn2", "ns0", "ns1", "ns2"}
 GRID = 720
 JITTER_LOW = 1e6
 JITTER_HIGH = 156e6
-WORKERS = 2
+# The three nodes' kick runs go on side by side, since the kicks lie on the model bench's longest chain.
+WORKERS = len(NODES)
 
 
 @dataclass

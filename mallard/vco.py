@@ -124,7 +124,8 @@ SWEEP_FLOOR = 0.8
 # The fit steps at 3 ps, 53 steps a cycle at 6.3 GHz. Against 2 ps it moved the frequencies of a
 # sweep at tt by 0.04% at most and the swings by less than 0.01 mV.
 FIT_STEP = "3p"
-WORKERS = 2
+# Runs side by side: the scan's two halves, or the sweeps of up to three bands (one for each ratio).
+WORKERS = 3
 
 
 def band_sources(bands, times=None):
