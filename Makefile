@@ -3,7 +3,7 @@ CONFIG := signoff/mallard.toml
 CORNER ?= tt
 DEPS := build/.deps
 
-.PHONY: deps test loop loop-full signoff wire2 margins budget bench plots clean
+.PHONY: deps test loop loop-full signoff wire2 margins budget bench plots grid grid-table clean
 
 include rtl/logic.mk
 
@@ -38,6 +38,14 @@ signoff: $(DEPS)
 # every check again with every wire load doubled, outside CI for its length
 wire2: $(DEPS)
 	signoff run wire2/mallard-wire2.toml
+
+# the regulator over the extremes of every range, outside CI for its length, then its table:
+# make grid, then make grid-table RUN="name of the grid run" (printed, for the note on the regulator's grid)
+grid: $(DEPS)
+	signoff sim grid/mallard-grid.toml ripple
+
+grid-table: $(DEPS)
+	$(PYTHON) -m mallard.grid build/signoff/mallard-grid.sim.ripple/spec/ripple --name "$(RUN)"
 
 # doc/wire_margins.md from the last whole runs of both configurations:
 # make margins RUN="name of the wire-1 run" WIRE2="name of the wire-2 run"

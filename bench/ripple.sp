@@ -44,6 +44,11 @@ Vhz hz 0 {ripple_hz}
 Vt0 t0 0 {tup}
 Vts ts 0 {tsettle}
 
+* band and passive scales, printed to show which ran (the regulator's grid sets them by point)
+Vband bandval 0 {band}
+Vrscale rscaleval 0 {rscale}
+Vcscale cscaleval 0 {cscale}
+
 .options method=trap
 .tran {tmax} {tend} 0 {tmax} uic
 
@@ -106,6 +111,36 @@ if hz = 0
   let pct = 100*abs(f1-f0)/f0
   let fghz = f0/1e9
 end
+
+* Operating point over the 6 ns before the ripple starts: the rails, the vp amplifier's reference,
+* and each amplifier's output with the nodes that bound its range.
+let tq = t0-6n
+meas tran vp_dc avg v(vp) from=$&tq to=$&t0
+meas tran vn_dc avg v(vn) from=$&tq to=$&t0
+meas tran vdd_dc avg v(vddc) from=$&tq to=$&t0
+meas tran vss_dc avg v(vssc) from=$&tq to=$&t0
+meas tran vrefp_dc avg v(xreg.vrefp) from=$&tq to=$&t0
+meas tran po_dc avg v(xreg.po) from=$&tq to=$&t0
+meas tran pta_dc avg v(xreg.pta) from=$&tq to=$&t0
+meas tran no_dc avg v(xreg.no) from=$&tq to=$&t0
+meas tran nta_dc avg v(xreg.nta) from=$&tq to=$&t0
+meas tran nls_dc avg v(xreg.nls2) from=$&tq to=$&t0
+let band_code = v(bandval)[0]
+let r_scale = v(rscaleval)[0]
+let c_scale = v(cscaleval)[0]
+echo "band = $&band_code"
+echo "rscale = $&r_scale"
+echo "cscale = $&c_scale"
+echo "op_vp = $&vp_dc"
+echo "op_vn = $&vn_dc"
+echo "op_vdd = $&vdd_dc"
+echo "op_vss = $&vss_dc"
+echo "op_vrefp = $&vrefp_dc"
+echo "op_po = $&po_dc"
+echo "op_pta = $&pta_dc"
+echo "op_no = $&no_dc"
+echo "op_nta = $&nta_dc"
+echo "op_nls = $&nls_dc"
 
 * A failed measurement leaves a zero frequency, and then no figure is printed.
 if fghz <= 0

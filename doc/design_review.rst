@@ -281,3 +281,74 @@ in ``signoff/pending``.
      - The README's CPU table and CI wall time at every landing.
      - built, not met
 
+   * - RV1
+     - At ss, 0.665 V and 125 °C the regulator holds its rails only with slow passives. On a nominal
+       part a 1% DC step moves the ring by 0.141% (VDD) and 0.198% (ground) with R and C x1.2, but by
+       0.304% and 0.401% with x1.0 and by 0.88 to 1.13% with x0.8, against 0.2%; the vp side cannot
+       turn its pass device back (VP 573 mV against a 534 mV target at x0.8). Typical process fails
+       at 0.665 V, 125 °C and x0.8 as well.
+     - high
+     - The regulator must regulate at every point of process, 0.665 to 0.735 V, -40 to 125 °C and
+       passives x0.8 to x1.2, at both ends of the control; a grid outside CI finds the worst points,
+       which then carry the ripple and headroom rows in CI.
+     - The grid (``make grid``, ``grid/mallard-grid.toml``), recorded in the note on the regulator's
+       grid before the mend; the mend and the rows at the grid's worst points are to come.
+     - to come
+   * - RV2
+     - The offset rows move VN by much less than they say: vosn is added to m, which follows 0.27 VP,
+       so vosp = -30 mV with vosn = +15 mV moves VN by only +6.9 mV.
+     - medium
+     - vosn becomes VN's own total offset, and each row takes the offset that it is sensitive to
+       (RQ3).
+     - The offset rows at their points, with the offsets named in each row.
+     - to come
+   * - RV3
+     - The 30 mV allowance on VP comes from no budget that holds: at the headroom's worst point a
+       nominal part keeps 85.4 mV, so VP may sit only 5.4 mV high.
+     - medium
+     - Recover the room first (RV1), then state the allowances from the budget as built and cut the
+       offsets to fit.
+     - The spread rows against the restated allowances; headroom_offset at the grid's worst point.
+     - to come
+   * - RQ1
+     - The supply budget at the worst point does not close: with the best offsets on record and the
+       tracker's extra VP it needs 48 to 61 mV above 80 mV where about 41 mV are left.
+     - high
+     - One budget inequality a rail at its worst point, the tracker counted once, with the
+       allowances stated from it.
+     - The headroom rows at each rail's worst point, and the ripple rows there.
+     - to come
+   * - RQ2
+     - A grid of 81 points needs 390 to 580 CPU-minutes, and a DC screen alone passes a failing
+       point (both pass devices above 110 mV with the ground step at 0.218%); the ripple deck ran
+       band 4 only and named no passives.
+     - high
+     - The extremes of each range plus the centre (25 points), a 1% DC step on each rail at both
+       ends of the control on the band that draws the most ring current, as a recorded make target;
+       the ripple deck names its band and passives.
+     - ``make grid`` with its table from ``python3 -m mallard.grid``, recorded before the mend in the
+       note on the regulator's grid; the run after the mend is to come.
+     - built, not met
+   * - RQ3
+     - VP and VN are correlated (rho near 0.87), so VP at -3 sigma with VN at +3 sigma lies about 11.6
+       sigma out, and the range rows judge a part that does not exist.
+     - high
+     - The range, overlap and band_hold rows judge the swing off by 3 sigma of VP-VN; the headroom
+       and ripple rows judge VP at +3 sigma and VN at -3 sigma, each on its own.
+     - The offset rows with the offset that each names.
+     - to come
+   * - RQ4
+     - V0 cannot follow resistor ratios only: its Vgs term must move about 17 mV at 125 °C from x0.8
+       to x1.2 (27 mV measured).
+     - medium
+     - G and the I·R drops follow ratios; V0's move from x0.8 to x1.2 at 125 °C held to about 20 mV
+       and printed by the bias bench.
+     - The bias bench's V0 at both passive extremes; G from the vco sweep at the grid's corners.
+     - to come
+   * - RQ5
+     - The 45-minute condition could not hold while new rows only added runs.
+     - medium
+     - Rows at the worst points replace today's x1.2 cases, their 1 MHz cases go to the recorded
+       grid, and CI may not grow.
+     - The CPU table and CI wall time in the README.
+     - to come

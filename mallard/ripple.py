@@ -15,6 +15,30 @@ VDCTL = 0.03
 # Both runs start from the operating point with the ring held at one node, so the ripple can start
 # after a short lead. From a power-up, V0 was still drifting by 0.01% in 20 ns after 0.3 us.
 LEAD = 20e-9
+# mr_reg's sense divider (Rd1 17.54k, Rd2 146k, Rd3 60.4k): the vp amplifier holds k = vrefp, so VP's
+# target is vrefp / K_VP, and the vn amplifier holds VN at m + vosn, with m = M_VP VP. Both are ratios.
+K_VP = (146 + 60.4) / (17.54 + 146 + 60.4)
+M_VP = 60.4 / (17.54 + 146 + 60.4)
+OPERATING = ("op_vp", "op_vn", "op_vdd", "op_vss", "op_vrefp", "op_po", "op_pta", "op_no", "op_nta", "op_nls")
+
+
+def operating_figures(op, vosn):
+    """The regulator's operating point before the ripple, in mV: each rail against its target, each pass
+    device's drain-source voltage, and each amplifier's output against the nodes that bound its range."""
+    vp_target = op["op_vrefp"] / K_VP
+    vn_target = M_VP * vp_target + vosn
+    return {
+        "vp_mv": 1e3 * op["op_vp"],
+        "vp_target_mv": 1e3 * vp_target,
+        "vn_mv": 1e3 * op["op_vn"],
+        "vn_target_mv": 1e3 * vn_target,
+        "vp_pass_vds_mv": 1e3 * (op["op_vdd"] - op["op_vp"]),
+        "vn_pass_vds_mv": 1e3 * (op["op_vn"] - op["op_vss"]),
+        "po_top_mv": 1e3 * (op["op_vdd"] - op["op_po"]),
+        "po_bottom_mv": 1e3 * (op["op_po"] - op["op_pta"]),
+        "no_top_mv": 1e3 * (op["op_nta"] - op["op_no"]),
+        "no_bottom_mv": 1e3 * (op["op_no"] - op["op_nls"]),
+    }
 
 
 def setting(name, default=None):
@@ -79,7 +103,7 @@ def main():
     def one(rail):
         log = spice.run(body(rail, ripple_hz, band, vdctl, state, offsets), folder, f"ripple_{rail}", header, netlist)
         print(f"note: run ripple_{rail} took {log.cpu:.0f} s of ngspice CPU", flush=True)
-        return spice.values(log, ["pct", "f_ghz"])
+        return spice.values(log, ["pct", "f_ghz", *OPERATING])
 
     with ThreadPoolExecutor(len(RAILS)) as pool:
         found = dict(zip(RAILS, pool.map(one, RAILS)))
@@ -87,6 +111,13 @@ def main():
         print(f"{rail}_pct = {found[rail]['pct']:.6g}")
     for rail in RAILS:
         print(f"f_{rail}_ghz = {found[rail]['f_ghz']:.6g}")
+    # Both runs hold the same circuit until the ripple starts, so the VDD run gives the operating point.
+    print("note: the figures in mV are the regulator's operating point over the 6 ns before the ripple starts, "
+          "from the VDD run: each rail and its target, each pass device's drain-source voltage, and each amplifier's "
+          "output against the nodes that bound its range (po: vdd above, the pair's tail below; no: the pair's tail "
+          "above, the load's source below)")
+    for name, value in operating_figures(found["vdd"], offsets[1]).items():
+        print(f"{name} = {value:.4f}")
     return 0
 
 

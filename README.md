@@ -365,8 +365,9 @@ make test     # the tests of the measurement code and the model, then the logic'
 ```
 
 Other targets: `make bench BENCH=vco CORNER=ss_cold` runs one bench at one corner,
-`make signoff` runs every check, and `make loop-full` runs the whole loop on transistors at tt
-(long, kept out of CI). `.ci/run` is what CI runs on every landing.
+`make signoff` runs every check, `make loop-full` runs the whole loop on transistors at tt
+(long, kept out of CI), and `make grid` runs the regulator at the extremes of every range with
+`make grid-table RUN=name` printing its table (outside CI; note on the regulator's grid). `.ci/run` is what CI runs on every landing.
 
 ## Layout
 
@@ -376,8 +377,9 @@ Other targets: `make bench BENCH=vco CORNER=ss_cold` runs one bench at one corne
 | `rtl/` | the control logic in SystemVerilog, its make fragment and the generator of its trim table |
 | `dev/` | development decks that no configuration runs (the ring alone on ideal rails) |
 | `bench/` | block and closed-loop benches; `bench/behav/` holds the behavioural models, `bench/logic/` the reset test and the cocotb cases |
-| `mallard/` | the loop, model, logic, ripple, band-hold, spread and mismatch benches, the loop model and the block measurements behind it, the ring's ISF, the blocks' noise and the jitter estimate, the oscillator fit, the waveform measurements, the CPU table, the margin report and the plots |
+| `mallard/` | the loop, model, logic, ripple, band-hold, spread and mismatch benches, the loop model and the block measurements behind it, the ring's ISF, the blocks' noise and the jitter estimate, the oscillator fit, the waveform measurements, the CPU table, the margin report, the table of the regulator's grid and the plots |
 | `signoff/` | the sign-off configuration, the locked limits and the open list |
 | `wire2/` | the doubled-wire configuration, run by `make wire2` |
+| `grid/` | the regulator's grid, 25 points at the extremes of every range, run by `make grid` |
 | `doc/` | datasheet, jitter budget, margins at doubled wire load, crossings, design review table, design notes and plots |
 | `tests/` | pytest tests of the measurement code and the model, the logic's sequence testbench (`tests/logic/`), case figures (`tests/cases/`) and planted faults (`tests/faults/`) |
