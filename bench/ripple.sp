@@ -44,11 +44,6 @@ Vhz hz 0 {ripple_hz}
 Vt0 t0 0 {tup}
 Vts ts 0 {tsettle}
 
-* band and passive scales, printed to show which ran (the regulator's grid sets them by point)
-Vband bandval 0 {band}
-Vrscale rscaleval 0 {rscale}
-Vcscale cscaleval 0 {cscale}
-
 .options method=trap
 .tran {tmax} {tend} 0 {tmax} uic
 
@@ -125,12 +120,6 @@ meas tran pta_dc avg v(xreg.pta) from=$&tq to=$&t0
 meas tran no_dc avg v(xreg.no) from=$&tq to=$&t0
 meas tran nta_dc avg v(xreg.nta) from=$&tq to=$&t0
 meas tran nls_dc avg v(xreg.nls2) from=$&tq to=$&t0
-let band_code = v(bandval)[0]
-let r_scale = v(rscaleval)[0]
-let c_scale = v(cscaleval)[0]
-echo "band = $&band_code"
-echo "rscale = $&r_scale"
-echo "cscale = $&c_scale"
 echo "op_vp = $&vp_dc"
 echo "op_vn = $&vn_dc"
 echo "op_vdd = $&vdd_dc"

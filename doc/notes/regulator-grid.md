@@ -25,6 +25,14 @@ Run grid-1 (`make grid` on the circuits as landed in commit 016691c, with the be
 operating-point figures; 2026-12-23) took 7 minutes 52 seconds of wall time and 60 CPU minutes on 8
 cores, 50 bench runs and 100 transients of 46 ns. No run of the 1 MHz cases was made on the grid.
 
+Run grid-1 was made with three more sources in the ripple deck that only printed the band and the
+passive scales. They moved the ground row at the headroom's worst point (ss_cold, 125 °C, vd = +0.2
+V, R and C x1.2) from 0.1981 to 0.2006% and the ring there by 0.05% (runs diagA and diagB, the
+ripple bench at that point with and without them, schematic), because the ring-held operating point
+that every run starts from came out a little different. They were taken out; the band and the scales
+reach the bench through its header. That a few extra nodes move a row by 1% of itself is one more
+sign that the row sits on its limit there, and the grid's figures carry the same sensitivity.
+
 ## What grid-1 shows
 
 - The failing case of the review is there. At ss, 0.665 V, 125 °C and x0.8 the middle of VP's two
