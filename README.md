@@ -274,79 +274,75 @@ the buffer's duty cycle under mismatch).
 
 ### CI time
 
-CI-20, the last whole run (`bash .ci/run` on a clean clone of commit 78f891b with an empty HOME),
-took 52 minutes (3128 s) of wall time on 8 cores and ended SIGNOFF OPEN with the faults 4 of 4
-caught. The machine's yardstick, the bias bench at tt alone, took 13.1 s there, so CI-20 stands
-for about 48 minutes at 12 s, against the 45 allowed. The spec check took 42 minutes and the
-faults 10. Nothing else ran on the machine.
+CI-23, the last whole run (`bash .ci/run` on a clean clone of commit 4fb27cb with an empty HOME),
+took 61 minutes (3668 s) of wall time on 8 cores and ended SIGNOFF OPEN with the faults 4 of 4
+caught and 57 of 65 spec items passed. The machine's yardstick, the bias bench at tt alone, took
+14.4 s there, so CI-23 stands for about 51 minutes at 12 s, against the 45 allowed. The spec check
+took 50 minutes (3025 s) and the faults 10 (612 s). Nothing else ran on the machine. CI-23 holds
+the circuits of CI-20 and gave the same figures; every bench took 10 to 40% more CPU than in CI-20
+(395.6 against 330.1 minutes for the configuration), which is the host's speed at the time, since
+nothing in the benches' runs changed but the order in which the model bench's kick runs and the
+loop bench's sweeps start (all three side by side now, as they lie on their bench's longest chain).
 
 Every command bench's ngspice runs take only cores that no other run holds, the loop bench's first
 (`mallard/cores.py`). The CPU below is each process's own, from the kernel's accounting, generated
-by `python3 -m mallard.cputable` from CI-20's folders: the configuration, the faults, and the
+by `python3 -m mallard.cputable` from CI-23's folders: the configuration, the faults, and the
 longest wall time of one run of each bench against its allowance.
 
 | Bench | tt | ss_cold | ff_hot | All |
 |---|---|---|---|---|
-| loop | 34.4 | 35.1 | 32.6 | 102.1 |
-| ripple | 19.3 | 26.7 | 18.6 | 64.5 |
-| vco | 7.3 | 13.4 | 10.9 | 31.6 |
-| model | 10.2 | 10.9 | 9.2 | 30.3 |
-| mismatch | 12.7 | 8.7 | 7.4 | 28.7 |
-| band_hold | 6.2 | 5.6 | 6.2 | 18.1 |
-| startup | 2.8 | 2.7 | 5.8 | 11.4 |
-| charge | 2.8 | 2.8 | 2.8 | 8.5 |
-| flow | 6.8 |  |  | 6.8 |
-| div | 1.9 | 2.2 | 2.0 | 6.1 |
-| buf | 2.2 | 2.0 | 1.9 | 6.0 |
-| lf | 1.6 | 1.7 | 1.6 | 4.9 |
-| cnt | 1.3 | 1.3 | 1.3 | 3.9 |
-| spread | 2.7 |  |  | 2.7 |
-| pfd | 0.6 | 0.7 | 0.7 | 2.0 |
-| pump | 0.5 | 0.6 | 0.4 | 1.4 |
-| bias | 0.2 | 0.2 | 0.2 | 0.7 |
+| loop | 38.7 | 40.4 | 38.1 | 117.1 |
+| ripple | 20.6 | 30.0 | 21.2 | 71.9 |
+| model | 13.4 | 14.4 | 11.1 | 38.8 |
+| mismatch | 14.9 | 10.6 | 9.5 | 35.1 |
+| vco | 7.9 | 15.1 | 11.9 | 34.9 |
+| band_hold | 8.6 | 8.2 | 8.6 | 25.3 |
+| startup | 3.8 | 3.7 | 7.7 | 15.2 |
+| charge | 3.7 | 3.8 | 3.6 | 11.2 |
+| buf | 3.0 | 3.1 | 3.2 | 9.2 |
+| div | 2.5 | 2.8 | 2.7 | 7.9 |
+| flow | 7.9 |  |  | 7.9 |
+| lf | 2.3 | 2.2 | 2.0 | 6.5 |
+| cnt | 1.8 | 1.7 | 1.8 | 5.2 |
+| spread | 3.6 |  |  | 3.6 |
+| pfd | 0.8 | 0.8 | 0.8 | 2.5 |
+| pump | 0.6 | 0.7 | 0.5 | 1.9 |
+| bias | 0.3 | 0.3 | 0.2 | 0.8 |
 | logic | 0.5 |  |  | 0.5 |
-| all | 114.0 | 114.6 | 101.5 | 330.1 |
+| all | 135.0 | 137.7 | 122.9 | 395.6 |
 
 | Bench | tt | ss_cold | ff_hot | All |
 |---|---|---|---|---|
-| fault filter_zero_resistor | 8.9 | 9.7 | 8.0 | 26.6 |
-| fault flow_hold_uncertainty_unit | 6.8 |  |  | 6.8 |
-| fault pfd_reset_delay_cell | 0.6 | 0.7 | 0.7 | 2.0 |
-| fault band_search_farther | 0.4 |  |  | 0.4 |
-| all | 16.8 | 10.4 | 8.7 | 35.9 |
+| fault filter_zero_resistor | 11.7 | 12.8 | 9.8 | 34.3 |
+| fault flow_hold_uncertainty_unit | 8.4 |  |  | 8.4 |
+| fault pfd_reset_delay_cell | 0.8 | 0.8 | 0.8 | 2.4 |
+| fault band_search_farther | 0.5 |  |  | 0.5 |
+| all | 21.5 | 13.5 | 10.6 | 45.7 |
 
 | Bench | Longest run (min) | Allowance (min) | Ratio |
 |---|---|---|---|
-| model | 27.4 | 240 | 8.7 |
-| ripple | 24.5 | 180 | 7.3 |
-| loop | 19.6 | 150 | 7.6 |
-| mismatch | 7.2 | 120 | 16.7 |
-| flow | 5.8 | 45 | 7.8 |
-| band_hold | 5.2 | 60 | 11.6 |
-| vco | 4.1 | 60 | 14.8 |
-| startup | 3.0 | 45 | 15.1 |
-| charge | 2.8 | 30 | 10.6 |
-| spread | 2.2 | 60 | 26.7 |
-| div | 2.2 | 30 | 13.6 |
-| lf | 1.7 | 30 | 17.8 |
-| cnt | 1.3 | 30 | 22.6 |
-| buf | 1.1 | 30 | 27.3 |
-| pump | 0.6 | 30 | 51.8 |
-| logic | 0.5 | 30 | 62.5 |
-| pfd | 0.4 | 30 | 82.3 |
-| bias | 0.2 | 30 | 121.7 |
+| model | 27.8 | 240 | 8.6 |
+| ripple | 24.3 | 180 | 7.4 |
+| loop | 19.5 | 150 | 7.7 |
+| band_hold | 7.5 | 60 | 8.0 |
+| flow | 7.0 | 45 | 6.5 |
+| mismatch | 7.0 | 120 | 17.2 |
+| vco | 4.2 | 60 | 14.1 |
+| startup | 4.0 | 45 | 11.1 |
+| charge | 3.9 | 30 | 7.8 |
+| spread | 3.7 | 60 | 16.4 |
+| div | 2.8 | 30 | 10.8 |
+| lf | 2.3 | 30 | 13.0 |
+| cnt | 1.8 | 30 | 16.5 |
+| buf | 1.6 | 30 | 18.2 |
+| pump | 0.7 | 30 | 40.3 |
+| logic | 0.6 | 30 | 51.7 |
+| pfd | 0.5 | 30 | 62.9 |
+| bias | 0.3 | 30 | 99.4 |
 
-The mismatch bench's charge runs now step by truncation error, which took the bench from 91.8 CPU
-minutes in CI-17 to 42.8 in CI-19 (note on the mismatch bench's start). The rest of the fall from
-CI-19 (437 minutes for the configuration) to CI-20 (330) is the host's: on the same circuits every
-bench took 17 to 39% less CPU in CI-20, while the yardstick was only 7% faster (13.1 s against
-14.1 s), so the proportion to 12 s moves with the hour as well as with the design. CI-19 stood for
-about 58 minutes at 12 s and CI-17 for about 64. The model bench's longest run took 27.4 minutes,
-over the 18 aimed at for one run, more than half of it waiting for cores behind the more urgent
-benches, since the bench spent at most 10.9 CPU minutes at one corner. The 45 minutes and the single
-run's 18 stay open in `signoff/pending`, with the attempts of the note on CI time. The doubled-wire
-configuration stays outside CI as `make wire2`, since both configurations together would take about
-twice CI's time.
+The 45 minutes and the single run's 18 stay open in `signoff/pending`, with the attempts of the
+note on CI time. The doubled-wire configuration stays outside CI as `make wire2`, since both
+configurations together would take about twice CI's time.
 
 ## Tools
 

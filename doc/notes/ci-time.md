@@ -177,3 +177,30 @@ runs' detector hold of the note on the loop's operating point) took 4056 s with 
 spent 330 CPU minutes on the configuration against CI-19's 437, every bench 17 to 39% less, while
 the yardstick moved by 7%. The bias bench at tt is a short run on a quiet machine and does not
 follow the host's speed under a full load, so the proportion to 12 s carries that spread too.
+
+## The kick runs side by side, and three whole runs of one day
+
+A planted fault reruns its row at every corner two corners at a time, so the filter fault's model
+bench runs in two rounds and its longest chain sets most of the faults' wall time. In that chain the
+model bench's three ISF kick runs went two at a time (at tt alone: a 56 s lead, then two kick runs
+of 60 s, then the third for another 60 s; the bench took 4 minutes 54 seconds of wall time). They
+now go side by side, as do the loop bench's sweeps of its three bands. No run changed, so no figure
+can move, and CPU is the same.
+
+| Run | Commit | Yardstick | Wall time | Spec | Faults | At 12 s |
+|---|---|---|---|---|---|---|
+| CI-20 | 78f891b | 13.1 s | 3128 s | 42 min | 10 min | about 48 min |
+| CI-21 | 88eae2d, the kick runs side by side | 14.3 s | 3092 s | 2554 s | 511 s | not a measure |
+| CI-22 | 0934f31 | 18.1 s | stopped | 3436 s | not run | |
+| CI-23 | 4fb27cb | 14.4 s | 3668 s | 3025 s | 612 s | about 51 min |
+
+CI-21 is not a measure: a development run on the same machine stopped its ripple bench's processes
+at about six minutes, so five of its nine ripple cases gave no figure, and the spec check ended in
+ERROR with less work done. CI-22 failed ripple_headroom_gnd at 0.2006% through three printing sources
+in the ripple deck (note on the regulator's grid) and was stopped in its faults; its spec check took
+3436 s with the yardstick at 18.1 s. CI-23, on the same circuits as CI-20, gave the same figures and
+took 395.6 CPU minutes for the configuration against CI-20's 330.1, every bench 10 to 40% more, so
+the host ran slower that hour by more than its yardstick shows, and its faults took 10 minutes as
+CI-20's did. The side-by-side kick runs therefore show no gain that can be told apart from the
+host's speed, and the 45 minutes stay open.
+
