@@ -3,17 +3,17 @@ corner of grid/mallard-grid.toml): each point's rails against their targets, the
 pass devices' drain-source voltages and the ring's frequency change for a 1% DC step on each rail."""
 
 import argparse
-import re
 import sys
 import tomllib
 from pathlib import Path
+
+from mallard import spice
 
 ROOT = Path(__file__).resolve().parents[1]
 CONFIG = ROOT / "grid" / "mallard-grid.toml"
 # what each run must print, in the table's order
 FIGURES = ("vp_mv", "vp_target_mv", "vn_mv", "vn_target_mv", "po_top_mv", "po_bottom_mv", "no_top_mv",
            "no_bottom_mv", "vp_pass_vds_mv", "vn_pass_vds_mv", "vdd_pct", "gnd_pct")
-VALUE = re.compile(r"(?m)^([A-Za-z_][A-Za-z0-9_]*) = (\S+)$")
 # the specification's ripple limit and the plan's pass-device headroom
 RIPPLE_LIMIT = 0.2
 HEADROOM = 80.0
@@ -38,19 +38,10 @@ def corners(config=CONFIG):
 
 def figures(text, source):
     """Every figure a run printed, the last value under each name; a missing or non-finite one is an error."""
-    found = {name: value for name, value in VALUE.findall(text)}
-    result = {}
-    for name in FIGURES:
-        if name not in found:
-            raise GridError(f"{source} printed no {name}")
-        try:
-            value = float(found[name])
-        except ValueError:
-            raise GridError(f"{source}: {name} = {found[name]!r} is not a number") from None
-        if value != value or value in (float("inf"), float("-inf")):
-            raise GridError(f"{source}: {name} is not finite")
-        result[name] = value
-    return result
+    try:
+        return spice.values(text, FIGURES)
+    except spice.SimulationError as error:
+        raise GridError(f"{source}: {error}") from None
 
 
 def point(folder, known):
