@@ -14,9 +14,11 @@ $(DEPS): requirements.txt
 
 deps: $(DEPS)
 
-# measurement code and the loop model, then the control logic's synthesis and testbenches
+# measurement code and the loop model, each planted mutation of tests/mutations caught by a test,
+# then the control logic's synthesis and testbenches
 test: $(DEPS)
 	OPENBLAS_NUM_THREADS=1 $(PYTHON) -m pytest -q tests
+	$(PYTHON) tests/mutations.py
 	$(MAKE) rtl-synth rtl-reset rtl-test
 
 # closed loop at one corner, with its figures

@@ -32,6 +32,7 @@ Cbot vtap0 vss 25p
 .ic v(vtap7)={vdd*0.25/0.7} v(vtap0)={vdd*0.45/0.7}
 
 .control
+shell sh $ROOT/bench/progress.sh
 * operating point with the ladder off
 op
 let v0 = v(vref0) - v(vss)

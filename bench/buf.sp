@@ -57,6 +57,7 @@ Xcnt vdd 0 clkp win rstb cnt0 cnt1 cnt2 cnt3 cnt4 cnt5 cnt6 cnt7 cnt8 cnt9 mr_cn
 .ic v(xbuf.vmid)={vmid}
 
 .control
+shell sh $ROOT/bench/progress.sh
 foreach sw 0.34 0.45
   alterparam swing = $sw
   reset

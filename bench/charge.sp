@@ -55,6 +55,7 @@ Gcn vcn 0 value={1u*((v(vcp)+v(vcn))/2-v(vcm))}
 + v(xcp.dumpp)={vdd/2+vdiff/2} v(xcp.dumpn)={vdd/2-vdiff/2}
 
 .control
+shell sh $ROOT/bench/progress.sh
 set failed = 0
 set spe_list = ( )
 

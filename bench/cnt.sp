@@ -65,6 +65,7 @@ Cl9 cnt9 0 {0.15f*wire}
 .ic v(cnt9)={vdd} v(xcnt.c10)=0 v(xcnt.x19.cb)={vdd} v(xcnt.x19.mb)={vdd} v(xcnt.x19.m)=0
 
 .control
+shell sh $ROOT/bench/progress.sh
 foreach run 1 2
   if $run = 1
     let f = 12.5e9

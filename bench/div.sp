@@ -75,6 +75,7 @@ Cfb fb 0 {0.15f*wire}
 .options method=trap
 
 .control
+shell sh $ROOT/bench/progress.sh
 * ratio sweep after reset
 foreach f 12.5e9 4.6875e9 3e9
   alterparam fclk = $f

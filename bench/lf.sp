@@ -37,6 +37,7 @@ Vhn hn 0 {vdd*0.25/0.7}
 .tran 5p {tstop}
 
 .control
+shell sh $ROOT/bench/progress.sh
 run
 
 * Preset move, tap 0 to tap 7 on vcp and the other way on vcn

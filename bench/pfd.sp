@@ -41,6 +41,7 @@ Gcn vcn 0 value={1u*((v(vcp)+v(vcn))/2-v(vcm))}
 .tran 1p 7.2n
 
 .control
+shell sh $ROOT/bench/progress.sh
 run
 let vsx = v(vdd)[0]
 set vs_s = $&vsx

@@ -46,6 +46,7 @@ Gcn vcn 0 value={1u*((v(vcp)+v(vcn))/2-v(vcm))}
 .nodeset v(vcp)={vdd/2} v(vcn)={vdd/2} v(xdut.pbias)={vdd-0.3} v(xdut.dumpp)={vdd/2} v(xdut.dumpn)={vdd/2}
 
 .control
+shell sh $ROOT/bench/progress.sh
 * Loop state lives in the const plot, which every later plot can see.
 op
 let vsx = v(vdd)

@@ -1,21 +1,22 @@
 mr_reg with mr_ring and mr_bias under 1% ripple on one rail
 
-* python3 -m mallard.ripple writes this deck twice, once for each rail, and sets the line below.
-* It starts both from the operating point (tramp=0, .ic on every node) with a shorter lead.
-.param rail=0 ripple_hz=1e7 band=4 vdctl=0.03 vosp=0 vosn=0 tramp=1n tup=60n
+* python3 -m mallard.ripple writes this deck once for each rail and sets the line below, starting
+* each run from the operating point (tramp=0, .ic on every node) with a shorter lead. Below 5 MHz
+* it runs a rising and a falling step on each rail instead and reads the response from them.
+.param rail=0 ripple_hz=1e7 band=4 vdctl=0.03 vosp=0 vosn=0 tramp=1n tup=60n polarity=1
 
 * Against a 2.5 ps step, a 5 ps step moved the 10 MHz result by 1% and a 10 ps step by 7%,
-* far inside the margin, so the 1 MHz run, one microsecond long, takes 10 ps.
+* so a sine below 5 MHz, a microsecond or more when the deck is run on its own, takes 10 ps.
 .param tmax={ripple_hz > 0 && ripple_hz < 5e6 ? 10p : 5p}
 .param tsettle=20n
 .param period={ripple_hz > 0 ? 1/ripple_hz : 0}
 .param tend={tup+tsettle+period+6n}
-.param amp={0.01*vdd} omega={6.283185307179586*ripple_hz}
+.param amp={0.01*vdd*polarity} omega={6.283185307179586*ripple_hz}
 
 * supply and ground, the chip between vddc and vssc
 * Run on its own, the chip powers up from zero in tramp, because the operating point of the
 * whole loop fails to converge at some corners. The ripple goes on the chosen rail (0 VDD,
-* 1 ground) from tup. Zero ripple_hz gives a 1% step instead.
+* 1 ground) from tup. Zero ripple_hz gives a 1% step instead, falling with polarity=-1.
 Bwave wave 0 v = 'amp*(ripple_hz > 0 ? (time > tup ? sin(omega*(time-tup)) : 0) : min(max((time-tup)/0.2n,0),1))'
 Bdd vddc 0 v = '(tramp > 0 ? min(time/tramp,1) : 1)*vdd + (rail == 0 ? v(wave) : 0)'
 Bss vssc 0 v = 'rail == 1 ? v(wave) : 0'

@@ -34,6 +34,7 @@ Bmid mid 0 v='(v(vp)+v(vn))/2'
 .ic v(vref0)=0 v(xbias.vout)=0 v(nbias)=0 v(vcm)=0 v(xbias.ed)=0 v(vp)=0 v(vn)=0 v(ph1)=0 v(ph2)=0.1 v(ph3)=0
 
 .control
+shell sh $ROOT/bench/progress.sh
 tran 1p 270n 0 5p uic
 meas tran ten when v(en)=0.35 rise=1
 meas tran vfin find v(vref0) at=269n

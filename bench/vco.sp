@@ -60,6 +60,7 @@ Vvosn vosnval 0 {vosn}
 .tran 5p {lead+24*seg} 0 5p uic
 
 .control
+shell sh $ROOT/bench/progress.sh
 run
 let lead = v(tlead)[0]
 let seg = v(tseg)[0]

@@ -447,6 +447,8 @@ def judge_transistors(setup, lagging, leading, ratio):
 def power_mw(setup, run, cycles=8):
     stop = run.time[-1]
     window = run.time >= stop - cycles * PERIOD
+    if np.count_nonzero(window) < 2 or not np.all(np.isfinite(run.supply[window])):
+        raise spice.SimulationError(f"{run.name}: the supply current of the last {cycles} cycles can't be read")
     current = np.trapezoid(run.supply[window], run.time[window]) / (run.time[window][-1] - run.time[window][0])
     return current * setup.vdd * 1e3
 

@@ -3,6 +3,7 @@
 import argparse
 import csv
 import json
+import math
 import sys
 import textwrap
 import tomllib
@@ -53,10 +54,17 @@ def run(folder):
     figures = {}
     with values.open() as handle:
         for record in csv.DictReader(handle):
-            corner = record["where"].split()[0]
-            if corner not in CORNERS:
-                raise MarginError(f"{values}: row {record['row']} at {record['where']} names no corner")
-            figures.setdefault(record["row"], {}).setdefault(corner, []).append(float(record["value"]))
+            words = (record.get("where") or "").split()
+            if not words or words[0] not in CORNERS:
+                raise MarginError(f"{values}: row {record.get('row')} at {record.get('where')} names no corner")
+            corner = words[0]
+            try:
+                value = float(record.get("value"))
+            except (TypeError, ValueError):
+                value = math.nan
+            if not math.isfinite(value):
+                raise MarginError(f"{values}: row {record['row']} at {record['where']} holds no finite value")
+            figures.setdefault(record["row"], {}).setdefault(corner, []).append(value)
     return verdict, figures
 
 

@@ -56,6 +56,8 @@ def phase_errors(reference_edges, feedback_edges):
     feedback = np.asarray(feedback_edges, dtype=float)
     if reference.size < 2 or feedback.size < 1:
         raise MeasureError("phase errors need two reference edges and a feedback edge")
+    if not (np.all(np.isfinite(reference)) and np.all(np.isfinite(feedback))):
+        raise MeasureError("an edge time is not finite")
     if np.any(np.diff(reference) <= 0) or np.any(np.diff(feedback) <= 0):
         raise MeasureError("edge times must rise")
     half = 0.5 * float(np.median(np.diff(reference)))

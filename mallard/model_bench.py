@@ -49,6 +49,8 @@ def noise_sources(ring_noise, sources, params):
 
     The ring's noise is measured at the ÷15 lock, and its phase noise is taken to scale with the
     square of its frequency, as for the same timing noise per cycle."""
+    if not ring_noise.frequency > 0:
+        raise spice.SimulationError(f"the ring's noise was measured at a frequency of {ring_noise.frequency}")
     scale = (params.ratio * params.f_ref / ring_noise.frequency) ** 2
     found = {
         "ring, thermal": ("ring", lambda offsets: scale * ring_noise.phase_noise(offsets)["thermal"]),
@@ -67,7 +69,7 @@ def cold_starts(setup, path):
     found = {}
     for ratio, name in COLD_CASES.items():
         record = records.get(name)
-        if record is None or name not in passed:
+        if record is None or name not in passed or not isinstance(record.get("figures"), dict):
             raise spice.SimulationError(f"the cold start case {name} did not run to a result; see {build}")
         for text in record["failed"]:
             setup.note(f"{name}: failed check {text}")

@@ -1,11 +1,14 @@
 """Ring frequency under 1% ripple on VDD and on ground, one run for each rail, side by side."""
 
+import cmath
 import os
 import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
-from mallard import spice, vco
+import numpy as np
+
+from mallard import measure, spice, vco
 from mallard.spice import ROOT
 
 DECK = ROOT / "bench/ripple.sp"
@@ -19,6 +22,21 @@ LEAD = 20e-9
 # target is vrefp / K_VP, and the vn amplifier holds VN at m + vosn, with m = M_VP VP. Both are ratios.
 K_VP = (146 + 60.4) / (17.54 + 146 + 60.4)
 M_VP = 60.4 / (17.54 + 146 + 60.4)
+# Below this frequency a ripple period is long against the regulator's settling, and the response
+# is read from a rising and a falling 1% step on each rail, all four runs from the same state (note
+# on the ripple bench's step response). Half their difference is the ring's linear response, without
+# the part that a one-sided step rectifies and without the regulator's start tail, which both carry.
+# STEP_SPAN is the run after the step; the response must be settled in its second half, where its
+# final value is read.
+STEP_READ_HZ = 5e6
+STEP_SPAN = 60e-9
+# The step rises over 0.2 ns from tup, so the response's time runs from the ramp's middle.
+STEP_RAMP = 0.2e-9
+# The two runs of a rail are one run until the step, so their edges then agree to this.
+SAME_EDGE = 1e-14
+# Over the span's last two quarters the response may move by this much (0.005 points, a quarter of
+# what the 1 MHz figures may differ by between methods), or it has not settled.
+SETTLED = 5e-5
 OPERATING = ("op_vp", "op_vn", "op_vdd", "op_vss", "op_vrefp", "op_po", "op_pta", "op_no", "op_nta", "op_nls")
 
 
@@ -54,15 +72,25 @@ def setting(name, default=None):
         raise spice.SimulationError(f"SIGNOFF_{name.upper()} is not a number: {text!r}") from None
 
 
-def body(rail, ripple_hz, band, vdctl, state, offsets=(0.0, 0.0)):
-    """bench/ripple.sp for one rail, started from state, without its title line and .end."""
+def body(rail, ripple_hz, band, vdctl, state, offsets=(0.0, 0.0), span=None, polarity=1):
+    """bench/ripple.sp for one rail, started from state, without its title line and .end. With span,
+    the deck's ripple_hz is 0 (a 1% step, falling for polarity -1), the run goes on for span after the
+    step, and it writes ph1 and the crossing level for the step response."""
     lines = DECK.read_text().split("\n")[1:]
     text = "\n".join(lines)
-    parameters = (f".param rail={RAILS[rail]} ripple_hz={ripple_hz:.6g} band={band} vdctl={vdctl:.6g} "
-                  f"vosp={offsets[0]:.6g} vosn={offsets[1]:.6g} tramp=0 tup={LEAD:.6g}")
+    parameters = (f".param rail={RAILS[rail]} ripple_hz={0 if span else ripple_hz:.6g} band={band} vdctl={vdctl:.6g} "
+                  f"vosp={offsets[0]:.6g} vosn={offsets[1]:.6g} tramp=0 tup={LEAD:.6g} polarity={polarity:d}")
     text, count = re.subn(r"(?m)^\.param rail=.*$", parameters, text)
     if count != 1:
         raise spice.SimulationError(f"{DECK.name} holds {count} lines that set rail, not one")
+    if span:
+        text, count = re.subn(r"(?m)^\.param tsettle=.*$", f".param tsettle={span:.6g}", text)
+        if count != 1:
+            raise spice.SimulationError(f"{DECK.name} holds {count} lines that set tsettle, not one")
+        text, count = re.subn(r"(?m)^run$", f"run\nset wr_singlescale\nset wr_vecnames\n"
+                              f"wrdata {run_name(rail, span, polarity)}_edges.dat v(ph1) v(mid)", text, count=1)
+        if count != 1:
+            raise spice.SimulationError(f"{DECK.name} has no run line in its control section")
     text, count = re.subn(r"(?m)^\.end\s*\Z", "", text.rstrip() + "\n")
     if count != 1:
         raise spice.SimulationError(f"{DECK.name} does not end with .end")
@@ -71,6 +99,59 @@ def body(rail, ripple_hz, band, vdctl, state, offsets=(0.0, 0.0)):
     if count != 1:
         raise spice.SimulationError(f"{DECK.name} holds {count} .tran lines with uic, not one")
     return text
+
+
+def run_name(rail, span=None, polarity=1):
+    if not span:
+        return f"ripple_{rail}"
+    return f"ripple_{rail}_{'rise' if polarity > 0 else 'fall'}"
+
+
+def response_from_steps(rising, falling, ripple_hz, start=LEAD, span=STEP_SPAN):
+    """Ring frequency change in % at ripple_hz for 1% ripple, from the rising edges of a run with a
+    rising 1% step at start and of the same run with a falling one.
+
+    From the step the rising run's edges lead the falling run's by 2 D(t), where D is the integral of
+    the relative frequency change y(t) that is linear in the step (in time, since both run at the same
+    frequency before it). The final value y_inf is the slope of D over the span's second half, and with
+    E = D - y_inf t the response is H = y_inf + jw (E(T) e^-jwT + jw integral_0^T E e^-jwt dt), exact
+    for a response settled by T."""
+    rising, falling = np.asarray(rising, dtype=float), np.asarray(falling, dtype=float)
+    if not (np.all(np.isfinite(rising)) and np.all(np.isfinite(falling))):
+        raise measure.MeasureError("an edge time is not finite")
+    origin = start + STEP_RAMP / 2
+    first = np.searchsorted(falling, start - 1e-9)
+    count = min(rising.size, falling.size)
+    if first >= count or min(rising[count - 1], falling[count - 1]) < origin + span:
+        raise measure.MeasureError(f"the runs' edges stop before the step's span of {span * 1e9:.0f} ns")
+    ahead = 0.5 * (falling[first:count] - rising[first:count])
+    before = falling[first:count] < start
+    if not before.any() or np.max(np.abs(ahead[before])) > SAME_EDGE:
+        raise measure.MeasureError("the runs with a rising and a falling step differ before it")
+    time = 0.5 * (falling[first:count] + rising[first:count]) - origin
+    keep = (time >= 0) & (time <= span)
+    time, ahead = time[keep], ahead[keep]
+    late = time >= span / 2
+    if late.sum() < 20:
+        raise measure.MeasureError(f"only {late.sum()} edges in the span's second half")
+    final, _ = np.polyfit(time[late], ahead[late], 1)
+    quarter = time >= 3 * span / 4
+    early_slope = np.polyfit(time[late & ~quarter], ahead[late & ~quarter], 1)[0]
+    late_slope = np.polyfit(time[quarter], ahead[quarter], 1)[0]
+    if abs(early_slope - late_slope) > SETTLED:
+        raise measure.MeasureError(f"the step response has not settled in {span * 1e9:.0f} ns: its slope is "
+                                   f"{early_slope:.3g} and then {late_slope:.3g}")
+    excess = ahead - final * time
+
+    # the response's integral from 0: E is 0 at the step's middle
+    time = np.concatenate(([0.0], time))
+    excess = np.concatenate(([0.0], excess))
+    omega = 2 * np.pi * ripple_hz
+    settled = float(np.mean(excess[1:][late]))
+    weighted = excess * np.exp(-1j * omega * time)
+    integral = np.sum(0.5 * (weighted[1:] + weighted[:-1]) * np.diff(time))
+    response = final + 1j * omega * (settled * cmath.exp(-1j * omega * time[-1]) + 1j * omega * integral)
+    return 100 * abs(response)
 
 
 def state_body(band, vdctl, offsets, pins, nodeset):
@@ -83,7 +164,6 @@ def state_body(band, vdctl, offsets, pins, nodeset):
 
 def main():
     header, netlist, folder = spice.environment()
-    spice.share(len(RAILS), "ripple")
     ripple_hz = setting("ripple_hz")
     band = setting("band", BAND)
     vdctl = setting("vdctl", VDCTL)
@@ -91,22 +171,46 @@ def main():
     if ripple_hz < 0 or band != int(band) or not 0 <= band <= 7:
         raise spice.SimulationError(f"ripple_hz {ripple_hz:g} must be 0 or more and band {band:g} a code from 0 to 7")
     band = int(band)
-    print(f"note: band {band}, vd {vdctl * 1e3:+.0f} mV, ripple at {ripple_hz:g} Hz "
-          f"({'1% step' if ripple_hz == 0 else '1% sine'}), reference offsets {offsets[0] * 1e3:+.1f} mV on VP and "
-          f"{offsets[1] * 1e3:+.1f} mV on VN, one run for each rail", flush=True)
+    span = STEP_SPAN if 0 < ripple_hz < STEP_READ_HZ else None
+    runs = [(rail, polarity) for rail in RAILS for polarity in ((1, -1) if span else (1,))]
+    spice.share(len(runs), "ripple")
+    case = "1% step" if ripple_hz == 0 else "1% sine, read from 1% steps" if span else "1% sine"
+    print(f"note: band {band}, vd {vdctl * 1e3:+.0f} mV, ripple at {ripple_hz:g} Hz ({case}), reference offsets "
+          f"{offsets[0] * 1e3:+.1f} mV on VP and {offsets[1] * 1e3:+.1f} mV on VN, "
+          f"{'a rising and a falling step on each rail' if span else 'one run for each rail'}", flush=True)
 
     state, pins = spice.operating_state(lambda pins, nodeset: state_body(band, vdctl, offsets, pins, nodeset), folder,
                                         "ripple_state", header, netlist, nodesets=vco.STATE_NODESETS,
                                         band=band)
-    print(f"note: both runs start from the operating point with the ring held at {pins}", flush=True)
+    print(f"note: every run starts from the operating point with the ring held at {pins}", flush=True)
 
-    def one(rail):
-        log = spice.run(body(rail, ripple_hz, band, vdctl, state, offsets), folder, f"ripple_{rail}", header, netlist)
-        print(f"note: run ripple_{rail} took {log.cpu:.0f} s of ngspice CPU", flush=True)
-        return spice.values(log, ["pct", "f_ghz", *OPERATING])
+    if span:
+        print(f"note: the response at {ripple_hz:g} Hz is half the difference of a rising and a falling 1% step on "
+              f"each rail, over {span * 1e9:.0f} ns after the step (note on the ripple bench's step response)",
+              flush=True)
 
-    with ThreadPoolExecutor(len(RAILS)) as pool:
-        found = dict(zip(RAILS, pool.map(one, RAILS)))
+    def one(run):
+        rail, polarity = run
+        name = run_name(rail, span, polarity)
+        log = spice.run(body(rail, ripple_hz, band, vdctl, state, offsets, span, polarity), folder, name, header,
+                        netlist)
+        print(f"note: run {name} took {log.cpu:.0f} s of ngspice CPU", flush=True)
+        found = spice.values(log, ["pct", "f_ghz", *OPERATING])
+        if span:
+            data = spice.table(folder / f"{name}_edges.dat", ["time", "v(ph1)", "v(mid)"])
+            found["edges"] = measure.crossings(data["time"], data["v(ph1)"] - data["v(mid)"], 0.0, "rise")
+        return found
+
+    with ThreadPoolExecutor(len(runs)) as pool:
+        found = dict(zip(runs, pool.map(one, runs)))
+    if span:
+        for rail in RAILS:
+            try:
+                found[rail, 1]["pct"] = response_from_steps(found[rail, 1]["edges"], found[rail, -1]["edges"],
+                                                            ripple_hz)
+            except measure.MeasureError as error:
+                raise spice.SimulationError(f"ripple on {rail}: {error}") from None
+    found = {rail: found[rail, 1] for rail in RAILS}
     for rail in RAILS:
         print(f"{rail}_pct = {found[rail]['pct']:.6g}")
     for rail in RAILS:

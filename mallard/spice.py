@@ -6,6 +6,7 @@ import re
 import resource
 import subprocess
 import threading
+import time
 from pathlib import Path
 
 import numpy as np
@@ -61,6 +62,18 @@ def bench_cpu():
     return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
+def progress(text):
+    """A line in the bench's log as it goes, with the corner and any row settings that signoff gave."""
+    where = os.environ.get("SIGNOFF_CORNER", "no corner")
+    settings = " ".join(f"{key[8:].lower()}={os.environ[key]}" for key in sorted(os.environ)
+                        if key[8:].lower() in PROGRESS_SETTINGS and key.startswith("SIGNOFF_"))
+    print(f"progress: {time.strftime('%H:%M:%S')} {where}{' ' + settings if settings else ''}: {text}", flush=True)
+
+
+# the settings of rows' at = {...} that the project's benches read, named in each progress line
+PROGRESS_SETTINGS = ("temp", "ripple_hz", "vdctl", "vosp", "vosn", "rscale", "cscale", "band")
+
+
 def note_bench_cpu():
     print(f"note: CPU of the bench {bench_cpu():.1f} s, {spent():.1f} s of it in ngspice runs", flush=True)
 
@@ -94,6 +107,7 @@ def run(body, folder, name, header, netlist, includes=()):
     with _share.slot() as start, (folder / f"{name}.log").open("w+") as output:
         child = start(lambda: subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=output,
                                                stderr=subprocess.STDOUT))
+        progress(f"ngspice run {name} starts")
         _, status, usage = os.wait4(child.pid, 0)
         child.returncode = os.waitstatus_to_exitcode(status)
         output.seek(0)
@@ -101,6 +115,7 @@ def run(body, folder, name, header, netlist, includes=()):
     log.cpu = usage.ru_utime + usage.ru_stime
     with _tally_lock:
         _tally["seconds"] += log.cpu
+    progress(f"ngspice run {name} ends, exit code {child.returncode}, {log.cpu:.0f} s of CPU")
     found = [whole_line(log, match) for match in FAILURES.finditer(log)]
     if child.returncode != 0 or found:
         reason = found[0] if found else f"exit code {child.returncode}"
@@ -137,13 +152,19 @@ def table(path, columns):
         raise SimulationError(f"the run wrote no {path.name}")
     with path.open() as handle:
         header = handle.readline().split()
-    data = np.loadtxt(path, skiprows=1, ndmin=2)
+    try:
+        data = np.loadtxt(path, skiprows=1, ndmin=2)
+    except ValueError as error:
+        raise SimulationError(f"{path.name} holds a row that is not numbers: {error}") from None
     if data.shape[0] < 2 or data.shape[1] != len(header):
         raise SimulationError(f"{path.name} holds {data.shape[0]} rows of {data.shape[1]} columns under {len(header)} names")
     named = {name.lower(): data[:, index] for index, name in enumerate(header)}
     missing = [column for column in columns if column.lower() not in named]
     if missing:
         raise SimulationError(f"{path.name} lacks {', '.join(missing)}")
+    broken = [column for column in columns if not np.all(np.isfinite(named[column.lower()]))]
+    if broken:
+        raise SimulationError(f"{path.name} holds a value that is not finite in {', '.join(broken)}")
     return {column: named[column.lower()] for column in columns}
 
 

@@ -1,6 +1,10 @@
+import re
+
 import pytest
 
+from mallard import band_hold
 from mallard.band_hold import choose, count, margin, tap_control
+from mallard.decks import RATIOS, REFERENCE_HZ
 
 
 def test_margin_inside_is_the_nearer_end():
@@ -53,3 +57,37 @@ def test_choice_with_no_counts_fails():
     with pytest.raises(ValueError):
         choose({}, 15)
 
+
+
+# the bench on a ring whose frequency moves with temperature
+
+def ring(band, vd, temperature):
+    """A ring 6% faster at -40 C than at 125 C."""
+    return (3.9e9 + 0.3e9 * band) * (1 + 0.4 * vd) * (1 - 3.6e-4 * (temperature - 40))
+
+
+@pytest.mark.parametrize("chosen, held", [(-40, 125), (125, -40)])
+def test_the_band_is_held_at_the_other_end(monkeypatch, tmp_path, capsys, chosen, held):
+    (tmp_path / "header.spice").write_text(".include corner.spice\n.temp 25\n")
+    for name, value in {"HEADER": str(tmp_path / "header.spice"), "NETLIST": str(tmp_path / "cells.spice"),
+                        "DIR": str(tmp_path), "VDD": "0.7", "TEMP": f"{chosen}.0"}.items():
+        monkeypatch.setenv(f"SIGNOFF_{name}", value)
+    runs = []
+
+    def sweep(setup, name, points, settle):
+        temperature = int(re.search(r"(?m)^\.temp (\S+)$", setup.header.read_text()).group(1))
+        runs.append((name, temperature))
+        return [(ring(band, vd, temperature), 0.45) for band, vd in points]
+
+    monkeypatch.setattr(band_hold, "sweep", sweep)
+    assert band_hold.main() == 0
+    assert runs == [("taps", chosen), ("ends", held)]
+
+    expected = []
+    for ratio in sorted(RATIOS):
+        counts = {band: [count(ring(band, tap_control(tap, 0.7), chosen)) for tap in (3, 4)] for band in range(8)}
+        band = choose(counts, ratio)
+        low, high = (ring(band, vd, held) for vd in band_hold.CONTROL_ENDS)
+        expected.append(round(margin(low, high, ratio * REFERENCE_HZ), 4))
+    printed = [float(value) for value in re.findall(r"(?m)^band_hold_margin = (\S+)$", capsys.readouterr().out)]
+    assert printed == pytest.approx(expected, abs=1e-9)

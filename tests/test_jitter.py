@@ -124,12 +124,17 @@ def test_budget_needs_every_corner(tmp_path):
         jitter.load_corners(tmp_path)
 
 
-def test_the_offset_section_names_the_worst_ratio_and_its_sources():
-    from mallard import jitter
-    data = {"corner": "ss_cold", "ratios": {
-        "14": {"f_out_hz": 4.375e9, "total_ps": 6.0, "shares": {"ring, thermal": 2.0, "regulator and V0": 5.5}},
-        "15": {"f_out_hz": 4.6875e9, "total_ps": 5.0, "shares": {"ring, thermal": 2.0, "regulator and V0": 4.5}}}}
+OFFSET_RATIOS = {
+    "14": {"f_out_hz": 4.375e9, "total_ps": 6.0, "shares": {"ring, thermal": 2.0, "regulator and V0": 5.5}},
+    "15": {"f_out_hz": 4.6875e9, "total_ps": 5.0, "shares": {"ring, thermal": 2.0, "regulator and V0": 4.5}},
+    "16": {"f_out_hz": 5.0e9, "total_ps": 4.0, "shares": {"ring, thermal": 3.5, "regulator and V0": 1.5}}}
+
+
+@pytest.mark.parametrize("order", [["14", "15", "16"], ["16", "14", "15"], ["15", "16", "14"]])
+def test_the_offset_section_names_the_worst_ratio_and_its_sources(order):
+    data = {"corner": "ss_cold", "ratios": {key: OFFSET_RATIOS[key] for key in order}}
     text = jitter.offset_text(data, "run-x", "VP 30 mV low")
     assert "worst at ratio 14 (4.3750 GHz), with 6.000 ps" in text.replace("\n", " ")
-    assert text.index("| regulator and V0 | 5.500 |") < text.index("| ring, thermal | 2.000 |")
+    sources = text[text.index("| Source at the worst ratio"):]
+    assert sources.index("| regulator and V0 | 5.500 |") < sources.index("| ring, thermal | 2.000 |")
     assert "| 15 | 4.6875 | 5.000 |" in text

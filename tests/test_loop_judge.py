@@ -233,3 +233,20 @@ def test_a_start_off_lock_moves_the_response_as_a_frequency_step_would():
     # a control below lock runs the ring slow, so fb falls further behind at first
     assert below[5] > locked[5]
     assert abs(below[-1] - locked[-1]) < 0.5e-12
+
+
+# supply power
+
+def test_power_is_the_mean_supply_over_the_last_eight_cycles(setup):
+    run = make_run("cycles_lag", 12, lambda k: 0.0, clock=False)
+    start = run.time[-1] - 8 * PERIOD
+    # 3 mA before the window, and 1.2 mA with ripple of whole periods inside it
+    run.supply = np.where(run.time < start, 3e-3, 1.2e-3 + 0.4e-3 * np.sin(2 * math.pi * (run.time - start) / PERIOD))
+    assert loop.power_mw(setup, run) == pytest.approx(1.2e-3 * VDD * 1e3, rel=1e-4)
+
+
+def test_power_of_a_supply_that_is_not_finite_fails(setup):
+    run = make_run("cycles_lag", 12, lambda k: 0.0, clock=False)
+    run.supply[-100] = np.nan
+    with pytest.raises(spice.SimulationError):
+        loop.power_mw(setup, run)

@@ -78,6 +78,14 @@ def test_phase_error_out_of_lock_fails():
         measure.phase_errors(reference, feedback)
 
 
+@pytest.mark.parametrize("which", ["reference", "feedback"])
+def test_phase_error_with_an_edge_that_is_not_finite_fails(which):
+    edges = {"reference": np.arange(5) * 3.2e-9, "feedback": np.arange(5) * 3.2e-9 + 2e-12}
+    edges[which][3] = np.nan
+    with pytest.raises(MeasureError):
+        measure.phase_errors(edges["reference"], edges["feedback"])
+
+
 def test_phase_error_needs_edges():
     with pytest.raises(MeasureError):
         measure.phase_errors([1e-9], [1e-9])
@@ -105,6 +113,19 @@ def test_sine_amplitude_ignores_phase_and_offset():
     for phase in (0.0, math.pi / 2, 2.0):
         value = 4.7e9 + 3e6 * np.sin(2 * math.pi * 1e6 * time + phase)
         assert measure.sine_amplitude(time, value, 1e6) == pytest.approx(3e6, rel=1e-6)
+
+
+@pytest.mark.parametrize("amplitude", [measure.tone_amplitude, measure.sine_amplitude])
+def test_tone_and_sine_of_a_garbled_wave_fail(amplitude):
+    time = np.linspace(0, 1e-6, 5001)
+    value = np.sin(2 * math.pi * 1e6 * time)
+    value[2500] = np.nan
+    with pytest.raises(MeasureError):
+        amplitude(time, value, 1e6)
+    with pytest.raises(MeasureError):
+        amplitude(time, value[:-1], 1e6)
+    with pytest.raises(MeasureError):
+        amplitude(time[::-1], np.sin(2 * math.pi * 1e6 * time), 1e6)
 
 
 def test_spur_from_ripple_and_gain():

@@ -1,8 +1,9 @@
 import re
 
+import numpy as np
 import pytest
 
-from mallard import ripple, spice
+from mallard import measure, ripple, spice
 
 
 def parameters(text):
@@ -22,7 +23,7 @@ def op_lines(op):
 
 
 def test_body_sets_the_rail_and_the_case():
-    lead = {"tramp": "0", "tup": "2e-08"}
+    lead = {"tramp": "0", "tup": "2e-08", "polarity": "1"}
     assert parameters(ripple.body("vdd", 1e6, 4, 0.03, STATE)) == {
         "rail": "0", "ripple_hz": "1e+06", "band": "4", "vdctl": "0.03", "vosp": "0", "vosn": "0", **lead}
     assert parameters(ripple.body("gnd", 0, 6, 0.2, STATE, (0.03, -0.015))) == {
@@ -61,7 +62,7 @@ def test_each_rail_prints_its_own_run(monkeypatch, tmp_path, capsys, vdd, gnd):
     monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
     monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.setenv("SIGNOFF_RIPPLE_HZ", "1e6")
+    monkeypatch.setenv("SIGNOFF_RIPPLE_HZ", "1e7")
     figures = {"vdd": (vdd, 4.70), "gnd": (gnd, 4.71)}
 
     monkeypatch.setattr(spice, "operating_state", lambda *args, **kwargs: (STATE, {"ph1": 0.3}))
@@ -126,3 +127,115 @@ def test_divider_ratios_are_mr_reg_s():
     total = sum(ohms.values())
     assert ripple.K_VP == pytest.approx((ohms["Rd2"] + ohms["Rd3"]) / total, rel=1e-12)
     assert ripple.M_VP == pytest.approx(ohms["Rd3"] / total, rel=1e-12)
+
+
+def edges_of(start, stop, f0, lead, origin=None, final=0.0, tau=1e-9, square=0.0):
+    """Rising edges of a ring at f0 whose relative frequency change after origin is
+    final (1 - exp(-t / tau)) plus a constant square, with lead the phase of the first edge in cycles."""
+    if origin is None:
+        origin = stop
+    time = np.linspace(start, stop, 400001)
+    after = np.clip(time - origin, 0.0, None)
+    # the integral of the relative change, in seconds
+    gained = final * (after - tau * (1 - np.exp(-after / tau))) + square * after
+    cycles = f0 * (time + gained) + lead
+    return np.interp(np.arange(np.ceil(cycles[0]), np.floor(cycles[-1]) + 1), cycles, time)
+
+
+def step_pair(final, tau, square=0.0, f0=4.7e9, span=None):
+    """Edges after a rising and a falling 1% step with a linear response and a rectified part."""
+    origin = ripple.LEAD + ripple.STEP_RAMP / 2
+    stop = origin + (span or ripple.STEP_SPAN) + 2e-9
+    rising = edges_of(5e-9, stop, f0, 0.3, origin, final, tau, square)
+    falling = edges_of(5e-9, stop, f0, 0.3, origin, -final, tau, square)
+    return rising, falling
+
+
+@pytest.mark.parametrize("hz", [1e6, 2e6])
+@pytest.mark.parametrize("final, tau", [(4e-4, 2e-9), (-3e-4, 5e-9), (1e-4, 0.5e-9)])
+def test_steps_give_a_first_order_response_at_its_frequency(hz, final, tau):
+    expected = 100 * abs(final / (1 + 2j * np.pi * hz * tau))
+    assert ripple.response_from_steps(*step_pair(final, tau), hz) == pytest.approx(expected, rel=2e-3)
+
+
+def test_steps_leave_out_the_rectified_part():
+    # a one-sided step would read 0.05 + 0.01 points here
+    assert ripple.response_from_steps(*step_pair(5e-4, 3e-9, square=1e-4), 1e6) == pytest.approx(
+        100 * abs(5e-4 / (1 + 2j * np.pi * 1e6 * 3e-9)), rel=2e-3)
+
+
+def test_steps_at_low_frequency_give_the_final_value():
+    assert ripple.response_from_steps(*step_pair(5e-4, 3e-9, f0=5.1e9), 1.0) == pytest.approx(0.05, rel=1e-3)
+
+
+def test_steps_swapped_give_the_same_size():
+    rising, falling = step_pair(4e-4, 2e-9)
+    assert ripple.response_from_steps(falling, rising, 1e6) == pytest.approx(
+        ripple.response_from_steps(rising, falling, 1e6), rel=1e-9)
+
+
+def test_a_step_response_that_has_not_settled_fails():
+    with pytest.raises(measure.MeasureError, match="not settled"):
+        ripple.response_from_steps(*step_pair(2e-3, ripple.STEP_SPAN / 2), 1e6)
+
+
+def test_steps_need_runs_that_agree_before_the_step():
+    rising, falling = step_pair(4e-4, 2e-9)
+    with pytest.raises(measure.MeasureError, match="differ before"):
+        ripple.response_from_steps(rising + 1e-12, falling, 1e6)
+
+
+def test_steps_need_the_whole_span():
+    rising, falling = step_pair(4e-4, 2e-9, span=ripple.STEP_SPAN / 2)
+    with pytest.raises(measure.MeasureError, match="stop before"):
+        ripple.response_from_steps(rising, falling, 1e6)
+
+
+def test_steps_with_an_edge_that_is_not_finite_fail():
+    rising, falling = step_pair(4e-4, 2e-9)
+    rising[len(rising) // 2] = np.nan
+    with pytest.raises(measure.MeasureError, match="not finite"):
+        ripple.response_from_steps(rising, falling, 1e6)
+
+
+def test_body_with_a_span_writes_a_step_run_and_its_edges():
+    text = ripple.body("gnd", 1e6, 4, 0.03, STATE, span=60e-9, polarity=-1)
+    assert parameters(text)["rail"] == "1" and parameters(text)["ripple_hz"] == "0"
+    assert parameters(text)["polarity"] == "-1"
+    assert re.search(r"(?m)^\.param tsettle=6e-08$", text)
+    assert re.search(r"(?m)^run\nset wr_singlescale\nset wr_vecnames\nwrdata ripple_gnd_fall_edges.dat v\(ph1\) v\(mid\)$",
+                     text)
+    assert "wrdata" not in ripple.body("vdd", 1e6, 4, 0.03, STATE)
+
+
+def test_low_frequency_reads_each_rail_from_its_steps(monkeypatch, tmp_path, capsys):
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_RIPPLE_HZ", "1e6")
+    monkeypatch.setattr(spice, "operating_state", lambda *args, **kwargs: (STATE, {"ph1": 0.3}))
+    responses = {"0": (3e-4, 2e-9), "1": (-6e-4, 4e-9)}
+    names = {"0": "vdd", "1": "gnd"}
+
+    def run(body, folder, name, header, netlist):
+        values = parameters(body)
+        polarity = int(values["polarity"])
+        assert name == f"ripple_{names[values['rail']]}_{'rise' if polarity > 0 else 'fall'}"
+        assert values["ripple_hz"] == "0"
+        final, tau = responses[values["rail"]]
+        # a rectified part that a one-sided step would add
+        rising, falling = step_pair(final, tau, square=2e-4)
+        edges = rising if polarity > 0 else falling
+        # a waveform that rises through mid (0.35 V) at each edge
+        time = np.sort(np.concatenate((edges - 1e-12, edges + 1e-12)))
+        ph1 = np.where(np.isin(time, edges + 1e-12), 0.5, 0.2)
+        rows = np.column_stack((time, ph1, np.full(time.size, 0.35)))
+        np.savetxt(tmp_path / f"{name}_edges.dat", rows, header="time v(ph1) v(mid)", comments="")
+        # the deck's own DC figure, which the step response replaces
+        return spice.Log("pct = 9\nf_ghz = 4.7\n" + op_lines(OP))
+
+    monkeypatch.setattr(spice, "run", run)
+    assert ripple.main() == 0
+    printed = spice.values(capsys.readouterr().out, ["vdd_pct", "gnd_pct"])
+    assert printed["vdd_pct"] == pytest.approx(100 * abs(3e-4 / (1 + 2j * np.pi * 1e6 * 2e-9)), rel=2e-3)
+    assert printed["gnd_pct"] == pytest.approx(100 * abs(6e-4 / (1 + 2j * np.pi * 1e6 * 4e-9)), rel=2e-3)

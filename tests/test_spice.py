@@ -31,6 +31,14 @@ def test_table_short_ragged_or_unnamed_fails(tmp_path, text):
         spice.table(path, ["time", "v(fb)"])
 
 
+@pytest.mark.parametrize("row", [" 1e-12 nan\n", " 1e-12 -nan\n", " nan 0.7\n", " 1e-12 inf\n", " 1e-12 0.7x\n"])
+def test_table_with_a_garbled_or_not_finite_row_fails(tmp_path, row):
+    path = tmp_path / "run.dat"
+    path.write_text(" time v(fb)\n 0 0\n" + row + " 2e-12 0.0\n")
+    with pytest.raises(SimulationError):
+        spice.table(path, ["time", "v(fb)"])
+
+
 def test_table_missing_file_fails(tmp_path):
     with pytest.raises(SimulationError):
         spice.table(tmp_path / "absent.dat", ["time"])

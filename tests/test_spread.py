@@ -1,6 +1,10 @@
+import re
+
+import numpy as np
 import pytest
 
 from mallard import spice
+from mallard import spread as spread_module
 from mallard.spread import at_corner, ring_gain, seeded, spread, with_mismatch
 
 NETLIST = """* cells
@@ -84,3 +88,48 @@ def test_spread_of_a_missing_sample_fails():
         spread([0.35, float("nan"), 0.36])
     with pytest.raises(ValueError):
         spread([0.35])
+
+
+# the bench on seeds and ends of known spread and gain
+
+OFFSETS = [0.8, -1.3, 0.2, 1.9, -0.6, -1.1, 0.4, 1.2, -0.3, -1.7, 0.9, 0.1, -0.8, 1.4, -0.2, -0.9]
+
+
+def seed_log(name):
+    """The rails of one seed, VP spread twice as widely as VN and four times as widely as V0."""
+    offset = OFFSETS[int(name[4:]) - 1]
+    other = OFFSETS[-int(name[4:])]
+    top, bottom = 0.55 + 2e-3 * offset, 0.15 + 1e-3 * other
+    return spice.Log(f"reference = {0.456 + 0.5e-3 * offset!r}\ntop = {top!r}\nbottom = {bottom!r}\n"
+                     f"swing = {top - bottom!r}\n")
+
+
+@pytest.mark.parametrize("gains", [{"top": 4.0, "bottom": 6.5}, {"top": 6.5, "bottom": 4.0}])
+def test_main_prints_each_rail_and_the_larger_gain(monkeypatch, tmp_path, capsys, gains):
+    (tmp_path / "header.spice").write_text(HEADER)
+    (tmp_path / "cells.spice").write_text(NETLIST)
+    for name, value in {"HEADER": "header.spice", "NETLIST": "cells.spice"}.items():
+        monkeypatch.setenv(f"SIGNOFF_{name}", str(tmp_path / value))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setattr(spice, "run", lambda body, folder, name, header, netlist: seed_log(name))
+
+    def sweep(setup, name, points, settle):
+        # 10 mV of VP-VN between the two controls about 5 GHz
+        step = gains[setup.corner] * 0.01 * 5e9
+        return [(5e9 - step / 2, 0.36), (5e9 + step / 2, 0.37)]
+
+    monkeypatch.setattr(spread_module, "sweep", sweep)
+    assert spread_module.main() == 0
+    printed = dict(re.findall(r"(?m)^(\w+) = (\S+)$", capsys.readouterr().out))
+    logs = [seed_log(f"seed{seed}") for seed in spread_module.SEEDS]
+    sigma = {name: np.std([spice.values(log, [name])[name] for log in logs], ddof=1) * 1e3
+             for name in ("reference", "top", "bottom", "swing")}
+    assert float(printed["vp_sigma_mv"]) == pytest.approx(sigma["top"], abs=1e-3)
+    assert float(printed["vn_sigma_mv"]) == pytest.approx(sigma["bottom"], abs=1e-3)
+    assert float(printed["vp_3sigma_mv"]) == pytest.approx(3 * sigma["top"], abs=1e-3)
+    assert float(printed["vn_3sigma_mv"]) == pytest.approx(3 * sigma["bottom"], abs=1e-3)
+    assert float(printed["v0_sigma_mv"]) == pytest.approx(sigma["reference"], abs=1e-3)
+    assert float(printed["swing_sigma_mv"]) == pytest.approx(sigma["swing"], abs=1e-3)
+    for end, gain in gains.items():
+        assert float(printed[f"freq_3sigma_{end}_pct"]) == pytest.approx(0.3 * gain * sigma["swing"], abs=1e-3)
+    assert float(printed["freq_3sigma_pct"]) == pytest.approx(0.3 * 6.5 * sigma["swing"], abs=1e-3)

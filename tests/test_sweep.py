@@ -1,8 +1,12 @@
 import re
+from pathlib import Path
 
 import pytest
 
-from mallard.sweep import LEAD, MEASURE, pwl, sweep_deck
+from mallard import spice
+from mallard.loop import Setup
+from mallard.sweep import LEAD, MEASURE, pwl, sweep, sweep_deck
+from tests import ngspice_control
 
 
 def test_pwl_holds_each_value_until_the_next_time():
@@ -28,3 +32,32 @@ def test_each_window_opens_after_its_settling_and_a_short_one_gives_no_frequency
     assert opening == pytest.approx([LEAD + 7e-9, LEAD + 7e-9 + MEASURE + 7e-9])
     assert deck.count("let frequency0 = -1") == 1 and "cycles1 < 8" in deck
     assert re.search(r"\.tran 5p (\S+) 0 5p uic", deck).group(1) == f"{LEAD + 2 * (7e-9 + MEASURE):.4e}"
+
+
+# frequency meas lines, run on known edges
+
+def window_run(monkeypatch, points, frequencies, settle):
+    segment = settle + MEASURE
+    starts = [LEAD + index * segment for index in range(len(points))]
+    edges = ngspice_control.clock_edges(list(zip(starts, frequencies)), starts[-1] + segment)
+    swings = {f"swing{index}": 0.36 + 0.01 * index for index in range(len(points))}
+
+    def run(body, folder, name, header, netlist):
+        lines = ngspice_control.control_lines(body)
+        return spice.Log(ngspice_control.log(ngspice_control.run(lines, edges, swings.get)))
+
+    monkeypatch.setattr(spice, "run", run)
+    return sweep(Setup(None, None, Path("."), 0.7, "tt"), "gain", points, settle)
+
+
+def test_each_window_reads_its_own_frequency(monkeypatch):
+    frequencies = [4.1e9, 5.3e9, 4.7e9]
+    found = window_run(monkeypatch, [(0, -0.2), (5, 0.2), (6, -0.028)], frequencies, 4e-9)
+    assert [frequency for frequency, _ in found] == pytest.approx(frequencies, rel=1e-9)
+    assert [swing for _, swing in found] == pytest.approx([0.36, 0.37, 0.38])
+
+
+def test_a_window_of_fewer_than_eight_cycles_fails(monkeypatch):
+    # 2 GHz leaves five whole cycles in the 3 ns window
+    with pytest.raises(spice.SimulationError):
+        window_run(monkeypatch, [(0, -0.2), (1, 0.0)], [4.5e9, 2.0e9], 4e-9)

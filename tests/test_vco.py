@@ -5,6 +5,7 @@ import pytest
 
 from mallard import spice, vco
 from mallard.loop import Setup
+from tests import ngspice_control
 
 
 def test_one_band_is_static():
@@ -70,3 +71,25 @@ def test_a_target_outside_its_band_fails(fitted):
     setup, _ = fitted
     with pytest.raises(spice.SimulationError):
         vco.fit(setup, [7.0e9])
+
+
+# frequency meas lines, run on known edges
+
+AVERAGES = {"swing": 0.46, "ring": 6e-4, "common": 0.35}
+
+
+@pytest.mark.parametrize("segment, cycles", [(vco.SEGMENT, vco.CYCLES), (vco.SCAN_SEGMENT, vco.SCAN_CYCLES)])
+def test_each_segment_reads_its_own_frequency(monkeypatch, tmp_path, segment, cycles):
+    points = [(3, -0.2), (3, 0.0), (5, 0.2)]
+    frequencies = [4.41e9, 4.6875e9, 5.23e9]
+    starts = [vco.LEAD + index * segment for index in range(len(points))]
+    edges = ngspice_control.clock_edges(list(zip(starts, frequencies)), starts[-1] + segment)
+
+    def run(body, folder, name, header, netlist):
+        lines = ngspice_control.control_lines(body)
+        return spice.Log(ngspice_control.log(ngspice_control.run(lines, edges, lambda vector: AVERAGES[vector[:-1]])))
+
+    monkeypatch.setattr(spice, "run", run)
+    rows = vco.measure_points(Setup(None, None, tmp_path, 0.7, "tt"), "vco_test", points, {"v(vp)": 0.55}, segment, cycles)
+    assert [row[0] for row in rows] == pytest.approx(frequencies, rel=1e-9)
+    assert rows[2][1:] == (0.46, 6e-4, 0.35)

@@ -347,7 +347,7 @@ configurations together would take about twice CI's time.
 ## Tools
 
 The project needs these on the PATH: `ngspice` (45), Icarus Verilog (`iverilog` and `vvp`, 13),
-`yosys` with its built-in `read_slang`, `make`, `python3` with pip, and `signoff`, the sign-off
+`yosys` with its built-in `read_slang`, `make`, `patch`, `python3` with pip, and `signoff`, the sign-off
 command of this design flow (`signoff help`). Only a last line of `SIGNOFF PASS`
 from `signoff run` is signed off; `SIGNOFF OPEN` means every failure is on the open list in
 `signoff/pending`. Python packages are pinned in `requirements.txt` and installed by the make
@@ -357,8 +357,14 @@ Two commands do all the set-up on a fresh machine:
 
 ```
 make loop     # the closed loop at tt, with its figures
-make test     # the tests of the measurement code and the model, then the logic's synthesis and testbenches
+make test     # the tests of the measurement code and the model, the planted mutations that they must catch, then the logic's synthesis and testbenches
 ```
+
+`make loop` prints its figures only when it ends, after about ten minutes. While it runs, each
+ngspice run writes a line as it starts and as it ends, with its name, corner and CPU, to the bench's
+log: `grep progress build/signoff/mallard.sim.loop/spec/loop/tt/command.log` (any bench: its
+`command.log`, or for a deck bench `run.log`, under `build/signoff/mallard.sim.BENCH/spec/BENCH/`
+and the corner's folder; a whole run's under `build/signoff/mallard/`).
 
 Other targets: `make bench BENCH=vco CORNER=ss_cold` runs one bench at one corner,
 `make signoff` runs every check, `make loop-full` runs the whole loop on transistors at tt
@@ -378,4 +384,4 @@ Other targets: `make bench BENCH=vco CORNER=ss_cold` runs one bench at one corne
 | `wire2/` | the doubled-wire configuration, run by `make wire2` |
 | `grid/` | the regulator's grid, 25 points at the extremes of every range, run by `make grid` |
 | `doc/` | datasheet, jitter budget, margins at doubled wire load, crossings, design review table, design notes and plots |
-| `tests/` | pytest tests of the measurement code and the model, the logic's sequence testbench (`tests/logic/`), case figures (`tests/cases/`) and planted faults (`tests/faults/`) |
+| `tests/` | pytest tests of the measurement code and the model, the logic's sequence testbench (`tests/logic/`), case figures (`tests/cases/`), planted faults (`tests/faults/`), and mutations of the measurement code that some test must catch (`tests/mutations/`, applied to copies by `tests/mutations.py`) |

@@ -3,7 +3,9 @@
 The ripple bench runs bias, regulator and ring from their operating point, found with the ring
 held at one node, and starts a 1% sine on VDD or on ground after a 20 ns lead. At 1 MHz each rail
 runs 1046 ns, and the deck fits 16 windows of 20 cycles over one whole ripple period with an offset
-and a sine. That is still what the bench does.
+and a sine. That is what the bench did until its 1 MHz case moved to a rising and a falling step on
+each rail (note on the ripple bench's step response), which also leaves the tail out; its DC and
+10 MHz cases still run as below.
 
 To cut its cost we tried, on a branch copy of the project, three runs side by side: one with the
 ripple on VDD, one on ground, and a quiet run from the same start without ripple. Each lasted 20
