@@ -48,8 +48,8 @@ new-ss_cold and new-ff_hot, read at the 60 ns span).
 
 | Corner | Rail | Old bench (%) | Whole period by phase (%) | New bench (%) |
 |---|---|---|---|---|
-| tt | VDD | 0.1116 | TT_VDD | 0.0386 |
-| tt | ground | 0.0450 | TT_GND | 0.0385 |
+| tt | VDD | 0.1116 | 0.0388 | 0.0386 |
+| tt | ground | 0.0450 | 0.0387 | 0.0385 |
 | ss_cold | VDD | 0.1692 | 0.0581 | 0.0574 |
 | ss_cold | ground | 0.0348 | 0.0587 | 0.0573 |
 | ff_hot | VDD | 0.0633 | 0.0151 | 0.0144 |
@@ -74,6 +74,6 @@ inside what the rows allow.
 ## Cost
 
 A 1 MHz case now holds four runs of 86 ns at 5 ps in place of two of 1046 ns at 10 ps, about 69,000
-time points against 210,000. With the span at 100 ns (runs new-*, same machine and load) each run
-took 120 to 148 s of ngspice CPU and the case 536 to 559 s in all, against 1650 to 1689 s for the
-old case with its extra run without ripple (runs old-*), or about 1100 s without it.
+time points against 210,000. At tt the bench as it is now took 83 to 94 s of ngspice CPU a run and
+373 s for the case (run new60-tt, the machine otherwise idle), against 535 to 568 s a run for the
+old bench on the same machine with other runs beside it (runs old-*), about 1100 s for its two runs.
