@@ -21,16 +21,19 @@ model bench gives the model its parameters from block benches at each corner.
 
 Every figure below comes from the schematic (no layout is drawn yet) or from the loop model with
 blocks measured on the schematic. The tt, ss_cold and ff_hot columns come from one whole sign-off
-run, `bash .ci/run` on a clean clone with an empty HOME on 2026-12-23 (run "CI-20", commit
-78f891b), which ended SIGNOFF OPEN with the four faults caught. CI-20 holds the circuits of CI-17;
-its figures are CI-17's but for the mismatch bench, whose charge runs now step by truncation error
-(see "Mismatch"), and for the loop bench, whose settling runs now hold the detector in its reset
-overlap at their start: its spur and model agreement moved in the tables' last digit (0.1 dB and
-0.1 points), and a settling run's start state can still come from whichever ratio's run found one
-first. The wire-2 column is the worst
+run, `bash .ci/run` on a clean clone with an empty HOME on 2026-12-24 (run "CI-24", commit
+08e49de), which ended SIGNOFF OPEN with the four faults caught. CI-24 holds the circuits of CI-17
+and repeats CI-20's figures (commit 78f891b) but for the ripple rows' 1 MHz cases, which are now read
+from a rising and a falling step on each rail (note on the ripple bench's step response) and
+moved from 0.035 to 0.169% to 0.014 to 0.057%. CI-20's figures were CI-17's but for the mismatch
+bench, whose charge runs step by truncation error (see "Mismatch"), and for the loop bench, whose
+settling runs hold the detector in its reset overlap at their start: its spur and model agreement
+moved in the tables' last digit (0.1 dB and 0.1 points), and a settling run's start state can still
+come from whichever ratio's run found one first. The wire-2 column is the worst
 corner of run W2-1 of the doubled-wire configuration (see "Doubled wire loads"), made on the
 circuits of CI-8, before the regulator's noise fix, its split pairs and loads and the ring's new
-band weights, so it describes the earlier circuits and was not run again; `doc/wire_margins.md`
+band weights, so it describes the earlier circuits and was not run again (its ripple figures also
+hold the old 1 MHz fit); `doc/wire_margins.md`
 gives every row at every corner at both wire loads from those earlier runs. The range rows run at
 -40 and 125 °C at every corner, and the table gives the worse of the two. The loop figures come
 from the loop bench at each corner: a settling run at each of the ratios 14, 15 and 16, whose ring,
@@ -44,8 +47,8 @@ the logic figures from the logic bench and the flow, which have no process corne
 | Lowest band, lowest frequency (GHz) | at most 4.3 | 3.517 | 3.243 | 3.804 | 3.800 |
 | Highest band, highest frequency (GHz) | at least 5.2 | 7.277 | 6.666 | 7.901 | 5.697 |
 | Overlap of adjacent bands (%) | at least 3 | 5.8 | 7.4 | 4.5 | 8.8 |
-| Ring frequency change, 1% ripple on VDD, worst of DC, 1 and 10 MHz (%) | at most 0.2 | 0.112 | 0.169 | 0.063 | 0.108 |
-| Ring frequency change, 1% ripple on ground, worst of DC, 1 and 10 MHz (%) | at most 0.2 | 0.047 | 0.090 | 0.045 | 0.128 |
+| Ring frequency change, 1% ripple on VDD, worst of DC, 1 and 10 MHz (%) | at most 0.2 | 0.059 | 0.074 | 0.037 | 0.108 |
+| Ring frequency change, 1% ripple on ground, worst of DC, 1 and 10 MHz (%) | at most 0.2 | 0.047 | 0.090 | 0.030 | 0.128 |
 | Lock, ratios 14, 15 and 16 | 1 | 1 | 1 | 1 | 1 |
 | Static phase error, worst ratio (ps) | -40 to 40 | -2.60 | -3.49 | -2.54 | -3.05 |
 | Reference spur, worst ratio (dBc) | at most -32 | -113.3 | -109.4 | -113.0 | -103.8 |
@@ -274,73 +277,81 @@ the buffer's duty cycle under mismatch).
 
 ### CI time
 
-CI-23, the last whole run (`bash .ci/run` on a clean clone of commit 4fb27cb with an empty HOME),
-took 61 minutes (3668 s) of wall time on 8 cores and ended SIGNOFF OPEN with the faults 4 of 4
+CI-24, the last whole run (`bash .ci/run` on a clean clone of commit 08e49de with an empty HOME),
+took 70 minutes (4171 s) of wall time on 8 cores and ended SIGNOFF OPEN with the faults 4 of 4
 caught and 57 of 65 spec items passed. The machine's yardstick, the bias bench at tt alone, took
-14.4 s there, so CI-23 stands for about 51 minutes at 12 s, against the 45 allowed. The spec check
-took 50 minutes (3025 s) and the faults 10 (612 s). Nothing else ran on the machine. CI-23 holds
-the circuits of CI-20 and gave the same figures; every bench took 10 to 40% more CPU than in CI-20
-(395.6 against 330.1 minutes for the configuration), which is the host's speed at the time, since
-nothing in the benches' runs changed but the order in which the model bench's kick runs and the
-loop bench's sweeps start (all three side by side now, as they lie on their bench's longest chain).
+19.4 s there, so CI-24 stands for about 43 minutes at 12 s, within the 45 allowed, and for about
+104 minutes on the slowest machine of this kind seen (29 s), inside CI's 120. The spec check
+took 58 minutes (3466 s) and the faults 10 (629 s). Nothing else ran on the machine. The spec check
+ended 85 s after its CPU over the 8 cores, so the order in which runs start no longer lengthens it.
+The host ran slower than in CI-23 (the loop bench, whose runs did not change, took 157.1 CPU minutes
+against 117.1), and the ripple bench still fell from 71.9 to 50.0, since its 1 MHz cases now take
+5 to 6 CPU minutes a corner in place of about 14 (note on the ripple bench's step response).
 
 Every command bench's ngspice runs take only cores that no other run holds, the loop bench's first
-(`mallard/cores.py`). The CPU below is each process's own, from the kernel's accounting, generated
-by `python3 -m mallard.cputable` from CI-23's folders: the configuration, the faults, and the
-longest wall time of one run of each bench against its allowance.
+(`mallard/cores.py`), and each run writes a progress line to its bench's log as it starts and ends.
+The CPU below is each process's own, from the kernel's accounting, generated by
+`python3 -m mallard.cputable` from CI-24's folders: the configuration, the faults, and the longest
+wall time of one run of each bench against its allowance.
 
 | Bench | tt | ss_cold | ff_hot | All |
 |---|---|---|---|---|
-| loop | 38.7 | 40.4 | 38.1 | 117.1 |
-| ripple | 20.6 | 30.0 | 21.2 | 71.9 |
-| model | 13.4 | 14.4 | 11.1 | 38.8 |
-| mismatch | 14.9 | 10.6 | 9.5 | 35.1 |
-| vco | 7.9 | 15.1 | 11.9 | 34.9 |
-| band_hold | 8.6 | 8.2 | 8.6 | 25.3 |
-| startup | 3.8 | 3.7 | 7.7 | 15.2 |
-| charge | 3.7 | 3.8 | 3.6 | 11.2 |
-| buf | 3.0 | 3.1 | 3.2 | 9.2 |
-| div | 2.5 | 2.8 | 2.7 | 7.9 |
-| flow | 7.9 |  |  | 7.9 |
-| lf | 2.3 | 2.2 | 2.0 | 6.5 |
-| cnt | 1.8 | 1.7 | 1.8 | 5.2 |
-| spread | 3.6 |  |  | 3.6 |
-| pfd | 0.8 | 0.8 | 0.8 | 2.5 |
-| pump | 0.6 | 0.7 | 0.5 | 1.9 |
-| bias | 0.3 | 0.3 | 0.2 | 0.8 |
-| logic | 0.5 |  |  | 0.5 |
-| all | 135.0 | 137.7 | 122.9 | 395.6 |
+| loop | 52.7 | 53.7 | 50.7 | 157.1 |
+| ripple | 12.2 | 25.7 | 12.1 | 50.0 |
+| mismatch | 21.7 | 15.5 | 12.6 | 49.8 |
+| model | 15.6 | 17.9 | 14.8 | 48.3 |
+| vco | 9.8 | 20.2 | 15.2 | 45.2 |
+| band_hold | 8.6 | 8.2 | 8.2 | 25.0 |
+| startup | 3.3 | 3.2 | 7.2 | 13.7 |
+| flow | 11.4 |  |  | 11.4 |
+| charge | 3.9 | 3.7 | 3.6 | 11.3 |
+| buf | 3.0 | 3.0 | 2.9 | 8.9 |
+| div | 2.5 | 2.8 | 2.6 | 7.9 |
+| lf | 2.6 | 2.5 | 2.4 | 7.5 |
+| cnt | 2.0 | 1.9 | 1.9 | 5.8 |
+| spread | 3.1 |  |  | 3.1 |
+| pfd | 0.8 | 0.9 | 0.9 | 2.5 |
+| pump | 0.6 | 0.8 | 0.5 | 1.8 |
+| logic | 0.8 |  |  | 0.8 |
+| bias | 0.2 | 0.2 | 0.2 | 0.7 |
+| all | 154.9 | 160.1 | 135.8 | 450.8 |
 
 | Bench | tt | ss_cold | ff_hot | All |
 |---|---|---|---|---|
-| fault filter_zero_resistor | 11.7 | 12.8 | 9.8 | 34.3 |
-| fault flow_hold_uncertainty_unit | 8.4 |  |  | 8.4 |
-| fault pfd_reset_delay_cell | 0.8 | 0.8 | 0.8 | 2.4 |
-| fault band_search_farther | 0.5 |  |  | 0.5 |
-| all | 21.5 | 13.5 | 10.6 | 45.7 |
+| fault filter_zero_resistor | 12.1 | 12.9 | 11.6 | 36.7 |
+| fault flow_hold_uncertainty_unit | 9.3 |  |  | 9.3 |
+| fault pfd_reset_delay_cell | 1.0 | 0.9 | 0.8 | 2.7 |
+| fault band_search_farther | 0.6 |  |  | 0.6 |
+| all | 23.0 | 13.9 | 12.4 | 49.3 |
 
 | Bench | Longest run (min) | Allowance (min) | Ratio |
 |---|---|---|---|
-| model | 27.8 | 240 | 8.6 |
-| ripple | 24.3 | 180 | 7.4 |
-| loop | 19.5 | 150 | 7.7 |
-| band_hold | 7.5 | 60 | 8.0 |
-| flow | 7.0 | 45 | 6.5 |
-| mismatch | 7.0 | 120 | 17.2 |
-| vco | 4.2 | 60 | 14.1 |
-| startup | 4.0 | 45 | 11.1 |
-| charge | 3.9 | 30 | 7.8 |
-| spread | 3.7 | 60 | 16.4 |
+| model | 38.3 | 240 | 6.3 |
+| ripple | 25.3 | 180 | 7.1 |
+| loop | 23.2 | 150 | 6.5 |
+| mismatch | 11.2 | 120 | 10.7 |
+| flow | 9.7 | 45 | 4.6 |
+| band_hold | 8.3 | 60 | 7.3 |
+| vco | 6.4 | 60 | 9.4 |
+| charge | 3.9 | 30 | 7.7 |
+| startup | 3.9 | 45 | 11.5 |
 | div | 2.8 | 30 | 10.8 |
-| lf | 2.3 | 30 | 13.0 |
-| cnt | 1.8 | 30 | 16.5 |
-| buf | 1.6 | 30 | 18.2 |
-| pump | 0.7 | 30 | 40.3 |
-| logic | 0.6 | 30 | 51.7 |
-| pfd | 0.5 | 30 | 62.9 |
-| bias | 0.3 | 30 | 99.4 |
+| lf | 2.6 | 30 | 11.5 |
+| spread | 2.4 | 60 | 25.5 |
+| cnt | 2.0 | 30 | 15.3 |
+| buf | 1.6 | 30 | 19.1 |
+| logic | 0.9 | 30 | 34.2 |
+| pump | 0.8 | 30 | 38.3 |
+| pfd | 0.4 | 30 | 66.9 |
+| bias | 0.3 | 30 | 107.3 |
 
-The 45 minutes and the single run's 18 stay open in `signoff/pending`, with the attempts of the
+A bench's longest run includes the time its ngspice runs waited for a core. The model bench's runs
+at each corner waited about 25 minutes behind the loop, mismatch and ripple benches' runs before
+their first one started, and then took about 12, which makes its 38.3 minutes (about 24 at 12 s).
+No single ngspice run took longer than 9.2 minutes from its start to its end (cycles_lead of the
+loop bench at ss_cold, 8.9 CPU minutes), read from the progress lines.
+
+The single run's 18 minutes and CI's CPU stay open in `signoff/pending`, with the attempts of the
 note on CI time. The doubled-wire configuration stays outside CI as `make wire2`, since both
 configurations together would take about twice CI's time.
 

@@ -104,8 +104,11 @@ ff_hot (0.735 V, 125 °C, R and C −20%). The range rows also run at −40 and 
 corner, and the table gives the worse. The source column says where each figure comes from:
 "schematic" is the transistor netlist with estimated wire loads, "model" is the loop model with
 blocks measured on the schematic at that corner, and "logic" is the RTL or the routed logic. Every
-figure in the tt, ss_cold and ff_hot columns is from whole run CI-20 (commit 78f891b), on the
-circuits of CI-17 (commit dd67a5a), whose figures it repeats but for the mismatch bench's new
+figure in the tt, ss_cold and ff_hot columns is from whole run CI-20 (commit 78f891b), which
+whole run CI-24 (commit 08e49de) repeated, but for the two ripple rows, which are CI-24's since
+their 1 MHz cases are now read from a rising and a falling step on each rail (0.014 to 0.057% at
+1 MHz, where the old whole-period fit read 0.035 to 0.169% with the regulator's start tail in it).
+CI-20 holds the circuits of CI-17 (commit dd67a5a), whose figures it repeats but for the mismatch bench's new
 stepping and the loop bench's spur and model agreement (in the last digit, 0.1 dB and 0.1 points),
 whose settling runs now start with the detector held in its reset overlap. The wire-2
 column is from run W2-1 of the doubled-wire configuration (commit 0c09382), worst over its
@@ -117,8 +120,8 @@ and the ring's new band weights, so it describes the earlier circuits and was no
 | Lowest frequency of band 0 (GHz) | at most 4.3 | 3.517 | 3.243 | 3.804 | 3.800 | schematic |
 | Highest frequency of band 7 (GHz) | at least 5.2 | 7.277 | 6.666 | 7.901 | 5.697 | schematic |
 | Overlap of adjacent bands (%) | at least 3 | 5.8 | 7.4 | 4.5 | 8.8 | schematic |
-| Frequency change for 1% VDD ripple, DC to 10 MHz (%) | at most 0.2 | 0.112 | 0.169 | 0.063 | 0.108 | schematic |
-| Frequency change for 1% ground ripple, DC to 10 MHz (%) | at most 0.2 | 0.047 | 0.090 | 0.045 | 0.128 | schematic |
+| Frequency change for 1% VDD ripple, DC to 10 MHz (%) | at most 0.2 | 0.059 | 0.074 | 0.037 | 0.108 | schematic |
+| Frequency change for 1% ground ripple, DC to 10 MHz (%) | at most 0.2 | 0.047 | 0.090 | 0.030 | 0.128 | schematic |
 | Lock at ÷14, ÷15 and ÷16 | locks | yes | yes | yes | yes | schematic |
 | Static phase error, worst ratio (ps) | −40 to 40 | −2.60 | −3.49 | −2.54 | −3.05 | schematic |
 | Reference spur, worst ratio (dBc) | at most −32 | −113.3 | −109.4 | −113.0 | −103.8 | schematic |

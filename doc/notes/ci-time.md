@@ -204,3 +204,40 @@ the host ran slower that hour by more than its yardstick shows, and its faults t
 CI-20's did. The side-by-side kick runs therefore show no gain that can be told apart from the
 host's speed, and the 45 minutes stay open.
 
+
+## The 1 MHz ripple cases from steps, and progress lines
+
+The ripple bench's 1 MHz cases were its longest runs, two runs of 1046 ns at a 10 ps step for each
+corner. They now read the response from a rising and a falling 1% step on each rail, four runs of
+86 ns at 5 ps side by side (note on the ripple bench's step response). Their figures moved by up to
+0.112 points, because the old ones held the regulator's start tail and the noise of 4 ns windows.
+A whole sine period read by the ring's phase agrees with the new figures within 0.0015 points at
+every corner, and that note gives both figures at every corner. The case now takes 5 to 6 CPU
+minutes a corner in CI-24 against about 14 before.
+
+Each bench now writes a progress line to its log as each ngspice run starts and ends, with the time
+of day, its name, its corner and settings, and its CPU, so a run that waits for a core shows as a
+gap between one run's end and the next one's start.
+
+The vco bench's measurement window was also tried at 3 ns in place of 6 ns, as the sweeps of the
+other benches use (runs vco_old and vco_new, every corner and row setting of the vco bench,
+schematic). It took 20 to 25% less CPU, but at ss_cold and -40 °C a segment of band 0 held fewer
+than the 8 whole cycles that the bench asks, and at the headroom's worst crossing (ss_cold, 125 °C,
+R and C x0.8, offset part) the overlap moved from 1.47 to 0.99% and one band's frequency by 0.41%,
+since the regulator there is out of its range and still moving after 4 ns. It was not kept.
+
+| Run | Commit | Yardstick | Wall time | Spec | Faults | At 12 s | CPU, configuration and faults |
+|---|---|---|---|---|---|---|---|
+| CI-23 | 4fb27cb | 14.4 s | 3668 s | 3025 s | 612 s | about 51 min | 395.6 and 45.7 min |
+| CI-24 | 08e49de, 1 MHz ripple from steps | 19.4 s | 4171 s | 3466 s | 629 s | about 43 min | 450.8 and 49.3 min |
+
+The host ran about a third slower in CI-24 than in CI-23 by the loop bench's CPU (157.1 against
+117.1 minutes for the same runs), a little more than its yardstick shows (19.4 against 14.4 s). Its
+spec check ended 85 s after its CPU over the 8 cores, so the order in which runs start no longer
+adds to it, and what is left is CPU. CI-24 is within the 45 minutes in proportion. It is not within
+the 18 minutes aimed at for one run when a bench's run is counted from its start to its end,
+because the model bench's runs waited about 25 minutes for their first core. Counted by ngspice run,
+from the progress lines, none took over 9.2 minutes. Its 500 CPU minutes are far from the 280 aimed
+at. The filter fault's model
+bench cannot drop its jitter estimate while the locked rows name random jitter as a figure of the
+model bench.
