@@ -241,3 +241,26 @@ from the progress lines, none took over 9.2 minutes. Its 500 CPU minutes are far
 at. The filter fault's model
 bench cannot drop its jitter estimate while the locked rows name random jitter as a figure of the
 model bench.
+
+## Where the settling run's time points go
+
+The loop bench's settling runs are the largest part of CI's CPU (three a corner, 8 to 9 CPU minutes
+each in CI-24). The first 60 ns of CI-24's settle15 deck at tt, run again with only its stop moved
+(run prof-settle15-tt, schematic), took 6408 time points, a mean step of 9.4 ps. Between edges the
+run steps at its 200 ps ceiling, and 248 such steps cover 46.5 of the 60 ns. The rest comes in
+bursts of 120 to 190 points within a quarter of a nanosecond at each rising edge of ref and fb and
+again at each falling edge, half a reference period later, and 5230 of the 6408 steps are shorter
+than 2 ps. The falling edges cost nearly as much as the rising ones although the detector acts only
+on rising edges. Cutting the settling runs is therefore a matter of the edges' cost, not of the
+quiet intervals. This was measured and not yet changed; slower falling edges were tried before
+and gave 8% (section on truncation-error steps above).
+
+## The wait of the model bench
+
+In CI-24 signoff started the model bench at every corner at 00:10, six minutes into the spec check,
+and its first ngspice run started at 00:35, after the loop bench's settling and transistor runs and
+the mismatch and ripple benches' runs, which go first by the urgency of `mallard/cores.py`. Its own
+chain then took 12 minutes. Giving it the loop bench's urgency would move the wait onto the ripple
+and mismatch benches (the ripple bench's 1 MHz case at ss_cold already waited 18 minutes for its
+two falling-step runs behind the loop bench), and serving benches in the order signoff starts them
+would put the model bench behind every mismatch run. Neither was tried in a whole run.
