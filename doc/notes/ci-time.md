@@ -259,8 +259,7 @@ and gave 8% (section on truncation-error steps above).
 
 In CI-24 signoff started the model bench at its three corners between 00:09 and 00:10, about eleven
 minutes into the spec check, and its first ngspice run started at 00:35, after the loop bench's
-settling and transistor runs and
-the mismatch and ripple benches' runs, which go first by the urgency of `mallard/cores.py`. Its own
+settling and transistor runs and the mismatch and ripple benches' runs, which go first by the urgency of `mallard/cores.py`. Its own
 chain then took 12 minutes. Giving it the loop bench's urgency would move the wait onto the ripple
 and mismatch benches (the ripple bench's 1 MHz case at ss_cold already waited 18 minutes for its
 two falling-step runs behind the loop bench), and serving benches in the order signoff starts them
