@@ -264,3 +264,23 @@ chain then took 12 minutes. Giving it the loop bench's urgency would move the wa
 and mismatch benches (the ripple bench's 1 MHz case at ss_cold already waited 18 minutes for its
 two falling-step runs behind the loop bench), and serving benches in the order signoff starts them
 would put the model bench behind every mismatch run. Neither was tried in a whole run.
+
+## Only the written columns kept
+
+The loop bench's transients write seven or eight columns with wrdata, but ngspice kept every node
+of the deck in memory at every time point. With a save line for the written columns alone, the
+first 6 ns of CI-24's cycles_lag deck at tt took 78.2 and 77.5 s of CPU against 84.0 and 84.0 s,
+and the first 60 ns of its settle15 deck 66.4 and 59.9 s against 70.0 and 66.7 s (runs
+prof-cycles-tt and prof-settle15-tt, schematic, the machine otherwise idle), and both wrote the
+same table to the last digit. A run that captures the whole state still keeps every node.
+
+| Run | Commit | Yardstick | Wall time | Spec | Faults | At 12 s | CPU, configuration and faults |
+|---|---|---|---|---|---|---|---|
+| CI-24 | 08e49de | 19.4 s | 4171 s | 3466 s | 629 s | about 43 min | 450.8 and 49.3 min |
+| CI-25 | 763478a, saved columns | 14.6 s | 3416 s | 2800 s | 548 s | about 47 min | 366.7 and 42.5 min |
+
+The host ran faster in CI-25 (the loop bench took 129.4 CPU minutes against 157.1, more than the
+saved columns account for), and its yardstick fell further, from 19.4 to 14.6 s, so CI-25 reads
+about 47 minutes at 12 s where CI-24 read about 43. Its figures are CI-24's but for the loop bench's
+settling runs, which moved by up to 0.004 ps, 0.46 dB and 0.07 points, as their start state does
+from one whole run to the next. The 45 minutes therefore stay open.
