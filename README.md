@@ -25,7 +25,8 @@ run, `bash .ci/run` on a clean clone with an empty HOME on 2026-12-24 (run "CI-2
 08e49de), which ended SIGNOFF OPEN with the four faults caught. CI-24 holds the circuits of CI-17
 and repeats CI-20's figures (commit 78f891b) but for the ripple rows' 1 MHz cases, which are now read
 from a rising and a falling step on each rail (note on the ripple bench's step response) and
-moved from 0.035 to 0.169% to 0.014 to 0.057%. CI-20's figures were CI-17's but for the mismatch
+moved from 0.035 to 0.169% to 0.014 to 0.057%. CI-25 (commit 763478a), the last whole run, gave the
+same figures but for the loop bench's settling runs, within 0.004 ps, 0.46 dB and 0.07 points. CI-20's figures were CI-17's but for the mismatch
 bench, whose charge runs step by truncation error (see "Mismatch"), and for the loop bench, whose
 settling runs hold the detector in its reset overlap at their start: its spur and model agreement
 moved in the tables' last digit (0.1 dB and 0.1 points), and a settling run's start state can still
