@@ -1,6 +1,5 @@
-"""Ring frequency under 1% ripple on VDD and on ground, one run for each rail, side by side."""
+"""Ring frequency under 1% ripple on VDD and on ground, the runs of both rails side by side."""
 
-import cmath
 import os
 import re
 import sys
@@ -148,9 +147,8 @@ def response_from_steps(rising, falling, ripple_hz, start=LEAD, span=STEP_SPAN):
     excess = np.concatenate(([0.0], excess))
     omega = 2 * np.pi * ripple_hz
     settled = float(np.mean(excess[1:][late]))
-    weighted = excess * np.exp(-1j * omega * time)
-    integral = np.sum(0.5 * (weighted[1:] + weighted[:-1]) * np.diff(time))
-    response = final + 1j * omega * (settled * cmath.exp(-1j * omega * time[-1]) + 1j * omega * integral)
+    integral = np.trapezoid(excess * np.exp(-1j * omega * time), time)
+    response = final + 1j * omega * (settled * np.exp(-1j * omega * time[-1]) + 1j * omega * integral)
     return 100 * abs(response)
 
 

@@ -22,6 +22,15 @@ def op_lines(op):
     return "".join(f"{name} = {value}\n" for name, value in op.items())
 
 
+def bench_environment(monkeypatch, tmp_path, ripple_hz):
+    """What signoff gives the bench, with the operating point found at once."""
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_RIPPLE_HZ", ripple_hz)
+    monkeypatch.setattr(spice, "operating_state", lambda *args, **kwargs: (STATE, {"ph1": 0.3}))
+
+
 def test_body_sets_the_rail_and_the_case():
     lead = {"tramp": "0", "tup": "2e-08", "polarity": "1"}
     assert parameters(ripple.body("vdd", 1e6, 4, 0.03, STATE)) == {
@@ -59,13 +68,8 @@ def test_setting_reads_defaults_and_rejects_garble(monkeypatch):
 
 @pytest.mark.parametrize("vdd, gnd", [(0.03, 0.05), (0.05, 0.03)])
 def test_each_rail_prints_its_own_run(monkeypatch, tmp_path, capsys, vdd, gnd):
-    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
-    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.setenv("SIGNOFF_RIPPLE_HZ", "1e7")
+    bench_environment(monkeypatch, tmp_path, "1e7")
     figures = {"vdd": (vdd, 4.70), "gnd": (gnd, 4.71)}
-
-    monkeypatch.setattr(spice, "operating_state", lambda *args, **kwargs: (STATE, {"ph1": 0.3}))
 
     def run(body, folder, name, header, netlist):
         rail = "vdd" if parameters(body)["rail"] == "0" else "gnd"
@@ -83,11 +87,7 @@ def test_each_rail_prints_its_own_run(monkeypatch, tmp_path, capsys, vdd, gnd):
 
 
 def test_a_run_without_its_figure_fails(monkeypatch, tmp_path):
-    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
-    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.setenv("SIGNOFF_RIPPLE_HZ", "0")
-    monkeypatch.setattr(spice, "operating_state", lambda *args, **kwargs: (STATE, {"ph1": 0.3}))
+    bench_environment(monkeypatch, tmp_path, "0")
     monkeypatch.setattr(spice, "run", lambda *args: spice.Log("f_ghz = 4.7\n"))
     with pytest.raises(spice.SimulationError):
         ripple.main()
@@ -95,11 +95,7 @@ def test_a_run_without_its_figure_fails(monkeypatch, tmp_path):
 
 @pytest.mark.parametrize("missing", ["op_po", "op_vrefp"])
 def test_a_run_without_its_operating_point_fails(monkeypatch, tmp_path, missing):
-    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
-    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.setenv("SIGNOFF_RIPPLE_HZ", "0")
-    monkeypatch.setattr(spice, "operating_state", lambda *args, **kwargs: (STATE, {"ph1": 0.3}))
+    bench_environment(monkeypatch, tmp_path, "0")
     op = {name: value for name, value in OP.items() if name != missing}
     monkeypatch.setattr(spice, "run", lambda *args: spice.Log("pct = 0.1\nf_ghz = 4.7\n" + op_lines(op)))
     with pytest.raises(spice.SimulationError):
@@ -209,11 +205,7 @@ def test_body_with_a_span_writes_a_step_run_and_its_edges():
 
 
 def test_low_frequency_reads_each_rail_from_its_steps(monkeypatch, tmp_path, capsys):
-    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
-    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.setenv("SIGNOFF_RIPPLE_HZ", "1e6")
-    monkeypatch.setattr(spice, "operating_state", lambda *args, **kwargs: (STATE, {"ph1": 0.3}))
+    bench_environment(monkeypatch, tmp_path, "1e6")
     responses = {"0": (3e-4, 2e-9), "1": (-6e-4, 4e-9)}
     names = {"0": "vdd", "1": "gnd"}
 
