@@ -34,6 +34,7 @@ Cnbf nbf vss {0.5p*cscale} ; filter
 Rtm en tm {2Meg*rscale} ; bypass held about 140 ns at tt, past nbias's own settling
 Ctm tm vss {0.1p*cscale} ; timer
 Xtm tm byp vdd vss mr_reg_inv
+Ntmoff tm enb vss vss nmos_rvt l=42n nfin=1 ; empties the timer on every disable, so a short enable-low pulse re-arms it; rvt and long so its leakage leaves tm high through Rtm when hot
 Nbyp nbias byp nbf vss nmos_slvt l=21n nfin=4 ; about 10 kohm near nbias, 5 ns with Cnbf
 
 * pair currents from V0

@@ -339,11 +339,14 @@ in ``signoff/pending``.
      - to come
    * - RQ4
      - V0 cannot follow resistor ratios only: its Vgs term must move about 17 mV at 125 °C from x0.8
-       to x1.2 (27 mV measured).
+       to x1.2 (24.8 mV at tt, 27.4 mV at ss and 22.7 mV at ff measured at 125 °C, runs v0move-*, the
+       bias bench on a copy with two more operating points).
      - medium
      - G and the I·R drops follow ratios; V0's move from x0.8 to x1.2 at 125 °C held to about 20 mV
-       and printed by the bias bench.
-     - The bias bench's V0 at both passive extremes; G from the vco sweep at the grid's corners.
+       and printed by a bench.
+     - Runs v0move-* outside CI; no bench in CI prints it yet, since two more operating points in the
+       bias bench would nearly double the run that CI takes as its yardstick. G from the vco sweep at
+       the grid's corners.
      - to come
    * - RQ5
      - The 45-minute condition could not hold while new rows only added runs.
@@ -352,3 +355,12 @@ in ``signoff/pending``.
        grid, and CI may not grow.
      - The CPU table and CI wall time in the README.
      - to come
+   * - RV-a
+     - Noted with the third landing, not simulated then: mr_reg's bypass timer had no reset device,
+       unlike mr_bias's, so an enable-low pulse shorter than about 0.6 to 0.9 us did not re-arm it and
+       G rose only with the filter after a short disable.
+     - low
+     - A device empties the timer while disabled (note on the regulator's bypass timer).
+     - The rearm bench and the row reg_bypass_rearm at every corner: the bypass holds as long after a
+       50 ns disable as after the first enable.
+     - built

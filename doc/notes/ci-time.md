@@ -284,3 +284,23 @@ saved columns account for), and its yardstick fell further, from 19.4 to 14.6 s,
 about 47 minutes at 12 s where CI-24 read about 43. Its figures are CI-24's but for the loop bench's
 settling runs, which moved by up to 0.004 ps, 0.46 dB and 0.07 points, as their start state does
 from one whole run to the next. The 45 minutes therefore stay open.
+
+## Attempts on the loop bench's two largest parts
+
+The settling runs (58 CPU minutes in CI-25) and the ten-cycle transistor runs (42) were tried once
+more, each on a piece of CI-25's own deck at tt, run again with only its stop moved (runs prof-*,
+schematic, the machine otherwise idle). None was kept.
+
+| Run | Change | Result |
+|---|---|---|
+| settle15, first 60 ns | reference drivers as two plain inverters of the kit's devices, without the cell's extracted resistors and capacitors | 6272 time points against 6408 and 60.8 s against 62.4 s: the bursts come from the detector, pump and filter, not the drivers |
+| settle15, first 60 ns | gear integration | 9522 points, 101.5 s |
+| settle15, first 60 ns | KLU | refused the node set (an element the matrix does not hold); without the node set, 6388 points and 92.9 s |
+| cycles_lag, first 6 ns | vntol 1e-5, reltol 2e-3, or both with reltol 3e-3 | 9714 to 9899 Newton iterations against 10012, 76 to 81 s against 83 s |
+| cycles_lag, first 6 ns | a fixed 3 ps step | aborts at 1.602 ns with "timestep too small", also without KLU, with itl4 40, abstol 1e-9 or gmin 1e-11, with 40 ps reference edges, with plain-device drivers, and with no drivers at all (the node named then moves to a clock load); with gear it aborts at 4.41 ns |
+
+The transistor runs abort at 3 ps at the same time point whichever node ngspice names, so the cause
+lies in the whole circuit at that step and not in the reference drivers, as the earlier note had
+it; a fixed 2 ps step stays. Keeping only the measured vectors in the vco bench's deck took 110.9
+in place of 113.4 s for its first 102 ns (run prof-vco), 2%, against 5 to 10% in the loop bench's
+runs, whose decks hold far more nodes; it was not applied.
