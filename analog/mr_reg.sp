@@ -70,10 +70,10 @@ Npb2 po vcp pbs2 vss nmos_slvt l=42n nfin=8 nf=2 ; vd pair
 Rpb pbs1 pbs2 {20.5k*rscale} ; degeneration sets the control gain, G near 0.08 at tt
 Npt1 pbs1 nbf vss vss nmos_lvt l=42n nfin=8 nf=2 ; 20 uA, above the 12 uA swing at vd = 0.2 V
 Npt2 pbs2 nbf vss vss nmos_lvt l=42n nfin=8 nf=2 ; 20 uA
-Npl1a pd1 pd1 vdd vdd pmos_slvt l=84n nfin=16 nf=3 ; load, referred to vdd, long for gain
-Npl1b pd1 pd1 vdd vdd pmos_slvt l=84n nfin=16 nf=3 ; unit of two, no source resistor since ss at 125 C has no room for it
-Npl2a po pd1 vdd vdd pmos_slvt l=84n nfin=16 nf=3 ; load, referred to vdd, long for gain
-Npl2b po pd1 vdd vdd pmos_slvt l=84n nfin=16 nf=3 ; unit of two
+Npl1a pd1 pd1 vdd vdd pmos_slvt l=42n nfin=16 nf=6 ; load, short and wide for a low Vsg: at ss, 0.665 V and 125 C the pair keeps 135 mV of Vds, where l=84n nf=3 on the same gate area left it 34 mV
+Npl1b pd1 pd1 vdd vdd pmos_slvt l=42n nfin=16 nf=6 ; unit of two, no source resistor, the pair needs the room
+Npl2a po pd1 vdd vdd pmos_slvt l=42n nfin=16 nf=6 ; matched to Npl1
+Npl2b po pd1 vdd vdd pmos_slvt l=42n nfin=16 nf=6 ; unit of two
 Cpc po vdd {2.4p*cscale} ; dominant pole, tied to vdd so po follows vdd ripple
 
 * positive pass device drive

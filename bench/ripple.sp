@@ -2,7 +2,8 @@ mr_reg with mr_ring and mr_bias under 1% ripple on one rail
 
 * python3 -m mallard.ripple writes this deck once for each rail and sets the line below, starting
 * each run from the operating point (tramp=0, .ic on every node) with a shorter lead. Below 5 MHz
-* it runs a rising and a falling step on each rail instead and reads the response from them.
+* it runs a rising and a falling step on each rail instead and reads the response from them, and
+* at DC it reads each rail's step against a run without one.
 .param rail=0 ripple_hz=1e7 band=4 vdctl=0.03 vosp=0 vosn=0 tramp=1n tup=60n polarity=1
 
 * Against a 2.5 ps step, a 5 ps step moved the 10 MHz result by 1% and a 10 ps step by 7%,
@@ -16,7 +17,8 @@ mr_reg with mr_ring and mr_bias under 1% ripple on one rail
 * supply and ground, the chip between vddc and vssc
 * Run on its own, the chip powers up from zero in tramp, because the operating point of the
 * whole loop fails to converge at some corners. The ripple goes on the chosen rail (0 VDD,
-* 1 ground) from tup. Zero ripple_hz gives a 1% step instead, falling with polarity=-1.
+* 1 ground) from tup. Zero ripple_hz gives a 1% step instead, falling with polarity=-1 and none
+* with polarity=0, the run that the bench reads a DC step against.
 Bwave wave 0 v = 'amp*(ripple_hz > 0 ? (time > tup ? sin(omega*(time-tup)) : 0) : min(max((time-tup)/0.2n,0),1))'
 Bdd vddc 0 v = '(tramp > 0 ? min(time/tramp,1) : 1)*vdd + (rail == 0 ? v(wave) : 0)'
 Bss vssc 0 v = 'rail == 1 ? v(wave) : 0'

@@ -291,9 +291,12 @@ in ``signoff/pending``.
      - The regulator must regulate at every point of process, 0.665 to 0.735 V, -40 to 125 °C and
        passives x0.8 to x1.2, at both ends of the control; a grid outside CI finds the worst points,
        which then carry the ripple and headroom rows in CI.
-     - The grid (``make grid``, ``grid/mallard-grid.toml``), recorded in the note on the regulator's
-       grid before the mend; the mend and the rows at the grid's worst points are to come.
-     - to come
+     - The vp amplifier's loads made short and wide (note on the regulator's grid): at every point of
+       run grid-3 VP lies within 2.6 mV of its target and every DC step is at most 0.074%. The ripple
+       rows run at the grid's worst point (ss, 0.735 V, 125 °C, x1.2, vd = -0.2 V) and the headroom
+       rows at its two headroom points, in CI. The vn amplifier's output still has too little room at
+       125 °C (VN up to 10.2 mV low), open as regulator-grid.
+     - built, not met
    * - RV2
      - The offset rows move VN by much less than they say: vosn is added to m, which follows 0.27 VP,
        so vosp = -30 mV with vosn = +15 mV moves VN by only +6.9 mV.
@@ -326,9 +329,10 @@ in ``signoff/pending``.
      - The extremes of each range plus the centre (25 points), a 1% DC step on each rail at both
        ends of the control on the band that draws the most ring current, as a recorded make target;
        the ripple deck names its band and passives.
-     - ``make grid`` with its table from ``python3 -m mallard.grid``, recorded before the mend in the
-       note on the regulator's grid; the run after the mend is to come.
-     - built, not met
+     - ``make grid`` with its table from ``python3 -m mallard.grid``, recorded before the mend (run
+       grid-1) and after it (run grid-3) in the note on the regulator's grid; each DC step is read
+       against a run without it from the same start.
+     - built
    * - RQ3
      - VP and VN are correlated (rho near 0.87), so VP at -3 sigma with VN at +3 sigma lies about 11.6
        sigma out, and the range rows judge a part that does not exist.

@@ -36,6 +36,12 @@ SAME_EDGE = 1e-14
 # Over the span's last two quarters the response may move by this much (0.005 points, a quarter of
 # what the 1 MHz figures may differ by between methods), or it has not settled.
 SETTLED = 5e-5
+# A 1% DC step is read against a run without it from the same state, over the same cycles. After
+# the held operating point is released the ring's frequency still drifts and rings, at ss and -40 C
+# with fast passives near 550 MHz for some 40 ns, which a 20-cycle window of one run read as up to
+# 0.58% (note on the regulator's grid); both runs carry that alike, so their difference is the step's.
+DC_SETTLE = 20e-9
+DC_CYCLES = 20
 OPERATING = ("op_vp", "op_vn", "op_vdd", "op_vss", "op_vrefp", "op_po", "op_pta", "op_no", "op_nta", "op_nls")
 
 
@@ -74,7 +80,8 @@ def setting(name, default=None):
 def body(rail, ripple_hz, band, vdctl, state, offsets=(0.0, 0.0), span=None, polarity=1):
     """bench/ripple.sp for one rail, started from state, without its title line and .end. With span,
     the deck's ripple_hz is 0 (a 1% step, falling for polarity -1), the run goes on for span after the
-    step, and it writes ph1 and the crossing level for the step response."""
+    step, and it writes ph1 and the crossing level for the step response. A DC run (ripple_hz 0)
+    writes them too, and polarity 0 makes it the run without a step."""
     lines = DECK.read_text().split("\n")[1:]
     text = "\n".join(lines)
     parameters = (f".param rail={RAILS[rail]} ripple_hz={0 if span else ripple_hz:.6g} band={band} vdctl={vdctl:.6g} "
@@ -86,6 +93,7 @@ def body(rail, ripple_hz, band, vdctl, state, offsets=(0.0, 0.0), span=None, pol
         text, count = re.subn(r"(?m)^\.param tsettle=.*$", f".param tsettle={span:.6g}", text)
         if count != 1:
             raise spice.SimulationError(f"{DECK.name} holds {count} lines that set tsettle, not one")
+    if span or ripple_hz == 0:
         text, count = re.subn(r"(?m)^run$", f"run\nset wr_singlescale\nset wr_vecnames\n"
                               f"wrdata {run_name(rail, span, polarity)}_edges.dat v(ph1) v(mid)", text, count=1)
         if count != 1:
@@ -101,6 +109,8 @@ def body(rail, ripple_hz, band, vdctl, state, offsets=(0.0, 0.0), span=None, pol
 
 
 def run_name(rail, span=None, polarity=1):
+    if polarity == 0:
+        return "ripple_quiet"
     if not span:
         return f"ripple_{rail}"
     return f"ripple_{rail}_{'rise' if polarity > 0 else 'fall'}"
@@ -152,6 +162,25 @@ def response_from_steps(rising, falling, ripple_hz, start=LEAD, span=STEP_SPAN):
     return 100 * abs(response)
 
 
+def step_against_quiet(stepped, quiet, start=LEAD, settle=DC_SETTLE, cycles=DC_CYCLES):
+    """Ring frequency change in % for a 1% DC step at start: the mean frequency over cycles whole cycles
+    from the first rising edge settle after the step, in the run with the step, against the same
+    cycles of the run without it. The two runs are one run until the step."""
+    stepped, quiet = np.asarray(stepped, dtype=float), np.asarray(quiet, dtype=float)
+    if not (np.all(np.isfinite(stepped)) and np.all(np.isfinite(quiet))):
+        raise measure.MeasureError("an edge time is not finite")
+    count = min(stepped.size, quiet.size)
+    before = stepped[:count] < start
+    if not before.any() or np.max(np.abs(stepped[:count][before] - quiet[:count][before])) > SAME_EDGE:
+        raise measure.MeasureError("the runs with and without the step differ before it")
+    first = int(np.searchsorted(stepped, start + settle))
+    if first + cycles >= count:
+        raise measure.MeasureError(f"the runs' edges stop before {cycles} cycles after {settle * 1e9:.0f} ns of settling")
+    with_step = cycles / (stepped[first + cycles] - stepped[first])
+    without = cycles / (quiet[first + cycles] - quiet[first])
+    return 100 * abs(with_step - without) / without
+
+
 def state_body(band, vdctl, offsets, pins, nodeset):
     """The deck with its supply up from the start, solved once with the ring held at pins."""
     text = body("vdd", 0, band, vdctl, {}, offsets)
@@ -170,7 +199,10 @@ def main():
         raise spice.SimulationError(f"ripple_hz {ripple_hz:g} must be 0 or more and band {band:g} a code from 0 to 7")
     band = int(band)
     span = STEP_SPAN if 0 < ripple_hz < STEP_READ_HZ else None
+    dc = ripple_hz == 0
     runs = [(rail, polarity) for rail in RAILS for polarity in ((1, -1) if span else (1,))]
+    if dc:
+        runs.append(("vdd", 0))
     spice.share(len(runs), "ripple")
     case = "1% step" if ripple_hz == 0 else "1% sine, read from 1% steps" if span else "1% sine"
     print(f"note: band {band}, vd {vdctl * 1e3:+.0f} mV, ripple at {ripple_hz:g} Hz ({case}), reference offsets "
@@ -182,6 +214,10 @@ def main():
                                         band=band)
     print(f"note: every run starts from the operating point with the ring held at {pins}", flush=True)
 
+    if dc:
+        print(f"note: each 1% step is read against a run without it from the same state, over the same "
+              f"{DC_CYCLES} cycles from {DC_SETTLE * 1e9:.0f} ns after the step, which leaves out the ring's drift "
+              "and ringing after its start (note on the regulator's grid)", flush=True)
     if span:
         print(f"note: the response at {ripple_hz:g} Hz is half the difference of a rising and a falling 1% step on "
               f"each rail, over {span * 1e9:.0f} ns after the step (note on the ripple bench's step response)",
@@ -194,7 +230,7 @@ def main():
                         netlist)
         print(f"note: run {name} took {log.cpu:.0f} s of ngspice CPU", flush=True)
         found = spice.values(log, ["pct", "f_ghz", *OPERATING])
-        if span:
+        if span or dc:
             data = spice.table(folder / f"{name}_edges.dat", ["time", "v(ph1)", "v(mid)"])
             found["edges"] = measure.crossings(data["time"], data["v(ph1)"] - data["v(mid)"], 0.0, "rise")
         return found
@@ -208,6 +244,14 @@ def main():
                                                             ripple_hz)
             except measure.MeasureError as error:
                 raise spice.SimulationError(f"ripple on {rail}: {error}") from None
+    if dc:
+        for rail in RAILS:
+            own = found[rail, 1]["pct"]
+            try:
+                found[rail, 1]["pct"] = step_against_quiet(found[rail, 1]["edges"], found["vdd", 0]["edges"])
+            except measure.MeasureError as error:
+                raise spice.SimulationError(f"step on {rail}: {error}") from None
+            print(f"note: the {rail} run read {own:.6g}% before and after its own step", flush=True)
     found = {rail: found[rail, 1] for rail in RAILS}
     for rail in RAILS:
         print(f"{rail}_pct = {found[rail]['pct']:.6g}")

@@ -87,7 +87,7 @@ def test_each_rail_prints_its_own_run(monkeypatch, tmp_path, capsys, vdd, gnd):
 
 
 def test_a_run_without_its_figure_fails(monkeypatch, tmp_path):
-    bench_environment(monkeypatch, tmp_path, "0")
+    bench_environment(monkeypatch, tmp_path, "1e7")
     monkeypatch.setattr(spice, "run", lambda *args: spice.Log("f_ghz = 4.7\n"))
     with pytest.raises(spice.SimulationError):
         ripple.main()
@@ -95,7 +95,7 @@ def test_a_run_without_its_figure_fails(monkeypatch, tmp_path):
 
 @pytest.mark.parametrize("missing", ["op_po", "op_vrefp"])
 def test_a_run_without_its_operating_point_fails(monkeypatch, tmp_path, missing):
-    bench_environment(monkeypatch, tmp_path, "0")
+    bench_environment(monkeypatch, tmp_path, "1e7")
     op = {name: value for name, value in OP.items() if name != missing}
     monkeypatch.setattr(spice, "run", lambda *args: spice.Log("pct = 0.1\nf_ghz = 4.7\n" + op_lines(op)))
     with pytest.raises(spice.SimulationError):
@@ -231,3 +231,77 @@ def test_low_frequency_reads_each_rail_from_its_steps(monkeypatch, tmp_path, cap
     printed = spice.values(capsys.readouterr().out, ["vdd_pct", "gnd_pct"])
     assert printed["vdd_pct"] == pytest.approx(100 * abs(3e-4 / (1 + 2j * np.pi * 1e6 * 2e-9)), rel=2e-3)
     assert printed["gnd_pct"] == pytest.approx(100 * abs(6e-4 / (1 + 2j * np.pi * 1e6 * 4e-9)), rel=2e-3)
+
+
+def ringing_edges(f0, final, ring=5e-2, ring_hz=550e6, tau=12e-9, start=5e-9, stop=None):
+    """Rising edges of a ring that rings after its start (a relative frequency swing of ring at ring_hz,
+    decaying with tau) and, from the DC step at ripple.LEAD, moves by final with a 1 ns time constant."""
+    stop = stop or ripple.LEAD + ripple.DC_SETTLE + 8e-9
+    time = np.linspace(start, stop, 400001)
+    relative = ring * np.exp(-(time - start) / tau) * np.sin(2 * np.pi * ring_hz * (time - start))
+    after = np.clip(time - ripple.LEAD, 0.0, None)
+    relative = relative + final * (1 - np.exp(-after / 1e-9))
+    cycles = f0 * (time - start + np.concatenate(([0.0], np.cumsum(0.5 * (relative[1:] + relative[:-1]) * np.diff(time)))))
+    return np.interp(np.arange(1, np.floor(cycles[-1]) + 1), cycles, time)
+
+
+@pytest.mark.parametrize("final", [2e-4, -5e-4, 1e-3])
+def test_dc_step_is_read_against_the_run_without_it(final):
+    stepped, quiet = ringing_edges(5e9, final), ringing_edges(5e9, 0.0)
+    assert ripple.step_against_quiet(stepped, quiet) == pytest.approx(100 * abs(final), rel=2e-2)
+    # one run alone, before against after, reads the ringing as well
+    alone = 20 / (stepped[np.searchsorted(stepped, ripple.LEAD + ripple.DC_SETTLE) + 20]
+                  - stepped[np.searchsorted(stepped, ripple.LEAD + ripple.DC_SETTLE)])
+    ahead = 20 / (stepped[np.searchsorted(stepped, ripple.LEAD - 6e-9) + 20] - stepped[np.searchsorted(stepped, ripple.LEAD - 6e-9)])
+    assert abs(100 * (alone - ahead) / ahead - 100 * final) > 0.05
+
+
+def test_dc_step_needs_runs_that_agree_before_it():
+    stepped, quiet = ringing_edges(5e9, 3e-4), ringing_edges(5e9, 0.0)
+    with pytest.raises(measure.MeasureError, match="differ before"):
+        ripple.step_against_quiet(stepped + 1e-12, quiet)
+
+
+def test_dc_step_needs_its_cycles_after_settling():
+    short = ringing_edges(5e9, 3e-4, stop=ripple.LEAD + ripple.DC_SETTLE + 2e-9)
+    with pytest.raises(measure.MeasureError, match="stop before"):
+        ripple.step_against_quiet(short, ringing_edges(5e9, 0.0))
+
+
+def test_dc_step_with_an_edge_that_is_not_finite_fails():
+    stepped, quiet = ringing_edges(5e9, 3e-4), ringing_edges(5e9, 0.0)
+    quiet[5] = np.nan
+    with pytest.raises(measure.MeasureError, match="not finite"):
+        ripple.step_against_quiet(stepped, quiet)
+
+
+def test_dc_reads_each_rail_against_the_quiet_run(monkeypatch, tmp_path, capsys):
+    bench_environment(monkeypatch, tmp_path, "0")
+    finals = {("0", "1"): 4e-4, ("1", "1"): -7e-4, ("0", "0"): 0.0}
+    names = []
+
+    def run(body, folder, name, header, netlist):
+        values = parameters(body)
+        assert values["ripple_hz"] == "0"
+        names.append(name)
+        edges = ringing_edges(5e9, finals[values["rail"], values["polarity"]])
+        time = np.sort(np.concatenate((edges - 1e-12, edges + 1e-12)))
+        ph1 = np.where(np.isin(time, edges + 1e-12), 0.5, 0.2)
+        rows = np.column_stack((time, ph1, np.full(time.size, 0.35)))
+        np.savetxt(tmp_path / f"{name}_edges.dat", rows, header="time v(ph1) v(mid)", comments="")
+        # the deck's own before-and-after figure, which the quiet run replaces
+        return spice.Log("pct = 9\nf_ghz = 4.7\n" + op_lines(OP))
+
+    monkeypatch.setattr(spice, "run", run)
+    assert ripple.main() == 0
+    assert sorted(names) == ["ripple_gnd", "ripple_quiet", "ripple_vdd"]
+    printed = spice.values(capsys.readouterr().out, ["vdd_pct", "gnd_pct"])
+    assert printed["vdd_pct"] == pytest.approx(0.04, rel=2e-2)
+    assert printed["gnd_pct"] == pytest.approx(0.07, rel=2e-2)
+
+
+def test_quiet_body_has_no_step_and_writes_its_edges():
+    text = ripple.body("vdd", 0, 5, 0.2, STATE, polarity=0)
+    assert parameters(text)["polarity"] == "0"
+    assert re.search(r"(?m)^wrdata ripple_quiet_edges.dat v\(ph1\) v\(mid\)$", text)
+    assert re.search(r"(?m)^\.param tsettle=20n$", text)

@@ -54,11 +54,103 @@ sign that the row sits on its limit there, and the grid's figures carry the same
   amplifier's output keeps at least 60 mV above its load's source and 122 mV below its pair's tail.
   VN is least, 108.6 mV, at ff, 0.735 V, 125 °C, x1.2, vd = +0.2 V.
 
+## Cause
+
+At ss, 0.665 V, 125 °C and x0.8 the vp amplifier's PMOS loads took 278 mV of Vsg at their current,
+which left the diode side of the NMOS pair 34 mV of drain-source voltage (pd1 - pta, held
+operating point at vd = +0.2 V, run grid-1's point again as run var-old). The pair's inputs sit near
+V0, about 0.49 V there, and its sources 0.18 V lower, so at 0.665 V the load and the pair could not
+both stay in saturation. In triode the diode-side device passes less current for the same gate
+voltage, and the loop made up for it with a sense voltage k 42.3 mV above vrefp, where the control
+asks 14.4 mV (G vd scaled by the divider): VP sat 35 mV above its target. At 0.735 V or with slow
+passives the pair had more room and the error was 12 to 17 mV; cold, with the pair's larger Vgs,
+about 2 mV.
+
+## Mend
+
+The four loads of the vp amplifier are now l = 42 nm with 16 fins and nf = 6, four times the W/L of
+the l = 84 nm, nf = 3 devices on the same gate area, so the pole at pd1 stays where it was. In weak
+inversion the Vsg falls by about n Vt ln 4, 62 mV at 125 °C. At the same point the pair now keeps
+135.5 mV (pd1 - pta), the output side 157.5 mV below po and 155.0 mV above it, and k sits 15.0 mV
+above vrefp, as the control asks (run var-b42h).
+
+Two sizes were tried at the failing point and at ss, 0.665 V, -40 °C, x0.8, vd = -0.2 V, where the
+rails ring after the ring starts (see below). The ringing is read from a run without a step as
+the peak-to-peak swing of the ring's period in 10 ns windows (runs var-*, schematic, grid deck on
+copies of the project):
+
+| Loads | VP's middle against its target, hot point (mV) | Period swing at 10-20, 20-30, 40-50, 70-80 ns, cold point (ps) |
+|---|---|---|
+| l = 84 nm, nf = 3 (as landed) | +35.2 | 13.6, 6.0, 1.07, 0.18 |
+| l = 84 nm, nf = 12 | +1.7 | 18.6, 11.1, 4.1, 0.97 |
+| l = 42 nm, nf = 6 (kept) | +2.4 | 14.7, 7.5, 2.1, 0.31 |
+
+Four times the width at l = 84 nm mended the hot point as well, but its fourfold gate area slowed
+the pole at pd1, and the cold ringing decayed about half as fast. The kept size leaves the ringing
+close to the landed circuit's.
+
+The shorter loads lower the amplifier's gain, so more of its drive chain's offsets reach VP: over
+the spread bench's 16 seeds VP's three sigma went from 185.2 to 203.6 mV and VN's from 63.1 to 99.2
+mV (run mend-spread-tt, schematic). Both rows were far from their allowances before and stay open.
+The same change met three rows that stood open: headroom_offset (91.2 mV at ss_cold, 125 °C, x0.8,
+against 52.1), ripple_headroom_gnd_offset (0.004 to 0.046% against 0.329%) and
+band_overlap_offset_high (3.12% at ff_hot against 2.75%), and moved range_high_offset at ss_cold and
+-40 °C from 5.253 to 5.216 GHz (runs mend-vco-*, mend-ripple-*, schematic). Random jitter at ss_cold
+is 4.15 to 4.30 ps against 4.12 to 4.23 (run mend-model-ss_cold, an estimate).
+
+## The DC step against a run without it
+
+Run grid-2, on the mended circuits with the bench's DC case as it was, still flagged seven cold
+points and the centre at vd = -0.2 V, with both rails reading the same sign (0.27 to 0.58%). A run
+without a step from the same state shows why: after the held operating point is released the rails
+ring near 550 MHz and the ring's period swings by 14.7 ps peak to peak at 10 to 20 ns, decaying with
+a time constant of about 14 ns (Q near 20). The DC case read 20 cycles before the step against 20
+cycles from 20 ns after it, and each window caught a different part of that ringing. At ss, 0.665 V,
+-40 °C, x0.8 the step run and the run without a step differ by 0.01 to 0.02% in every 5 ns bin
+from 20 to 90 ns, while the old figure read 0.54 to 0.76% (runs dv-step and dv-quiet). This, not the
+regulator's start tail, is what grid-1's two cold points showed.
+
+The bench now makes a third run without a step at DC and reads each rail's step against it, over
+the same 20 cycles from 20 ns after the step (`step_against_quiet` in mallard/ripple.py). Both runs
+carry the same ringing and drift, so their difference is the step's. It adds one run of 46 ns to
+each DC case. At the three corners the DC rows read 0.010 to 0.018% on VDD and 0.007 to 0.016% on
+ground (runs d-*, schematic), where the one-run figures read 0.005 to 0.032% and 0.030 to 0.090%
+(CI-25).
+
+The ringing itself is a lightly damped mode of the regulators with the ring, present before the
+mend. It starts with the ring in every bench that releases a held operating point, and it does not
+show in the ripple rows' response, which is read against it, but it is a weakness of the regulator's
+compensation at cold with fast passives, not mended here and open as regulator-ringing.
+
+## Run grid-3, on the mended circuits
+
+Run grid-3 (`make grid` on the mended circuits with the DC case read against a run without a step,
+2026-12-24) took 16 minutes 15 seconds of wall time and 123 CPU minutes on 8 cores, 50 bench runs
+and 150 transients of 46 ns. Its table follows the one of grid-1 below. At every point VP's middle
+lies within 2.6 mV of its target, every DC step moves the ring by at most 0.074% on VDD and 0.073% on
+ground, and each pass device keeps at least 106.5 mV. The vp amplifier's output keeps at least 110.7
+mV below vdd and 143.9 mV above its pair's tail.
+
+The vn amplifier is not mended. At every point at 125 °C its output sits only 59 to 98 mV above its
+load's source (58.5 mV at ff, 0.735 V, 125 °C, x1.2, vd = -0.2 V), where the load would need about
+4 Vt, 137 mV, to stay saturated, and VN's middle lies up to 10.2 mV below its target (ss, 0.735 V,
+125 °C, x0.8). The steps there stay under 0.07%.
+
+Both rails' largest step is at ss, 0.735 V, 125 °C, x1.2, vd = -0.2 V. The ripple rows
+ripple_headroom_vdd, ripple_headroom_gnd and ripple_headroom_gnd_offset now run there, DC and 10 MHz,
+on band 5, in place of ss, 0.665 V, 125 °C, x1.2, vd = +0.2 V: 0.074, 0.073 and 0.063% at DC and
+0.073, 0.081 and 0.070% at 10 MHz (run rows-ripple, schematic). The 1 MHz case at that point, outside
+CI, reads 0.0741% on both rails at vd = -0.2 V and 0.0263% at +0.2 V (run worst-1m, schematic). The
+headroom rows take the grid's two headroom points: headroom_offset stays at ss, 0.665 V, 125 °C, x0.8,
+where vdd - VP is least, and headroom_offset_vn runs at ff, 0.665 V, 125 °C, x1.2, where VN is least
+(100.1 mV with VP high and VN low by the allowances, run rows-vco-ff_hot, schematic).
+
 ## Still open
 
-The regulator's mend (RV1), the ripple and headroom rows at the grid's worst points, the supply
-budget and the offsets that each row names (RV2, RV3, RQ1 to RQ4) are not built yet; they stand in
-`signoff/pending`. The grid is to run again on the mended circuits and be recorded below.
+The vn amplifier's output range at 125 °C and the rails' ringing after the ring starts (above)
+stand in `signoff/pending` as regulator-grid and regulator-ringing. The supply budget and the
+offsets that each row names (RV2, RV3, RQ1, RQ3) and V0's move with the passives (RQ4) are not
+built yet and stand there too.
 
 ## Table of run grid-1
 
@@ -129,3 +221,73 @@ Generated by `python3 -m mallard.grid` from run grid-1 (`make grid`, schematic).
 | ff_hv_hot_rc08 | ff | 0.735 | 125 | x0.8 | +0.2 | 508.2 (488.7) | 114.3 (131.8) | 143, 240 | 145, 80 | 226.761 | 114.343 | 0.027 | 0.035 |
 | ff_hv_hot_rc12 | ff | 0.735 | 125 | x1.2 | -0.2 | 458.4 (462.5) | 128.6 (124.8) | 113, 287 | 145, 60 | 276.605 | 128.641 | 0.063 | 0.034 |
 | ff_hv_hot_rc12 | ff | 0.735 | 125 | x1.2 | +0.2 | 479.8 (462.5) | 108.6 (124.7) | 132, 258 | 123, 75 | 255.181 | 108.642 | 0.008 | 0.016 |
+
+## Table of run grid-3
+
+Generated by `python3 -m mallard.grid` from run grid-3 (`make grid`, schematic). Every figure is from the ripple bench at a 1% DC step, band 5; the operating point is read over the 6 ns before the step. A rail's target is its value at vd = 0 (VP = vrefp over the divider's k/vp, VN = m/vp of that plus vosn), so the control's own share, G vd on VP and -0.27 G vd on VN, lies on top of it by design. A figure outside the ripple limit or under 80 mV of pass-device headroom is marked *.
+
+| Worst | Figure | Point | vd (V) |
+|---|---|---|---|
+| largest step on VDD (%) | 0.074 | ss_hv_hot_rc12 | -0.2 |
+| largest step on ground (%) | 0.073 | ss_hv_hot_rc12 | -0.2 |
+| least vdd - VP (mV) | 115.800 | ss_lv_hot_rc08 | +0.2 |
+| least VN (mV) | 106.473 | ff_lv_hot_rc12 | +0.2 |
+| least room above po (mV) | 110.736 | ff_hv_hot_rc12 | -0.2 |
+| least room below po (mV) | 143.865 | ss_lv_cold_rc08 | +0.2 |
+| least room above no (mV) | 121.586 | ff_lv_hot_rc12 | +0.2 |
+| least room below no (mV) | 58.527 | ff_hv_hot_rc12 | -0.2 |
+| VP's middle furthest from its target (mV) | 2.581 | ss_hv_hot_rc08 | both ends |
+| VN's middle furthest from its target (mV) | -10.200 | ss_hv_hot_rc08 | both ends |
+
+| Point | Process | vdd (V) | T (C) | R, C | vd (V) | VP (target) mV | VN (target) mV | po above, below mV | no above, below mV | vdd-VP mV | VN mV | step VDD % | step gnd % |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | tt | 0.700 | 25 | x1 | -0.2 | 490.6 (498.7) | 143.4 (134.5) | 181, 222 | 178, 118 | 209.350 | 143.363 | 0.057 | 0.059 |
+| tt | tt | 0.700 | 25 | x1 | +0.2 | 507.6 (498.7) | 123.5 (134.5) | 196, 200 | 160, 129 | 192.377 | 123.517 | 0.047 | 0.045 |
+| ss_lv_cold_rc08 | ss | 0.665 | -40 | x0.8 | -0.2 | 521.2 (528.4) | 150.5 (142.5) | 226, 162 | 197, 159 | 143.827 | 150.531 | 0.006 | 0.001 |
+| ss_lv_cold_rc08 | ss | 0.665 | -40 | x0.8 | +0.2 | 536.0 (528.4) | 133.3 (142.5) | 238, 144 | 183, 168 | 128.978 | 133.306 | 0.021 | 0.014 |
+| ss_lv_cold_rc12 | ss | 0.665 | -40 | x1.2 | -0.2 | 501.9 (509.2) | 143.9 (137.3) | 221, 174 | 179, 157 | 163.141 | 143.943 | 0.031 | 0.025 |
+| ss_lv_cold_rc12 | ss | 0.665 | -40 | x1.2 | +0.2 | 516.2 (509.2) | 129.1 (137.3) | 232, 157 | 166, 165 | 148.818 | 129.091 | 0.033 | 0.026 |
+| ss_lv_hot_rc08 | ss | 0.665 | 125 | x0.8 | -0.2 | 524.3 (534.3) | 147.7 (144.1) | 137, 184 | 191, 81 | 140.661 | 147.709 | 0.009 | 0.008 |
+| ss_lv_hot_rc08 | ss | 0.665 | 125 | x0.8 | +0.2 | 549.2 (534.3) | 120.4 (144.1) | 163, 148 | 166, 98 | 115.800 | 120.370 | 0.008 | 0.017 |
+| ss_lv_hot_rc12 | ss | 0.665 | 125 | x1.2 | -0.2 | 491.4 (503.4) | 138.2 (135.8) | 124, 207 | 162, 76 | 173.550 | 138.225 | 0.048 | 0.043 |
+| ss_lv_hot_rc12 | ss | 0.665 | 125 | x1.2 | +0.2 | 516.6 (503.4) | 114.5 (135.8) | 147, 172 | 138, 93 | 148.436 | 114.508 | 0.017 | 0.016 |
+| ss_hv_cold_rc08 | ss | 0.735 | -40 | x0.8 | -0.2 | 522.0 (528.6) | 150.6 (142.6) | 224, 233 | 197, 159 | 213.044 | 150.645 | 0.052 | 0.050 |
+| ss_hv_cold_rc08 | ss | 0.735 | -40 | x0.8 | +0.2 | 535.9 (528.6) | 133.7 (142.6) | 234, 216 | 183, 167 | 199.100 | 133.700 | 0.047 | 0.046 |
+| ss_hv_cold_rc12 | ss | 0.735 | -40 | x1.2 | -0.2 | 502.4 (509.4) | 143.5 (137.4) | 218, 245 | 179, 156 | 232.641 | 143.523 | 0.038 | 0.045 |
+| ss_hv_cold_rc12 | ss | 0.735 | -40 | x1.2 | +0.2 | 516.1 (509.3) | 129.6 (137.4) | 228, 229 | 167, 164 | 218.946 | 129.602 | 0.038 | 0.039 |
+| ss_hv_hot_rc08 | ss | 0.735 | 125 | x0.8 | -0.2 | 525.7 (534.9) | 147.5 (144.3) | 132, 255 | 189, 81 | 209.296 | 147.522 | 0.055 | 0.051 |
+| ss_hv_hot_rc08 | ss | 0.735 | 125 | x0.8 | +0.2 | 549.2 (534.9) | 120.6 (144.3) | 153, 223 | 165, 96 | 185.824 | 120.598 | 0.023 | 0.023 |
+| ss_hv_hot_rc12 | ss | 0.735 | 125 | x1.2 | -0.2 | 493.6 (503.7) | 138.6 (135.9) | 121, 276 | 161, 76 | 241.383 | 138.551 | 0.074 | 0.073 |
+| ss_hv_hot_rc12 | ss | 0.735 | 125 | x1.2 | +0.2 | 516.3 (503.7) | 114.9 (135.9) | 141, 246 | 138, 91 | 218.657 | 114.907 | 0.023 | 0.026 |
+| tt_lv_cold_rc08 | tt | 0.665 | -40 | x0.8 | -0.2 | 503.2 (510.8) | 145.0 (137.8) | 223, 168 | 192, 151 | 161.846 | 144.958 | 0.028 | 0.020 |
+| tt_lv_cold_rc08 | tt | 0.665 | -40 | x0.8 | +0.2 | 517.9 (510.8) | 129.3 (137.8) | 234, 150 | 178, 159 | 147.112 | 129.274 | 0.033 | 0.027 |
+| tt_lv_cold_rc12 | tt | 0.665 | -40 | x1.2 | -0.2 | 485.6 (493.3) | 138.9 (133.1) | 218, 179 | 175, 149 | 179.381 | 138.888 | 0.043 | 0.034 |
+| tt_lv_cold_rc12 | tt | 0.665 | -40 | x1.2 | +0.2 | 500.1 (493.3) | 125.7 (133.1) | 229, 162 | 163, 157 | 164.866 | 125.652 | 0.038 | 0.036 |
+| tt_lv_hot_rc08 | tt | 0.665 | 125 | x0.8 | -0.2 | 498.3 (509.0) | 140.3 (137.3) | 129, 196 | 179, 71 | 166.732 | 140.273 | 0.034 | 0.029 |
+| tt_lv_hot_rc08 | tt | 0.665 | 125 | x0.8 | +0.2 | 522.7 (509.0) | 115.5 (137.3) | 152, 162 | 154, 87 | 142.293 | 115.531 | 0.013 | 0.009 |
+| tt_lv_hot_rc12 | tt | 0.665 | 125 | x1.2 | -0.2 | 469.3 (480.8) | 132.4 (129.7) | 118, 214 | 153, 66 | 195.672 | 132.408 | 0.068 | 0.064 |
+| tt_lv_hot_rc12 | tt | 0.665 | 125 | x1.2 | +0.2 | 493.0 (480.8) | 110.1 (129.7) | 140, 182 | 130, 82 | 172.041 | 110.101 | 0.020 | 0.019 |
+| tt_hv_cold_rc08 | tt | 0.735 | -40 | x0.8 | -0.2 | 503.3 (510.9) | 143.9 (137.8) | 220, 240 | 191, 151 | 231.703 | 143.879 | 0.043 | 0.046 |
+| tt_hv_cold_rc08 | tt | 0.735 | -40 | x0.8 | +0.2 | 517.7 (511.0) | 129.6 (137.8) | 231, 223 | 179, 158 | 217.316 | 129.625 | 0.040 | 0.036 |
+| tt_hv_cold_rc12 | tt | 0.735 | -40 | x1.2 | -0.2 | 486.1 (493.4) | 138.6 (133.1) | 215, 250 | 176, 148 | 248.917 | 138.634 | 0.026 | 0.032 |
+| tt_hv_cold_rc12 | tt | 0.735 | -40 | x1.2 | +0.2 | 499.8 (493.4) | 125.6 (133.1) | 225, 234 | 164, 156 | 235.193 | 125.630 | 0.025 | 0.025 |
+| tt_hv_hot_rc08 | tt | 0.735 | 125 | x0.8 | -0.2 | 499.7 (509.4) | 139.7 (137.4) | 126, 266 | 178, 71 | 235.345 | 139.677 | 0.067 | 0.067 |
+| tt_hv_hot_rc08 | tt | 0.735 | 125 | x0.8 | +0.2 | 522.5 (509.4) | 115.8 (137.4) | 146, 235 | 154, 86 | 212.491 | 115.780 | 0.023 | 0.021 |
+| tt_hv_hot_rc12 | tt | 0.735 | 125 | x1.2 | -0.2 | 470.7 (481.1) | 131.7 (129.7) | 115, 285 | 153, 66 | 264.327 | 131.740 | 0.063 | 0.067 |
+| tt_hv_hot_rc12 | tt | 0.735 | 125 | x1.2 | +0.2 | 492.8 (481.0) | 110.3 (129.7) | 135, 255 | 130, 81 | 242.186 | 110.306 | 0.012 | 0.012 |
+| ff_lv_cold_rc08 | ff | 0.665 | -40 | x0.8 | -0.2 | 488.0 (496.0) | 139.9 (133.8) | 220, 173 | 187, 145 | 176.987 | 139.932 | 0.044 | 0.040 |
+| ff_lv_cold_rc08 | ff | 0.665 | -40 | x0.8 | +0.2 | 502.7 (496.0) | 126.0 (133.8) | 232, 155 | 173, 153 | 162.344 | 125.964 | 0.041 | 0.040 |
+| ff_lv_cold_rc12 | ff | 0.665 | -40 | x1.2 | -0.2 | 472.7 (479.8) | 136.1 (129.4) | 215, 183 | 172, 143 | 192.255 | 136.149 | 0.038 | 0.042 |
+| ff_lv_cold_rc12 | ff | 0.665 | -40 | x1.2 | +0.2 | 486.1 (479.8) | 122.2 (129.4) | 226, 165 | 160, 150 | 178.915 | 122.209 | 0.033 | 0.033 |
+| ff_lv_hot_rc08 | ff | 0.665 | 125 | x0.8 | -0.2 | 477.0 (488.4) | 134.2 (131.7) | 124, 204 | 168, 64 | 187.972 | 134.196 | 0.058 | 0.052 |
+| ff_lv_hot_rc08 | ff | 0.665 | 125 | x0.8 | +0.2 | 501.0 (488.4) | 111.7 (131.7) | 146, 172 | 144, 80 | 164.044 | 111.673 | 0.016 | 0.015 |
+| ff_lv_hot_rc12 | ff | 0.665 | 125 | x1.2 | -0.2 | 450.2 (462.3) | 126.6 (124.7) | 114, 221 | 144, 59 | 214.814 | 126.643 | 0.065 | 0.066 |
+| ff_lv_hot_rc12 | ff | 0.665 | 125 | x1.2 | +0.2 | 473.6 (462.2) | 106.5 (124.7) | 134, 190 | 122, 75 | 191.436 | 106.473 | 0.013 | 0.013 |
+| ff_hv_cold_rc08 | ff | 0.735 | -40 | x0.8 | -0.2 | 488.7 (496.2) | 140.0 (133.8) | 218, 244 | 187, 144 | 246.333 | 139.953 | 0.034 | 0.028 |
+| ff_hv_cold_rc08 | ff | 0.735 | -40 | x0.8 | +0.2 | 502.5 (496.2) | 126.2 (133.8) | 228, 228 | 174, 152 | 232.502 | 126.229 | 0.025 | 0.025 |
+| ff_hv_cold_rc12 | ff | 0.735 | -40 | x1.2 | -0.2 | 472.7 (479.9) | 135.3 (129.4) | 213, 254 | 173, 142 | 262.317 | 135.281 | 0.024 | 0.018 |
+| ff_hv_cold_rc12 | ff | 0.735 | -40 | x1.2 | +0.2 | 486.3 (479.9) | 122.7 (129.4) | 223, 238 | 161, 150 | 248.694 | 122.685 | 0.016 | 0.017 |
+| ff_hv_hot_rc08 | ff | 0.735 | 125 | x0.8 | -0.2 | 478.4 (488.8) | 133.6 (131.8) | 121, 274 | 167, 64 | 256.555 | 133.561 | 0.065 | 0.064 |
+| ff_hv_hot_rc08 | ff | 0.735 | 125 | x0.8 | +0.2 | 500.8 (488.7) | 111.9 (131.8) | 140, 245 | 144, 79 | 234.189 | 111.859 | 0.015 | 0.013 |
+| ff_hv_hot_rc12 | ff | 0.735 | 125 | x1.2 | -0.2 | 451.4 (462.5) | 126.1 (124.8) | 111, 292 | 144, 59 | 283.554 | 126.124 | 0.056 | 0.059 |
+| ff_hv_hot_rc12 | ff | 0.735 | 125 | x1.2 | +0.2 | 473.6 (462.5) | 106.6 (124.8) | 130, 262 | 122, 74 | 261.389 | 106.551 | 0.004 | 0.001 |
