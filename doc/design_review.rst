@@ -319,8 +319,11 @@ in ``signoff/pending``.
      - high
      - One budget inequality a rail at its worst point, the tracker counted once, with the
        allowances stated from it.
-     - The headroom rows at each rail's worst point, and the ripple rows there.
-     - to come
+     - The inequalities with measured terms in the note on rows on offset parts (run grid-3): VN's
+       side closes, VP's leaves 35.8 mV for the tracker and dp together, so not the plan's tracker
+       with dp = 30 mV; headroom_offset and headroom_offset_vn at each rail's worst point and the
+       ripple rows at the grid's worst point run in CI. The allowances are not restated yet.
+     - built, not met
    * - RQ2
      - A grid of 81 points needs 390 to 580 CPU-minutes, and a DC screen alone passes a failing
        point (both pass devices above 110 mV with the ground step at 0.218%); the ripple deck ran

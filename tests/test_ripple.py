@@ -147,6 +147,14 @@ def step_pair(final, tau, square=0.0, f0=4.7e9, span=None):
     return rising, falling
 
 
+def write_edges(path, edges):
+    """What a run's wrdata of ph1 and mid holds: a waveform that rises through mid (0.35 V) at each edge."""
+    time = np.sort(np.concatenate((edges - 1e-12, edges + 1e-12)))
+    ph1 = np.where(np.isin(time, edges + 1e-12), 0.5, 0.2)
+    rows = np.column_stack((time, ph1, np.full(time.size, 0.35)))
+    np.savetxt(path, rows, header="time v(ph1) v(mid)", comments="")
+
+
 @pytest.mark.parametrize("hz", [1e6, 2e6])
 @pytest.mark.parametrize("final, tau", [(4e-4, 2e-9), (-3e-4, 5e-9), (1e-4, 0.5e-9)])
 def test_steps_give_a_first_order_response_at_its_frequency(hz, final, tau):
@@ -217,12 +225,7 @@ def test_low_frequency_reads_each_rail_from_its_steps(monkeypatch, tmp_path, cap
         final, tau = responses[values["rail"]]
         # a rectified part that a one-sided step would add
         rising, falling = step_pair(final, tau, square=2e-4)
-        edges = rising if polarity > 0 else falling
-        # a waveform that rises through mid (0.35 V) at each edge
-        time = np.sort(np.concatenate((edges - 1e-12, edges + 1e-12)))
-        ph1 = np.where(np.isin(time, edges + 1e-12), 0.5, 0.2)
-        rows = np.column_stack((time, ph1, np.full(time.size, 0.35)))
-        np.savetxt(tmp_path / f"{name}_edges.dat", rows, header="time v(ph1) v(mid)", comments="")
+        write_edges(tmp_path / f"{name}_edges.dat", rising if polarity > 0 else falling)
         # the deck's own DC figure, which the step response replaces
         return spice.Log("pct = 9\nf_ghz = 4.7\n" + op_lines(OP))
 
@@ -284,11 +287,7 @@ def test_dc_reads_each_rail_against_the_quiet_run(monkeypatch, tmp_path, capsys)
         values = parameters(body)
         assert values["ripple_hz"] == "0"
         names.append(name)
-        edges = ringing_edges(5e9, finals[values["rail"], values["polarity"]])
-        time = np.sort(np.concatenate((edges - 1e-12, edges + 1e-12)))
-        ph1 = np.where(np.isin(time, edges + 1e-12), 0.5, 0.2)
-        rows = np.column_stack((time, ph1, np.full(time.size, 0.35)))
-        np.savetxt(tmp_path / f"{name}_edges.dat", rows, header="time v(ph1) v(mid)", comments="")
+        write_edges(tmp_path / f"{name}_edges.dat", ringing_edges(5e9, finals[values["rail"], values["polarity"]]))
         # the deck's own before-and-after figure, which the quiet run replaces
         return spice.Log("pct = 9\nf_ghz = 4.7\n" + op_lines(OP))
 

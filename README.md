@@ -21,20 +21,17 @@ model bench gives the model its parameters from block benches at each corner.
 
 Every figure below comes from the schematic (no layout is drawn yet) or from the loop model with
 blocks measured on the schematic. The tt, ss_cold and ff_hot columns come from one whole sign-off
-run, `bash .ci/run` on a clean clone with an empty HOME on 2026-12-24 (run "CI-24", commit
-08e49de), which ended SIGNOFF OPEN with the four faults caught. CI-24 holds the circuits of CI-17
-and repeats CI-20's figures (commit 78f891b) but for the ripple rows' 1 MHz cases, which are now read
-from a rising and a falling step on each rail (note on the ripple bench's step response) and
-moved from 0.035 to 0.169% to 0.014 to 0.057%. CI-25 (commit 763478a), the last whole run, gave the
-same figures but for the loop bench's settling runs, within 0.004 ps, 0.46 dB and 0.07 points. CI-20's figures were CI-17's but for the mismatch
-bench, whose charge runs step by truncation error (see "Mismatch"), and for the loop bench, whose
-settling runs hold the detector in its reset overlap at their start: its spur and model agreement
-moved in the tables' last digit (0.1 dB and 0.1 points), and a settling run's start state can still
-come from whichever ratio's run found one first. The wire-2 column is the worst
+run, `bash .ci/run` on a clean clone with an empty HOME on 2026-12-24 (run "CI-27", commit
+41b7991), which ended SIGNOFF OPEN with the four faults caught. CI-27 holds the regulator's mended
+vp amplifier (see "The regulator over its operating space"), so every figure that depends on the
+regulator moved from CI-25's: the ring's range by up to 0.09 GHz, the loop's static phase error
+(now -1.31 to -3.20 ps) and model agreement (now at most 9.8%), random jitter by up to 0.3 ps, and
+the ripple rows, whose DC cases are now read against a run without a step (0.007 to 0.018% where
+one run had read 0.005 to 0.090%). The wire-2 column is the worst
 corner of run W2-1 of the doubled-wire configuration (see "Doubled wire loads"), made on the
-circuits of CI-8, before the regulator's noise fix, its split pairs and loads and the ring's new
-band weights, so it describes the earlier circuits and was not run again (its ripple figures also
-hold the old 1 MHz fit); `doc/wire_margins.md`
+circuits of CI-8, before the regulator's noise fix, its split pairs and loads, the mended vp
+amplifier and the ring's new band weights, so it describes the earlier circuits and was not run
+again (its ripple figures also hold the old 1 MHz fit); `doc/wire_margins.md`
 gives every row at every corner at both wire loads from those earlier runs. The range rows run at
 -40 and 125 °C at every corner, and the table gives the worse of the two. The loop figures come
 from the loop bench at each corner: a settling run at each of the ratios 14, 15 and 16, whose ring,
@@ -45,20 +42,20 @@ the logic figures from the logic bench and the flow, which have no process corne
 
 | Row | Limit | tt | ss_cold | ff_hot | Wire 2 |
 |---|---|---|---|---|---|
-| Lowest band, lowest frequency (GHz) | at most 4.3 | 3.517 | 3.243 | 3.804 | 3.800 |
-| Highest band, highest frequency (GHz) | at least 5.2 | 7.277 | 6.666 | 7.901 | 5.697 |
-| Overlap of adjacent bands (%) | at least 3 | 5.8 | 7.4 | 4.5 | 8.8 |
-| Ring frequency change, 1% ripple on VDD, worst of DC, 1 and 10 MHz (%) | at most 0.2 | 0.059 | 0.074 | 0.037 | 0.108 |
-| Ring frequency change, 1% ripple on ground, worst of DC, 1 and 10 MHz (%) | at most 0.2 | 0.047 | 0.090 | 0.030 | 0.128 |
+| Lowest band, lowest frequency (GHz) | at most 4.3 | 3.440 | 3.140 | 3.730 | 3.800 |
+| Highest band, highest frequency (GHz) | at least 5.2 | 7.242 | 6.623 | 7.867 | 5.697 |
+| Overlap of adjacent bands (%) | at least 3 | 6.4 | 8.0 | 5.0 | 8.8 |
+| Ring frequency change, 1% ripple on VDD, worst of DC, 1 and 10 MHz (%) | at most 0.2 | 0.038 | 0.044 | 0.030 | 0.108 |
+| Ring frequency change, 1% ripple on ground, worst of DC, 1 and 10 MHz (%) | at most 0.2 | 0.011 | 0.018 | 0.021 | 0.128 |
 | Lock, ratios 14, 15 and 16 | 1 | 1 | 1 | 1 | 1 |
-| Static phase error, worst ratio (ps) | -40 to 40 | -2.60 | -3.49 | -2.54 | -3.05 |
-| Reference spur, worst ratio (dBc) | at most -32 | -113.3 | -109.4 | -113.0 | -103.8 |
-| Supply power in lock (mW) | at most 12 | 0.985 | | | 0.780 |
-| Model against the settling run on a 50 ps step, worst ratio (%) | at most 20 | 5.9 | 6.6 | 5.8 | 5.7 |
-| Loop bandwidth after trim, ratios 14 to 16 (MHz) | 6 to 12 | 7.66 to 8.26 | 6.93 to 7.82 | 8.91 to 9.17 | 7.51 to 8.78 |
-| Phase margin after trim, worst ratio (deg) | at least 50 | 62.2 | 61.5 | 60.6 | 60.4 |
-| Cold start to under 10 ps, worst ratio (us) | at most 3 | 2.24 | 2.44 | 2.27 | 2.59 |
-| Random jitter, 1 to 156 MHz, worst ratio, an estimate (ps rms) | at most 5 | 3.98 | 4.23 | 3.54 | not run |
+| Static phase error, worst ratio (ps) | -40 to 40 | -2.40 | -3.20 | -1.90 | -3.05 |
+| Reference spur, worst ratio (dBc) | at most -32 | -110.9 | -111.6 | -119.6 | -103.8 |
+| Supply power in lock (mW) | at most 12 | 0.982 | | | 0.780 |
+| Model against the settling run on a 50 ps step, worst ratio (%) | at most 20 | 5.1 | 9.8 | 4.1 | 5.7 |
+| Loop bandwidth after trim, ratios 14 to 16 (MHz) | 6 to 12 | 7.68 to 8.16 | 6.89 to 7.68 | 8.62 to 9.14 | 7.51 to 8.78 |
+| Phase margin after trim, worst ratio (deg) | at least 50 | 62.3 | 61.7 | 60.5 | 60.4 |
+| Cold start to under 10 ps, worst ratio (us) | at most 3 | 2.26 | 2.16 | 2.02 | 2.59 |
+| Random jitter, 1 to 156 MHz, worst ratio, an estimate (ps rms) | at most 5 | 4.28 | 4.30 | 3.69 | not run |
 | Static phase error over 16 mismatch seeds, vd = -0.2 to 0.2 V (ps) | -40 to 40 | -15.4 to +97.1, not met | -18.0 to +201.2, not met | -17.5 to +42.1, not met | not run |
 | Output duty cycle over 16 mismatch seeds, stretch (%) | 48 to 52 | 47.18 to 52.57, not met | | | not run |
 | Failed checks of the logic bench, 49 cases | 0 | 0 | | | 0 |
@@ -73,7 +70,7 @@ Random jitter is met at every corner and ratio (see "Random jitter"). The mismat
 seed 5 outside ±40 ps at every corner (see "Mismatch"), and with the other open items it stands in
 `signoff/pending`.
 
-Each of the four planted faults is caught by the sign-off run (caught again in CI-20; the figures
+Each of the four planted faults is caught by the sign-off run (caught again in CI-27; the figures
 that follow are CI-8's): the band search keeping the
 farther band fails 52 checks of the logic bench, the filter's zero resistors at a tenth of their
 value drop the phase margin to 6.95° to 11.5° over the corners, the detector's reset delay built
@@ -90,7 +87,8 @@ and measures that band at both ends of the control at the other end of the tempe
 The ring's load is MOS gate capacitance throughout and it runs at the swing where its frequency
 hardly follows temperature (about 0.36 V), so it ran 0.8 to 2.5% faster at 125 °C than at
 -40 °C in CI-8, where it ran 13.7% slower before. With the new band weights band_hold is met at
-every corner in CI-17, CI-19 and CI-20, with its smallest margin 0.10 of a band's span at ss_cold.
+every corner since CI-17; in CI-27, with the mended vp amplifier, its smallest margin is 0.23 of a
+band's span (ss_cold at 125 °C), against 0.10 before.
 
 The pump's span needs 1.06^15 = 2.397 from 15 trim steps of at most 6%, just under 2.4. V0's
 mismatch moves the ring's frequency by several times what the range's spare allows, and four
@@ -103,29 +101,56 @@ process. `bench/allowances.toml` states an allowance for each rail (30 mV on VP,
 spread bench checks three sigma of each rail against it, and the range, overlap, headroom and
 ground-ripple rows also run on parts whose rails sit off by the allowances, where each binds
 (note on rows on offset parts). The regulator's sources vosp and vosn, zero in the product, set
-those parts. From whole run CI-20 (schematic; CI-17 and CI-19 gave the same figures):
+those parts. From whole run CI-27 (schematic):
 
 | Row | Point | Limit | Figure |
 |---|---|---|---|
-| vp_spread (mV) | tt | at most 30 | 185.2, not met |
-| vn_spread (mV) | tt | at most 15 | 63.1, not met |
-| v0_spread (%) | tt | at most 11 | 81.3, not met |
-| range_high_offset (GHz) | ss_cold, -40 °C, swing low | at least 5.2 | 5.253 |
-| band_overlap_offset_low (%) | the same | at least 3 | 14.86 |
-| range_low_offset (GHz) | ff_hot, 125 °C, swing high | at most 4.3 | 4.258 |
-| band_overlap_offset_high (%) | the same | at least 3 | 2.75, not met |
-| headroom_offset (mV) | ss_cold, 125 °C, R and C x0.8, VP high, VN low | at least 80 | 52.1, not met |
-| ripple_headroom_gnd_offset (%) | ss_cold, 125 °C, vd +0.2 V, VP high | at most 0.2 | 0.329, not met |
+| vp_spread (mV) | tt | at most 30 | 203.6, not met |
+| vn_spread (mV) | tt | at most 15 | 99.2, not met |
+| v0_spread (%) | tt | at most 11 | 84.1, not met |
+| range_high_offset (GHz) | ss_cold, -40 °C, swing low | at least 5.2 | 5.216 |
+| band_overlap_offset_low (%) | the same | at least 3 | 15.06 |
+| range_low_offset (GHz) | ff_hot, 125 °C, swing high | at most 4.3 | 4.189 |
+| band_overlap_offset_high (%) | the same | at least 3 | 3.12 |
+| headroom_offset (mV) | ss_cold, 125 °C, R and C x0.8, VP high, VN low | at least 80 | 91.2 |
+| headroom_offset_vn (mV) | ff, 0.665 V, 125 °C, R and C x1.2, VP high, VN low | at least 80 | 100.1 |
+| ripple_headroom_gnd_offset (%) | ss, 0.735 V, 125 °C, R and C x1.2, vd -0.2 V, VP high | at most 0.2 | 0.070 |
 
-The ring's band capacitors are now weighted 45:94:196 over a 224-fin fixed load, so that an offset
-part with its swing low reaches 5.2 GHz at ss and -40 °C; three bits then hold the offset range
-rows with no margin, and the overlap at ff and 125 °C with the swing high falls short by a quarter
-of a percent (note on ring band coverage, three attempts). The regulator's pairs and loads are
-split into units where the group runs showed the offset entering, which halved its own spread
-(note on regulator offset), but V0's core still sets most of the spread, and the arithmetic of the
-note on rows on offset parts shows that the core and both amplifiers would have to fall by about
-three together to meet the spread rows. Centring the rails was tried three times and not kept: it
-buys VP a third of what it takes from VN at the crossing (note on regulator offset).
+The ring's band capacitors are weighted 45:94:196 over a 224-fin fixed load, so that an offset
+part with its swing low reaches 5.2 GHz at ss and -40 °C. With the vp amplifier mended, VP sits on
+its target at ss, 125 °C and fast passives, and the three offset rows that stood open there are met:
+the headroom (91.2 mV against 52.1 before), the ground ripple (0.070% against 0.329%) and the
+overlap at ff and 125 °C with the swing high (3.12% against 2.75%), while the top at ss and -40 °C
+with the swing low fell from 5.253 to 5.216 GHz. The spread rows stay open: V0's core still sets
+most of the spread, and the shorter loads, which lower the vp amplifier's gain, raised VP's three
+sigma from 185.2 to 203.6 mV and VN's from 63.1 to 99.2 mV (note on the regulator's grid). The
+arithmetic of the note on rows on offset parts shows that the core and both amplifiers would have
+to fall by about three together to meet the spread rows, and its supply budget, now written with
+measured terms, does not close on VP's side with the plan's tracker. Centring the rails was tried
+three times and not kept (note on regulator offset).
+
+### The regulator over its operating space
+
+`make grid` runs the ripple bench at the extremes of every range the specification allows
+(process ss, tt and ff, 0.665 and 0.735 V, -40 and 125 °C, passives x0.8 and x1.2) and the centre,
+at both ends of the control, a 1% DC step on each rail (note on the regulator's grid). Before the
+mend (run grid-1) VP sat 35 mV above its target at ss, 0.665 V, 125 °C and x0.8, because the vp
+amplifier's PMOS loads left its pair 34 mV of drain-source voltage there, and a step moved the ring
+by up to 1.09%. The four loads are now l = 42 nm with twice the fins of the former l = 84 nm devices,
+on the same gate area: after the mend (run grid-3) VP lies within 2.6 mV of its target at every
+point, every DC step moves the ring by at most 0.074% and each pass device keeps at least 106.5 mV.
+The vn amplifier is not mended: at 125 °C its output keeps only 59 to 98 mV above its load's source,
+and VN lies up to 10.2 mV below its target (open as regulator-grid).
+
+The bench now reads each DC step against a run without a step from the same start. After the held
+operating point is released the rails ring near 550 MHz at cold with fast passives (a Q near 20,
+open as regulator-ringing), and one run's before-and-after windows had read that ringing as up to
+0.58%. The ripple rows that ran at the headroom's old worst point now run at the grid's worst point
+for both rails (ss, 0.735 V, 125 °C, x1.2, vd = -0.2 V, band 5), and a second headroom row,
+headroom_offset_vn, runs at VN's worst point (ff, 0.665 V, 125 °C, x1.2). mr_reg's filter bypass
+timer is emptied while the regulator is disabled, so a 50 ns enable-low pulse re-arms it (rearm
+bench, note on the regulator's bypass timer). V0 still moves by 22.7 to 27.4 mV at 125 °C between
+passives x0.8 and x1.2 (runs v0move-*, against 20 mV asked; open as v0-passive-move).
 
 ![Tuning of every band at tt, at -40 and 125 C](doc/plots/tuning.png)
 
@@ -278,84 +303,85 @@ the buffer's duty cycle under mismatch).
 
 ### CI time
 
-CI-25, the last whole run (`bash .ci/run` on a clean clone of commit 763478a with an empty HOME),
-took 57 minutes (3416 s) of wall time on 8 cores and ended SIGNOFF OPEN with the faults 4 of 4
-caught and 57 of 65 spec items passed. The machine's yardstick, the bias bench at tt alone, took
-14.6 s there, so CI-25 stands for about 47 minutes at 12 s, against the 45 allowed, and for about
-114 minutes on the slowest machine of this kind seen (29 s), inside CI's 120. The spec check took
-47 minutes (2800 s) and the faults 9 (548 s). Nothing else ran on the machine. CI-24, one commit
-earlier with the same runs but for the loop bench's saved columns, took 4171 s with the yardstick at
-19.4 s, about 43 minutes at 12 s, while its CPU was 22% higher (500.1 against 409.2 minutes), so the
-yardstick's own spread (14.6 to 23 s on this machine in one day) decides whether CI reads inside the
-45 minutes or not. Its figures equal CI-24's but for the loop bench's settling runs, which moved by
-up to 0.004 ps of static phase error, 0.46 dB of spur and 0.07 points of model agreement, since
-their start state can come from whichever ratio's run found one first; the tables of one deck are
-the same to the last digit with and without the saved columns (note on CI time). The ripple bench's
-1 MHz cases now take 5 to 6.5 CPU minutes a corner in place of about 14 (note on the ripple bench's
-step response).
+CI-27, the last whole run (`bash .ci/run` on a clean clone of commit 41b7991 with an empty HOME),
+took 80 minutes (4793 s) of wall time on 8 cores and ended SIGNOFF OPEN with the faults 4 of 4
+caught and 62 of 67 spec items passed. The machine's yardstick, the bias bench at tt alone, took
+16.3 s there, so CI-27 stands for about 59 minutes at 12 s, against the 45 allowed, and for about
+142 minutes on the slowest machine of this kind seen (29 s), past CI's 120. The spec check took
+67 minutes (4036 s) and the faults 11 (685 s). Nothing else ran on the machine. The host ran much
+slower than its yardstick shows: benches whose runs this commit did not change took 35 to 59% more
+CPU than in CI-25 (mismatch 54.6 against 34.3 minutes, charge 14.4 against 9.9, flow 13.2 against
+8.7), while the yardstick rose by 12% (16.3 against 14.6 s). This commit's own additions are the DC
+ripple cases' runs without a step (one more run of 46 ns for each of the bench's five DC cases),
+the rearm bench and the headroom row at VN's worst point (one more vco run), about 14 CPU minutes at
+CI-25's rates. CI-25 (commit 763478a) took 57 minutes (3416 s) at a yardstick of 14.6 s, about 47
+minutes at 12 s, and CI-24 about 43, so the host's own speed decides most of the spread (note on CI
+time).
 
 Every command bench's ngspice runs take only cores that no other run holds, the loop bench's first
 (`mallard/cores.py`), and each run writes a progress line to its bench's log as it starts and ends.
 The CPU below is each process's own, from the kernel's accounting, generated by
-`python3 -m mallard.cputable` from CI-25's folders: the configuration, the faults, and the longest
+`python3 -m mallard.cputable` from CI-27's folders: the configuration, the faults, and the longest
 wall time of one run of each bench against its allowance.
 
 | Bench | tt | ss_cold | ff_hot | All |
 |---|---|---|---|---|
-| loop | 43.9 | 44.8 | 40.7 | 129.4 |
-| ripple | 12.1 | 21.0 | 11.6 | 44.7 |
-| vco | 9.7 | 16.5 | 13.3 | 39.5 |
-| mismatch | 15.1 | 10.5 | 8.8 | 34.3 |
-| model | 11.1 | 12.0 | 9.7 | 32.8 |
-| band_hold | 6.6 | 6.0 | 7.4 | 20.0 |
-| startup | 3.4 | 3.2 | 6.9 | 13.4 |
-| charge | 3.3 | 3.3 | 3.3 | 9.9 |
-| flow | 8.7 |  |  | 8.7 |
-| buf | 2.4 | 2.6 | 2.5 | 7.5 |
-| div | 2.2 | 2.4 | 2.3 | 6.9 |
-| lf | 2.0 | 2.1 | 1.9 | 6.1 |
-| cnt | 1.7 | 1.6 | 1.6 | 4.9 |
-| spread | 3.2 |  |  | 3.2 |
-| pfd | 0.8 | 0.8 | 0.9 | 2.5 |
-| pump | 0.6 | 0.7 | 0.4 | 1.7 |
-| bias | 0.2 | 0.3 | 0.2 | 0.7 |
-| logic | 0.6 |  |  | 0.6 |
-| all | 127.4 | 127.8 | 111.6 | 366.7 |
+| loop | 55.1 | 59.6 | 56.8 | 171.5 |
+| ripple | 12.5 | 33.6 | 14.4 | 60.5 |
+| model | 19.2 | 19.3 | 17.4 | 55.9 |
+| mismatch | 24.2 | 16.0 | 14.5 | 54.6 |
+| vco | 9.7 | 21.7 | 22.4 | 53.8 |
+| band_hold | 10.4 | 9.5 | 11.0 | 30.9 |
+| startup | 4.9 | 4.9 | 10.5 | 20.3 |
+| charge | 4.8 | 4.7 | 4.9 | 14.4 |
+| flow | 13.2 |  |  | 13.2 |
+| buf | 3.7 | 3.3 | 3.3 | 10.2 |
+| div | 3.1 | 3.5 | 3.2 | 9.8 |
+| lf | 2.7 | 2.9 | 2.8 | 8.4 |
+| cnt | 2.1 | 2.2 | 2.3 | 6.6 |
+| spread | 4.6 |  |  | 4.6 |
+| pfd | 1.2 | 1.2 | 1.1 | 3.5 |
+| rearm | 0.9 | 0.8 | 0.9 | 2.5 |
+| pump | 0.7 | 0.9 | 0.6 | 2.2 |
+| bias | 0.3 | 0.4 | 0.3 | 1.0 |
+| logic | 0.8 |  |  | 0.8 |
+| all | 174.1 | 184.4 | 166.3 | 524.9 |
 
 | Bench | tt | ss_cold | ff_hot | All |
 |---|---|---|---|---|
-| fault filter_zero_resistor | 10.3 | 11.3 | 9.9 | 31.5 |
-| fault flow_hold_uncertainty_unit | 8.3 |  |  | 8.3 |
-| fault pfd_reset_delay_cell | 0.7 | 0.8 | 0.8 | 2.3 |
-| fault band_search_farther | 0.5 |  |  | 0.5 |
-| all | 19.8 | 12.1 | 10.7 | 42.5 |
+| fault filter_zero_resistor | 13.5 | 13.9 | 12.1 | 39.5 |
+| fault flow_hold_uncertainty_unit | 10.8 |  |  | 10.8 |
+| fault pfd_reset_delay_cell | 1.0 | 0.9 | 1.0 | 2.9 |
+| fault band_search_farther | 0.6 |  |  | 0.6 |
+| all | 26.0 | 14.8 | 13.1 | 53.9 |
 
 | Bench | Longest run (min) | Allowance (min) | Ratio |
 |---|---|---|---|
-| model | 29.5 | 240 | 8.1 |
-| ripple | 20.7 | 180 | 8.7 |
-| loop | 19.8 | 150 | 7.6 |
-| mismatch | 9.4 | 120 | 12.7 |
-| flow | 7.2 | 45 | 6.2 |
-| band_hold | 5.7 | 60 | 10.6 |
-| vco | 5.0 | 60 | 11.9 |
-| spread | 3.6 | 60 | 16.5 |
-| startup | 3.6 | 45 | 12.6 |
-| charge | 3.3 | 30 | 9.0 |
-| div | 2.4 | 30 | 12.3 |
-| lf | 2.1 | 30 | 14.2 |
-| cnt | 1.7 | 30 | 18.1 |
-| buf | 1.3 | 30 | 22.3 |
-| pump | 0.7 | 30 | 44.9 |
-| logic | 0.6 | 30 | 48.9 |
-| pfd | 0.5 | 30 | 64.7 |
-| bias | 0.3 | 30 | 117.2 |
+| model | 43.3 | 240 | 5.5 |
+| ripple | 27.3 | 180 | 6.6 |
+| loop | 26.7 | 150 | 5.6 |
+| flow | 11.1 | 45 | 4.1 |
+| mismatch | 10.8 | 120 | 11.1 |
+| band_hold | 8.9 | 60 | 6.8 |
+| vco | 7.4 | 60 | 8.1 |
+| startup | 5.5 | 45 | 8.1 |
+| charge | 4.9 | 30 | 6.1 |
+| spread | 4.7 | 60 | 12.7 |
+| div | 3.5 | 30 | 8.5 |
+| lf | 2.9 | 30 | 10.4 |
+| cnt | 2.3 | 30 | 12.9 |
+| buf | 2.0 | 30 | 15.1 |
+| rearm | 1.0 | 30 | 31.3 |
+| logic | 0.9 | 30 | 33.6 |
+| pump | 0.9 | 30 | 35.1 |
+| pfd | 0.6 | 30 | 46.5 |
+| bias | 0.4 | 30 | 72.1 |
 
 A bench's longest run includes the time its ngspice runs waited for a core. The model bench's runs
-wait behind the loop, mismatch and ripple benches' runs before their first one starts (about 25
-minutes in CI-24), which makes its longest run (29.5 minutes here, about 24 at 12 s). No single
-ngspice run took longer than 9.2 minutes from its start to its end in CI-24 (cycles_lead of the
-loop bench at ss_cold, 8.9 CPU minutes), read from the progress lines.
+wait behind the loop, mismatch and ripple benches' runs before their first one starts (13 to 32
+minutes in CI-27), which makes its longest run (43.3 minutes here, about 32 at 12 s). No single
+ngspice run took longer than 10.1 minutes from its start to its end in CI-27 (settle16 of the loop
+bench at ss_cold, 9.7 CPU minutes), read from the progress lines.
 
 The 45 minutes, the single run's 18 and CI's CPU stay open in `signoff/pending`, with the attempts of the
 note on CI time. The doubled-wire configuration stays outside CI as `make wire2`, since both

@@ -104,48 +104,48 @@ ff_hot (0.735 V, 125 °C, R and C −20%). The range rows also run at −40 and 
 corner, and the table gives the worse. The source column says where each figure comes from:
 "schematic" is the transistor netlist with estimated wire loads, "model" is the loop model with
 blocks measured on the schematic at that corner, and "logic" is the RTL or the routed logic. Every
-figure in the tt, ss_cold and ff_hot columns is from whole run CI-20 (commit 78f891b), which
-whole run CI-24 (commit 08e49de) repeated, but for the two ripple rows, which are CI-24's since
-their 1 MHz cases are now read from a rising and a falling step on each rail (0.014 to 0.057% at
-1 MHz, where the old whole-period fit read 0.035 to 0.169% with the regulator's start tail in it).
-CI-20 holds the circuits of CI-17 (commit dd67a5a), whose figures it repeats but for the mismatch bench's new
-stepping and the loop bench's spur and model agreement (in the last digit, 0.1 dB and 0.1 points),
-whose settling runs now start with the detector held in its reset overlap. The wire-2
+figure in the tt, ss_cold and ff_hot columns is from whole run CI-27 (commit 41b7991), the first on
+the regulator whose vp amplifier keeps VP on its target over the whole operating space; every
+figure that depends on the regulator moved from the runs before it, and the ripple rows' DC cases
+are now read against a run without a step. The wire-2
 column is from run W2-1 of the doubled-wire configuration (commit 0c09382), worst over its
-corners, made on the circuits of CI-8, before the regulator's noise fix, its split pairs and loads
-and the ring's new band weights, so it describes the earlier circuits and was not run again.
+corners, made on the circuits of CI-8, before the regulator's noise fix, its split pairs and loads,
+the vp amplifier's mend and the ring's new band weights, so it describes the earlier circuits and
+was not run again.
 
 | Parameter | Limit | tt | ss_cold | ff_hot | Wire 2 | Source |
 |---|---|---|---|---|---|---|
-| Lowest frequency of band 0 (GHz) | at most 4.3 | 3.517 | 3.243 | 3.804 | 3.800 | schematic |
-| Highest frequency of band 7 (GHz) | at least 5.2 | 7.277 | 6.666 | 7.901 | 5.697 | schematic |
-| Overlap of adjacent bands (%) | at least 3 | 5.8 | 7.4 | 4.5 | 8.8 | schematic |
-| Frequency change for 1% VDD ripple, DC to 10 MHz (%) | at most 0.2 | 0.059 | 0.074 | 0.037 | 0.108 | schematic |
-| Frequency change for 1% ground ripple, DC to 10 MHz (%) | at most 0.2 | 0.047 | 0.090 | 0.030 | 0.128 | schematic |
+| Lowest frequency of band 0 (GHz) | at most 4.3 | 3.440 | 3.140 | 3.730 | 3.800 | schematic |
+| Highest frequency of band 7 (GHz) | at least 5.2 | 7.242 | 6.623 | 7.867 | 5.697 | schematic |
+| Overlap of adjacent bands (%) | at least 3 | 6.4 | 8.0 | 5.0 | 8.8 | schematic |
+| Frequency change for 1% VDD ripple, DC to 10 MHz (%) | at most 0.2 | 0.038 | 0.044 | 0.030 | 0.108 | schematic |
+| Frequency change for 1% ground ripple, DC to 10 MHz (%) | at most 0.2 | 0.011 | 0.018 | 0.021 | 0.128 | schematic |
 | Lock at ÷14, ÷15 and ÷16 | locks | yes | yes | yes | yes | schematic |
-| Static phase error, worst ratio (ps) | −40 to 40 | −2.60 | −3.49 | −2.54 | −3.05 | schematic |
-| Reference spur, worst ratio (dBc) | at most −32 | −113.3 | −109.4 | −113.0 | −103.8 | schematic |
-| Supply power in lock (mW) | at most 12 | 0.985 | | | 0.780 | schematic |
-| Loop bandwidth after trim (MHz) | 6 to 12 | 7.66 to 8.26 | 6.93 to 7.82 | 8.91 to 9.17 | 7.51 to 8.78 | model |
-| Phase margin after trim (°) | at least 50 | 62.2 | 61.5 | 60.6 | 60.4 | model |
-| Cold start to under 10 ps (µs) | at most 3 | 2.24 | 2.44 | 2.27 | 2.59 | model |
-| Random jitter, 1 to 156 MHz (ps rms), an estimate | at most 5 | 3.98 | 4.23 | 3.54 | not run | model |
-| Model against the settling run on a 50 ps step (%) | at most 20 | 5.9 | 6.6 | 5.8 | 5.7 | model, schematic |
+| Static phase error, worst ratio (ps) | −40 to 40 | −2.40 | −3.20 | −1.90 | −3.05 | schematic |
+| Reference spur, worst ratio (dBc) | at most −32 | −110.9 | −111.6 | −119.6 | −103.8 | schematic |
+| Supply power in lock (mW) | at most 12 | 0.982 | | | 0.780 | schematic |
+| Loop bandwidth after trim (MHz) | 6 to 12 | 7.68 to 8.16 | 6.89 to 7.68 | 8.62 to 9.14 | 7.51 to 8.78 | model |
+| Phase margin after trim (°) | at least 50 | 62.3 | 61.7 | 60.5 | 60.4 | model |
+| Cold start to under 10 ps (µs) | at most 3 | 2.26 | 2.16 | 2.02 | 2.59 | model |
+| Random jitter, 1 to 156 MHz (ps rms), an estimate | at most 5 | 4.28 | 4.30 | 3.69 | not run | model |
+| Model against the settling run on a 50 ps step (%) | at most 20 | 5.1 | 9.8 | 4.1 | 5.7 | model, schematic |
 | Static phase error over 16 mismatch seeds (ps) | −40 to 40 | −15.4 to +97.1, not met | −18.0 to +201.2, not met | −17.5 to +42.1, not met | not run | schematic |
 | Output duty cycle over 16 mismatch seeds (%), stretch | 48 to 52 | 47.18 to 52.57, not met | | | not run | schematic |
 | Setup and hold slack of the routed logic, slow and fast (ns) | at least 0 | setup 1.094, 1.304; hold 0.072, 0.009 | | | same | logic |
 
 The project's own rows hold each block to the figure that its design review finding names. The
-same runs made them (CI-20 and W2-1, schematic).
+same runs made them (CI-27 and W2-1, schematic; the wire-2 column is from the circuits before the
+vp amplifier's mend, and its ripple rows from the old point).
 
 | Row | Limit | tt | ss_cold | ff_hot | Wire 2 |
 |---|---|---|---|---|---|
-| Headroom, smaller of vdd - VP and VN at vd = ±0.2 V, -40 and 125 °C (mV) | at least 80 | 114.0 | 117.5 | 112.8 | 111.9 |
-| Ripple at ss, 125 °C and vd = +0.2 V, VDD, DC and 10 MHz (%) | at most 0.2 | | 0.163 | | 0.174 |
-| Ripple at ss, 125 °C and vd = +0.2 V, ground, DC and 10 MHz (%) | at most 0.2 | | 0.198 | | 0.224, not met |
-| Band hold from one end of -40 to 125 °C to the other, share of a band's span | at least 0 | 0.252 | 0.100 | 0.409 | 0.224 |
-| Three sigma of ring frequency from VP-VN mismatch (%) | at most 11 | 81.3, not met | | | 102, not met |
+| Headroom, smaller of vdd - VP and VN at vd = ±0.2 V, -40 and 125 °C (mV) | at least 80 | 111.1 | 113.6 | 110.3 | 111.9 |
+| Ripple at the grid's worst point (ss, 0.735 V, 125 °C, R and C ×1.2, vd = −0.2 V), VDD, DC and 10 MHz (%) | at most 0.2 | | 0.074 | | 0.174 |
+| Ripple at the grid's worst point, ground, DC and 10 MHz (%) | at most 0.2 | | 0.081 | | 0.224, not met |
+| Band hold from one end of -40 to 125 °C to the other, share of a band's span | at least 0 | 0.340 | 0.231 | 0.377 | 0.224 |
+| Three sigma of ring frequency from VP-VN mismatch (%) | at most 11 | 84.1, not met | | | 102, not met |
 | Start-up of V0 and ring from discharged nodes | 1 | 1 | 1 | 1 | 1 |
+| Regulator's filter bypass after a 50 ns disable, share of its first hold | at least 0.9 | 1.000 | 1.000 | 1.000 | not run |
 | V0 settling after enable (ns) | at most 100 | 62.1 | 79.6 | 33.4 | 58.9 |
 | V0 coupling from either rail, DC to 10 MHz (V/V) | at most 0.05 | 0.0008 | 0.0007 | 0.0021 | 0.0021 |
 | Detector reset delay, -40 and 125 °C (ps) | at least 25 | 33.2 | 41.4 | 27.6 | 32.9 |
@@ -163,21 +163,22 @@ same runs made them (CI-20 and W2-1, schematic).
 | Filter preset settling (ns) | at most 50 | 26.3 | 41.1 | 16.7 | 41.2 |
 
 Offset parts, whose rails sit off by the allowances of `bench/allowances.toml` (30 mV on VP,
-15 mV on VN), from the same run CI-20 (schematic; CI-17 and CI-19 gave the same figures):
+15 mV on VN), from the same run CI-27 (schematic):
 
 | Row | Point | Limit | Figure |
 |---|---|---|---|
-| Three sigma of VP over 16 seeds (mV) | tt | at most 30 | 185.2, not met |
-| Three sigma of VN over 16 seeds (mV) | tt | at most 15 | 63.1, not met |
-| Highest frequency of band 7, swing low (GHz) | ss_cold, −40 °C | at least 5.2 | 5.253 |
-| Overlap of adjacent bands, swing low (%) | ss_cold, −40 °C | at least 3 | 14.86 |
-| Lowest frequency of band 0, swing high (GHz) | ff_hot, 125 °C | at most 4.3 | 4.258 |
-| Overlap of adjacent bands, swing high (%) | ff_hot, 125 °C | at least 3 | 2.75, not met |
-| Headroom, VP high and VN low (mV) | ss_cold, 125 °C, R and C ×0.8 | at least 80 | 52.1, not met |
-| Ground ripple at the headroom's worst point, VP high (%) | ss_cold, 125 °C, vd = +0.2 V | at most 0.2 | 0.329, not met |
+| Three sigma of VP over 16 seeds (mV) | tt | at most 30 | 203.6, not met |
+| Three sigma of VN over 16 seeds (mV) | tt | at most 15 | 99.2, not met |
+| Highest frequency of band 7, swing low (GHz) | ss_cold, −40 °C | at least 5.2 | 5.216 |
+| Overlap of adjacent bands, swing low (%) | ss_cold, −40 °C | at least 3 | 15.06 |
+| Lowest frequency of band 0, swing high (GHz) | ff_hot, 125 °C | at most 4.3 | 4.189 |
+| Overlap of adjacent bands, swing high (%) | ff_hot, 125 °C | at least 3 | 3.12 |
+| Headroom, VP high and VN low (mV) | ss_cold, 125 °C, R and C ×0.8 | at least 80 | 91.2 |
+| Headroom, VP high and VN low (mV) | ff, 0.665 V, 125 °C, R and C ×1.2 | at least 80 | 100.1 |
+| Ground ripple at the grid's worst point, VP high (%) | ss, 0.735 V, 125 °C, R and C ×1.2, vd = −0.2 V | at most 0.2 | 0.070 |
 
 Rows not met stand in the list of open items (`signoff/pending`) with their best figure: the
-static phase error over mismatch, the spread rows and the offset rows above, and the pump's trim
+static phase error over mismatch, the spread rows above, and the pump's trim
 span. The notes in `doc/notes/`
 give each cause and the attempts made. The spur and static phase error come from the loop bench's settling runs, and lock also
 from ten reference cycles on transistors at ÷15 (see the README's section on the loop bench).

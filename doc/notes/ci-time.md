@@ -304,3 +304,18 @@ lies in the whole circuit at that step and not in the reference drivers, as the 
 it; a fixed 2 ps step stays. Keeping only the measured vectors in the vco bench's deck took 110.9
 in place of 113.4 s for its first 102 ns (run prof-vco), 2%, against 5 to 10% in the loop bench's
 runs, whose decks hold far more nodes; it was not applied.
+
+## CI-27, on the mended regulator
+
+| Run | Commit | Yardstick | Wall time | Spec | Faults | At 12 s | CPU, configuration and faults |
+|---|---|---|---|---|---|---|---|
+| CI-25 | 763478a | 14.6 s | 3416 s | 2800 s | 548 s | about 47 min | 366.7 and 42.5 min |
+| CI-27 | 41b7991, vp amplifier's loads, DC ripple against a run without a step, rearm bench, headroom_offset_vn | 16.3 s | 4793 s | 4036 s | 685 s | about 59 min | 524.9 and 53.9 min |
+
+The benches whose runs CI-27 did not change took 35 to 59% more CPU than in CI-25: mismatch 54.6
+against 34.3 minutes, charge 14.4 against 9.9, flow 13.2 against 8.7, buf 10.2 against 7.5, div 9.8
+against 6.9. The host therefore ran about 45% slower that hour, where the yardstick rose 12%. What
+CI-27 added costs about 14 CPU minutes at CI-25's rates: a run without a step for each of the
+ripple bench's five DC cases (46 ns each, about 36 s of CPU at CI-25's rates),
+the rearm bench (2.5 minutes here) and one vco run for headroom_offset_vn.
+The 45 minutes stay open.

@@ -72,3 +72,41 @@ schematic): vp_spread 185.3 mV, vn_spread 71.8 mV and v0_spread 70.8%, against 1
 81.3% for the committed circuit in whole run CI-17. With 16 seeds a sigma is known to about 18%,
 and VN did not fall, as the arithmetic above expects while V0's share of 16.4 mV sigma stays, so
 the split was not kept.
+
+## The supply budget at each rail's worst point
+
+One inequality for each rail, at the point of the regulator's grid where that rail has least room,
+with every term measured on the circuits after the vp amplifier's mend (run grid-3, schematic; the
+note on the regulator's grid). The tracker is not built yet, so its top is the plan's figure, 16 to
+29 mV of VP for a part calibrated at the other end of the temperature range, and the control's
+share is taken at vd = +0.2 V, the end of its range, since the tracker's window is not set yet; at
+the window's edge it is smaller.
+
+VP, at ss, 0.665 V, 125 °C, R and C x0.8:
+
+    vdd - (1.085 V0 + G vd + T + dp) >= H
+    665 - (534.3 + 14.9 + T + dp) >= 80     so   T + dp <= 35.8 mV
+
+1.085 V0 is VP's target at vd = 0 (V0 = 492.5 mV there), and G vd = 14.9 mV is VP's measured move at
+vd = +0.2 V above it (VP = 549.2 mV, the vp amplifier now within 2.6 mV of its target at every grid
+point). With the allowance as stated, dp = 30 mV, the tracker may add at most 5.8 mV; the plan's
+16 to 29 mV do not fit. With the control held inside a window of vd = +-0.05 V (G vd = 3.7 mV) the
+room for T + dp is 47.0 mV, and T up to 17 mV fits with dp = 30 mV. H = 80 mV is the plan's figure;
+at this point the ripple rows read 0.008 and 0.017% at DC (grid-3), so 115.8 mV is more than the
+ripple rows need, and the grid does not show how little would do.
+
+VN, at ff, 0.665 V, 125 °C, R and C x1.2:
+
+    VN - (the tracker's fall in VN) - dn >= H
+    106.5 - 0.27 T - dn >= 80     so   0.27 T + dn <= 26.5 mV
+
+VN = 106.5 mV at vd = +0.2 V (grid-3); the middle of its two control ends lies 8.2 mV below VN's target, the vn amplifier's own
+error at 125 °C (open as regulator-grid). With dn = 15 mV the tracker may lower VP by up to 42 mV
+before VN's side binds, so VN's side closes with the plan's tracker.
+
+So the budget closes on VN's side and not on VP's while the tracker spans 16 to 29 mV of VP and the
+control may sit at +0.2 V. It closes on VP's with a tracker window of about +-0.05 V and a tracker
+of at most 17 mV, or with dp cut to about 10 mV, which the spread bench's 203.6 mV three sigma of VP
+(run mend-spread-tt) is far from. The allowances in `bench/allowances.toml` are not restated yet:
+the spread rows miss them by seven times on VP, and the tracker that the VP inequality depends on
+is the next work. This stands in `signoff/pending` as supply-budget.

@@ -148,9 +148,10 @@ where vdd - VP is least, and headroom_offset_vn runs at ff, 0.665 V, 125 °C, x1
 ## Still open
 
 The vn amplifier's output range at 125 °C and the rails' ringing after the ring starts (above)
-stand in `signoff/pending` as regulator-grid and regulator-ringing. The supply budget and the
-offsets that each row names (RV2, RV3, RQ1, RQ3) and V0's move with the passives (RQ4) are not
-built yet and stand there too.
+stand in `signoff/pending` as regulator-grid and regulator-ringing. The supply budget is written
+with these runs' terms in the note on rows on offset parts and does not close on VP's side with the
+plan's tracker; the allowances restated from it, the offsets that each row names (RV2, RV3, RQ3) and
+V0's move with the passives (RQ4) are not built yet and stand there too.
 
 ## Table of run grid-1
 
