@@ -89,8 +89,9 @@ def body(rail, ripple_hz, band, vdctl, state, offsets=(0.0, 0.0), span=None, pol
     text, count = re.subn(r"(?m)^\.param rail=.*$", parameters, text)
     if count != 1:
         raise spice.SimulationError(f"{DECK.name} holds {count} lines that set rail, not one")
-    if span:
-        text, count = re.subn(r"(?m)^\.param tsettle=.*$", f".param tsettle={span:.6g}", text)
+    settle = span if span else DC_SETTLE if ripple_hz == 0 else None
+    if settle:
+        text, count = re.subn(r"(?m)^\.param tsettle=.*$", f".param tsettle={settle:.6g}", text)
         if count != 1:
             raise spice.SimulationError(f"{DECK.name} holds {count} lines that set tsettle, not one")
     if span or ripple_hz == 0:
@@ -116,6 +117,19 @@ def run_name(rail, span=None, polarity=1):
     return f"ripple_{rail}_{'rise' if polarity > 0 else 'fall'}"
 
 
+def agreeing_edges(first, second, start, what):
+    """Two runs' rising edges as arrays, checked finite, and their common count; the runs are one run
+    until start, so their edges before it must agree to SAME_EDGE."""
+    first, second = np.asarray(first, dtype=float), np.asarray(second, dtype=float)
+    if not (np.all(np.isfinite(first)) and np.all(np.isfinite(second))):
+        raise measure.MeasureError("an edge time is not finite")
+    count = min(first.size, second.size)
+    before = second[:count] < start
+    if not before.any() or np.max(np.abs(first[:count][before] - second[:count][before])) > SAME_EDGE:
+        raise measure.MeasureError(f"the runs {what} differ before it")
+    return first, second, count
+
+
 def response_from_steps(rising, falling, ripple_hz, start=LEAD, span=STEP_SPAN):
     """Ring frequency change in % at ripple_hz for 1% ripple, from the rising edges of a run with a
     rising 1% step at start and of the same run with a falling one.
@@ -125,18 +139,12 @@ def response_from_steps(rising, falling, ripple_hz, start=LEAD, span=STEP_SPAN):
     frequency before it). The final value y_inf is the slope of D over the span's second half, and with
     E = D - y_inf t the response is H = y_inf + jw (E(T) e^-jwT + jw integral_0^T E e^-jwt dt), exact
     for a response settled by T."""
-    rising, falling = np.asarray(rising, dtype=float), np.asarray(falling, dtype=float)
-    if not (np.all(np.isfinite(rising)) and np.all(np.isfinite(falling))):
-        raise measure.MeasureError("an edge time is not finite")
+    rising, falling, count = agreeing_edges(rising, falling, start, "with a rising and a falling step")
     origin = start + STEP_RAMP / 2
     first = np.searchsorted(falling, start - 1e-9)
-    count = min(rising.size, falling.size)
     if first >= count or min(rising[count - 1], falling[count - 1]) < origin + span:
         raise measure.MeasureError(f"the runs' edges stop before the step's span of {span * 1e9:.0f} ns")
     ahead = 0.5 * (falling[first:count] - rising[first:count])
-    before = falling[first:count] < start
-    if not before.any() or np.max(np.abs(ahead[before])) > SAME_EDGE:
-        raise measure.MeasureError("the runs with a rising and a falling step differ before it")
     time = 0.5 * (falling[first:count] + rising[first:count]) - origin
     keep = (time >= 0) & (time <= span)
     time, ahead = time[keep], ahead[keep]
@@ -166,13 +174,7 @@ def step_against_quiet(stepped, quiet, start=LEAD, settle=DC_SETTLE, cycles=DC_C
     """Ring frequency change in % for a 1% DC step at start: the mean frequency over cycles whole cycles
     from the first rising edge settle after the step, in the run with the step, against the same
     cycles of the run without it. The two runs are one run until the step."""
-    stepped, quiet = np.asarray(stepped, dtype=float), np.asarray(quiet, dtype=float)
-    if not (np.all(np.isfinite(stepped)) and np.all(np.isfinite(quiet))):
-        raise measure.MeasureError("an edge time is not finite")
-    count = min(stepped.size, quiet.size)
-    before = stepped[:count] < start
-    if not before.any() or np.max(np.abs(stepped[:count][before] - quiet[:count][before])) > SAME_EDGE:
-        raise measure.MeasureError("the runs with and without the step differ before it")
+    stepped, quiet, count = agreeing_edges(stepped, quiet, start, "with and without the step")
     first = int(np.searchsorted(stepped, start + settle))
     if first + cycles >= count:
         raise measure.MeasureError(f"the runs' edges stop before {cycles} cycles after {settle * 1e9:.0f} ns of settling")

@@ -303,4 +303,4 @@ def test_quiet_body_has_no_step_and_writes_its_edges():
     text = ripple.body("vdd", 0, 5, 0.2, STATE, polarity=0)
     assert parameters(text)["polarity"] == "0"
     assert re.search(r"(?m)^wrdata ripple_quiet_edges.dat v\(ph1\) v\(mid\)$", text)
-    assert re.search(r"(?m)^\.param tsettle=20n$", text)
+    assert re.search(r"(?m)^\.param tsettle=2e-08$", text)

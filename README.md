@@ -259,18 +259,21 @@ shaped by the loop model's transfer at the band and pump code that the logic cho
 from 1 to 156 MHz (`mallard/jitter.py`). `make budget RUN=name` writes `doc/jitter_budget.md` and
 the plot of phase noise by source from a whole run's model bench folders.
 
-In CI-17, CI-19 and CI-20 the estimate is 3.52 to 4.23 ps over the corners and ratios, met against 5 ps
-everywhere and against the 4 ps stretch row everywhere but ss_cold (4.12 to 4.23 ps), worst at
-ss_cold and ÷15. The regulator and V0 give 3.51 ps of that worst case, the ring's own devices
-2.24 ps (thermal) and 0.37 ps (flicker), and the filter resistors 0.61 ps (`doc/jitter_budget.md`).
+In CI-27 (schematic and model) the estimate is 3.57 to 4.30 ps over the corners and ratios, met
+against 5 ps everywhere and against the 4 ps stretch row only at ff_hot (tt 4.03 to 4.28 ps,
+ss_cold 4.15 to 4.30 ps), worst at ss_cold and ÷15. The regulator and V0 give 3.61 ps of that worst
+case, the ring's own devices 2.22 ps (thermal) and 0.37 ps (flicker), and the filter resistors
+0.61 ps (`doc/jitter_budget.md`, generated from CI-27). CI-17 to CI-25, before the vp amplifier's
+mend, gave 3.52 to 4.23 ps.
 In CI-8, before the regulator's noise fix (attempt 3 of the note on random jitter and the
 regulator's noise: amplifiers scaled as parallel copies, the sense divider doubled and the vd
 tails' bias filtered, with the model bench's regulator steps held 15 ns), it was 6.14 to 6.89 ps.
 
-On a part with VP 30 mV low and VN 15 mV high the estimate at ss_cold is 6.14 to 6.37 ps (run
-rjo-ss, the model bench on a copy with vosp and vosn set in mr_reg, schematic), of which the
-regulator and V0 give 5.69 ps. The random jitter row judges nominal parts, and this stands in
-`signoff/pending` as an open item, with no mend tried yet.
+On a part with VP 30 mV low and VN 15 mV high the estimate at ss_cold is 5.83 to 6.72 ps (run
+rjo-ss-2, the model bench on a copy of commit 41b7991 with vosp and vosn set in mr_reg, schematic
+and model), of which the regulator and V0 give 6.13 ps; before the mend it was 6.14 to 6.37 ps
+(run rjo-ss). The random jitter row judges nominal parts, and this stands in `signoff/pending` as
+offset-jitter, with no mend tried yet.
 
 The ring's impulse sensitivity is linear in the kick's size: kicks of 0.5 fC gave the same rms ISF
 as kicks of 1 fC within 0.3% (runs isf-tt4 and isf-lin-tt, schematic). The estimate leaves out the

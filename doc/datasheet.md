@@ -188,12 +188,13 @@ from ten reference cycles on transistors at ÷15 (see the README's section on th
 Random jitter is an estimate, because ngspice's devices are silent in transient. Each block's
 noise is taken from `.noise` at its bias points and the ring's from its impulse sensitivity
 function (charge kicks on each ring node in one transient), shaped by the loop model at the corner
-and integrated from 1 to 156 MHz. In run CI-17 the estimate is 3.52 to 4.23 ps over the corners and
+and integrated from 1 to 156 MHz. In run CI-27 the estimate is 3.57 to 4.30 ps over the corners and
 ratios, worst at ss_cold and ÷15, against the specification's 5 ps. The regulator and V0 give
-3.51 ps of the worst case, the ring's own devices 2.24 ps (thermal), and every other block less
-than 0.7 ps. On a part with VP 30 mV low and VN 15 mV high the estimate at ss_cold is 6.14 to
-6.37 ps (run rjo-ss, schematic), over the 5 ps, with 5.69 ps from the regulator and V0. The jitter
-budget by block at the worst corner, and on that part, is in `doc/jitter_budget.md`.
+3.61 ps of the worst case, the ring's own devices 2.22 ps (thermal), and every other block less
+than 0.7 ps. On a part with VP 30 mV low and VN 15 mV high the estimate at ss_cold is 5.83 to
+6.72 ps (run rjo-ss-2, schematic and model), over the 5 ps, with 6.13 ps from the regulator and V0.
+The jitter budget by block at the worst corner, and on that part, is in `doc/jitter_budget.md`,
+generated from those runs.
 
 ![Phase noise by source](plots/phase_noise.png)
 
