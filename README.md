@@ -52,7 +52,7 @@ the logic figures from the logic bench and the flow, which have no process corne
 | Reference spur, worst ratio (dBc) | at most -32 | -110.9 | -111.6 | -119.6 | -103.8 |
 | Supply power in lock (mW) | at most 12 | 0.982 | | | 0.780 |
 | Model against the settling run on a 50 ps step, worst ratio (%) | at most 20 | 5.1 | 9.8 | 4.1 | 5.7 |
-| Loop bandwidth after trim, ratios 14 to 16 (MHz) | 6 to 12 | 7.68 to 8.16 | 6.89 to 7.68 | 8.62 to 9.14 | 7.51 to 8.78 |
+| Loop bandwidth after trim, closed-loop -3 dB, ratios 14 to 16 (MHz) | 6 to 12 | 7.68 to 8.16 | 6.89 to 7.68 | 8.62 to 9.14 | 7.51 to 8.78 |
 | Phase margin after trim, worst ratio (deg) | at least 50 | 62.3 | 61.7 | 60.5 | 60.4 |
 | Cold start to under 10 ps, worst ratio (us) | at most 3 | 2.26 | 2.16 | 2.02 | 2.59 |
 | Random jitter, 1 to 156 MHz, worst ratio, an estimate (ps rms) | at most 5 | 4.28 | 4.30 | 3.69 | not run |

@@ -124,7 +124,7 @@ was not run again.
 | Static phase error, worst ratio (ps) | −40 to 40 | −2.40 | −3.20 | −1.90 | −3.05 | schematic |
 | Reference spur, worst ratio (dBc) | at most −32 | −110.9 | −111.6 | −119.6 | −103.8 | schematic |
 | Supply power in lock (mW) | at most 12 | 0.982 | | | 0.780 | schematic |
-| Loop bandwidth after trim (MHz) | 6 to 12 | 7.68 to 8.16 | 6.89 to 7.68 | 8.62 to 9.14 | 7.51 to 8.78 | model |
+| Loop bandwidth after trim, closed-loop -3 dB of the phase transfer (MHz) | 6 to 12 | 7.68 to 8.16 | 6.89 to 7.68 | 8.62 to 9.14 | 7.51 to 8.78 | model |
 | Phase margin after trim (°) | at least 50 | 62.3 | 61.7 | 60.5 | 60.4 | model |
 | Cold start to under 10 ps (µs) | at most 3 | 2.26 | 2.16 | 2.02 | 2.59 | model |
 | Random jitter, 1 to 156 MHz (ps rms), an estimate | at most 5 | 4.28 | 4.30 | 3.69 | not run | model |
