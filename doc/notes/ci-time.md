@@ -319,3 +319,18 @@ CI-27 added costs about 14 CPU minutes at CI-25's rates: a run without a step fo
 ripple bench's five DC cases (46 ns each, about 36 s of CPU at CI-25's rates),
 the rearm bench (2.5 minutes here) and one vco run for headroom_offset_vn.
 The 45 minutes stay open.
+
+## CI-32 and CI-33, one commit run twice
+
+| Run | Commit | Yardstick | Wall time | Spec | Faults | At 12 s | CPU, configuration and faults |
+|---|---|---|---|---|---|---|---|
+| CI-32 | 9f804b4, documents only | 25.7 s | 3851 s | 3191 s | 581 s | about 30 min | 413.7 and 46.2 min |
+| CI-33 | 9f804b4, the same commit | 16.5 s | 3823 s | 3228 s | 520 s | about 46 min | 420.7 and 42.0 min |
+
+Both runs started from a clean clone with an empty HOME, and their 70 figures in the sign-off
+report are the same. Their wall time and CPU agree within 2%, while the yardstick read 25.7 s in one
+and 16.5 s in the other, so one reading of the bias bench does not tell the host's speed. Against
+CI-27 (commit 41b7991), whose benches differ from these only in the ripple bench, the
+benches took about 20% less CPU (420.7 against 524.9 configuration minutes; mismatch 38.8 against
+54.6, loop 152.5 against 171.5), so the host ran faster that hour. The 45 minutes stay open.
+
